@@ -7,21 +7,24 @@ export PDK = ihp-sg13g2
 
 SIZES = sizing/lcdbuf.sizes.toml
 
-.PHONY: all netlist benches layout signoff unit test clean
+.PHONY: all netlist benches layout ringcheck signoff unit test clean
 
 all: signoff
 
-netlist: cells/lcdbuf.spice
-benches: $(patsubst templates/bench/%.sp.j2,benches/%.sp,$(wildcard templates/bench/*.sp.j2))
 layout: build/gds/lcdbuf.gds
 
-cells/lcdbuf.spice: $(SIZES) abbuf/netlist.py
-	$(PYTHON) -m abbuf.netlist --sizes $(SIZES) --out $@
+# the committed netlist and decks are always written again, so a stale copy can't reach sign-off
+netlist:
+	$(PYTHON) -m abbuf.netlist --sizes $(SIZES) --out cells/lcdbuf.spice
 
-benches/%.sp: templates/bench/%.sp.j2 abbuf/benches.py
-	$(PYTHON) -m abbuf.benches --only $*
+benches:
+	$(PYTHON) -m abbuf.benches
 
 include layout.mk
+
+# closed tap rings and input-pair dummies, the project's own layout check
+ringcheck: layout
+	$(PYTHON) -m abbuf.ringcheck build/gds/lcdbuf.gds --cell lcdbuf --pair-rows 4
 
 # sign-off prints the open and failed items, then its verdict last
 signoff: netlist benches layout
@@ -30,7 +33,7 @@ signoff: netlist benches layout
 unit:
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+test: unit ringcheck signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,126 @@
+"""Renders the lcdbuf testbenches from templates/bench/*.sp.j2 into plain ngspice decks under benches/.
+
+Every template is rendered with StrictUndefined, so a name that the context lacks stops the run instead of leaving a
+hole in a deck. A deck loads the kit's typical models and the schematic by itself, so it also runs alone from benches/.
+signoff drops both and supplies its own, along with vdd, vin and cload for each row. The timing and band numbers that
+the decks use are kept here, where the tests read them too.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates" / "bench"
+BENCHES = ROOT / "benches"
+
+MODELS_FOLDER = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+TYPICAL_MODELS = (
+    f".lib {MODELS_FOLDER}/cornerMOShv.lib mos_tt",
+    f".lib {MODELS_FOLDER}/cornerRES.lib res_typ",
+)
+
+# shared context
+COMMON = {
+    "cell": "lcdbuf",
+    "cell_include": "../cells/lcdbuf.spice",
+    "models": TYPICAL_MODELS,
+    "vdd": 3.3,
+    "vin": 1.65,
+    "cload": "1n",
+}
+
+# settling and start-up windows
+SETTLE = {
+    "low": 1.1,
+    "high": 2.2,
+    "rise_at_us": 100,
+    "edge_us": 1,
+    "window_us": 4000,
+    "max_step_us": 1,
+    "band_fraction": 0.01,
+    "quiet_fraction": 0.25,
+    "level_fraction": 0.05,
+}
+STARTUP = {
+    "ramp_us": 100,
+    "window_us": 4000,
+    "max_step_us": 1,
+    "ramp_step_us": 1,
+    "band_fraction": 0.01,
+    "quiet_fraction": 0.25,
+    "divider_ohm": 100e3,
+}
+
+SETTINGS = {
+    "loopgain": {"f_start": "10m", "f_stop": "100meg", "points_per_decade": 20},
+    "dcgain": {"f_start": "1m", "f_gain": "10m", "f_stop": "10", "points_per_decade": 20},
+    "settle": SETTLE,
+    "iq": {},
+    "offset": {},
+    "psrr": {"f_start": "1", "f_psrr": "1k", "f_stop": "1meg", "points_per_decade": 20},
+    "noise": {"f_low": "0.1", "f_high": "10k", "points_per_decade": 50},
+    "startup": STARTUP,
+    "startup_slow": STARTUP | {"ramp_us": 100000, "ramp_step_us": 10, "check_after_us": 2000},
+    "startup_zero": STARTUP,
+}
+
+
+def environment(folder=TEMPLATES):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(folder)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+
+
+def names(folder=TEMPLATES):
+    return sorted(path.name.removesuffix(".sp.j2") for path in folder.glob("*.sp.j2"))
+
+
+def context(name, **overrides):
+    return COMMON | SETTINGS.get(name, {}) | overrides
+
+
+def render(name, folder=TEMPLATES, **overrides):
+    """The deck of bench NAME as text, with the generated-by comment as its second line."""
+    text = environment(folder).get_template(f"{name}.sp.j2").render(context(name, **overrides))
+    title, _, body = text.partition("\n")
+    if not title.startswith("*"):
+        raise ValueError(f"templates/bench/{name}.sp.j2: the first line must be the deck's title, a '*' comment")
+    return f"{title}\n* generated from templates/bench/{name}.sp.j2 by abbuf.benches\n{body}"
+
+
+def write_all(out=BENCHES, folder=TEMPLATES):
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in names(folder):
+        path = out / f"{name}.sp"
+        path.write_text(render(name, folder))
+        written.append(path)
+    if not written:
+        raise FileNotFoundError(f"no templates under {folder}")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abbuf.benches", description="Render templates/bench/*.sp.j2 into benches/.")
+    parser.add_argument("--out", type=Path, default=BENCHES)
+    parser.add_argument("--templates", type=Path, default=TEMPLATES)
+    arguments = parser.parse_args(argv)
+    try:
+        written = write_all(arguments.out, arguments.templates)
+    except (jinja2.TemplateError, OSError, ValueError) as error:
+        print(f"abbuf.benches: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

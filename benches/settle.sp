@@ -1,0 +1,58 @@
+* lcdbuf 1% settling of 1.1 V to 2.2 V steps on INP, unity-gain connection
+* generated from templates/bench/settle.sp.j2 by abbuf.benches
+.param vdd=3.3 cload=1n
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../cells/lcdbuf.spice
+
+vsupply vlcd 0 {vdd}
+vinp inp 0 pulse(1.1 2.2 100u 1u 1u 3999u 12000u)
+xdut vlcd 0 inp inn out lcdbuf
+vloop out inn 0
+cload out 0 {cload}
+
+.control
+set num_threads=1
+tran 1u 8110u 0 1u
+
+* An aborted transient leaves a short time axis that the measures below would still read.
+let stop_us = vecmax(time)*1e6
+if stop_us lt 8109.999
+  echo "Error: t_settle_us not measured, the transient stopped at $&stop_us us of 8110 us"
+else
+  * final levels at the end of each edge's window
+  meas tran out_high find v(out) at=4100u
+  meas tran out_low find v(out) at=8100u
+
+  * last exit from the band, each edge from its step
+  let rise_outside = (time ge 100e-6) and (time le 4100e-6) and (abs(v(out) - (out_high)) gt 0.011)
+  let rise_exit_us = vecmax(rise_outside * time)*1e6
+  let fall_outside = (time ge 4100e-6) and (time le 8100e-6) and (abs(v(out) - (out_low)) gt 0.011)
+  let fall_exit_us = vecmax(fall_outside * time)*1e6
+  let t_rise_us = rise_exit_us - 100
+  let t_fall_us = fall_exit_us - 4100
+
+  * OUT must reach INP, leave the band after the step and stay in it over the window's last part
+  if abs(out_high - 2.2) gt 0.055 or abs(out_low - 1.1) gt 0.055
+    echo "Error: t_settle_us not measured, OUT ends the windows at $&out_high V and $&out_low V, more than 0.055 V from INP"
+  else
+    if t_rise_us le 0 or t_fall_us le 0
+      echo "Error: t_settle_us not measured, OUT never left the band after a step"
+    else
+      if t_rise_us gt 3000 or t_fall_us gt 3000
+        echo "Error: t_settle_us not measured, OUT is outside the band later than 3000 us after a step"
+      else
+        print t_rise_us
+        print t_fall_us
+        if t_rise_us gt t_fall_us
+          let t_settle_us = t_rise_us
+        else
+          let t_settle_us = t_fall_us
+        end
+        print t_settle_us
+      end
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* lcdbuf start-up, VLCD from 0 to 3.3 V in 100 us
+* generated from templates/bench/startup.sp.j2 by abbuf.benches
+.param vdd=3.3 cload=1n
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../cells/lcdbuf.spice
+
+vsupply vlcd 0 pwl(0 0 100u {vdd})
+rtop vlcd inp 200000
+rbottom inp 0 100000
+xdut vlcd 0 inp inn out lcdbuf
+vloop out inn 0
+cload out 0 {cload}
+
+.control
+set num_threads=1
+tran 1u 4110u 0 1u
+* An aborted transient leaves a short time axis that the measures below would still read.
+let stop_us = vecmax(time)*1e6
+if stop_us lt 4109.999
+  echo "Error: t_start_us not measured, the transient stopped at $&stop_us us of 4110 us"
+else
+  * last exit from 1% of VLCD/3 after VLCD is at full value
+  let start_outside = (time ge 100e-6) and (time le 4100e-6) and (abs(v(out) - (v(vlcd)/3)) gt 0.01*v(vlcd)/3)
+  let start_exit_us = vecmax(start_outside * time)*1e6
+  if start_exit_us gt 3100
+    echo "Error: t_start_us not measured, OUT is outside 1% of VLCD/3 later than 3100 us"
+  else
+    if start_exit_us lt 100
+      let t_start_us = 0
+    else
+      let t_start_us = start_exit_us - 100
+    end
+    print t_start_us
+  end
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+* lcdbuf start-up, VLCD from 0 to 3.3 V in a slow ramp of 100000 us
+* generated from templates/bench/startup_slow.sp.j2 by abbuf.benches
+.param vdd=3.3 cload=1n
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../cells/lcdbuf.spice
+
+vsupply vlcd 0 pwl(0 0 100000u {vdd})
+rtop vlcd inp 200000
+rbottom inp 0 100000
+xdut vlcd 0 inp inn out lcdbuf
+vloop out inn 0
+cload out 0 {cload}
+
+.control
+set num_threads=1
+tran 10u 104010u 0 10u
+* An aborted transient leaves a short time axis that the measures below would still read.
+let stop_us = vecmax(time)*1e6
+if stop_us lt 104009.999
+  echo "Error: t_start_us not measured, the transient stopped at $&stop_us us of 104010 us"
+else
+  * last exit from 1% of VLCD/3 after VLCD is at full value
+  let start_outside = (time ge 100000e-6) and (time le 104000e-6) and (abs(v(out) - (v(vlcd)/3)) gt 0.01*v(vlcd)/3)
+  let start_exit_us = vecmax(start_outside * time)*1e6
+  if start_exit_us gt 103000
+    echo "Error: t_start_us not measured, OUT is outside 1% of VLCD/3 later than 103000 us"
+  else
+    if start_exit_us lt 100000
+      let t_start_us = 0
+    else
+      let t_start_us = start_exit_us - 100000
+    end
+    print t_start_us
+  end
+end
+
+* error against VLCD/3 a fixed time after VLCD is at full value
+meas tran out_at_check find v(out) at=102000u
+meas tran vlcd_at_check find v(vlcd) at=102000u
+let out_err_pct = 100*abs(out_at_check - vlcd_at_check/3)/(vlcd_at_check/3)
+print out_err_pct
+.endc
+.end

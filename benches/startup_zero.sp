@@ -1,0 +1,49 @@
+* lcdbuf start-up from the reference's zero-current state, VLCD at 3.3 V
+* generated from templates/bench/startup_zero.sp.j2 by abbuf.benches
+.param vdd=3.3 cload=1n
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../cells/lcdbuf.spice
+
+vsupply vlcd 0 {vdd}
+rtop vlcd inp 200000
+rbottom inp 0 100000
+xdut vlcd 0 inp inn out lcdbuf
+vloop out inn 0
+cload out 0 {cload}
+
+* The reference's gates are held only for the operating point, because a transient without uic releases them at time 0.
+.ic v(xdut.ref_n)=0 v(xdut.ref_p)={vdd}
+
+.control
+set num_threads=1
+tran 1u 4010u 0 1u
+
+* The operating point must have held the gates, which ngspice's transient fallback after a failed one does not.
+let ref_n_start_v = v(xdut.ref_n)[0]
+let ref_p_start_v = v(xdut.ref_p)[0]
+if ref_n_start_v gt 0.1*v(vlcd)[0] or ref_p_start_v lt 0.9*v(vlcd)[0]
+  echo "Error: t_start_us not measured, the reference starts from ref_n = $&ref_n_start_v V and ref_p = $&ref_p_start_v V, not from its zero-current state"
+else
+  * An aborted transient leaves a short time axis that the measures below would still read.
+  let stop_us = vecmax(time)*1e6
+  if stop_us lt 4009.999
+    echo "Error: t_start_us not measured, the transient stopped at $&stop_us us of 4010 us"
+  else
+    * last exit from 1% of VLCD/3 after VLCD is at full value
+    let start_outside = (time ge 0e-6) and (time le 4000e-6) and (abs(v(out) - (v(vlcd)/3)) gt 0.01*v(vlcd)/3)
+    let start_exit_us = vecmax(start_outside * time)*1e6
+    if start_exit_us gt 3000
+      echo "Error: t_start_us not measured, OUT is outside 1% of VLCD/3 later than 3000 us"
+    else
+      if start_exit_us lt 0
+        let t_start_us = 0
+      else
+        let t_start_us = start_exit_us - 0
+      end
+      print t_start_us
+    end
+  end
+end
+.endc
+.end

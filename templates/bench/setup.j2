@@ -1,0 +1,4 @@
+{% for line in models %}
+{{ line }}
+{% endfor %}
+.include {{ cell_include }}

@@ -1,0 +1,29 @@
+* lcdbuf start-up from the reference's zero-current state, VLCD at {{ vdd }} V
+{% from "start.j2" import settle_after %}
+.param vdd={{ vdd }} cload={{ cload }}
+{% include "setup.j2" %}
+
+vsupply vlcd 0 {vdd}
+rtop vlcd inp {{ "%g" | format(2 * divider_ohm) }}
+rbottom inp 0 {{ "%g" | format(divider_ohm) }}
+xdut vlcd 0 inp inn out {{ cell }}
+vloop out inn 0
+cload out 0 {cload}
+
+* The reference's gates are held only for the operating point, because a transient without uic releases them at time 0.
+.ic v(xdut.ref_n)=0 v(xdut.ref_p)={vdd}
+
+.control
+set num_threads=1
+tran {{ max_step_us }}u {{ window_us + 10 }}u 0 {{ max_step_us }}u
+
+* The operating point must have held the gates, which ngspice's transient fallback after a failed one does not.
+let ref_n_start_v = v(xdut.ref_n)[0]
+let ref_p_start_v = v(xdut.ref_p)[0]
+if ref_n_start_v gt 0.1*v(vlcd)[0] or ref_p_start_v lt 0.9*v(vlcd)[0]
+  echo "Error: t_start_us not measured, the reference starts from ref_n = $&ref_n_start_v V and ref_p = $&ref_p_start_v V, not from its zero-current state"
+else
+  {{ settle_after(0, window_us, window_us + 10, band_fraction, quiet_fraction) | indent(2) }}
+end
+.endc
+.end

@@ -1,0 +1,361 @@
+"""Benches rendered from templates/bench, run on ideal stand-ins whose figures are known by hand."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import jinja2
+import numpy as np
+import pytest
+from scipy import signal
+from scipy.optimize import brentq
+
+from abbuf import benches
+
+ROOT = benches.ROOT
+CASES = ROOT / "tests" / "cases"
+RUNS = ROOT / "build" / "runs" / "benches"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15 + 27
+
+SETTLE = benches.SETTLE
+STARTUP = benches.STARTUP
+SETTLE_BAND = SETTLE["band_fraction"] * (SETTLE["high"] - SETTLE["low"])
+SETTLE_QUIET_US = (1 - SETTLE["quiet_fraction"]) * SETTLE["window_us"]
+STARTUP_QUIET_US = (1 - STARTUP["quiet_fraction"]) * STARTUP["window_us"]
+LEVEL_LIMIT_MV = 1e3 * SETTLE["level_fraction"] * (SETTLE["high"] - SETTLE["low"])
+
+
+# running a deck on a stand-in
+
+class Run:
+    def __init__(self, log):
+        self.log = log
+        self.figures = {}
+        for line in log.split("\n"):
+            if match := FIGURE.match(line):
+                self.figures[match[1].lower()] = float(match[2])
+        self.errors = [line for line in log.split("\n") if re.match(r"\s*Error\b", line)]
+
+    def __getitem__(self, name):
+        assert name in self.figures, f"{name} not printed; errors: {self.errors}"
+        return self.figures[name]
+
+
+def simulate(request, bench, standin, tag="", before_tran=(), **params):
+    """Render BENCH with the stand-in as its cell, append .param lines (the last one wins) and run ngspice in a folder of its own."""
+    folder = RUNS / re.sub(r"[^\w.-]", "_", request.node.name + tag)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+
+    lines = benches.render(bench, cell_include=str(CASES / f"standin_{standin}.spice")).rstrip("\n").split("\n")
+    assert lines[-1] == ".end"
+    lines[-1:] = [f".param {name}={value}" for name, value in params.items()] + [".end"]
+    if before_tran:
+        first_tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+        lines[first_tran:first_tran] = list(before_tran)
+    (folder / f"{bench}.sp").write_text("\n".join(lines) + "\n")
+
+    # The time-out only turns a hung ngspice into a failure, and bounds no work.
+    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    assert done.returncode == 0, log[-2000:]
+    return Run(log)
+
+
+def assert_no_figure(run, name, reason):
+    assert name not in run.figures, f"{name} = {run.figures.get(name)} printed where {reason}"
+    assert any(name in line or "measure" in line for line in run.errors), run.log[-2000:]
+
+
+# hand calculations
+
+def twopole_loop(frequency, a0=1e4, p1_hz=1.0, ro=10e3, cload=1e-9, rin=math.inf):
+    """The first stage's gain times the divider of rout against the load and rin."""
+    load = 1 / (2j * math.pi * frequency * cload + 1 / rin)
+    return a0 / (1 + 1j * frequency / p1_hz) * load / (ro + load)
+
+
+def twopole_follower(a0=1e4, p1_hz=1.0, ro=10e3, cload=1e-9):
+    w1, w2 = 2 * math.pi * p1_hz, 1 / (ro * cload)
+    return signal.lti([a0], [1 / (w1 * w2), 1 / w1 + 1 / w2, 1 + a0])
+
+
+def last_exit_us(time_us, out, target, band, start_us, end_us):
+    outside = (time_us >= start_us) & (time_us <= end_us) & (np.abs(out - target) > band)
+    return time_us[outside].max()
+
+
+def slew_settle_us(slew_na, step=SETTLE["high"] - SETTLE["low"], gm_us=1.0, c_pf=10.0, band=SETTLE_BAND):
+    """Slewing until the error reaches the linear range slew/gm, then exponential with tau = C/gm."""
+    linear = slew_na * 1e-9 / (gm_us * 1e-6)
+    rate_per_us = slew_na * 1e-9 / (c_pf * 1e-12) * 1e-6
+    tau_us = c_pf / gm_us
+    if linear <= band:
+        return (step - band) / rate_per_us
+    return (step - linear) / rate_per_us + tau_us * math.log(linear / band)
+
+
+def follower_ramp_start_us(tau_us, enabled_us=0.0, vdd=3.3, ramp_us=STARTUP["ramp_us"]):
+    """First-order follower enabled at ENABLED_US from 0 V on INP = VLCD/3 ramping, until within 1% of VLCD/3."""
+    rate = vdd / 3 / ramp_us
+    lag = rate * tau_us
+    error_at_full = lag + (rate * enabled_us - lag) * math.exp(-(ramp_us - enabled_us) / tau_us)
+    return tau_us * math.log(error_at_full / (STARTUP["band_fraction"] * vdd / 3))
+
+
+# rendering
+
+DECKS = ["dcgain", "iq", "loopgain", "noise", "offset", "psrr", "settle", "startup", "startup_slow", "startup_zero"]
+USES = {"loopgain": ["vin", "cload"], "dcgain": ["vin"], "settle": ["cload"], "iq": ["vin"], "offset": ["vin"],
+        "psrr": ["vin"], "noise": ["vin"], "startup": ["cload"], "startup_slow": ["cload"], "startup_zero": ["cload"]}
+
+
+def test_every_template_renders_a_deck_with_title_and_origin(tmp_path):
+    assert benches.names() == DECKS
+    assert benches.main(["--out", str(tmp_path)]) == 0
+    for name in DECKS:
+        lines = (tmp_path / f"{name}.sp").read_text().split("\n")
+        assert lines[0].startswith("* lcdbuf ")
+        assert lines[1] == f"* generated from templates/bench/{name}.sp.j2 by abbuf.benches"
+        text = "\n".join(lines)
+        assert "\nxdut vlcd 0 inp inn out lcdbuf\n" in text
+        assert "{vdd}" in text and re.search(r"(?m)^\.param vdd=3\.3\b", text)
+        for parameter in USES[name]:
+            assert f"{{{parameter}}}" in text and re.search(rf"(?m)^\.param .*\b{parameter}=", text), (name, parameter)
+        assert ".temp" not in text and "_mismatch" not in text and not re.search(r"(?im)^tran\b.*\buic\b", text)
+        assert text.count(".control") == 1 and lines[-2:] == [".end", ""]
+
+
+def test_committed_decks_match_the_templates():
+    for name in DECKS:
+        assert (benches.BENCHES / f"{name}.sp").read_text() == benches.render(name), f"benches/{name}.sp is stale"
+
+
+def test_missing_parameter_fails_to_render(monkeypatch):
+    monkeypatch.setitem(benches.SETTINGS, "settle", {key: value for key, value in SETTLE.items() if key != "window_us"})
+    with pytest.raises(jinja2.UndefinedError, match="window_us"):
+        benches.render("settle")
+
+
+def test_missing_parameter_fails_the_command(tmp_path):
+    (tmp_path / "broken.sp.j2").write_text("* broken\n.param vdd={{ vdd }} vin={{ vin_level }}\n.end\n")
+    done = subprocess.run([sys.executable, "-m", "abbuf.benches", "--templates", str(tmp_path), "--out", str(tmp_path / "out")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "vin_level" in done.stderr
+    assert not (tmp_path / "out" / "broken.sp").exists()
+
+
+def test_template_without_title_is_refused(tmp_path):
+    (tmp_path / "untitled.sp.j2").write_text(".param vdd={{ vdd }}\n.end\n")
+    with pytest.raises(ValueError, match="title"):
+        benches.render("untitled", folder=tmp_path)
+
+
+# loop gain and DC gain
+
+@pytest.mark.parametrize("cload, farads, rin", [("1n", 1e-9, math.inf), ("100p", 1e-10, math.inf), ("330p", 330e-12, 10e3)])
+def test_loopgain_matches_two_pole_amplifier(request, cload, farads, rin):
+    run = simulate(request, "loopgain", "twopole", cload=cload, vin=1.1, standin_rin=min(rin, 1e15))
+    ugf = brentq(lambda frequency: abs(twopole_loop(frequency, cload=farads, rin=rin)) - 1, 1, 1e8)
+    margin = 180 + math.degrees(np.angle(twopole_loop(ugf, cload=farads, rin=rin)))
+    assert run["ugf_hz"] == pytest.approx(ugf, rel=0.005)
+    assert run["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def shelf_loop(frequency, cload=10e-12, low_hz=0.1, mid_hz=100, high_hz=100e3):
+    shelf = (1 + 1j * frequency / mid_hz) ** 2 / ((1 + 1j * frequency / low_hz) * (1 + 1j * frequency / high_hz))
+    return twopole_loop(frequency, a0=100, p1_hz=100e3, cload=cload) * shelf
+
+
+def test_loopgain_takes_the_last_of_three_crossings(request):
+    run = simulate(request, "loopgain", "shelf", cload="10p")
+    frequency = np.logspace(-2, 9, 100001)
+    above = np.abs(shelf_loop(frequency)) > 1
+    crossings = [brentq(lambda f: abs(shelf_loop(f)) - 1, frequency[index], frequency[index + 1]) for index in np.nonzero(above[:-1] != above[1:])[0]]
+    margins = [180 + math.degrees(np.angle(shelf_loop(f))) for f in crossings]
+    assert len(crossings) == 3 and margins[0] > margins[2] + 50
+    assert run["ugf_hz"] == pytest.approx(crossings[-1], rel=0.005)
+    assert run["pm_deg"] == pytest.approx(margins[-1], abs=0.3)
+
+
+def test_loopgain_without_crossing_prints_no_margin(request):
+    run = simulate(request, "loopgain", "twopole", standin_a0=0.5)
+    assert "ugf_hz" not in run.figures
+    assert_no_figure(run, "pm_deg", "the loop gain stays below 0 dB")
+
+
+@pytest.mark.parametrize("a0, rin", [(1e4, math.inf), (3162.3, math.inf), (1e4, 10e3)])
+def test_dcgain_is_loop_gain_at_10_millihertz(request, a0, rin):
+    run = simulate(request, "dcgain", "twopole", standin_a0=a0, standin_rin=min(rin, 1e15))
+    assert run["gain_db"] == pytest.approx(20 * math.log10(abs(twopole_loop(0.01, a0=a0, rin=rin))), abs=0.02)
+
+
+# settling
+
+@pytest.mark.parametrize("rise_na, fall_na", [(22, 44), (44, 22)], ids=["slow_rise_first", "slow_fall_second"])
+def test_settle_takes_the_worse_edge(request, rise_na, fall_na):
+    run = simulate(request, "settle", "slew", standin_rise_na=rise_na, standin_fall_na=fall_na)
+    assert run["t_rise_us"] == pytest.approx(slew_settle_us(rise_na), rel=0.005, abs=1.5)
+    assert run["t_fall_us"] == pytest.approx(slew_settle_us(fall_na), rel=0.005, abs=1.5)
+    assert run["t_settle_us"] == pytest.approx(slew_settle_us(min(rise_na, fall_na)), rel=0.005, abs=1.5)
+
+
+def test_settle_takes_the_last_exit_of_a_ringing_step(request):
+    run = simulate(request, "settle", "twopole", standin_ro=20e3)
+    time_us = np.arange(0, 8110, 0.05)
+    edges = [0, SETTLE["rise_at_us"], SETTLE["rise_at_us"] + 1, 4100, 4101, 8110]
+    inp = np.interp(time_us, edges, [1.1, 1.1, 2.2, 2.2, 1.1, 1.1])
+    follower = twopole_follower(ro=20e3)
+    _, moved, _ = signal.lsim(follower, inp - 1.1, time_us * 1e-6)
+    out = 1.1 * 1e4 / (1 + 1e4) + moved
+    final_high, final_low = np.interp([4100, 8100], time_us, out)
+    rise = last_exit_us(time_us, out, final_high, SETTLE_BAND, 100, 4100) - 100
+    first_entry = time_us[(time_us > 100) & (np.abs(out - final_high) <= SETTLE_BAND)][0] - 100
+    assert rise > 1.5 * first_entry
+    assert run["t_rise_us"] == pytest.approx(rise, rel=0.005, abs=1.5)
+    assert run["t_fall_us"] == pytest.approx(last_exit_us(time_us, out, final_low, SETTLE_BAND, 4100, 8100) - 4100, rel=0.005, abs=1.5)
+
+
+def test_settle_just_inside_and_past_the_quiet_window(request):
+    inside = brentq(lambda slew: slew_settle_us(slew) - (SETTLE_QUIET_US - 50), 1, 100)
+    past = brentq(lambda slew: slew_settle_us(slew) - (SETTLE_QUIET_US + 50), 1, 100)
+    run = simulate(request, "settle", "slew", "_inside", standin_rise_na=inside)
+    assert run["t_settle_us"] == pytest.approx(SETTLE_QUIET_US - 50, rel=0.005)
+    assert_no_figure(simulate(request, "settle", "slew", "_past", standin_rise_na=past), "t_settle_us", "OUT settles too late to prove it")
+
+
+@pytest.mark.parametrize("offset_mv, settles", [(LEVEL_LIMIT_MV - 1, True), (LEVEL_LIMIT_MV + 1, False), (-LEVEL_LIMIT_MV - 1, False)])
+def test_settle_final_level_limit(request, offset_mv, settles):
+    run = simulate(request, "settle", "slew", standin_vos_mv=offset_mv)
+    if settles:
+        assert run["t_settle_us"] == pytest.approx(slew_settle_us(22), rel=0.005, abs=1.5)
+    else:
+        assert_no_figure(run, "t_settle_us", "OUT ends too far from INP")
+
+
+def test_settle_never_settles_with_output_ripple(request):
+    assert_no_figure(simulate(request, "settle", "slew", standin_ripple_mv=50), "t_settle_us", "OUT keeps a 50 mV ripple")
+
+
+def test_settle_output_already_at_the_level_is_refused(request):
+    assert_no_figure(simulate(request, "settle", "early"), "t_settle_us", "OUT never left the band")
+
+
+# operating point, supply rejection, noise
+
+@pytest.mark.parametrize("iq_ua", [1.5, 0.35])
+def test_iq_is_current_drawn_from_vlcd(request, iq_ua):
+    assert simulate(request, "iq", "slew", standin_iq_ua=iq_ua)["iq_ua"] == pytest.approx(iq_ua, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset_mv", [3.7, -5.2])
+def test_offset_is_out_minus_inp(request, offset_mv):
+    assert simulate(request, "offset", "slew", standin_vos_mv=offset_mv, vin=2.2)["vos_mv"] == pytest.approx(offset_mv, abs=1e-3)
+
+
+@pytest.mark.parametrize("coupling", [2, 8])
+def test_psrr_at_1_kilohertz(request, coupling):
+    highpass = 1 / math.sqrt(2)
+    expected = -20 * math.log10(coupling * highpass / (1 + 999))
+    assert simulate(request, "psrr", "psrr", standin_coupling=coupling)["psrr_db"] == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("ohms", [1e6, 4e6])
+def test_noise_is_resistor_thermal_noise_over_the_band(request, ohms):
+    expected = math.sqrt(4 * BOLTZMANN * KELVIN * ohms * (10e3 - 0.1)) * 1e6
+    assert simulate(request, "noise", "noise", standin_noise_ohm=ohms)["vn_uvrms"] == pytest.approx(expected, rel=0.002)
+
+
+# start-up
+
+def coupled_enable_us(couple_pf=10.0, ref_pf=10.0, ref_ohm=10e6, vdd=3.3, ramp_us=STARTUP["ramp_us"]):
+    settled = ref_ohm * couple_pf * 1e-12 * vdd / (ramp_us * 1e-6)
+    tau_us = ref_ohm * (ref_pf + couple_pf) * 1e-12 * 1e6
+    return -tau_us * math.log(1 - 0.5 / settled)
+
+
+def test_startup_with_start_current(request):
+    assert simulate(request, "startup", "startup")["t_start_us"] == pytest.approx(follower_ramp_start_us(100), rel=0.005, abs=2)
+
+
+def test_startup_through_ramp_coupling(request):
+    expected = follower_ramp_start_us(100, enabled_us=coupled_enable_us())
+    assert simulate(request, "startup", "startup", standin_start_na=0, standin_couple_pf=10)["t_start_us"] == pytest.approx(expected, rel=0.005, abs=2)
+
+
+def test_startup_takes_the_last_exit_of_a_ringing_output(request):
+    run = simulate(request, "startup", "twopole", standin_ro=20e3)
+    time_us = np.arange(0, 4110, 0.05)
+    inp = np.interp(time_us, [0, 100, 4110], [0, 1.1, 1.1])
+    _, out, _ = signal.lsim(twopole_follower(ro=20e3), inp, time_us * 1e-6)
+    expected = last_exit_us(time_us, out, inp, 0.011, 100, 4100) - 100
+    assert expected > 50
+    assert run["t_start_us"] == pytest.approx(expected, rel=0.005, abs=1.5)
+
+
+def test_startup_just_inside_and_past_the_quiet_window(request):
+    inside = brentq(lambda tau: follower_ramp_start_us(tau) - (STARTUP_QUIET_US - 50), 100, 2000)
+    past = brentq(lambda tau: follower_ramp_start_us(tau) - (STARTUP_QUIET_US + 50), 100, 2000)
+    run = simulate(request, "startup", "startup", "_inside", standin_tau_us=inside)
+    assert run["t_start_us"] == pytest.approx(STARTUP_QUIET_US - 50, rel=0.005)
+    assert_no_figure(simulate(request, "startup", "startup", "_past", standin_tau_us=past), "t_start_us", "OUT arrives too late")
+
+
+def test_startup_slow_ramp_tracks_with_start_current(request):
+    assert simulate(request, "startup_slow", "startup")["t_start_us"] == pytest.approx(0, abs=STARTUP["ramp_step_us"])
+
+
+def test_startup_slow_ramp_catches_coupling_only_start(request):
+    run = simulate(request, "startup_slow", "startup", standin_start_na=0, standin_couple_pf=10)
+    assert_no_figure(run, "t_start_us", "the reference never starts")
+    assert run["out_err_pct"] == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("offset_mv", [5.5, -12.1])
+def test_startup_slow_error_two_milliseconds_after_full(request, offset_mv):
+    run = simulate(request, "startup_slow", "slew", standin_vos_mv=offset_mv)
+    assert run["out_err_pct"] == pytest.approx(100 * abs(offset_mv) / 1.1e3, abs=0.002)
+    if abs(offset_mv) < 11:
+        assert run["t_start_us"] == pytest.approx(0, abs=STARTUP["ramp_step_us"])
+    else:
+        assert_no_figure(run, "t_start_us", "OUT stays outside 1% of VLCD/3")
+
+
+def test_startup_from_zero_state_with_start_current(request):
+    expected = 100 * math.log(2) + 100 * math.log(100)
+    assert simulate(request, "startup_zero", "startup")["t_start_us"] == pytest.approx(expected, rel=0.005, abs=2)
+
+
+def test_startup_from_zero_state_catches_coupling_only_start(request):
+    run = simulate(request, "startup_zero", "startup", standin_start_na=0, standin_couple_pf=10)
+    assert_no_figure(run, "t_start_us", "the reference stays in its zero-current state")
+
+
+# transient guards
+
+@pytest.mark.parametrize("bench, standin, figure, stop", [
+    ("settle", "slew", "t_settle_us", "2e-3"), ("startup", "startup", "t_start_us", "2e-3"),
+    ("startup_slow", "startup", "t_start_us", "50e-3"), ("startup_zero", "startup", "t_start_us", "2e-3")])
+def test_transient_stopped_early_prints_no_figure(request, bench, standin, figure, stop):
+    run = simulate(request, bench, standin, before_tran=[f"stop when time > {stop}"])
+    assert_no_figure(run, figure, "the transient stopped early")
+    assert any("transient stopped" in line for line in run.errors)
+
+
+@pytest.mark.parametrize("ref_n_v, ref_p_v, held", [(0.32, 3.3, True), (0.34, 3.3, False), (0, 2.98, True), (0, 2.96, False)])
+def test_startup_zero_requires_the_held_state(request, ref_n_v, ref_p_v, held):
+    run = simulate(request, "startup_zero", "driven_reference", standin_ref_n_v=ref_n_v, standin_ref_p_v=ref_p_v)
+    if held:
+        assert run["t_start_us"] == pytest.approx(0, abs=1)
+    else:
+        assert_no_figure(run, "t_start_us", "the reference was not in its zero-current state")
+        assert any("zero-current state" in line for line in run.errors)
