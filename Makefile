@@ -11,7 +11,7 @@ SIZES = sizing/lcdbuf.sizes.toml
 
 all: signoff
 
-layout: build/gds/lcdbuf.gds
+layout: build/gds/lcdbuf.gds build/lef/lcdbuf.lef
 
 # the committed netlist and decks are always written again, so a stale copy can't reach sign-off
 netlist:
@@ -20,7 +20,7 @@ netlist:
 benches:
 	$(PYTHON) -m abbuf.benches
 
-include layout.mk
+include layout.mk va.mk
 
 # closed tap rings and input-pair dummies, the project's own layout check
 ringcheck: layout

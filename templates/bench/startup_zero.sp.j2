@@ -13,6 +13,10 @@ cload out 0 {cload}
 * The reference's gates are held only for the operating point, because a transient without uic releases them at time 0.
 .ic v(xdut.ref_n)=0 v(xdut.ref_p)={vdd}
 
+* The held operating point fails to converge at some corners without a shunt on every node; 1 Tohm draws
+* picoamps against the reference's nanoamps.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 tran {{ max_step_us }}u {{ window_us + 10 }}u 0 {{ max_step_us }}u
