@@ -7,7 +7,7 @@ export PDK = ihp-sg13g2
 
 SIZES = sizing/lcdbuf.sizes.toml
 
-.PHONY: all netlist benches layout ringcheck signoff unit test clean
+.PHONY: all netlist benches layout ringcheck signoff datasheet mc-full unit test clean
 
 all: signoff
 
@@ -26,9 +26,19 @@ include layout.mk va.mk
 ringcheck: layout
 	$(PYTHON) -m abbuf.ringcheck build/gds/lcdbuf.gds --cell lcdbuf --pair-rows 4
 
-# sign-off prints the open and failed items, then its verdict last
+# the open items first, so that sign-off's verdict stays the last line
 signoff: netlist benches layout
+	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 	signoff run -j $(JOBS) signoff/lcdbuf.toml
+
+# the datasheet names the sign-off run it is written from
+datasheet:
+	$(PYTHON) -m abbuf.views datasheet --values build/signoff/lcdbuf/spec/values.csv \
+		--report build/signoff/lcdbuf/report.json --out docs/datasheet.md
+
+# 500 offset samples at tt on the extracted netlist
+mc-full: netlist benches layout
+	signoff sim -j $(JOBS) signoff/lcdbuf.toml offset --samples 500
 
 unit:
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,222 @@
+"""Writes the datasheet of lcdbuf from one signoff run.
+
+The rows and bounds come from the signoff configuration, the measured points from the run's
+spec/values.csv and the verdict, version and sign-off status of each row from its report.json. Each worst
+value is held to the worst figure that report.json recorded for its row, so a values file and a report
+from different runs can't make one datasheet.
+"""
+
+import argparse
+import json
+import math
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from abbuf import spec, worst
+
+NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
+VERDICTS = {
+    "PASS": "PASS (signed off)",
+    "OPEN": "OPEN (not signed off, every failed item is on the pending list)",
+    "PARTIAL": "PARTIAL (not signed off, some checks were left out of the run)",
+    "FAIL": "FAIL (not signed off)",
+}
+
+PORTS = [
+    ("VLCD", "supply", "LCD supply, {supplies}"),
+    ("VSS", "supply", "ground, also the substrate"),
+    ("INP", "input", "level to copy, tested from {low:g} V to {high:g} V"),
+    ("INN", "input", "inverting input, tied to OUT outside the cell"),
+    ("OUT", "output", "buffered level, tested into {lightest} to {heaviest}"),
+]
+
+
+class ViewError(ValueError):
+    pass
+
+
+# report.json
+
+def read_report(path):
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ViewError(f"{path}: file not found") from None
+    except json.JSONDecodeError as error:
+        raise ViewError(f"{path}: not JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise ViewError(f"{path}: not a signoff report")
+    for key in ("verdict", "version"):
+        if not report.get(key):
+            raise ViewError(f"{path}: no {key}")
+    if report["verdict"] not in VERDICTS:
+        raise ViewError(f"{path}: verdict {report['verdict']!r} is not one of {', '.join(VERDICTS)}")
+    return report
+
+
+def run_date(path):
+    # report.json holds no date, so the run is dated by the time signoff wrote the file
+    return datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def signoff_status(report, row):
+    name = row.name
+    items = {item.get("name"): item for item in report.get("checks", {}).get("spec", {}).get("items", [])}
+
+    def state(item):
+        return "open" if "pending" in item else item.get("status", "?")
+
+    if name not in items:
+        return "stretch, gates nothing" if row.stretch else "not judged"
+    text = state(items[name])
+    if f"{name}/schematic" in items:
+        text += f" (schematic: {state(items[name + '/schematic'])})"
+    return text
+
+
+def check_same_run(report, name, pick, report_path):
+    figures = report.get("figures", {})
+    recorded = figures.get(f"spec.{name}", figures.get(f"spec.{name}.schematic"))
+    if recorded is None:
+        return
+    if not math.isclose(recorded, pick.worst.value, rel_tol=1e-6, abs_tol=1e-12):
+        raise ViewError(f"row {name}: the values file's worst is {pick.worst.value:.7g} and {report_path} "
+                        f"recorded {recorded:.7g}, so the two files are not from one run")
+
+
+# datasheet
+
+def figure(value):
+    # four digits, but no exponent on an area or a time of ten thousand or more
+    if 1e4 <= abs(value) < 1e7:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def span(pair):
+    if pair is None:
+        return "no tt point"
+    low, high = pair
+    return figure(low) if figure(low) == figure(high) else f"{figure(low)} to {figure(high)}"
+
+
+def netlist_kinds(netlists):
+    rows = {}
+    for name, kinds in netlists.items():
+        rows.setdefault(" and ".join(sorted(NETLISTS.get(kind, kind) for kind in kinds)), []).append(name)
+    if len(rows) == 1:
+        return f"the {next(iter(rows))} netlist"
+    return ", ".join(f"the {kind} netlist for {', '.join(names)}" for kind, names in sorted(rows.items()))
+
+
+def tested(at, condition):
+    found = []
+    for conditions in at.values():
+        setting = conditions.get(condition, [])
+        found += setting if isinstance(setting, list) else [setting]
+    if not found:
+        raise ViewError(f"no row sets {condition}, so its tested range is unknown")
+    return found
+
+
+def tested_range(at):
+    levels = tested(at, "vin")
+    return min(levels), max(levels)
+
+
+def load_range(at):
+    loads = sorted(tested(at, "cload"), key=lambda load: spec.value(load, "cload"))
+    return tuple(f"{load[:-1]} {load[-1]}F" if load[-1].isalpha() else f"{load} F" for load in (loads[0], loads[-1]))
+
+
+def datasheet(values_path, report_path, config_path, root):
+    config = worst.read_config(config_path, root)
+    values = worst.read_values(values_path)
+    report = read_report(report_path)
+
+    unknown = sorted(set(values.points) - set(config.rows))
+    if unknown:
+        raise ViewError(f"{values_path}: rows {', '.join(unknown)} are not in {config_path}")
+
+    table = ["| Row | Quantity | Bound | Unit | Typical (tt) | Worst | Where | Met | Sign-off |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, row in config.rows.items():
+        about = row.about.replace("|", "\\|")
+        status = signoff_status(report, row)
+        if name not in values.points:
+            table.append(f"| {name} | {about} | {row.bound} | {row.unit} | not measured | not measured |  "
+                         f"| not measured | {status} |")
+            continue
+        found = worst.pick(values.points[name], row.low, row.high, row.statistic, config.corners)
+        check_same_run(report, name, found, report_path)
+        met = ("yes" if found.met else "no") + " (stretch)" * row.stretch
+        table.append(f"| {name} | {about} | {row.bound} | {row.unit} | {span(found.typical)} | "
+                     f"{figure(found.worst.value)} | {found.worst.where} | {met} | {status} |")
+
+    kinds = netlist_kinds(values.netlists)
+    low, high = tested_range(config.at)
+    lightest, heaviest = load_range(config.at)
+    supplies = " or ".join(f"{vdd:g} V" for vdd in sorted(config.supplies))
+    conditions = {"low": low, "high": high, "lightest": lightest, "heaviest": heaviest, "supplies": supplies}
+    statistic_rows = [name for name, row in config.rows.items() if row.statistic == "3sigma"]
+
+    lines = [
+        f"<!-- generated by abbuf.views from {values_path} and {report_path} ({config_path} for the rows); "
+        "edit those, not this file -->",
+        "# lcdbuf",
+        "",
+        "lcdbuf is a micropower rail-to-rail amplifier on IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and rppd) that "
+        "holds one bias level of a segment-LCD driver against the panel capacitance. It is used as a unity-gain "
+        "buffer, with INN tied to OUT outside the cell.",
+        "",
+        "## Ports",
+        "",
+        "| Port | Direction | Meaning |",
+        "|---|---|---|",
+        *(f"| {port} | {direction} | {meaning.format(**conditions)} |" for port, direction, meaning in PORTS),
+        "",
+        "## Performance",
+        "",
+        f"The figures below come from one `signoff run` of {config_path} (signoff {report['version']}), "
+        f"dated {run_date(report_path)}, on {kinds}. Its verdict is {VERDICTS[report['verdict']]}."
+        + (f" The run left out {', '.join(report['not_run'])}." if report.get("not_run") else ""),
+        "",
+        f"The benches hold VLCD at {supplies} and set INP between {low:g} V and {high:g} V, and nothing here "
+        f"is claimed outside that range. The worst value is the one nearest its bound over every corner, level and "
+        f"load that the row was simulated at, and Where names that point. Met compares the worst value with the "
+        f"bound, and Sign-off gives signoff's own status of the row.",
+        "",
+        *table,
+        "",
+    ]
+    if statistic_rows:
+        lines += [f"For {', '.join(statistic_rows)}, each point gives the mean minus and plus three sigma of its "
+                  "mismatch samples. The typical column gives the mean at tt, and the worst column the end of that "
+                  "interval nearest the bound.", ""]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abbuf.views", description="write the views of lcdbuf")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sheet = commands.add_parser("datasheet", help="write docs/datasheet.md from a signoff run")
+    sheet.add_argument("--values", default="build/signoff/lcdbuf/spec/values.csv")
+    sheet.add_argument("--report", default="build/signoff/lcdbuf/report.json")
+    sheet.add_argument("--config", default="signoff/lcdbuf.toml")
+    sheet.add_argument("--out", default="docs/datasheet.md")
+    arguments = parser.parse_args(argv)
+
+    try:
+        text = datasheet(arguments.values, arguments.report, arguments.config, Path.cwd())
+    except (ViewError, worst.WorstError, spec.SpecError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    Path(arguments.out).write_text(text)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
