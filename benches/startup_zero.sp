@@ -15,8 +15,8 @@ cload out 0 {cload}
 * The reference's gates are held only for the operating point, because a transient without uic releases them at time 0.
 .ic v(xdut.ref_n)=0 v(xdut.ref_p)={vdd}
 
-* The held operating point fails to converge at some corners without a shunt on every node; 1 Tohm draws
-* picoamps against the reference's nanoamps.
+* The held operating point fails to converge at tt and the cold corners without a shunt on every node. The shunt
+* slows the start-up about threefold at the hot corners, so the figure errs on the long side.
 .options rshunt=1e12
 
 .control

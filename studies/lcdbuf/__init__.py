@@ -1,0 +1,1 @@
+"""Design studies of the lcdbuf schematic, each runnable from the project root."""

@@ -1,0 +1,1 @@
+"""Decks and ngspice runs shared by the lcdbuf studies."""

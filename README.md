@@ -1,29 +1,35 @@
 # Abbuf
 
-Abbuf turns a specification file into a sized, simulated and laid-out micropower rail-to-rail buffer for the bias levels of multiplexed segment-LCD drivers, on IHP SG13G2 with its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and rppd resistors. The first block is lcdbuf, a unity-gain buffer that holds one level (VLCD/3, VLCD/2 or 2·VLCD/3) against 100 pF to 1 nF on about a microamp.
+Abbuf turns a specification file into a sized, simulated and laid-out micropower rail-to-rail buffer for the bias levels of multiplexed segment-LCD drivers, on IHP SG13G2 with its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and rppd resistors. The first block is lcdbuf, an amplifier that is connected as a unity-gain buffer outside the cell and holds one level (VLCD/3, VLCD/2 or 2·VLCD/3) against 100 pF to 1 nF on about a microamp. docs/datasheet.md gives its figures after extraction, and docs/lcdbuf-budget.md explains the design.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlist, the benches and the layout of lcdbuf from source, then runs `signoff run` on signoff/lcdbuf.toml and prints the verdict and the open items |
-| `make test` | the unit tests (pytest), then the same sign-off run; this is what CI runs |
+| `make` | builds the netlist, the benches and the layout of lcdbuf from source, prints the open items of signoff/pending, then runs `signoff run` on signoff/lcdbuf.toml, whose last line is the verdict |
+| `make test` | the unit tests (pytest), the project's ring-and-dummy check of the layout, then the same sign-off run; this is what CI runs |
 
-Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). The Python packages (jinja2, numpy, scipy, pandas, pytest) install with `python3 -m pip install -e ".[test]"`, which .ci/run does.
+Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest) install with `python3 -m pip install -e ".[test]"`, which .ci/run does before `make test`.
+
+Steps of their own: `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (docs/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` (see `signoff help`). It judges every row of the specification (signoff/lcdbuf.limits.toml, a copy of the locked file) on the extracted layout over all corners and mismatch, and also DRC, LVS, the project's own rows and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, each item on its own row with its reason, and the design is not signed off.
+The project needs the sign-off command `signoff` (see `signoff help`). It judges DRC, LVS, the extraction, the LEF, every row of the specification (signoff/lcdbuf.limits.toml, a copy of the locked file) on the extracted layout over all corners and mismatch, the project's own rows and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, each item on its own row with its reason, and the design is not signed off. Rows starting with abbuf: are parts of the tool or rows that signoff does not gate (a missed stretch row), and rows starting with lcdbias: belong to the bias generator, which is not built yet.
 
-## Layout of the repository
+## Repository
 
 | path | contents |
 |---|---|
 | specs/lcdbuf.toml | the design's own choices (levels, loads, targets); it names the limits file |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| abbuf/ | the Python steps, each runnable alone (`python -m abbuf.netlist`) |
-| sizing/lcdbuf.sizes.toml | the committed sizes |
+| abbuf/ | the Python steps: spec, characterise, lookup, netlist, benches, layout, ringcheck, worst, views, lcd |
+| sizing/lcdbuf.sizes.toml | the committed hand sizes |
 | cells/lcdbuf.spice | the schematic, generated from the sizes |
 | templates/bench/, benches/ | testbench templates and the decks rendered from them |
-| docs/ | the budget, the review table and the run records |
-| tests/ | unit tests, their cases and the planted faults |
+| templates/char/, data/ | characterisation decks, gm/ID tables and the MOS capacitor C-V table |
+| layout/, lef/ | the LEF script and the committed LEF |
+| va/ | the Verilog-A model |
+| studies/lcdbuf/ | the scripts behind the budget's runs |
+| docs/ | the budget, the datasheet, the review table, the CI time record and the bias generator's conditions |
+| tests/ | unit tests, their cases and fixtures, and the planted faults |

@@ -8,10 +8,12 @@ its own cascoded Miller capacitor, and a self-biased reference with a DC start-u
 cell, so the cell's supply current is all of its quiescent current.
 
 Every figure below names the calculation or the run that made it. Runs were made on 2026-12-19 with ngspice 45 on the
-schematic, in folders under build/runs/circuit/ (scripts in that folder: `sweep_op.py`, `sweep_loop.py`,
-`sweep_offset.py`, `run_all.py`, `devop/devop.py`, `cv/cv.py`, `gmid/gmid.py`, `dcdead.py`, with the decks in
-`lib/bench.py`). Every bench ties OUT to INN outside the cell. The loop gain is taken with a probe between OUT and
-INN (voltage and current injection), which we checked on a two-pole stand-in of known gain (folder `tiancheck`).
+schematic, by the scripts in studies/lcdbuf/ with the decks in `studies/lcdbuf/lib/bench.py`. Each script runs from
+the project root (for example `python3 -m studies.lcdbuf.run_all`) and writes its folders and its results_NAME.txt
+under build/runs/circuit/, and the results files quoted here are kept as studies/lcdbuf/results/NAME.txt. Every bench
+ties OUT to INN outside the cell. The loop gain is taken with a probe between OUT and INN (voltage and current
+injection), which we checked on a two-pole stand-in of known gain (run `studies/lcdbuf/tiancheck.py`, folder
+`tiancheck`).
 
 ## How the cell works
 
@@ -27,10 +29,12 @@ INN (voltage and current injection), which we checked on a two-pole stand-in of 
 | compensation | MCCP, MCCN, MCB | MCCP from OUT to fb and MCCN from OUT to gb, with MCB balancing MCCP against supply ripple |
 
 MTB bleeds about 4 nA from the switch node sw. Without it sw has no current at all while the PMOS pair conducts, its
-diode has no conductance at the cold corners, and the operating point did not converge at fs_m40, ss_m40 and sf_m40
-at 1.1 V (folder `dbg`, bisected to that node).
+diode has no conductance at the cold corners, and the operating point falls back to ngspice's transient operating
+point. On the sizes before MTB was added this happened at fs_m40, ss_m40 and sf_m40 at 1.1 V (those runs edited an
+earlier cell and are not kept). With MTB removed from the present cell it happens at ff_m40 and fs_m40 (run
+`studies/lcdbuf/tail_bleed.py`, folder `tail_bleed`).
 
-The switch steers the tail current as follows (run `run_all.py`, folder `op`).
+The switch steers the tail current as follows (run `studies/lcdbuf/run_all.py`, folder `op`).
 
 | corner | INP = 1.1 V | INP = 1.65 V | INP = 2.2 V | VLCD − tail_p, least | tail_n when the NMOS pair conducts, least |
 |---|---|---|---|---|---|
@@ -45,7 +49,7 @@ at ss_m40 and ff_85.
 
 ## Current split
 
-Measured at tt, INP = 1.1 V (run `devop/devop.py`, folder `devop/tt_1.1`).
+Measured at tt, INP = 1.1 V (run `studies/lcdbuf/devop.py`, folder `devop/tt_1.1`).
 
 | branch | current (nA) |
 |---|---|
@@ -64,10 +68,10 @@ the loop equation below), which gives 1.38 µA at tt. The reference current runs
 
 ## Operating points and gm/ID
 
-The choice of inversion level came from single-device sweeps (run `gmid/gmid.py`, W = 1 µm, L = 10 µm and 50 µm, at
-tt, ss_m40 and ff_85). At tt an sg13_hv_nmos reaches gm/ID = 27 at 10 nA per square and an sg13_hv_pmos 23, and
-W/L = 1/50 gives gm/ID = 5.5 (NMOS, 100 nA) and 4.6 (PMOS, 50 nA). The in-circuit values below are from
-`devop/devop.py` at tt.
+The choice of inversion level came from single-device sweeps (run `studies/lcdbuf/gmid.py`, folder `gmid`, W = 1 µm, L
+= 10 µm and 50 µm, at tt, ss_m40 and ff_85). At tt an sg13_hv_nmos reaches gm/ID = 27 at 10 nA per square and an
+sg13_hv_pmos 23, and W/L = 1/50 gives gm/ID = 5.5 (NMOS, 100 nA) and 4.6 (PMOS, 50 nA). The in-circuit values below
+are from `studies/lcdbuf/devop.py` at tt.
 
 | group | W/L (µm) | current (nA) | gm/ID (1/V) | note |
 |---|---|---|---|---|
@@ -84,7 +88,7 @@ W/L = 1/50 gives gm/ID = 5.5 (NMOS, 100 nA) and 4.6 (PMOS, 50 nA). The in-circui
 ## Miller capacitors
 
 An sg13_hv_pmos of 10 µm by 10 µm in its own well was swept from −2 V to +2 V of gate-to-channel bias (run
-`cv/cv.py`, folders `cv/tt`, `cv/ss_m40`, `cv/ff_85`).
+`studies/lcdbuf/cv.py`, folders `cv/tt`, `cv/ss_m40`, `cv/ff_85`).
 
 | gate − channel (V) | tt (fF/µm²) | ss_m40 | ff_85 |
 |---|---|---|---|
@@ -113,35 +117,38 @@ to 7.9 pF. The three capacitors (MCCP, MCCN, MCB) take 2880 µm².
 MCB is there for supply rejection. fb follows VLCD, because vcasp is taken from VLCD and it must be, since fb has to
 sit between xb + 0.1 V and VLCD − 0.35 V at every corner. MCCP then feeds sCc times the supply ripple into branch b.
 MCB puts the same current into branch a, and the bottom mirror cancels it. The rejection at 1 kHz goes from 24.6 dB
-without MCB to 48.1 dB with it at tt, and from 17.4 dB to 40.8 dB at ff_85 (folders `no_balance`, `psrr_noise`). The cancellation is sharp: MCB at 28 µm or 36 µm
-of width gave 46.0 dB and 39.0 dB (folders `bal_*`).
+without MCB to 48.1 dB with it at tt, and from 17.4 dB to 40.8 dB at ff_85 (runs `studies/lcdbuf/balance.py` and
+`studies/lcdbuf/startup_psrr.py`, folders `no_balance`, `psrr_noise`). The cancellation is sharp: MCB at 28 µm or 36
+µm of width gave 46.0 dB and 39.0 dB (run `studies/lcdbuf/balance.py`, folders `bal_*`).
 
 ## Phase margin
 
 The unity-gain frequency is ω_u = gm_in/Cc. The largest gm_in over the tested range is at the cold corners, where the
-reference runs highest. At ss_m40 and 2.2 V each NMOS input device carries 26.4 nA at gm/ID = 36, so
-gm_in = 0.95 µS (folder `devop/ss_m40_2.2`). With Cc = 6.45 pF this gives f_u = 23 kHz (calculation), and the loop
-run gives 20.9 kHz at 1 nF.
+reference runs highest. At ss_m40 and 2.2 V each NMOS input device carries 26.4 nA at gm/ID = 36, so gm_in = 0.95 µS
+(run `studies/lcdbuf/devop.py`, folder `devop/ss_m40_2.2`). With Cc = 6.45 pF this gives f_u = 23 kHz (calculation),
+and the loop run gives 20.9 kHz at 1 nF.
 
 The worst point of the specification grid is fs_m40, 1.65 V, 1 nF, with PM = 59.9° at 17.2 kHz (run
-`sweep_loop.py`, folder `loop`). That is 30.1° of lag beyond the dominant pole, which one equivalent non-dominant
-pole at f2 = 17.2 kHz/tan(30.1°) = 29.7 kHz accounts for. Inside the switch transition (INP between the levels) the
-margin dips further, to 57.3° at ss_m40 and 1.8 V and 59.5° at sf_m40 and 1.7 V (folder `loop`, file
-`results_transition.txt`). Light loads are easier: with 10 pF the least margin is 73.5° (fs_m40, 1.65 V).
+`studies/lcdbuf/sweep_loop.py`, folder `loop`). That is 30.1° of lag beyond the dominant pole, which one equivalent
+non-dominant pole at f2 = 17.2 kHz/tan(30.1°) = 29.7 kHz accounts for. Inside the switch transition (INP between the
+levels) the margin dips further, to 57.3° at ss_m40 and 1.8 V and 59.5° at sf_m40 and 1.7 V (run
+`studies/lcdbuf/sweep_loop.py` with levels from 1.1 V to 2.2 V in 0.1 V steps, folder `loop`, file
+`studies/lcdbuf/results/transition.txt`). Light loads are easier: with 10 pF the least margin is 73.5° (fs_m40, 1.65
+V).
 
 ## Settling
 
 Settling is slowest where the reference current is lowest, which is ff_85 rather than ss_m40. At ff_85 the tail
-carries 20.3 nA and Cc is about 7.7 pF at mid-level, so the slew rate is 2.6 V/ms and a 1.1 V step slews for about
-420 µs. The linear tail adds 4.6/ω_u = 180 µs at f_u = 4 kHz, which gives about 600 µs (calculation). The run gives
-504 µs (folder `settle/ff_85_1n`). At ss_m40 and 2.2 V the same sum is 52.8 nA/6.45 pF = 8.2 V/ms, or 134 µs plus
-35 µs (calculation), and the run gives 138 µs.
+carries 20.3 nA and Cc is about 7.7 pF at mid-level, so the slew rate is 2.6 V/ms and a 1.1 V step slews for about 420
+µs. The linear tail adds 4.6/ω_u = 180 µs at f_u = 4 kHz, which gives about 600 µs (calculation). The run gives 504 µs
+(run `studies/lcdbuf/run_all.py`, folder `settle/ff_85_1n`). At ss_m40 and 2.2 V the same sum is 52.8 nA/6.45 pF = 8.2
+V/ms, or 134 µs plus 35 µs (calculation), and the run gives 138 µs.
 
 ## Offset
 
 Each matched pair contributes √2 · σ_VT · gm_k/gm_in with σ_VT = A_VT/√(WL), A_VT = 7 mV·µm (NMOS) and 4.5 mV·µm
 (PMOS). A series stack counts with its whole W·L, and its gm is taken from the upper device (an upper bound). The gm
-values are from `devop/devop.py` at tt.
+values are from `studies/lcdbuf/devop.py` at tt.
 
 | device pair | W·L (µm²) | σ_VT (mV) | gm_k/gm_in, 1.1 V | contribution, 1.1 V (mV) | gm_k/gm_in, 1.65 V | contribution, 1.65 V (mV) |
 |---|---|---|---|---|---|---|
@@ -152,8 +159,8 @@ values are from `devop/devop.py` at tt.
 | total σ | | | | 1.28 | | 1.27 |
 
 The cascodes, the class-AB pair and the output stage sit behind the summing gain and are left out. With 40 mismatch
-samples at tt (`.lib ... mos_tt_mismatch`, `.option seed=1` to `40`, run `sweep_offset.py`, folder `offset`) we
-measured the following.
+samples at tt (`.lib ... mos_tt_mismatch`, `.option seed=1` to `40`, run `studies/lcdbuf/sweep_offset.py`, folder
+`offset`) we measured the following.
 
 | INP | mean (mV) | σ (mV) | 3σ (mV) | largest sample (mV) |
 |---|---|---|---|---|
@@ -171,37 +178,38 @@ k_n = (14 · 0.5)/(0.5 · 0.5) = 28. In quiescence I_MOP = I_MON = I_q and I_MAB
 
 I_q = k (I_sp² + I_sn²)/I_F.
 
-At tt and 1.1 V, I_sp = 31.7 nA, I_sn = 31.1 nA and I_F = 70.7 nA (`devop/tt_1.1`) give I_q = 781 nA against 830 nA
-measured. At 1.65 V, I_F = 55.7 nA gives 991 nA against 997 nA.
+At tt and 1.1 V, I_sp = 31.7 nA, I_sn = 31.1 nA and I_F = 70.7 nA (run `studies/lcdbuf/devop.py`, folder
+`devop/tt_1.1`) give I_q = 781 nA against 830 nA measured. At 1.65 V, I_F = 55.7 nA gives 991 nA against 997 nA.
 
 The planted fault doubles the W of MABS (group class_ab_source), so I_sp doubles and I_q rises 2.53 times. The
 predicted supply current is then 2.36 µA at 1.1 V and 2.89 µA at 1.65 V (calculation), both over the 2.0 µA iq_typ
-row. Runs with the fault planted (`class_ab_source.w = 1.66`, folder `fault_ab_final`) gave 2.29, 2.61 and 2.66 µA at
-1.1, 1.65 and 2.2 V.
+row. Runs with the fault planted (`class_ab_source.w = 1.66`, run `studies/lcdbuf/faults.py`, folder `fault_ab_final`)
+gave 2.29, 2.61 and 2.66 µA at 1.1, 1.65 and 2.2 V.
 
 ## The planted Miller fault
 
-Halving both capacitors doubles f_u. With f2 held at 29.7 kHz the margin at the worst point becomes
-90° − atan(34.4/29.7) = 41° (calculation). The cascode zero gm_c/Cc moves up as Cc falls, so we expect the run to
-come out lower still. With `miller_cap.w = 16` (folder `fault_miller_final`) every cold corner fails at 1 nF, with
-32.3° to 39.9°, and tt gives 36.7° to 44.2°. At 330 pF the faulted margin is 51.5° to 58.8° at the cold corners, so
-the pm row catches the fault through the 1 nF points only.
+Halving both capacitors doubles f_u. With f2 held at 29.7 kHz the margin at the worst point becomes 90° −
+atan(34.4/29.7) = 41° (calculation). The cascode zero gm_c/Cc moves up as Cc falls, so we expect the run to come out
+lower still. With `miller_cap.w = 16` (run `studies/lcdbuf/faults.py`, folder `fault_miller_final`) every cold corner
+fails at 1 nF, with 32.3° to 39.9°, and tt gives 36.7° to 44.2°. At 330 pF the faulted margin is 51.5° to 58.8° at the
+cold corners, so the pm row catches the fault through the 1 nF points only.
 
 ## Start-up
 
 With ref_p forced, the current ratio of the reference's two branches is above 1 from about 10 pA up to the operating
-point at tt, ss_m40 and ff_85, so the core has no stable low-current state above leakage level (folder `dbg`, decks
-`rl_*.sp`). Below 10 pA at ff_85 leakage takes over and the ratio falls under 1. The growth from such currents is far
-too slow in any case, so the start-up branch keeps MSK on until MSS, a 2:1 mirror of MRN1, outruns
-the chain current (0.9 nA at ss_m40, 6.8 nA at tt, 17 nA at ff_85). In operation su sits at 0.3 mV to 18 mV and MSK
-carries 1.4 pA at most (ff_85, folder `psrr_noise`).
+point at tt, ss_m40 and ff_85, so the core has no stable low-current state above leakage level (run
+`studies/lcdbuf/reference_loop.py`, folder `reference_loop`). Below 10 pA at ff_85 leakage takes over and the ratio
+falls under 1. The growth from such currents is far too slow in any case, so the start-up branch keeps MSK on until
+MSS, a 2:1 mirror of MRN1, outruns the chain current (0.9 nA at ss_m40, 6.8 nA at tt, 17 nA at ff_85). In operation su
+sits at 0.3 mV to 18 mV and MSK carries 1.4 pA at most (ff_85, run `studies/lcdbuf/startup_psrr.py`, folder
+`psrr_noise`).
 
 | check | result | run |
 |---|---|---|
-| DC operating point with ref_n = 0, ref_p = VLCD and OUT = 0 as nodesets | converges to the live state at all nine corners | `dcdead.py`, folder `dcdead` |
-| ref_n held at 0 V and ref_p at VLCD through switches, released at 10 µs | settled to 1% in 96 µs to 253 µs after release | folder `startup_final/*_forced` |
-| VLCD ramp of 100 ms | OUT is within 1% of 1.1 V when VLCD reaches 3.3 V | folder `startup_final/*_100000` |
-| VLCD ramp of 100 µs, INP from a 2 MΩ/1 MΩ divider, 1 nF | 140 µs to 517 µs | `run_all.py`, folder `startup` |
+| DC operating point with ref_n = 0, ref_p = VLCD and OUT = 0 as nodesets | converges to the live state at all nine corners | `studies/lcdbuf/dcdead.py`, folder `dcdead` |
+| ref_n held at 0 V and ref_p at VLCD through switches, released at 10 µs | settled to 1% in 96 µs to 253 µs after release | `studies/lcdbuf/startup_psrr.py`, folder `startup_final/*_forced` |
+| VLCD ramp of 100 ms | OUT is within 1% of 1.1 V when VLCD reaches 3.3 V | `studies/lcdbuf/startup_psrr.py`, folder `startup_final/*_100000` |
+| VLCD ramp of 100 µs, INP from a 2 MΩ/1 MΩ divider, 1 nF | 140 µs to 517 µs | `studies/lcdbuf/run_all.py`, folder `startup` |
 
 On the 100 µs ramp OUT first follows INP and is then pulled low for about 100 µs, because MCB (about 4 pF on fa)
 draws more charging current than the top source gives, which unbalances the mirror. OUT then slews back. This
@@ -209,10 +217,10 @@ doubles the start-up time, but it stays well inside 2000 µs.
 
 ## Measured figures by corner
 
-Schematic, unity gain. Runs `sweep_loop.py` (folder `loop`), `run_all.py` (folders `op`, `settle`, `startup`) and
-the forced and supply-rejection runs in `results_startup_psrr.txt`. The PM columns give the least value over the
-three levels and the loads named. Settling is the worse edge of 1.1 V steps into 1 nF. Supply rejection and noise
-are taken at 1.1 V with 100 pF.
+Schematic, unity gain. Runs `studies/lcdbuf/sweep_loop.py` (folder `loop`), `studies/lcdbuf/run_all.py` (folders `op`,
+`settle`, `startup`) and `studies/lcdbuf/startup_psrr.py` (folders `startup_final`, `psrr_noise`, file
+`studies/lcdbuf/results/startup_psrr.txt`). The PM columns give the least value over the three levels and the loads
+named. Settling is the worse edge of 1.1 V steps into 1 nF. Supply rejection and noise are taken at 1.1 V with 100 pF.
 
 | corner | iq at 1.1 / 1.65 / 2.2 V (µA) | PM, 100 pF to 1 nF (°) | PM, 10 pF (°) | UGF at 1 nF (kHz) | DC gain, least (dB) | settle (µs) | start-up, 100 µs ramp (µs) | start-up, forced (µs) | PSRR at 1 kHz (dB) | noise 0.1 Hz to 10 kHz (µVrms) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -237,17 +245,20 @@ tt, settle 505 µs, dcgain 87.4 dB, startup 515 µs, psrr 40.8 dB and noise 72.4
 
 The startup_zero bench holds ref_n and ref_p with .ic. At tt, ss_m40 and fs_m40 that held operating point did not
 converge (gmin and source stepping failed), ngspice fell back to a transient operating point that no longer held the
-gates, and the bench reported that it could not measure. With `.options rshunt=1e12` added to a copy of the deck,
-the held point converged and t_start_us was 341 µs to 719 µs at all nine corners (folder `zero`). A 1 TΩ shunt on
-almost any single internal net was enough, so the held point is only marginally conditioned and a cell change would
-not make it robust. Our own bench holds the gates through switches instead, and works at every corner.
+gates, and the bench reported that it could not measure. With `.options rshunt=1e12` added to a copy of the deck, the
+held point converged and t_start_us was 341 µs to 719 µs at all nine corners (run `studies/lcdbuf/startup_zero.py`,
+folder `zero`). A 1 TΩ shunt on any single internal net was not enough at tt, but shunts on all 27 internal nets were
+(run `studies/lcdbuf/startup_zero.py nets`, folder `zero/nets`). The shunt is not neutral. At the four hot corners,
+where the held point converges without it, the start-up takes 174 µs to 256 µs without the shunt and 552 µs to
+719 µs with it (`results_zero.txt`), so the project's bench, which keeps the shunt, gives a pessimistic figure. Our
+own bench holds the gates through switches instead, and works at every corner.
 
 ## Sensitivity to wiring capacitance
 
-Adding 300 fF to VSS on a single net at fs_m40, 1.65 V, 1 nF costs 4.5° on xb and 3.5° on yb, and at most 1.4° on
-any other net tried (folder `par1_*`). 100 fF on each of fourteen internal nets together costs about 3.5°, and 300 fF
-on each costs 10° to 12° (folders `par_100f`, `par_300f`). The routes of xb and yb to the output gates should be
-kept short.
+Adding 300 fF to VSS on a single net at fs_m40, 1.65 V, 1 nF costs 4.5° on xb and 3.5° on yb, and at most 1.4° on any
+other net tried (run `studies/lcdbuf/wiring.py`, folders `par1_*`). 100 fF on each of fourteen internal nets together
+costs about 3.5°, and 300 fF on each costs 10° to 12° (run `studies/lcdbuf/wiring.py`, folders `par_100f`,
+`par_300f`). The routes of xb and yb to the output gates should be kept short.
 
 ## Floorplan sketch
 
