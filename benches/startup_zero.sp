@@ -38,7 +38,10 @@ else
     let start_outside = (time ge 0e-6) and (time le 4000e-6) and (abs(v(out) - (v(vlcd)/3)) gt 0.01*v(vlcd)/3)
     let start_exit_us = vecmax(start_outside * time)*1e6
     if start_exit_us gt 3000
-      echo "Error: t_start_us not measured, OUT is outside 1% of VLCD/3 later than 3000 us"
+      * A part that has not started is a measured failure, so its last exit stands as a lower bound past the row's bound.
+      echo "OUT is outside 1% of VLCD/3 later than 3000 us, so the start-up time below is a lower bound"
+      let t_start_us = start_exit_us - 0
+      print t_start_us
     else
       if start_exit_us lt 0
         let t_start_us = 0

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import jinja2
 import numpy as np
@@ -26,6 +27,7 @@ SETTLE = benches.SETTLE
 STARTUP = benches.STARTUP
 SETTLE_BAND = SETTLE["band_fraction"] * (SETTLE["high"] - SETTLE["low"])
 SETTLE_QUIET_US = (1 - SETTLE["quiet_fraction"]) * SETTLE["window_us"]
+SLOW = benches.SETTINGS["startup_slow"]
 STARTUP_QUIET_US = (1 - STARTUP["quiet_fraction"]) * STARTUP["window_us"]
 LEVEL_LIMIT_MV = 1e3 * SETTLE["level_fraction"] * (SETTLE["high"] - SETTLE["low"])
 
@@ -307,7 +309,9 @@ def test_startup_just_inside_and_past_the_quiet_window(request):
     past = brentq(lambda tau: follower_ramp_start_us(tau) - (STARTUP_QUIET_US + 50), 100, 2000)
     run = simulate(request, "startup", "startup", "_inside", standin_tau_us=inside)
     assert run["t_start_us"] == pytest.approx(STARTUP_QUIET_US - 50, rel=0.005)
-    assert_no_figure(simulate(request, "startup", "startup", "_past", standin_tau_us=past), "t_start_us", "OUT arrives too late")
+    late = simulate(request, "startup", "startup", "_past", standin_tau_us=past)
+    assert late["t_start_us"] == pytest.approx(STARTUP_QUIET_US + 50, rel=0.005)
+    assert any("lower bound" in line for line in late.log.splitlines())
 
 
 def test_startup_slow_ramp_tracks_with_start_current(request):
@@ -316,7 +320,7 @@ def test_startup_slow_ramp_tracks_with_start_current(request):
 
 def test_startup_slow_ramp_catches_coupling_only_start(request):
     run = simulate(request, "startup_slow", "startup", standin_start_na=0, standin_couple_pf=10)
-    assert_no_figure(run, "t_start_us", "the reference never starts")
+    assert run["t_start_us"] == pytest.approx(STARTUP["window_us"], abs=SLOW["ramp_step_us"])
     assert run["out_err_pct"] == pytest.approx(100, abs=0.01)
 
 
@@ -327,7 +331,7 @@ def test_startup_slow_error_two_milliseconds_after_full(request, offset_mv):
     if abs(offset_mv) < 11:
         assert run["t_start_us"] == pytest.approx(0, abs=STARTUP["ramp_step_us"])
     else:
-        assert_no_figure(run, "t_start_us", "OUT stays outside 1% of VLCD/3")
+        assert run["t_start_us"] == pytest.approx(STARTUP["window_us"], abs=SLOW["ramp_step_us"])
 
 
 def test_startup_from_zero_state_with_start_current(request):
@@ -337,7 +341,14 @@ def test_startup_from_zero_state_with_start_current(request):
 
 def test_startup_from_zero_state_catches_coupling_only_start(request):
     run = simulate(request, "startup_zero", "startup", standin_start_na=0, standin_couple_pf=10)
-    assert_no_figure(run, "t_start_us", "the reference stays in its zero-current state")
+    assert run["t_start_us"] == pytest.approx(STARTUP["window_us"], abs=STARTUP["max_step_us"])
+
+
+# a part that never starts must print a lower bound past the row's bound, never one inside it
+def test_quiet_window_lies_past_the_startup_bound():
+    limits = tomllib.loads((ROOT / "signoff/lcdbuf.limits.toml").read_text())
+    bound_us = next(row["max"] for row in limits["spec"] if row["name"] == "startup")
+    assert STARTUP_QUIET_US > bound_us
 
 
 # transient guards
