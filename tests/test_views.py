@@ -44,6 +44,8 @@ unit = "mV"
 about = "input offset"
 samples = 40
 statistic = "3sigma"
+corners = ["tt"]
+reason = "mismatch is sampled at the typical corner"
 at = {vin = [1.1, 2.2]}
 
 [[spec]]
@@ -73,6 +75,22 @@ at = {vin = 1.1}
 
 OWN = """
 include = "signoff/case.limits.toml"
+
+[[bench]]
+name = "iq"
+deck = "benches/iq.sp"
+
+[[bench]]
+name = "offset"
+deck = "benches/offset.sp"
+
+[[bench]]
+name = "loopgain"
+deck = "benches/loopgain.sp"
+
+[[bench]]
+name = "noise"
+deck = "benches/noise.sp"
 
 [[spec]]
 name = "pm_light"
@@ -140,6 +158,12 @@ def row_of(text, name):
     return [cell.strip() for cell in lines[0].strip("|").split("|")]
 
 
+def corner_columns(text):
+    section = text.split("## Figures by corner", 1)[1]
+    header = next(line for line in section.splitlines() if line.startswith("| Corner |"))
+    return [cell.strip() for cell in header.strip("|").split("|")]
+
+
 # hand-calculated worst figures
 
 def test_worst_of_max_row(project):
@@ -178,6 +202,78 @@ def test_missing_row_shows_no_number(project):
     cells = row_of(make(project), "area")
     assert cells[4:8] == ["not measured", "not measured", "", "not measured"]
     assert not any(character.isdigit() for cell in cells[4:8] for character in cell)
+
+
+# figures by corner
+
+# iq's worst is the second value at tt and the first at ss_m40, pm's the first at tt and the second at ss_m40
+CORNER_LINES = [
+    "iq,tt vin=1.1,1.2,uA,layout",
+    "iq,tt vin=2.2,1.4,uA,layout",
+    "iq,ss_m40 vin=2.2,3.1,uA,layout",
+    "iq,ss_m40 vin=1.1,2.9,uA,layout",
+    "iq,ff_85 vin=1.1,2.7,uA,layout",
+    "pm,tt cload=1n vin=1.1,58.0,deg,layout",
+    "pm,tt cload=100p vin=1.1,62.0,deg,layout",
+    "pm,ss_m40 cload=100p vin=2.2,55.0,deg,layout",
+    "pm,ss_m40 cload=1n vin=2.2,49.9,deg,layout",
+    "pm,ff_85 cload=1n vin=2.2,60.0,deg,layout",
+    "pm_light,tt cload=10p vin=1.1,70.0,deg,layout",
+    "pm_light,ss_m40 cload=10p vin=1.1,66.0,deg,layout",
+    "pm_light,ff_85 cload=10p vin=2.2,55.0,deg,layout",
+    "noise,tt vin=1.1,46.4,uVrms,layout",
+    "noise,ss_m40 vin=1.1,30.0,uVrms,layout",
+    "noise,ff_85 vin=1.1,100.2,uVrms,layout",
+]
+
+
+def test_corner_columns_are_rows_at_every_corner(project):
+    text = make(project)
+    assert corner_columns(text) == ["Corner", "iq (uA)", "pm (deg)", "noise (uVrms)", "pm_light (deg)"]
+    assert "so offset and area have no column" in text
+    section = text.split("## Figures by corner", 1)[1]
+    corners = [line.split("|")[1].strip() for line in section.splitlines() if line.startswith("| ")]
+    assert corners == ["Corner", "tt", "ss_m40", "ff_85"]
+
+
+@pytest.mark.parametrize("lines", [CORNER_LINES, CORNER_LINES[::-1]])
+def test_worst_at_each_corner_in_both_orders(project, lines):
+    (project / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    text = make(project)
+    assert row_of(text, "tt") == ["tt", "1.4", "58", "46.4", "70"]
+    assert row_of(text, "ss_m40") == ["ss_m40", "3.1", "49.9", "30", "66"]
+    assert row_of(text, "ff_85") == ["ff_85", "2.7", "60", "100.2", "55"]
+
+
+def test_row_missing_at_a_corner_is_not_measured(project):
+    text = make(project)
+    assert row_of(text, "ss_m40") == ["ss_m40", "3.1", "49.9", "not measured", "not measured"]
+    assert row_of(text, "ff_85") == ["ff_85", "2.7", "not measured", "100.2", "55"]
+
+
+def test_row_missing_everywhere_is_not_measured_at_each_corner(project):
+    (project / "values.csv").write_text("\n".join(line for line in VALUES.splitlines()
+                                                  if not line.startswith("noise,")) + "\n")
+    text = make(project)
+    assert [row_of(text, corner)[3] for corner in ("tt", "ss_m40", "ff_85")] == ["not measured"] * 3
+
+
+@pytest.mark.parametrize("text", [VALUES, "row,where,value,unit,netlist\n" + "\n".join(CORNER_LINES) + "\n"])
+def test_corner_worst_matches_overall_worst(project, text):
+    (project / "values.csv").write_text(text)
+    sheet = make(project)
+    columns = corner_columns(sheet)
+    for column, name in enumerate(columns[1:], start=1):
+        name = name.split(" (")[0]
+        overall = row_of(sheet, name)
+        corner = worst.corner_of(overall[6])
+        assert row_of(sheet, corner)[column] == overall[5], name
+
+
+def test_point_at_unknown_corner_fails(project):
+    (project / "values.csv").write_text(VALUES + "iq,nokit_m40 vin=1.1,1.0,uA,layout\n")
+    with pytest.raises(views.ViewError, match="no corner"):
+        make(project)
 
 
 # the run and its claims

@@ -15,7 +15,7 @@ lcdbuf is a micropower rail-to-rail amplifier on IHP SG13G2 (sg13_hv_nmos, sg13_
 
 ## Performance
 
-The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-19 19:36 UTC, on the extracted netlist. Its verdict is FAIL (not signed off).
+The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-19 19:56 UTC, on the extracted netlist. Its verdict is PASS (signed off).
 
 The benches hold VLCD at 3.3 V and set INP between 1.1 V and 2.2 V, and nothing here is claimed outside that range. The worst value is the one nearest its bound over every corner, level and load that the row was simulated at, and Where names that point. Met compares the worst value with the bound, and Sign-off gives signoff's own status of the row.
 
@@ -36,3 +36,19 @@ The benches hold VLCD at 3.3 V and set INP between 1.1 V and 2.2 V, and nothing 
 | startup_zero | from release of the reference's zero-current state at full VLCD to OUT within 1% of VLCD/3, into 1 nF | ≤ 2000 | us | 439.6 | 812 | ff_85 cload=1n | yes | pass |
 
 For offset, each point gives the mean minus and plus three sigma of its mismatch samples. The typical column gives the mean at tt, and the worst column the end of that interval nearest the bound.
+
+## Figures by corner
+
+Each cell is the worst value of its row at one corner, over every level and load that the row was simulated at there, picked as in the performance table (the least value for a min row, the greatest for a max row). The table holds the rows that are simulated at every corner, so iq_typ, offset and area have no column. A cell reads not measured where the run gave no value of the row at that corner.
+
+| Corner | iq (uA) | settle (us) | dcgain (dB) | pm (deg) | startup (us) | psrr (dB) | noise (uVrms) | pm_light (deg) | startup_slow (%) | startup_zero (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.382 | 248.7 | 113.1 | 63.23 | 155.1 | 48.63 | 46.41 | 77.55 | 0.005455 | 439.6 |
+| ss_m40 | 2.122 | 141.9 | 124.3 | 59.67 | 69.87 | 56.13 | 28.02 | 75.06 | 0.0007273 | 436.3 |
+| ss_85 | 1.032 | 334.8 | 99.11 | 63.89 | 317.7 | 43.84 | 65.42 | 79.3 | 0.03027 | 568.1 |
+| ff_m40 | 1.949 | 178.6 | 124 | 62.27 | 83.66 | 54.64 | 29.15 | 75.37 | 0.0009091 | 325.9 |
+| ff_85 | 0.8573 | 521.6 | 87.38 | 64.86 | 434.8 | 40.53 | 72.93 | 80.76 | 0.1179 | 812 |
+| sf_m40 | 2.099 | 153.7 | 124.5 | 60.2 | 71.73 | 55.46 | 27.88 | 73.67 | 0.0006364 | 316.8 |
+| sf_85 | 1.001 | 370.5 | 96.46 | 64.03 | 332.9 | 42.99 | 65.53 | 80.1 | 0.04155 | 615.9 |
+| fs_m40 | 1.99 | 162.6 | 123.6 | 58.95 | 79.7 | 55.41 | 29.09 | 72.93 | 0.001091 | 353.4 |
+| fs_85 | 0.8997 | 427 | 90 | 64.85 | 399.7 | 42.29 | 70.59 | 80.53 | 0.08609 | 678.6 |

@@ -170,6 +170,20 @@ samples at tt (`.lib ... mos_tt_mismatch`, `.option seed=1` to `40`, run `studie
 
 The bottom sinks dominate, as the table predicts. Lengthening them is the cheapest step if the layout costs offset.
 
+After extraction the offset row gives the following (`signoff run signoff/lcdbuf.toml` of 2026-12-19 at commit
+f6a5aa5, spec/values.csv). signoff prints mean − 3σ and mean + 3σ of the 40 samples at each level, so σ is a sixth of
+their distance. The extracted cell numbers its devices afresh, so each seed draws other values than on the schematic,
+and 40 samples leave σ uncertain by about 11%.
+
+| INP | mean (mV) | σ after extraction (mV) | σ by hand (mV) | ratio |
+|---|---|---|---|---|
+| 1.1 V | −0.02 | 1.27 | 1.28 | 0.99 |
+| 1.65 V | 0.14 | 1.32 | 1.27 | 1.04 |
+| 2.2 V | 0.15 | 1.33 | 1.27 (the NMOS pair conducts, as at 1.65 V) | 1.05 |
+
+A missing or doubled term in the hand sum would move the ratio by 25% or more (the sinks alone are 0.85 mV to 1.10 mV of
+it), so the sum holds within the sampling spread.
+
 ## Class-AB loop and the planted class_ab_source fault
 
 In weak inversion the PMOS loop gives I_MOP · I_MABP = k_p · I_sp², with
