@@ -61,33 +61,39 @@ def table_path(device, corner, table_dir=GMID_DIR):
     return path
 
 
-def read_table(path):
-    """Reads a table into {l_um: rows}, each row a tuple in GMID_COLUMNS order."""
-    by_length = {}
+def records(path, columns):
+    """Yields (line number, fields) of each data row of a table whose header must be exactly columns."""
     header_seen = False
     with open(path, newline="") as handle:
         for number, record in enumerate(csv.reader(handle), start=1):
             if not record or record[0].lstrip().startswith("#"):
                 continue
             if not header_seen:
-                if tuple(field.strip() for field in record) != GMID_COLUMNS:
-                    raise TableError(f"{path}:{number}: header {record} is not {list(GMID_COLUMNS)}")
+                if tuple(field.strip() for field in record) != columns:
+                    raise TableError(f"{path}:{number}: header {record} is not {list(columns)}")
                 header_seen = True
                 continue
-            if len(record) != len(GMID_COLUMNS):
-                raise TableError(f"{path}:{number}: {len(record)} fields where {len(GMID_COLUMNS)} are expected")
-            try:
-                values = tuple(float(field) for field in record)
-            except ValueError:
-                raise TableError(f"{path}:{number}: unparsed row {','.join(record)!r}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise TableError(f"{path}:{number}: non-finite value in {','.join(record)!r}")
-            l_um, _, id_a_per_um, gm_id, ft_hz, _ = values
-            if min(l_um, id_a_per_um, gm_id, ft_hz) <= 0:
-                raise TableError(f"{path}:{number}: L, ID/W, gm/ID and fT must be positive in {','.join(record)!r}")
-            by_length.setdefault(l_um, []).append(values)
+            if len(record) != len(columns):
+                raise TableError(f"{path}:{number}: {len(record)} fields where {len(columns)} are expected")
+            yield number, record
     if not header_seen:
         raise TableError(f"{path}: no header line")
+
+
+def read_table(path):
+    """Reads a table into {l_um: rows}, each row a tuple in GMID_COLUMNS order."""
+    by_length = {}
+    for number, record in records(path, GMID_COLUMNS):
+        try:
+            values = tuple(float(field) for field in record)
+        except ValueError:
+            raise TableError(f"{path}:{number}: unparsed row {','.join(record)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{path}:{number}: non-finite value in {','.join(record)!r}")
+        l_um, _, id_a_per_um, gm_id, ft_hz, _ = values
+        if min(l_um, id_a_per_um, gm_id, ft_hz) <= 0:
+            raise TableError(f"{path}:{number}: L, ID/W, gm/ID and fT must be positive in {','.join(record)!r}")
+        by_length.setdefault(l_um, []).append(values)
     if len(by_length) < 2:
         raise TableError(f"{path}: {len(by_length)} lengths, at least 2 are needed")
     return by_length
@@ -193,25 +199,14 @@ def read_moscap(path=MOSCAP_CSV):
     if not path.is_file():
         raise TableError(f"no MOS capacitor table: {path} does not exist")
     sweeps = {}
-    header_seen = False
-    with open(path, newline="") as handle:
-        for number, record in enumerate(csv.reader(handle), start=1):
-            if not record or record[0].lstrip().startswith("#"):
-                continue
-            if not header_seen:
-                if tuple(field.strip() for field in record) != MOSCAP_COLUMNS:
-                    raise TableError(f"{path}:{number}: header {record} is not {list(MOSCAP_COLUMNS)}")
-                header_seen = True
-                continue
-            if len(record) != len(MOSCAP_COLUMNS):
-                raise TableError(f"{path}:{number}: {len(record)} fields where {len(MOSCAP_COLUMNS)} are expected")
-            try:
-                v_channel_v, v_inv_v, c_ff_per_um2 = (float(field) for field in record[2:5])
-            except ValueError:
-                raise TableError(f"{path}:{number}: unparsed row {','.join(record)!r}") from None
-            if not (math.isfinite(v_inv_v) and math.isfinite(c_ff_per_um2) and c_ff_per_um2 > 0):
-                raise TableError(f"{path}:{number}: bad value in {','.join(record)!r}")
-            sweeps.setdefault((record[0], record[1], v_channel_v), []).append((v_inv_v, c_ff_per_um2))
+    for number, record in records(path, MOSCAP_COLUMNS):
+        try:
+            v_channel_v, v_inv_v, c_ff_per_um2 = (float(field) for field in record[2:5])
+        except ValueError:
+            raise TableError(f"{path}:{number}: unparsed row {','.join(record)!r}") from None
+        if not (math.isfinite(v_inv_v) and math.isfinite(c_ff_per_um2) and c_ff_per_um2 > 0):
+            raise TableError(f"{path}:{number}: bad value in {','.join(record)!r}")
+        sweeps.setdefault((record[0], record[1], v_channel_v), []).append((v_inv_v, c_ff_per_um2))
     if not sweeps:
         raise TableError(f"{path}: no C-V rows")
     result = {}

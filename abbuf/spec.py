@@ -41,13 +41,14 @@ def value(text, where):
     return float(match[1]) * SUFFIXES[match[2]]
 
 
-def _read(path):
+def read_toml(path, error=SpecError):
+    """A TOML file's table; a missing or garbled file raises error with the path."""
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise SpecError(f"{path}: file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: {error}") from None
+        raise error(f"{path}: file not found") from None
+    except tomllib.TOMLDecodeError as fault:
+        raise error(f"{path}: {fault}") from None
 
 
 def _key(table, key, path):
@@ -58,7 +59,7 @@ def _key(table, key, path):
 
 def load(path):
     path = Path(path)
-    table = _read(path)
+    table = read_toml(path)
     where = lambda key: f"{path}: {key}"
 
     vlcd = value(_key(table, "vlcd", path), where("vlcd"))
@@ -74,7 +75,7 @@ def load(path):
     targets = {name: value(text, where(f"targets.{name}")) for name, text in _key(table, "targets", path).items()}
 
     limits_path = path.parent / _key(table, "limits", path)
-    limits = _read(limits_path)
+    limits = read_toml(limits_path)
     corners = tuple(corner["name"] for corner in _key(limits, "corner", limits_path))
     rows = {row["name"]: row for row in _key(limits, "spec", limits_path)}
     if "tt" not in corners:

@@ -9,9 +9,10 @@ import argparse
 import csv
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from abbuf import spec
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -117,17 +118,8 @@ def pick(points, low=None, high=None, statistic="worst", corners=()):
 
 # signoff configuration
 
-def _read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise WorstError(f"{path}: file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise WorstError(f"{path}: {error}") from None
-
-
 def _tables(config, root):
-    table = _read_toml(config)
+    table = spec.read_toml(config, WorstError)
     includes = table.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         yield from _tables(root / include, root)
