@@ -297,6 +297,15 @@ devices plus rings, so a 15000 µm² box leaves room for the wiring.
 
 MCCP and MCB should be drawn alike and side by side, because the supply rejection depends on their match.
 
+The layout as drawn by abbuf.layout (make layout, 2026-12-19) differs from this sketch. Its box is 87.9 µm by 163.1 µm
+(14331 µm²). From the top, it holds the VLCD n-well region (the long PMOS sources and mirrors, with MOP in its lowest
+row), the NMOS region in its p+ ring (the NMOS input pair as an ABBA array over two rows with dummies, the sinks, the
+reference and MON), the tail_p n-well with the PMOS input pair as an ABBA array, and the three capacitors, each in a
+well of its own, stacked at the bottom with MCCP lowest, MCB above it and MCCN above both. MCCP and MCB are drawn
+alike (W/L 32/30 in four fingers, each as two instances) in neighbouring wells, and the output devices are not at an
+edge. The bottom third leaves about a
+third of its width empty, which is where area would come from if the cell had to shrink.
+
 ## Open items and weaknesses
 
 - The NMOS cascodes MCNA/MCNB run with only 0.15 V to 0.18 V across them (yb is held at the V_GS of the wide MON,
