@@ -56,7 +56,7 @@ STARTUP = {
 
 SETTINGS = {
     "loopgain": {"f_start": "10m", "f_stop": "100meg", "points_per_decade": 20},
-    "dcgain": {"f_start": "1m", "f_gain": "10m", "f_stop": "10", "points_per_decade": 20},
+    "dcgain": {"f_start": "100n", "f_gain": "1u", "f_check": "10u", "flat_db": 0.5, "f_stop": "10", "points_per_decade": 20},
     "settle": SETTLE,
     "iq": {},
     "offset": {},

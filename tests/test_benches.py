@@ -196,9 +196,19 @@ def test_loopgain_without_crossing_prints_no_margin(request):
 
 
 @pytest.mark.parametrize("a0, rin", [(1e4, math.inf), (3162.3, math.inf), (1e4, 10e3)])
-def test_dcgain_is_loop_gain_at_10_millihertz(request, a0, rin):
+def test_dcgain_is_loop_gain_at_one_microhertz(request, a0, rin):
     run = simulate(request, "dcgain", "twopole", standin_a0=a0, standin_rin=min(rin, 1e15))
-    assert run["gain_db"] == pytest.approx(20 * math.log10(abs(twopole_loop(0.01, a0=a0, rin=rin))), abs=0.02)
+    assert run["gain_db"] == pytest.approx(20 * math.log10(abs(twopole_loop(1e-6, a0=a0, rin=rin))), abs=0.02)
+
+
+# a dominant pole at 20 uHz drops 10 uHz by 0.97 dB and one at 40 uHz by 0.26 dB
+@pytest.mark.parametrize("p1_hz, flat", [(40e-6, True), (20e-6, False)])
+def test_dcgain_refuses_a_reading_above_the_dominant_pole(request, p1_hz, flat):
+    run = simulate(request, "dcgain", "twopole", f"_{p1_hz:g}", standin_p1_hz=p1_hz)
+    if flat:
+        assert run["gain_db"] == pytest.approx(20 * math.log10(abs(twopole_loop(1e-6, p1_hz=p1_hz))), abs=0.02)
+    else:
+        assert_no_figure(run, "gain_db", "the loop gain is not flat at the reading")
 
 
 # settling

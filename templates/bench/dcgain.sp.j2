@@ -12,6 +12,14 @@ xdut vlcd 0 inp inn out {{ cell }}
 set num_threads=1
 {{ loop_gain("ac dec %d %s %s" | format(points_per_decade, f_start, f_stop)) }}
 
-meas ac gain_db find loop_db at={{ f_gain }}
+* The dominant pole lies near a millihertz, so the gain is read far below it and must be flat there.
+meas ac gain_low_db find loop_db at={{ f_gain }}
+meas ac gain_check_db find loop_db at={{ f_check }}
+if abs(gain_low_db - gain_check_db) gt {{ flat_db }}
+  echo "Error: gain_db not measured, the loop gain falls by more than {{ flat_db }} dB from {{ f_gain }}Hz to {{ f_check }}Hz"
+else
+  let gain_db = gain_low_db
+  print gain_db
+end
 .endc
 .end

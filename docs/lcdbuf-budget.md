@@ -248,7 +248,18 @@ named. Settling is the worse edge of 1.1 V steps into 1 nF. Supply rejection and
 | fs_m40 | 1.67 / 1.85 / 1.99 | 59.9 | 73.5 | 17.2 to 19.5 | 124 | 159 | 162 | 110 | 54.5 | 29 |
 | fs_85 | 0.77 / 0.89 / 0.90 | 65.8 | 80.9 | 4.9 to 6.3 | 90 | 413 | 453 | 205 | 42.5 | 70 |
 
-The DC gain is the loop gain at 10 mHz. These are schematic figures, and layout parasitics will lower the margins.
+The DC gain in this table is the loop gain at 10 mHz. These are schematic figures, and layout parasitics will lower the
+margins.
+
+The dominant pole lies near 2 mHz at tt and 5 mHz at ff_85, so 10 mHz reads 14 dB and 6 dB below the DC gain. An
+open-loop DC transfer of the schematic at tt and 1.65 V (INN held at the closed-loop output, INP swept in 1 nV steps,
+tests/test_dcgain_transfer.py) gives a slope of magnitude 134.4 dB against 120.3 dB from the loop gain at 10 mHz. The
+dcgain bench therefore reads the loop gain at 1 µHz and refuses a reading that is not flat to 0.5 dB up to 10 µHz. It
+now gives 134.1 dB at that point. The same transfer shows the open-loop slope negative at tt (about −5e6 V/V). A local
+positive-feedback loop inside the cell has a gain close to one, so its sign changes between corners (the loop gain's
+phase at 1 nHz is −180° at tt and at ff, 27 °C, and 0° at ss 27 °C, tt −40 °C, tt 85 °C and ff_85). The global
+feedback stabilises it, and every unity-gain row holds, but the open-loop cell has more than one DC state. This stands
+in signoff/pending as abbuf:check:open_loop_sign.
 
 ## Cross-check with the project's benches
 

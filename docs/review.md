@@ -6,7 +6,7 @@ Each finding of the design review of the plan (DR1 to DR8) and of the second rev
 
 | finding | covered by | state |
 |---|---|---|
-| DR1 The loop could not be broken | lcdbuf has the ports VLCD VSS INP INN OUT (tests/test_netlist.py holds the order), and every bench closes the loop outside the cell. The loopgain and dcgain benches put the Tian probe between OUT and INN, and tests/test_benches.py checks both against two-pole stand-ins of known margin and gain | covered |
+| DR1 The loop could not be broken | lcdbuf has the ports VLCD VSS INP INN OUT (tests/test_netlist.py holds the order), and every bench closes the loop outside the cell. The loopgain and dcgain benches put the Tian probe between OUT and INN, and tests/test_benches.py checks both against two-pole stand-ins of known margin and gain. tests/test_dcgain_transfer.py compares the dcgain figure of the schematic at tt with an open-loop DC transfer (134.1 dB against 134.4 dB), and lists as a miss that the open-loop slope is negative there | covered |
 | DR2 Both input pairs conduct at 1.1 V | the tail switch MSW steers the tail current between the pairs. tests/test_operating_point.py runs the schematic at ss_m40 and ff_85 with INP at 1.1, 1.65 and 2.2 V, prints both tail voltages and pair currents, and holds which pair conducts and its tail headroom. The pm rows are judged at all three levels and nine corners after extraction | covered |
 | DR3 The MOS Miller capacitors shrink when cold | data/moscap_cv.csv (python -m abbuf.characterise --moscap) reproduces the plan's C-V figures at tt and ss_m40 (tests/test_characterise.py). The budget chose PMOS capacitors in accumulation from that sweep, and tests/test_miller_cv.py holds the total Cc at ss_m40, at the node voltages the sizing gives, to the budget's 6.4 pF | covered |
 | DR4 The class-AB fault named no device | the fault doubles class_ab_source (MABS, the current source of the PMOS-side diode stack). The budget predicts 2.36 µA to 2.89 µA from the translinear loop, and the [[fault]] class_ab_doubled must fail spec:iq_typ | covered by the sign-off fault run |
