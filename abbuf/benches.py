@@ -53,6 +53,17 @@ STARTUP = {
     "quiet_fraction": 0.25,
     "divider_ohm": 100e3,
 }
+STEP = {
+    "cload": "10p",
+    "step_mv": 20,
+    "rise_at_us": 50,
+    "edge_us": 0.1,
+    "window_us": 1000,
+    "max_step_us": 0.2,
+    "level_mv": 2,
+    "motion_fraction": 0.01,
+    "quiet_fraction": 0.25,
+}
 
 SETTINGS = {
     "loopgain": {"f_start": "10m", "f_stop": "100meg", "points_per_decade": 20},
@@ -65,6 +76,7 @@ SETTINGS = {
     "startup": STARTUP,
     "startup_slow": STARTUP | {"ramp_us": 100000, "ramp_step_us": 10, "check_after_us": 2000},
     "startup_zero": STARTUP,
+    "step": STEP,
 }
 
 

@@ -25,6 +25,7 @@ KELVIN = 273.15 + 27
 
 SETTLE = benches.SETTLE
 STARTUP = benches.STARTUP
+STEP = benches.STEP
 SETTLE_BAND = SETTLE["band_fraction"] * (SETTLE["high"] - SETTLE["low"])
 SETTLE_QUIET_US = (1 - SETTLE["quiet_fraction"]) * SETTLE["window_us"]
 SLOW = benches.SETTINGS["startup_slow"]
@@ -115,9 +116,10 @@ def follower_ramp_start_us(tau_us, enabled_us=0.0, vdd=3.3, ramp_us=STARTUP["ram
 
 # rendering
 
-DECKS = ["dcgain", "iq", "loopgain", "noise", "offset", "psrr", "settle", "startup", "startup_slow", "startup_zero"]
+DECKS = ["dcgain", "iq", "loopgain", "noise", "offset", "psrr", "settle", "startup", "startup_slow", "startup_zero", "step"]
 USES = {"loopgain": ["vin", "cload"], "dcgain": ["vin"], "settle": ["cload"], "iq": ["vin"], "offset": ["vin"],
-        "psrr": ["vin"], "noise": ["vin"], "startup": ["cload"], "startup_slow": ["cload"], "startup_zero": ["cload"]}
+        "psrr": ["vin"], "noise": ["vin"], "startup": ["cload"], "startup_slow": ["cload"], "startup_zero": ["cload"],
+        "step": ["vin", "cload"]}
 
 
 def test_every_template_renders_a_deck_with_title_and_origin(tmp_path):
@@ -361,11 +363,117 @@ def test_quiet_window_lies_past_the_startup_bound():
     assert STARTUP_QUIET_US > bound_us
 
 
+# small-step overshoot at light load
+
+STEP_V = STEP["step_mv"] * 1e-3
+STEP_FALL_AT_US = STEP["rise_at_us"] + STEP["window_us"]
+STEP_END_US = STEP_FALL_AT_US + STEP["window_us"]
+
+
+def step_follower_out(ro, a0=1e4, p1_hz=1.0, vin=1.65, cload=10e-12):
+    """OUT of the two-pole follower for the bench's pulse, with the time axis in us and the pulse on INP."""
+    time_us = np.arange(0, STEP_END_US + 10, 0.05)
+    rise_at, edge = STEP["rise_at_us"], STEP["edge_us"]
+    edges = [0, rise_at, rise_at + edge, STEP_FALL_AT_US, STEP_FALL_AT_US + edge, STEP_END_US + 10]
+    inp = np.interp(time_us, edges, [0, 0, STEP_V, STEP_V, 0, 0])
+    _, moved, _ = signal.lsim(twopole_follower(a0, p1_hz, ro, cload), inp, time_us * 1e-6)
+    return time_us, vin * a0 / (1 + a0) + moved, vin + inp
+
+
+def step_overshoot_pct(ro, **follower):
+    """Rise and fall overshoot of the two-pole follower, each against its window's final level."""
+    time_us, out, _ = step_follower_out(ro, **follower)
+    rising = (time_us >= STEP["rise_at_us"]) & (time_us <= STEP_FALL_AT_US)
+    falling = (time_us >= STEP_FALL_AT_US) & (time_us <= STEP_END_US)
+    final_high, final_low = np.interp([STEP_FALL_AT_US, STEP_END_US], time_us, out)
+    return 100 * (out[rising].max() - final_high) / STEP_V, 100 * (final_low - out[falling].min()) / STEP_V
+
+
+def first_order_motion_pct(tau_us):
+    """Share of the step that a first-order follower still moves over the last quarter of its window."""
+    quiet_us = (1 - STEP["quiet_fraction"]) * STEP["window_us"]
+    return 100 * (math.exp(-quiet_us / tau_us) - math.exp(-STEP["window_us"] / tau_us))
+
+
+@pytest.mark.parametrize("ro, vin", [(850e3, 1.65), (2.5e6, 1.1), (2.5e6, 2.2)])
+def test_step_overshoot_matches_two_pole_follower(request, ro, vin):
+    rise, fall = step_overshoot_pct(ro, vin=vin)
+    assert 4 < rise < 6 or 24 < rise < 27
+    run = simulate(request, "step", "twopole", standin_ro=ro, vin=vin)
+    assert run["overshoot_rise_pct"] == pytest.approx(rise, abs=0.5)
+    assert run["overshoot_fall_pct"] == pytest.approx(fall, abs=0.5)
+    assert run["overshoot_pct"] == pytest.approx(max(rise, fall), abs=0.5)
+
+
+def test_step_overdamped_follower_has_no_overshoot(request):
+    rise, fall = step_overshoot_pct(100e3)
+    assert max(rise, fall) < 0.01
+    assert simulate(request, "step", "twopole", standin_ro=100e3)["overshoot_pct"] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("source_ohm, sink_ohm", [(2.5e6, 850e3), (850e3, 2.5e6)], ids=["rise_worse", "fall_worse"])
+def test_step_takes_the_worse_edge(request, source_ohm, sink_ohm):
+    rise, _ = step_overshoot_pct(source_ohm)
+    _, fall = step_overshoot_pct(sink_ohm)
+    run = simulate(request, "step", "split_output", standin_source_ohm=source_ohm, standin_sink_ohm=sink_ohm)
+    assert run["overshoot_rise_pct"] == pytest.approx(rise, abs=0.5)
+    assert run["overshoot_fall_pct"] == pytest.approx(fall, abs=0.5)
+    assert abs(run["overshoot_rise_pct"] - run["overshoot_fall_pct"]) > 15
+    assert run["overshoot_pct"] == pytest.approx(max(rise, fall), abs=0.5)
+
+
+# Both rings are near 10 kHz. With a0 = 1e6 and p2 at 100 Hz (damping 0.005) OUT is still far from INP at the end of
+# the rise window. With a0 = 1.22e5 and p2 at 820 Hz (damping 0.04) it has decayed to within the 2 mV level limit
+# there, so only the motion over the last quarter catches it.
+@pytest.mark.parametrize("a0, p2_hz, check", [(1e6, 100, "from INP"), (1.22e5, 820, "still moves")], ids=["past_the_level", "inside_the_level"])
+def test_step_still_ringing_prints_no_figure(request, a0, p2_hz, check):
+    ro = 1 / (2 * math.pi * p2_hz * 10e-12)
+    time_us, out, inp = step_follower_out(ro, a0=a0)
+    at_end = np.isclose(time_us, STEP_FALL_AT_US)
+    tail = (time_us >= STEP_FALL_AT_US - STEP["quiet_fraction"] * STEP["window_us"]) & (time_us <= STEP_FALL_AT_US)
+    ends_inside = abs(out[at_end] - inp[at_end])[0] < STEP["level_mv"] * 1e-3
+    assert ends_inside == (check == "still moves")
+    assert np.ptp(out[tail]) > 5 * STEP["motion_fraction"] * STEP_V
+    run = simulate(request, "step", "twopole", standin_a0=a0, standin_ro=ro)
+    assert_no_figure(run, "overshoot_pct", "OUT still rings at the end of the windows")
+    assert "overshoot_rise_pct" not in run.figures and "overshoot_fall_pct" not in run.figures
+    assert any(check in line for line in run.errors)
+
+
+def test_step_missing_setting_fails_to_render(monkeypatch):
+    monkeypatch.setitem(benches.SETTINGS, "step", {key: value for key, value in STEP.items() if key != "step_mv"})
+    with pytest.raises(jinja2.UndefinedError, match="step_mv"):
+        benches.render("step")
+
+
+@pytest.mark.parametrize("motion_pct, quiet", [(0.9, True), (1.1, False)])
+def test_step_motion_limit_over_the_last_quarter(request, motion_pct, quiet):
+    tau_us = brentq(lambda tau: first_order_motion_pct(tau) - motion_pct, 50, 500)
+    run = simulate(request, "step", "slew", f"_{motion_pct:g}", standin_c_pf=tau_us)
+    if quiet:
+        assert run["overshoot_pct"] == pytest.approx(0, abs=0.1)
+    else:
+        assert_no_figure(run, "overshoot_pct", "OUT still moves over the last quarter of a window")
+        assert any("still moves" in line for line in run.errors)
+
+
+@pytest.mark.parametrize("offset_mv, ends_at_input", [(STEP["level_mv"] - 0.1, True), (STEP["level_mv"] + 0.1, False),
+                                                      (-STEP["level_mv"] - 0.1, False)])
+def test_step_final_level_limit(request, offset_mv, ends_at_input):
+    run = simulate(request, "step", "slew", standin_vos_mv=offset_mv)
+    if ends_at_input:
+        assert run["overshoot_pct"] == pytest.approx(0, abs=0.1)
+    else:
+        assert_no_figure(run, "overshoot_pct", "OUT ends too far from INP")
+        assert any("from INP" in line for line in run.errors)
+
+
 # transient guards
 
 @pytest.mark.parametrize("bench, standin, figure, stop", [
     ("settle", "slew", "t_settle_us", "2e-3"), ("startup", "startup", "t_start_us", "2e-3"),
-    ("startup_slow", "startup", "t_start_us", "50e-3"), ("startup_zero", "startup", "t_start_us", "2e-3")])
+    ("startup_slow", "startup", "t_start_us", "50e-3"), ("startup_zero", "startup", "t_start_us", "2e-3"),
+    ("step", "twopole", "overshoot_pct", "1e-3")])
 def test_transient_stopped_early_prints_no_figure(request, bench, standin, figure, stop):
     run = simulate(request, bench, standin, before_tran=[f"stop when time > {stop}"])
     assert_no_figure(run, figure, "the transient stopped early")

@@ -19,6 +19,6 @@ Each finding of the design review of the plan (DR1 to DR8) and of the second rev
 
 | case | covered by | state |
 |---|---|---|
-| 1 Panel switches leave a buffer with almost no load | the project row pm_light (signoff/lcdbuf.toml) judges the phase margin at 10 pF at all nine corners and three levels after extraction, beside the 100 pF to 1 nF rows | fixed |
+| 1 Panel switches leave a buffer with almost no load | the project rows pm_light (phase margin, loopgain bench) and ring_light (overshoot of a 20 mV step, step bench) judge the buffer at 10 pF at all nine corners and three levels after extraction, beside the 100 pF to 1 nF rows. tests/test_benches.py checks the step bench's overshoot against hand calculations on two-pole stand-ins, and that a ringing loop gets no figure | fixed |
 | 2 Start-up is proved only on a fast ramp | the start-up branch (MSC1 to MSC3, MSS, MSK) conducts until the reference's own mirror outruns it, so it works at DC. The project rows startup_slow (100 ms ramp) and startup_zero (reference gates held at their zero-current state, then released at full VLCD) run at all nine corners | fixed |
 | 3 Frame rate and panel load are not set | docs/lcdbias.md states the highest frame rate (64 Hz), the inversion scheme and the panel model for the system benches. lcdbias is not built yet, so the case stands in signoff/pending as lcdbias:step:panel_conditions | not built yet |
