@@ -261,6 +261,18 @@ phase at 1 nHz is −180° at tt and at ff, 27 °C, and 0° at ss 27 °C, tt −
 feedback stabilises it, and every unity-gain row holds, but the open-loop cell has more than one DC state. This stands
 in signoff/pending as abbuf:check:open_loop_sign.
 
+The loop is MABN's substrate current. MABN has 1.85 V to 2.42 V across it (xb sits near VLCD − V_SG(MOP) and yb at
+V_GS(MON)), and its drain-to-bulk current from impact ionisation is about 2e-4 of its drain current at 2.1 V, doubling
+every 0.1 V. When xb and yb rise together the class-AB split moves current from MABN to MABP, the substrate current
+drawn from xb falls, and that acts as a negative conductance (−2.3e-10 S at tt) against the +1.2e-10 S that the rest
+of the node gives. The local loop gain, from the node conductance matrix at 1 nHz with and without the bulk-current
+slopes, is 1.58 at tt and 1.65 V and reaches 1.93 at ff_m40 and 2.2 V, against 0.1 to 0.7 at the hot corners and
+at 1.1 V, where the PMOS pair's drain conductance loads gb. A longer MABN at the same W/L does not help. Moving the
+quiescent split so that MABN carries about 10% of the branch current (class_ab_p 3.6/2, class_ab_n 0.5/5) brings the
+loop gain under 0.5 at every corner and level, but a second 0 dB crossing near 1.1 MHz then fails pm_light at
+fs_m40. A cascode on MABN's drain, which acts on the voltage itself, is the change still to try. These runs were
+made in a copy of the project with the scripts iiloop.py and variant.py, which are not committed.
+
 ## Cross-check with the project's benches
 
 `signoff sim signoff/lcdbuf.toml BENCH --schematic --corner C` on 2026-12-19 gave the same figures as our own decks:
