@@ -15,7 +15,7 @@ lcdbuf is a micropower rail-to-rail amplifier on IHP SG13G2 (sg13_hv_nmos, sg13_
 
 ## Performance
 
-The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-19 19:56 UTC, on the extracted netlist. Its verdict is PASS (signed off).
+The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-19 20:51 UTC, on the extracted netlist. Its verdict is PASS (signed off).
 
 The benches hold VLCD at 3.3 V and set INP between 1.1 V and 2.2 V, and nothing here is claimed outside that range. The worst value is the one nearest its bound over every corner, level and load that the row was simulated at, and Where names that point. Met compares the worst value with the bound, and Sign-off gives signoff's own status of the row.
 
@@ -25,13 +25,14 @@ The benches hold VLCD at 3.3 V and set INP between 1.1 V and 2.2 V, and nothing 
 | iq | quiescent supply current, every corner | ≤ 3.5 | uA | 1.176 to 1.382 | 2.122 | ss_m40 vin=2.2 | yes | pass |
 | settle | 1% settling of a 1.1 V step between 1.1 V and 2.2 V on INP, unity-gain connection, worse edge, into 1 nF | ≤ 1000 | us | 248.7 | 521.6 | ff_85 cload=1n | yes | pass |
 | offset | input offset, mean and 3 sigma of 40 fixed-seed mismatch samples | ≥ -11, ≤ 11 | mV | -0.01516 to 0.1481 | 4.132 | tt vin=2.2, 3sigma of 40 samples | yes | pass |
-| dcgain | open-loop DC gain | ≥ 70 | dB | 113.1 to 121 | 87.38 | ff_85 vin=1.1 | yes | pass |
+| dcgain | open-loop DC gain | ≥ 70 | dB | 114.1 to 134.1 | 87.39 | ff_85 vin=1.1 | yes | pass |
 | pm | phase margin of the unity-gain loop, Tian probe | ≥ 50 | deg | 63.23 to 79.62 | 58.95 | fs_m40 cload=1n vin=1.65 | yes | pass |
 | startup | from VLCD reaching 3.3 V (0 to 3.3 V in 100 us) to OUT within 1% of VLCD/3 (INP from a divider, unity-gain connection), into 1 nF | ≤ 2000 | us | 155.1 | 434.8 | ff_85 cload=1n | yes | pass |
 | area | bounding box of the laid-out buffer | ≤ 15000 | um2 | 14331 | 14331 | the bounding box of lcdbuf | yes | pass |
 | psrr | supply rejection at 1 kHz | ≥ 50 | dB | 48.63 | 40.53 | ff_85 vin=1.1 | no (stretch) | stretch, gates nothing |
 | noise | output noise from 0.1 Hz to 10 kHz | ≤ 100 | uVrms | 46.41 | 72.93 | ff_85 vin=1.1 | yes (stretch) | stretch, gates nothing |
 | pm_light | phase margin with only wiring and open switches on OUT, when the panel pattern releases the buffer | ≥ 45 | deg | 77.55 to 80.9 | 72.93 | fs_m40 cload=10p vin=1.65 | yes | pass |
+| ring_light | overshoot of a 20 mV step with only wiring and open switches on OUT, worse edge; a two-pole loop at 45 deg of margin gives about 23% | ≤ 25 | % | 0 | 1.645 | fs_m40 cload=10p vin=1.65 | yes | pass |
 | startup_slow | error of OUT against VLCD/3, 2 ms after VLCD reaches 3.3 V on a 100 ms ramp, into 1 nF | ≤ 1 | % | 0.005455 | 0.1179 | ff_85 cload=1n | yes | pass |
 | startup_zero | from release of the reference's zero-current state at full VLCD to OUT within 1% of VLCD/3, into 1 nF | ≤ 2000 | us | 439.6 | 812 | ff_85 cload=1n | yes | pass |
 
@@ -41,14 +42,14 @@ For offset, each point gives the mean minus and plus three sigma of its mismatch
 
 Each cell is the worst value of its row at one corner, over every level and load that the row was simulated at there, picked as in the performance table (the least value for a min row, the greatest for a max row). The table holds the rows that are simulated at every corner, so iq_typ, offset and area have no column. A cell reads not measured where the run gave no value of the row at that corner.
 
-| Corner | iq (uA) | settle (us) | dcgain (dB) | pm (deg) | startup (us) | psrr (dB) | noise (uVrms) | pm_light (deg) | startup_slow (%) | startup_zero (us) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.382 | 248.7 | 113.1 | 63.23 | 155.1 | 48.63 | 46.41 | 77.55 | 0.005455 | 439.6 |
-| ss_m40 | 2.122 | 141.9 | 124.3 | 59.67 | 69.87 | 56.13 | 28.02 | 75.06 | 0.0007273 | 436.3 |
-| ss_85 | 1.032 | 334.8 | 99.11 | 63.89 | 317.7 | 43.84 | 65.42 | 79.3 | 0.03027 | 568.1 |
-| ff_m40 | 1.949 | 178.6 | 124 | 62.27 | 83.66 | 54.64 | 29.15 | 75.37 | 0.0009091 | 325.9 |
-| ff_85 | 0.8573 | 521.6 | 87.38 | 64.86 | 434.8 | 40.53 | 72.93 | 80.76 | 0.1179 | 812 |
-| sf_m40 | 2.099 | 153.7 | 124.5 | 60.2 | 71.73 | 55.46 | 27.88 | 73.67 | 0.0006364 | 316.8 |
-| sf_85 | 1.001 | 370.5 | 96.46 | 64.03 | 332.9 | 42.99 | 65.53 | 80.1 | 0.04155 | 615.9 |
-| fs_m40 | 1.99 | 162.6 | 123.6 | 58.95 | 79.7 | 55.41 | 29.09 | 72.93 | 0.001091 | 353.4 |
-| fs_85 | 0.8997 | 427 | 90 | 64.85 | 399.7 | 42.29 | 70.59 | 80.53 | 0.08609 | 678.6 |
+| Corner | iq (uA) | settle (us) | dcgain (dB) | pm (deg) | startup (us) | psrr (dB) | noise (uVrms) | pm_light (deg) | ring_light (%) | startup_slow (%) | startup_zero (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.382 | 248.7 | 114.1 | 63.23 | 155.1 | 48.63 | 46.41 | 77.55 | 0 | 0.005455 | 439.6 |
+| ss_m40 | 2.122 | 141.9 | 131.1 | 59.67 | 69.87 | 56.13 | 28.02 | 75.06 | 0.125 | 0.0007273 | 436.3 |
+| ss_85 | 1.032 | 334.8 | 99.2 | 63.89 | 317.7 | 43.84 | 65.42 | 79.3 | 0 | 0.03027 | 568.1 |
+| ff_m40 | 1.949 | 178.6 | 131.5 | 62.27 | 83.66 | 54.64 | 29.15 | 75.37 | 0.685 | 0.0009091 | 325.9 |
+| ff_85 | 0.8573 | 521.6 | 87.39 | 64.86 | 434.8 | 40.53 | 72.93 | 80.76 | 0 | 0.1179 | 812 |
+| sf_m40 | 2.099 | 153.7 | 134.2 | 60.2 | 71.73 | 55.46 | 27.88 | 73.67 | 0.73 | 0.0006364 | 316.8 |
+| sf_85 | 1.001 | 370.5 | 96.52 | 64.03 | 332.9 | 42.99 | 65.53 | 80.1 | 0 | 0.04155 | 615.9 |
+| fs_m40 | 1.99 | 162.6 | 128.4 | 58.95 | 79.7 | 55.41 | 29.09 | 72.93 | 1.645 | 0.001091 | 353.4 |
+| fs_85 | 0.8997 | 427 | 90.01 | 64.85 | 399.7 | 42.29 | 70.59 | 80.53 | 0 | 0.08609 | 678.6 |
