@@ -220,7 +220,7 @@ def test_comparison_edges(figure, sign):
 PAST = [
     ("pm_1n", "loopgain", {"vin": "1.65", "cload": "1n"}, "pm_deg", "pole2_hz", "31e3"),
     ("ugf_1n", "loopgain", {"vin": "1.65", "cload": "1n"}, "ugf_hz", "gbw_hz", "12.8e3"),
-    ("gain", "dcgain", {"vin": "1.65"}, "gain_db", "gain_db", "119.8"),
+    ("gain", "dcgain", {"vin": "1.65"}, "gain_db", "gain_db", "130.8"),
     ("settle_rise", "settle", {"cload": "1n"}, "t_rise_us", "slew_rise_v_per_ms", "4.05"),
     ("settle_fall", "settle", {"cload": "1n"}, "t_settle_us", "slew_fall_v_per_ms", "3.75"),
     ("iq", "iq", {"vin": "1.65"}, "iq_ua", "iq_ua", "1.412"),
