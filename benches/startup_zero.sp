@@ -37,19 +37,16 @@ else
     * last exit from 1% of VLCD/3 after VLCD is at full value
     let start_outside = (time ge 0e-6) and (time le 4000e-6) and (abs(v(out) - (v(vlcd)/3)) gt 0.01*v(vlcd)/3)
     let start_exit_us = vecmax(start_outside * time)*1e6
+    * A part that has not started is a measured failure, so its last exit stands as a lower bound past the row's bound.
     if start_exit_us gt 3000
-      * A part that has not started is a measured failure, so its last exit stands as a lower bound past the row's bound.
       echo "OUT is outside 1% of VLCD/3 later than 3000 us, so the start-up time below is a lower bound"
-      let t_start_us = start_exit_us - 0
-      print t_start_us
-    else
-      if start_exit_us lt 0
-        let t_start_us = 0
-      else
-        let t_start_us = start_exit_us - 0
-      end
-      print t_start_us
     end
+    if start_exit_us lt 0
+      let t_start_us = 0
+    else
+      let t_start_us = start_exit_us - 0
+    end
+    print t_start_us
   end
 end
 .endc

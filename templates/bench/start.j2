@@ -5,18 +5,15 @@
 else
   * last exit from 1% of VLCD/3 after VLCD is at full value
   {{ last_exit("start", "v(vlcd)/3", "%g*v(vlcd)/3" | format(band_fraction), full_us, end_us) | indent(2) }}
+  * A part that has not started is a measured failure, so its last exit stands as a lower bound past the row's bound.
   if start_exit_us gt {{ quiet_us }}
-    * A part that has not started is a measured failure, so its last exit stands as a lower bound past the row's bound.
     echo "OUT is outside 1% of VLCD/3 later than {{ quiet_us }} us, so the start-up time below is a lower bound"
-    let t_start_us = start_exit_us - {{ full_us }}
-    print t_start_us
-  else
-    if start_exit_us lt {{ full_us }}
-      let t_start_us = 0
-    else
-      let t_start_us = start_exit_us - {{ full_us }}
-    end
-    print t_start_us
   end
+  if start_exit_us lt {{ full_us }}
+    let t_start_us = 0
+  else
+    let t_start_us = start_exit_us - {{ full_us }}
+  end
+  print t_start_us
 end
 {%- endmacro %}
