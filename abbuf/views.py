@@ -92,7 +92,7 @@ def check_same_run(report, name, pick, report_path):
 def corner_rows(config, config_path, root):
     """Rows whose figure comes from a bench that runs at every corner, in the configuration's order."""
     benches, entries = set(), []
-    for _, table in worst._tables(Path(config_path), Path(root)):
+    for _, table in worst.config_tables(Path(config_path), Path(root)):
         benches |= {bench.get("name") for bench in table.get("bench", []) if "no_corners" not in bench}
         entries += table.get("spec", [])
     every = set(config.corners)

@@ -118,11 +118,12 @@ def pick(points, low=None, high=None, statistic="worst", corners=()):
 
 # signoff configuration
 
-def _tables(config, root):
+def config_tables(config, root):
+    """Each file of a signoff configuration with its table, the included ones first."""
     table = spec.read_toml(config, WorstError)
     includes = table.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        yield from _tables(root / include, root)
+        yield from config_tables(root / include, root)
     yield config, table
 
 
@@ -139,7 +140,7 @@ def read_config(config, root=None):
     config = Path(config)
     root = Path(root) if root else Path.cwd()
     rows, corners, supplies, at = {}, [], set(), {}
-    for path, table in _tables(config, root):
+    for path, table in config_tables(config, root):
         for corner in table.get("corner", []):
             corners.append(corner["name"])
             supplies.add(corner["vdd"])
