@@ -34,7 +34,7 @@ signoff: netlist benches layout
 # the datasheet names the sign-off run it is written from
 datasheet:
 	$(PYTHON) -m abbuf.views datasheet --values build/signoff/lcdbuf/spec/values.csv \
-		--report build/signoff/lcdbuf/report.json --out docs/datasheet.md
+		--report build/signoff/lcdbuf/report.json --out doc/datasheet.md
 
 # 500 offset samples at tt on the extracted netlist
 mc-full: netlist benches layout

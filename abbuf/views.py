@@ -258,11 +258,11 @@ def datasheet(values_path, report_path, config_path, root):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abbuf.views", description="write the views of lcdbuf")
     commands = parser.add_subparsers(dest="command", required=True)
-    sheet = commands.add_parser("datasheet", help="write docs/datasheet.md from a signoff run")
+    sheet = commands.add_parser("datasheet", help="write doc/datasheet.md from a signoff run")
     sheet.add_argument("--values", default="build/signoff/lcdbuf/spec/values.csv")
     sheet.add_argument("--report", default="build/signoff/lcdbuf/report.json")
     sheet.add_argument("--config", default="signoff/lcdbuf.toml")
-    sheet.add_argument("--out", default="docs/datasheet.md")
+    sheet.add_argument("--out", default="doc/datasheet.md")
     arguments = parser.parse_args(argv)
 
     try:

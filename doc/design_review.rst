@@ -1,0 +1,194 @@
+Design review of lcdbuf
+=======================
+
+Every finding of the reviews of lcdbuf, and every fault found while building it, has a row below with the test, sign-off row, fault or run that covers it. A row reads covered when such a check holds it, fixed when the cell or the tool was changed and a test holds the change, and open with the issue that will cover it until that issue is in main.
+
+Severity is high for a buffer that oscillates, settles in a wrong DC state or misses a row by a wide margin. It is medium for a figure or a check that cannot be trusted as it stands, and low for a gap in a check that hides no known fault of the cell.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 20 8
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - DR1 The loop could not be broken
+     - The first plan gave lcdbuf the ports VLCD, VSS, IN and OUT with the feedback inside. signoff ties ports that share a net in the extracted cell, so a Tian probe had nowhere to go, and the pm and dcgain rows and the Miller fault could not be measured.
+     - high
+     - The cell has the ports VLCD, VSS, INP, INN and OUT in that order. Every bench closes the loop outside the cell, and the loopgain and dcgain benches place the probe between OUT and INN.
+     - tests/test_netlist.py (port order), tests/test_benches.py (both benches against two-pole stand-ins of known margin and gain), tests/test_dcgain_transfer.py (the dcgain figure at tt against an open-loop DC transfer, 134.1 dB and 134.4 dB, with the sign left to DR16)
+     - covered
+   * - DR2 Both input pairs conduct at 1.1 V
+     - With 0.15 V on its tail the NMOS pair is on from about 1.0 V, so both pairs conduct at 1.1 V and 1.65 V. gm doubles and the margin at 1 nF falls to 42° to 55°. At 2.2 V the PMOS tail keeps only 40 mV at ss_m40 and that pair turns off.
+     - high
+     - The tail switch MSW steers one constant tail current between the pairs. Phase margin is budgeted at the largest gm and the smallest Cc, and the tested range is 1.1 V to 2.2 V.
+     - tests/test_operating_point.py (ss_m40 and ff_85 at 1.1 V, 1.65 V and 2.2 V, which pair conducts and its tail headroom), the pm and pm_light rows at three levels and nine corners after extraction
+     - covered
+   * - DR3 The MOS Miller capacitors shrink when cold
+     - The plan sized the capacitors from tt figures (3.8 fF/µm² at 0.8 V). At ss_m40 the same device gives 3.0 fF/µm² at 0.8 V and 1.5 fF/µm² at 0.6 V, which raises ω_u by up to 1.4 times where the margin is tightest.
+     - medium
+     - Both capacitors are PMOS devices in accumulation, chosen from a C-V sweep at the node voltages that the offset sizing gives, and sized for their smallest total at ss_m40 (6.4 pF).
+     - tests/test_characterise.py (the C-V table from ``python -m abbuf.characterise --moscap`` against the plan's figures at tt and ss_m40), tests/test_miller_cv.py (the total Cc at ss_m40 held to 6.4 pF)
+     - covered
+   * - DR4 The class-AB fault named no device
+     - Doubling one floating class-AB transistor raises the output current only 1.5 times, to near 2.2 µA, and doubling a stack diode lowers it, which a max-only row never catches.
+     - medium
+     - The fault doubles MABS (group class_ab_source), the current source of the PMOS-side diode stack. From I_q = k (I_sp² + I_sn²)/I_F the budget predicts 2.36 µA to 2.89 µA.
+     - the fault class_ab_doubled, which must fail spec:iq_typ in the sign-off run
+     - covered
+   * - DR5 Halving the Miller capacitor may not fail phase margin
+     - With cascoded Miller compensation a three-node model gave 85° to 90° at 100 pF and 1 nF, and halving one of the two capacitors moved the margin by 4° at most.
+     - medium
+     - Both capacitors are in the group miller_cap, which the fault halves, and the sizing aims at about 60° at the worst point. The budget predicts 41° there with the fault.
+     - the fault miller_halved, which must fail spec:pm in the sign-off run
+     - covered
+   * - DR6 CI ran past 60 minutes
+     - The CI budget left out the faults, each of which re-runs its row in a copy. The a-and-N fault and the pm and offset faults brought a pass to 70 to 76 minutes on 2 cores.
+     - medium
+     - signoff runs with -j set to the core count, and the time record counts every fault. The system benches of lcdbias are timed under DR14.
+     - the CI time record (CI time on two cores), a whole pass of 1156 s on 2 cores with the time of each check
+     - covered
+   * - DR7 make could not fit its budget (steps and report)
+     - Reporting every row before and after extraction takes two passes, and a four-variable refinement at 26 simulations an evaluation takes hours.
+     - medium
+     - Every step is a make target of its own (netlist, benches, layout, ringcheck, signoff), and the report after extraction is spec/values.csv of the same sign-off run as CI.
+     - the make targets, and the sign-off run of CI
+     - covered
+   * - DR7 make could not fit its budget (refinement)
+     - The same four-variable refinement, which would take hours inside make all.
+     - medium
+     - The refinement is capped at 40 evaluations on the binding points only, and make all is held to 60 minutes on 2 cores.
+     - issue 9 (a test that evaluation 41 is never run, and a timed make all), with abbuf:step:sizing in signoff/pending until then
+     - open
+   * - DR8 Offset, not stability, binds at nanoamp currents
+     - A prototype on about 1 µA held 64° to 89° at 1 nF, but 30 mismatch samples gave σ = 7.8 mV (3σ = 23 mV against 11 mV). Its 40 nA folding sinks had 3.4 times the gm of the input pair, so their mismatch dominated.
+     - high
+     - The input pairs run in weak inversion with 160 µm² and 300 µm² of gate, and the sinks and top sources near gm/ID = 6 with long channels. The budget sums each device's share of σ (1.28 mV at 1.1 V, 1.27 mV at 1.65 V).
+     - the offset row (40 samples after extraction), compared with the hand sum in the lcdbuf budget (Offset)
+     - covered
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 20 8
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - Case 1 Panel switches leave a buffer with almost no load
+     - When the display pattern connects nothing to a level, its buffer drives only wiring and open switches, far below the 100 pF to 1 nF of the locked rows.
+     - high
+     - The project rows pm_light (phase margin) and ring_light (overshoot of a 20 mV step) judge the buffer at 10 pF. DR9 showed that both pass while a buffer released from a pulled output oscillates, so the release row of DR9 completes the fix.
+     - pm_light and ring_light at nine corners and three levels after extraction, tests/test_benches.py (overshoot against hand calculations on two-pole stand-ins, and no figure for a ringing loop), and issue 7 for the release
+     - open
+   * - Case 2 Start-up is proved only on a fast ramp
+     - A self-biased reference that starts on a fast VLCD ramp can stay at zero current on a slow ramp or when the supply is already up.
+     - high
+     - The start-up branch (MSC1 to MSC3, MSS, MSK) conducts until the reference's own mirror outruns it, so it works at DC.
+     - the project rows startup_slow (100 ms ramp) and startup_zero (reference gates held at their zero-current state, then released at full VLCD) at nine corners, and the fault startup_kick_removed, which must fail spec:startup_zero
+     - fixed
+   * - Case 3 Frame rate and panel load are not set
+     - The ratio error depends as much on the drive as on the buffers. A buffer that takes 1 ms to reverse a pixel loses about 18% of the ratio at 64 Hz with inversion inside each slot, and under 2% at 8 Hz.
+     - medium
+     - The bias generator's conditions (System benches) fix the highest frame rate (64 Hz), line inversion inside every COM slot, 1 nF per pixel and 10 kΩ in each line.
+     - issue 10 (the system benches system_n4a3 and system_n3a2), with lcdbias:step:panel_conditions in signoff/pending until then
+     - open
+
+Review of the revised plan and of the signed-off cell
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 20 8
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - DR9 The released buffer oscillates
+     - With 2 pF on OUT the schematic oscillates from rail to rail after a 20 mV step at tt. At fs_m40 the extracted cell keeps oscillating after OUT is pulled for 20 µs, from 0 V to 3.24 V at 10 pF and 1.4 V peak to peak at 100 pF. pm_light and ring_light pass, because they take a small step from the quiescent point.
+     - high
+     - The oscillating loop is repaired at its cause. A release row pulls OUT to each rail through 10 kΩ for 20 µs and releases it at 2 pF, 10 pF and 100 pF at every corner, and its worst points join the refinement's binding points.
+     - issue 7 (the release row), issue 9 (the binding points)
+     - open
+   * - DR10 The buffer oscillates while it carries output current
+     - Every stability row is taken at zero output current, while each panel transition drives up to about 330 µA. On the extracted cell at tt with 100 pF, 5 µA or 20 µA sunk by OUT lets an oscillation grow to 1.6 V peak to peak, and 50 µA to 300 µA oscillate at tt and fs_m40 in either direction. A 1 nF capacitor at 3.3 V joined through 10 kΩ to OUT at 1.1 V makes it ring at 0.7 MHz to 0.8 MHz for 40 µs, down to 0.23 V.
+     - high
+     - The project rows pm_load (loop gain at steady currents up to 330 µA each way and loads of 2 pF to 1 nF, at least 45°) and panel_switch (1 nF at a rail through 10 kΩ, back within 1% in 100 µs) run at every corner, on a grid chosen from a full sweep of the schematic.
+     - issue 7
+     - open
+   * - DR11 The phase-margin bench passes an unstable loop
+     - At tt with 2 pF the loop gain rises again to +6.1 dB at 1.41 MHz after its first crossing. The bench reads the last crossing and prints 197.7°, which passes.
+     - high
+     - The loopgain bench reports the margin at every crossing and refuses a margin outside 0° to 180° or a loop gain that returns above 0 dB. A gain_margin row (at most −10 dB) is added, and the refinement counts a refused reading as infeasible.
+     - issue 7 (a stand-in with a resonant peak above 0 dB, which must be refused), issue 9 (the refinement)
+     - open
+   * - DR12 The ratio passes while the levels oscillate
+     - A reduced system bench at 1/3 duty and 1/2 bias gave a ratio error of −0.63% at tt while both levels swung from −0.13 V to 2.58 V in every released half-slot. At 1/4 duty a COM edge pulled V1 to −0.44 V with the ratio still passing.
+     - high
+     - Each system bench also prints each level's largest deviation from its tap over the last quarter of every half-slot, connected and released, with project rows on it. Both modes also run an all-segments-lit pattern, which leaves a level released.
+     - issue 10
+     - open
+   * - DR13 The a-and-N fault escapes through the import path
+     - A post script started as ``python3 benches/X.py`` imports the package installed from the checkout, not signoff's patched copy. The ratio function also refuses a non-integer N, so an exchange that hands a = 2.0 to N raises an error, which counts as no catch.
+     - medium
+     - The theoretical ratio reaches the deck through the benches step, or the post script runs as a module of the copy under test. With a and N exchanged, the mode at 1/3 duty and 1/2 bias is judged against √5 = 2.236 instead of √3 = 1.732, an error of 22.5% against the 2% bound.
+     - issue 10 (the fault ratio_swapped, which must fail spec:ratio_n3a2, and a test of the patched copy failing with a ratio near 2.236), with abbuf:fault:ratio_swapped in signoff/pending until then
+     - open
+   * - DR14 CI runs past 60 minutes once lcdbias is in
+     - System transients at a 1 µs largest step took 149 s to 295 s each on the schematic. Eighteen runs for the two modes and nine for the fault come to 53 minutes on 2 cores, and extraction roughly doubles that.
+     - medium
+     - The largest step is taken from a recorded convergence run (10 µs gave the same ratio, 1.7220 at ff_85, in 39 s), and the CI time record is renewed with measured times before the benches are committed. The drive conditions are not shortened.
+     - issue 10
+     - open
+   * - DR15 Devices outside the model's fitted range
+     - The kit's hv MOS parameter file gives a valid range of L = 0.45 µm to 10 µm (NMOS), 0.40 µm to 10 µm (PMOS) and W = 0.30 µm to 10 µm. The cell drew gates of 20 µm to 80 µm and MOS capacitors of L = 30 µm, and the gm/ID tables held rows at 20 µm and 50 µm, so the offset, gm/ID and capacitance figures rested on an unfitted extrapolation.
+     - medium
+     - abbuf.netlist draws every gate longer than 10 µm as a series stack of equal devices of at most 10 µm, and the MOS capacitors as parallel devices of L = 10 µm. The gm/ID tables stop at L = 10 µm.
+     - tests/test_netlist.py (10 µm passes, 10.01 µm and 0.29 µm of finger width fail), tests/test_lookup.py (a point past 10 µm is refused)
+     - fixed (issue 6)
+   * - DR16 The open-loop gain is negative
+     - MABN has about 2 V across it, and its impact-ionisation current to the substrate closes a local positive loop at xb and yb with a loop gain of 1.58 at tt and 1.93 at ff_m40. The open-loop DC gain is negative at tt and several cold corners, so the amplifier has more than one DC state.
+     - high
+     - The voltage across the floating pair is limited (a cascode on MABN's drain or another arrangement), and the project row open_loop_gain holds the signed DC gain to at least 3162 V/V at every corner and level.
+     - issue 7. Until then tests/test_dcgain_transfer.py lists the sign as a miss, and abbuf:check:open_loop_sign stands in signoff/pending.
+     - open
+   * - DR17 Cascodes near triode
+     - The NMOS cascodes MCNA and MCNB behind the Miller capacitors had 0.15 V to 0.18 V across them at gm/ID near 6, so the node that the Miller current returns to was a weaker virtual ground than the budget assumes.
+     - medium
+     - abbuf.oppoint writes the operating-point report (doc/lcdbuf-oppoint.md) at every corner and level, and fails on a device meant to saturate with less than 50 mV of V_DS − V_DSAT. The headroom of the summing circuit is repaired in the circuit.
+     - ``make oppoint`` in CI, tests/test_oppoint.py
+     - fixed (issue 6)
+
+Findings made while building
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 20 8
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - Ring check and floating dummies
+     - The ring check accepted a dummy whose single net floats.
+     - low
+     - The ring check requires the gate, source and drain of every dummy to reach a rail.
+     - tests/test_ringcheck.py, with a planted floating-dummy case made by the project's own layout generator
+     - fixed (issue 6)

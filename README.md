@@ -1,6 +1,6 @@
 # Abbuf
 
-Abbuf turns a specification file into a sized, simulated and laid-out micropower rail-to-rail buffer for the bias levels of multiplexed segment-LCD drivers, on IHP SG13G2 with its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and rppd resistors. The first block is lcdbuf, an amplifier that is connected as a unity-gain buffer outside the cell and holds one level (VLCD/3, VLCD/2 or 2·VLCD/3) against 100 pF to 1 nF on about a microamp. docs/datasheet.md gives its figures after extraction, and docs/lcdbuf-budget.md explains the design.
+Abbuf turns a specification file into a sized, simulated and laid-out micropower rail-to-rail buffer for the bias levels of multiplexed segment-LCD drivers, on IHP SG13G2 with its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and rppd resistors. The first block is lcdbuf, an amplifier that is connected as a unity-gain buffer outside the cell and holds one level (VLCD/3, VLCD/2 or 2·VLCD/3) against 100 pF to 1 nF on about a microamp. doc/datasheet.md gives its figures after extraction, and doc/lcdbuf-budget.md explains the design.
 
 ## Commands
 
@@ -11,7 +11,7 @@ Abbuf turns a specification file into a sized, simulated and laid-out micropower
 
 Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest) install with `python3 -m pip install -e ".[test]"`, which .ci/run does before `make test`.
 
-Steps of their own: `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (docs/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
+Steps of their own: `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
 
 ## Sign-off
 
@@ -31,5 +31,5 @@ The project needs the sign-off command `signoff` (see `signoff help`). It judges
 | layout/, lef/ | the LEF script and the committed LEF |
 | va/ | the Verilog-A model |
 | studies/lcdbuf/ | the scripts behind the budget's runs |
-| docs/ | the budget, the datasheet, the review table, the CI time record and the bias generator's conditions |
+| doc/ | the budget, the datasheet, the review table (doc/design_review.rst), the CI time record and the bias generator's conditions |
 | tests/ | unit tests, their cases and fixtures, and the planted faults |

@@ -1,6 +1,6 @@
 # lcdbuf studies
 
-These scripts made the figures of docs/lcdbuf-budget.md. Each one runs from the project root, either as
+These scripts made the figures of doc/lcdbuf-budget.md. Each one runs from the project root, either as
 `python3 -m studies.lcdbuf.NAME` or as `python3 studies/lcdbuf/NAME.py`, with ngspice and the IHP SG13G2 kit
 under $PDK_ROOT. A script writes one folder per run under build/runs/circuit/ (deck.sp, log and the raw data)
 and, where it has a summary, build/runs/circuit/results_NAME.txt, whose first line gives the command and the date.
