@@ -42,7 +42,8 @@ DEVICES = {
     "sg13_hv_pmos": ("p", "nsg13_hv_pmos"),
 }
 
-LENGTHS_UM = (0.45, 1, 2, 5, 10, 20, 50)
+# the kit fits the hv models from L = 0.45 um (NMOS) or 0.40 um (PMOS) to 10 um, so no longer length is swept
+LENGTHS_UM = (0.45, 1, 2, 5, 10)
 WIDTH_UM = 1.0
 VDS_V = 1.0
 VGS_START_V = 0.2

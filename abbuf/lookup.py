@@ -3,7 +3,8 @@
 A table holds one device at one corner on a grid of L and VGS. For a requested L and gm/ID we interpolate the
 curve of each bracketing length in gm/ID, on its part above the weak-inversion peak where gm/ID falls steadily
 with VGS, and then between the two lengths in log L. ID/W, fT and gds/ID are interpolated on a log scale, VGS
-linearly. A point outside the table raises TableError, and nothing is extrapolated.
+linearly. A point outside the table raises TableError, and nothing is extrapolated. A length outside the range
+that the kit fitted the model for is refused as well, even where a table carries it.
 """
 
 import argparse
@@ -17,6 +18,13 @@ from pathlib import Path
 import numpy as np
 
 from abbuf.characterise import CORNERS, DEVICES, GMID_COLUMNS, GMID_DIR, MOSCAP_COLUMNS, MOSCAP_CSV
+
+
+# drawn L the kit's hv parameter file gives as the model's valid range
+FITTED_LENGTH_UM = {
+    "sg13_hv_nmos": (0.45, 10.0),
+    "sg13_hv_pmos": (0.40, 10.0),
+}
 
 
 class TableError(ValueError):
@@ -163,9 +171,21 @@ def curve_point(path, curve, gm_id):
     )
 
 
+def fitted(device, l_um):
+    shortest, longest = FITTED_LENGTH_UM[device]
+    return shortest <= l_um <= longest
+
+
+def fitted_range(device):
+    shortest, longest = FITTED_LENGTH_UM[device]
+    return f"the fitted range of the {device} model ({shortest:g} um to {longest:g} um)"
+
+
 def lookup(device, corner, l_um, gm_id, table_dir=GMID_DIR):
     """Device figures at channel length l_um (um) and the given gm/ID (1/V), per um of drawn width."""
     path, curves = load_curves(device, corner, Path(table_dir))
+    if not fitted(device, l_um):
+        raise TableError(f"L = {l_um:g} um is outside {fitted_range(device)}")
     lengths = [curve.l_um for curve in curves]
     if not lengths[0] <= l_um <= lengths[-1]:
         raise TableError(f"L = {l_um:g} um is outside {path.name} ({lengths[0]:g} um to {lengths[-1]:g} um)")
@@ -175,6 +195,15 @@ def lookup(device, corner, l_um, gm_id, table_dir=GMID_DIR):
         values = curve_point(path, curves[upper], gm_id)
     else:
         short, long = curves[upper - 1], curves[upper]
+
+        # a stale table may bracket a fitted length with an unfitted one
+        for neighbour in (short, long):
+            if not fitted(device, neighbour.l_um):
+                raise TableError(
+                    f"{path.name} brackets L = {l_um:g} um with its row at L = {neighbour.l_um:g} um, "
+                    f"outside {fitted_range(device)}"
+                )
+
         weight = math.log(l_um / short.l_um) / math.log(long.l_um / short.l_um)
         values = (1 - weight) * curve_point(path, short, gm_id) + weight * curve_point(path, long, gm_id)
 
