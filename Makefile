@@ -7,7 +7,7 @@ export PDK = ihp-sg13g2
 
 SIZES = sizing/lcdbuf.sizes.toml
 
-.PHONY: all netlist benches layout ringcheck signoff datasheet mc-full unit test clean
+.PHONY: all netlist benches layout oppoint ringcheck signoff datasheet mc-full unit test clean
 
 all: signoff
 
@@ -21,6 +21,9 @@ benches:
 	$(PYTHON) -m abbuf.benches
 
 include layout.mk va.mk
+
+oppoint: netlist
+	$(PYTHON) -m abbuf.oppoint
 
 # closed tap rings and input-pair dummies, the project's own layout check
 ringcheck: layout
@@ -43,7 +46,7 @@ mc-full: netlist benches layout
 unit:
 	$(PYTHON) -m pytest -q
 
-test: unit ringcheck signoff
+test: unit oppoint ringcheck signoff
 
 clean:
 	rm -rf build
