@@ -4,7 +4,9 @@ Every MOS device must sit in the hole of a closed tap ring of its own kind (p+ o
 NMOS, n+ inside the device's NWell for PMOS), and every tap must carry contacts under Metal1. In a row
 that holds input-pair gates (on INP or INN), the fingers next to the outermost pair fingers must be
 dummies, whose gate, drain and source share one net in KLayout's connectivity extraction of the
-flattened cell. Run it as `python -m abbuf.ringcheck GDS --cell lcdbuf` or as
+flattened cell. That net must reach a rail: it carries a VSS or VLCD label, or it joins a closed tap
+ring of the dummy's own kind around it, which holds the dummy at its bulk (the PMOS pair of lcdbuf sits
+in a well on tail_p). Run it as `python -m abbuf.ringcheck GDS --cell lcdbuf` or as
 `klayout -zz -r abbuf/ringcheck.py -rd gds=GDS -rd cell=lcdbuf`.
 """
 
@@ -37,6 +39,7 @@ ROUTING = (
 )
 LABEL_DATATYPES = (1, 2, 25)
 PAIR_GATES = ("INP", "INN")
+RAILS = ("VSS", "VLCD")
 
 # how far outside a gate edge the source or drain is probed
 PROBE_UM = 0.01
@@ -219,6 +222,14 @@ class Connectivity:
                 sides.append(net)
         return gate_net, sides
 
+    def reaches(self, net, rails, rings):
+        """Whether a net carries one of the rail labels or joins one of the given tap rings."""
+        # a net with several labels is named by all of them, joined with commas
+        if set(net.name.split(",")) & set(rails):
+            return True
+        diffusion = self.l2n.shapes_of_net(net, self.diffusion, True)
+        return any(not diffusion.interacting(db.Region(ring)).is_empty() for ring in rings)
+
 
 def name_of(net):
     if net is None:
@@ -252,9 +263,10 @@ def rows(geometry):
     return found
 
 
-def check_pair_rows(geometry, expected, pair_gates=PAIR_GATES):
+def check_pair_rows(geometry, expected, pair_gates=PAIR_GATES, rails=RAILS):
     findings = []
     dbu = geometry.dbu
+    nwell = geometry.layers["NWell"]
     nets = Connectivity(geometry.layout, geometry.cell)
     pair_rows = []
     for row in rows(geometry):
@@ -282,6 +294,13 @@ def check_pair_rows(geometry, expected, pair_gates=PAIR_GATES):
                 continue
             gate, gate_net, sides = fingers[index]
             if len(sides) == 2 and all(same_net(gate_net, side) for side in sides):
+                kind = "p+" if db.Region(gate).inside(nwell).is_empty() else "n+"
+                rings = [ring for _, ring, _ in geometry.rings_around(gate, kind)]
+                if not nets.reaches(gate_net, rails, rings):
+                    findings.append(f"{where}: the dummy {end} of the pair fingers, at "
+                                    f"{place(gate.bbox(), dbu)}, is a floating dummy (its net "
+                                    f"{name_of(gate_net)} carries no {' or '.join(rails)} label and "
+                                    f"joins no closed {kind} tap ring around it)")
                 continue
             terminals = ", ".join(name_of(side) for side in sides) or "nothing"
             findings.append(f"{where}: the finger {end} of the pair fingers, at x = "

@@ -11,6 +11,7 @@ from abbuf import ringcheck
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
+import dummy_cases  # noqa: E402
 import ring_cases  # noqa: E402
 
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
@@ -125,6 +126,27 @@ def test_half_tied_dummy_fails(tmp_path):
     assert "the finger left of the pair fingers" in findings[0] and "gate VSS" in findings[0]
 
 
+@pytest.mark.parametrize("flavour, tie", [("nmos", "ring"), ("nmos", "VSS"), ("nmos", "VLCD"),
+                                           ("pmos", "ring"), ("pmos", "VLCD")])
+def test_dummy_on_a_rail_or_its_ring_passes(tmp_path, flavour, tie):
+    assert run(tmp_path, ring_cases.pair_row, pair_rows=1, flavour=flavour, tie=tie) == []
+
+
+@pytest.mark.parametrize("flavour, kind", [("nmos", "p+"), ("pmos", "n+")])
+@pytest.mark.parametrize("tie", ["none", "BIAS"])
+def test_dummy_off_every_rail_fails(tmp_path, flavour, kind, tie):
+    findings = run(tmp_path, ring_cases.pair_row, pair_rows=1, flavour=flavour, tie=tie)
+    assert len(findings) == 2
+    for end, finding in zip(("left", "right"), findings):
+        assert f"the dummy {end} of the pair fingers" in finding and "is a floating dummy" in finding
+        assert f"joins no closed {kind} tap ring around it" in finding
+
+
+def test_floating_dummies_in_two_rows_fail(tmp_path):
+    findings = run(tmp_path, ring_cases.two_pair_rows, pair_rows=2, tie="none")
+    assert len(findings) == 4 and all("is a floating dummy" in finding for finding in findings)
+
+
 def test_no_pair_row_fails_when_expected(tmp_path):
     assert run(tmp_path, ring_cases.closed_nmos, pair_rows=1) == [
         "no pair row found (a row with a gate on INP or INN), expected 1"]
@@ -137,6 +159,38 @@ def test_wrong_pair_row_count_fails(tmp_path, expected):
 
 def test_pair_rows_unchecked_by_default(tmp_path):
     assert run(tmp_path, ring_cases.pair_row, left=False) == []
+
+
+# dummies of the layout generator
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dummy_cases")
+    return {name: dummy_cases.build(folder / name, floating) for name, floating in dummy_cases.CASES.items()}
+
+
+def test_generated_pair_with_tied_dummies_passes(generated):
+    findings, summary = ringcheck.check(generated["tied"], dummy_cases.CELL, pair_rows=2)
+    assert findings == []
+    assert summary.endswith("2 pair rows checked")
+
+
+def test_generated_pair_with_floating_dummies_fails(generated):
+    findings, _ = ringcheck.check(generated["floating"], dummy_cases.CELL, pair_rows=2)
+    assert len(findings) == 4
+    for finding in findings:
+        assert "is a floating dummy" in finding and "joins no closed p+ tap ring" in finding
+    ends = sorted(end for finding in findings for end in ("left", "right") if f"the dummy {end} of" in finding)
+    assert ends == ["left", "left", "right", "right"]
+
+
+def test_generated_floating_dummies_fail_on_the_command_line(generated):
+    result = subprocess.run([PYTHON_EXE, "-m", "abbuf.ringcheck", str(generated["floating"]),
+                             "--cell", dummy_cases.CELL, "--pair-rows", "2"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stdout.count("is a floating dummy") == 4
+    assert result.stdout.splitlines()[-1] == "ringcheck: FAIL (4 findings)"
 
 
 # inputs
@@ -155,11 +209,26 @@ def test_no_devices_fails(tmp_path):
     assert has(run(tmp_path, ring_cases.no_devices), "has no MOS gate")
 
 
-def test_garbled_gds_fails(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    findings, _ = ringcheck.check(path, "ringcase")
-    assert findings and "unreadable" in findings[0]
+def unreadable(tmp_path, kind):
+    """A GDS header followed by junk, a GDS cut short inside its records, an empty file, or text."""
+    path = tmp_path / f"{kind}.gds"
+    if kind == "garbled":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    elif kind == "truncated":
+        whole = ring_cases.draw(tmp_path / "whole.gds", ring_cases.pair_row).read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
+    elif kind == "empty":
+        path.write_bytes(b"")
+    else:
+        path.write_text("this is no GDS\n")
+    return path
+
+
+@pytest.mark.parametrize("kind", ["garbled", "truncated", "empty", "text"])
+def test_unreadable_gds_fails(tmp_path, kind):
+    findings, summary = ringcheck.check(unreadable(tmp_path, kind), "ringcase", pair_rows=1)
+    assert len(findings) == 1 and "is unreadable" in findings[0]
+    assert summary == "nothing checked"
 
 
 def test_missing_contact_layer_fails(tmp_path):
@@ -223,6 +292,16 @@ def test_missing_file_fails_on_the_command_line(tmp_path):
     result = subprocess.run([PYTHON_EXE, "-m", "abbuf.ringcheck", str(tmp_path / "none.gds")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "ringcheck: FAIL (1 findings)"
+
+
+@pytest.mark.parametrize("kind", ["garbled", "truncated"])
+def test_unreadable_gds_fails_on_the_command_line(tmp_path, kind):
+    result = subprocess.run([PYTHON_EXE, "-m", "abbuf.ringcheck", str(unreadable(tmp_path, kind)),
+                             "--cell", "ringcase", "--pair-rows", "1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "is unreadable" in result.stdout
     assert result.stdout.splitlines()[-1] == "ringcheck: FAIL (1 findings)"
 
 

@@ -188,34 +188,46 @@ def nested(case, inner="closed", outer="gap"):
             case.ring(*box, gap=0.001 if kind == "gap" else 0.0)
 
 
+def dummy(case, x, y, flavour, tie, ring_bottom):
+    """A dummy tied by a Metal1 strap down onto the ring ("ring"), by a label, or not at all ("none")."""
+    case.mos(x, y, flavour, None if tie in ("ring", "none") else tie, dummy=True)
+    if tie == "ring":
+        case.box(METAL1, x + 0.12, ring_bottom - TAP, x + 0.48, y + 0.5)
+
+
 def pair_row(case, left=True, right=True, half_left=False, y=0.0, ring=True, extra_left=False,
-             extra_right=False):
+             extra_right=False, flavour="nmos", tie="ring", ring_bottom=None):
     devices = ["INP", "INN", "INN", "INP"]
+    ring_bottom = y - 1.5 if ring_bottom is None else ring_bottom
     x = 0.0
     if extra_left:
-        case.mos(x, y, "nmos", "BIAS")
+        case.mos(x, y, flavour, "BIAS")
         x += DEVICE_PITCH
-    if left or half_left:
-        case.mos(x, y, "nmos", "VSS" if half_left else None, dummy=left, half_dummy=half_left)
+    if half_left:
+        case.mos(x, y, flavour, "VSS", half_dummy=True)
+        x += DEVICE_PITCH
+    elif left:
+        dummy(case, x, y, flavour, tie, ring_bottom)
         x += DEVICE_PITCH
     for gate in devices:
-        case.mos(x, y, "nmos", gate)
+        case.mos(x, y, flavour, gate)
         x += DEVICE_PITCH
     if right:
-        case.mos(x, y, "nmos", None, dummy=True)
+        dummy(case, x, y, flavour, tie, ring_bottom)
         x += DEVICE_PITCH
     if extra_right:
-        case.mos(x, y, "nmos", "BIAS")
+        case.mos(x, y, flavour, "BIAS")
         x += DEVICE_PITCH
     if ring:
-        case.ring(-1.0, y - 1.5, x - DEVICE_PITCH + 2.7, y + 3.2)
+        case.ring(-1.0, y - 1.5, x - DEVICE_PITCH + 2.7, y + 3.2, kind="n" if flavour == "pmos" else "p")
     return x
 
 
-def two_pair_rows(case, right_second=True):
+def two_pair_rows(case, right_second=True, tie="ring"):
     """ABBA across two rows in one ring, as two bands of fingers."""
-    width = pair_row(case, ring=False)
-    pair_row(case, y=4.0, right=right_second, ring=False)
+    width = pair_row(case, ring=False, tie=tie)
+    # the straps of the upper row run down over the lower row's dummies, which are on the same net
+    pair_row(case, y=4.0, right=right_second, ring=False, tie=tie, ring_bottom=-1.5)
     case.ring(-1.0, -1.5, width - DEVICE_PITCH + 2.7, 7.2)
 
 
