@@ -30,6 +30,10 @@ POLY_BELOW = 180
 GATE_CONTACT_ABOVE = 220
 POLY_ABOVE = 370
 STRIP_INSET = 30
+COLUMN_M1_WIDTH = 300
+COLUMN_M1_SHORTER = 90
+COLUMN_M1_BELOW_STRIP = 40
+MIN_M1_AREA = 90000
 GATE_TO_COLUMN = 190
 NWELL_MARGIN = 620
 
@@ -108,6 +112,12 @@ class Footprint:
 
     def strip_top(self):
         return POLY_BELOW + self.finger_w - STRIP_INSET
+
+    def column_pad(self):
+        """Height of the Metal1 that a narrow finger's contact columns need for the minimum area, or 0."""
+        if COLUMN_M1_WIDTH * (self.finger_w - COLUMN_M1_SHORTER) >= MIN_M1_AREA:
+            return 0
+        return GRID * math.ceil(MIN_M1_AREA / COLUMN_M1_WIDTH / GRID) + GRID
 
     def magic_box(self):
         """Magic's bounding box of the generated cell, relative to the core: a PMOS adds its n-well."""
@@ -672,6 +682,17 @@ def tcl(layout, source="abbuf.layout", mag_dir="build/mag", gds_path="build/gds/
         lines.append(f"# ring of the {region.bulk} region")
         region_rungs = [rungs[id(row)] for row in region.rows[1:]]
         lines.extend(region_lines(region, region_rungs))
+        lines.append("")
+
+    # the generator's Metal1 over a 0.3 um finger's contacts is under the minimum area (M1.d), so
+    # each column gets a taller pad that reaches down past the diffusion
+    pads = [(x + column_x, y + member.strip_top() - COLUMN_M1_BELOW_STRIP, member.column_pad())
+            for row in layout.rows for member, x, y in row.placements if member.column_pad()
+            for column_x, _ in member.columns()]
+    if pads:
+        lines.append("# Metal1 pads of narrow fingers")
+        half = COLUMN_M1_WIDTH // 2
+        lines.extend(rect("m1", (x - half, top - height, x + half, top)) for x, top, height in pads)
         lines.append("")
 
     lines.append("# Metal2 verticals")

@@ -1,9 +1,9 @@
 """Writes the lcdbuf schematic from the committed sizes.
 
 The topology lives here as a list of devices whose sizes come from sizing/lcdbuf.sizes.toml by group name,
-so a patch of the sizes file moves the schematic and the layout together. A group longer than the longest
-single gate is drawn as a series stack of equal devices, each its own Device, so the layout places them
-one by one.
+so a patch of the sizes file moves the schematic and the layout together. Every drawn device stays inside
+the fitted range of the kit's hv MOS model, so a group longer than 10 um is drawn as a series stack of
+equal devices, each its own Device, and the layout places them one by one.
 """
 
 import argparse
@@ -14,8 +14,10 @@ from dataclasses import dataclass, field
 
 CELL = "lcdbuf"
 PORTS = ("VLCD", "VSS", "INP", "INN", "OUT")
-MAX_GATE_LENGTH_UM = 50.0
-FINGER_WIDTH_UM = (0.5, 10.0)
+# fitted range of the kit's hv MOS model (sg13g2_moshv_parm.lib)
+MAX_GATE_LENGTH_UM = 10.0
+MIN_GATE_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+FINGER_WIDTH_UM = (0.3, 10.0)
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_SIZES = ROOT / "sizing" / "lcdbuf.sizes.toml"
 DEFAULT_OUT = ROOT / "cells" / "lcdbuf.spice"
@@ -35,6 +37,20 @@ class Device:
 
 class SizesError(ValueError):
     pass
+
+
+def check_fitted(device):
+    """Refuses a drawn device whose gate length or finger width lies outside the model's fitted range."""
+    length = device.params["l"]
+    finger = device.params["w"] / device.params["ng"]
+    shortest = MIN_GATE_LENGTH_UM[device.model]
+    if not shortest <= length <= MAX_GATE_LENGTH_UM:
+        raise SizesError(f"{device.name}: l = {length:g} um is outside the fitted {shortest:g} um to "
+                         f"{MAX_GATE_LENGTH_UM:g} um of {device.model}")
+    if not FINGER_WIDTH_UM[0] <= finger <= FINGER_WIDTH_UM[1]:
+        raise SizesError(f"{device.name}: {finger:.4g} um per finger is outside the fitted "
+                         f"{FINGER_WIDTH_UM[0]:g} um to {FINGER_WIDTH_UM[1]:g} um of {device.model}")
+    return device
 
 
 # topology
@@ -59,8 +75,12 @@ TOPOLOGY = (
     ("MSK", NMOS, "ref_p", "su", "VSS", "VSS", "startup_kick"),
 
     # bias legs
+    # vcasn comes from a long diode of its own, so the NMOS cascodes leave the bottom sinks about
+    # 0.3 V (ff_85) to 0.4 V (ss_m40) and keep 50 mV of saturation margin on both
     ("MCPS", NMOS, "vcasp", "ref_n", "VSS", "VSS", "casp_source"),
     ("MCPD", PMOS, "vcasp", "vcasp", "VLCD", "VLCD", "casp_diode"),
+    ("MCNS", PMOS, "vcasn", "ref_p", "VLCD", "VLCD", "casn_source"),
+    ("MCND", NMOS, "vcasn", "vcasn", "VSS", "VSS", "casn_diode"),
 
     # input pairs and tail switch
     ("MTP", PMOS, "tail_p", "ref_p", "VLCD", "VLCD", "tail_source"),
@@ -82,8 +102,8 @@ TOPOLOGY = (
     ("MFN", NMOS, "xa", "vabn", "ya", "VSS", "class_ab_n"),
     ("MABP", PMOS, "yb", "vabp", "xb", "VLCD", "class_ab_p"),
     ("MABN", NMOS, "xb", "vabn", "yb", "VSS", "class_ab_n"),
-    ("MCNA", NMOS, "ya", "ref_r", "ga", "VSS", "cascode_n"),
-    ("MCNB", NMOS, "yb", "ref_r", "gb", "VSS", "cascode_n"),
+    ("MCNA", NMOS, "ya", "vcasn", "ga", "VSS", "cascode_n"),
+    ("MCNB", NMOS, "yb", "vcasn", "gb", "VSS", "cascode_n"),
     ("MSNA", NMOS, "ga", "ya", "VSS", "VSS", "bottom_sink"),
     ("MSNB", NMOS, "gb", "ya", "VSS", "VSS", "bottom_sink"),
 
@@ -149,6 +169,9 @@ def load_sizes(path=DEFAULT_SIZES):
 
 def _stack(name, model, drain, gate, source, bulk, group, size):
     segments = max(1, math.ceil(size["l"] / MAX_GATE_LENGTH_UM - 1e-9))
+    if segments > 1 and drain == source:
+        raise SizesError(f"sizes group [{group}]: {name} is a MOS capacitor, and its l = {size['l']:g} um "
+                         f"would need a series stack; draw more fingers of at most {MAX_GATE_LENGTH_UM:g} um")
     length = round(size["l"] / segments, 4)
     nets = [drain] + [f"{name.lower()}_{k}" for k in range(1, segments)] + [source]
     parts = []
@@ -156,7 +179,7 @@ def _stack(name, model, drain, gate, source, bulk, group, size):
         part = name if segments == 1 else f"{name}_{k + 1}"
         pins = (("d", nets[k]), ("g", gate), ("s", nets[k + 1]), ("b", bulk))
         params = {"w": size["w"], "l": length, "ng": size["ng"], "m": 1}
-        parts.append(Device(part, model, pins, params, group))
+        parts.append(check_fitted(Device(part, model, pins, params, group)))
     return parts
 
 

@@ -180,3 +180,26 @@ def test_command_writes_the_real_cell_and_fails_on_a_garbled_sizes_file(tmp_path
     assert layout.main(["--sizes", str(garbled), "--out", str(tmp_path / "bad.tcl")]) == 1
     assert "abbuf.layout:" in capsys.readouterr().err
     assert not (tmp_path / "bad.tcl").exists()
+
+
+# Metal1 pads of 0.3 um fingers (M1.d, 0.09 um2)
+
+def pad_rects(script):
+    lines = script.split("# Metal1 pads of narrow fingers\n", 1)
+    if len(lines) == 1:
+        return []
+    rects = []
+    for line in lines[1].split("\n\n", 1)[0].splitlines():
+        x1, y1, x2, y2 = (float(v) for v in line.split()[2:])
+        rects.append((x2 - x1, y2 - y1))
+    return rects
+
+
+@pytest.mark.parametrize("width, pads", [(0.3, 2), (0.38, 2), (0.39, 0), (0.5, 0)])
+def test_narrow_finger_columns_get_pads(width, pads):
+    devices = [mos("M1", "sg13_hv_nmos", "OUT", "INP", "VSS", "VSS", width, 2.0),
+               mos("M2", "sg13_hv_pmos", "OUT", "INN", "VLCD", "VLCD", 1.0, 2.0)]
+    found = pad_rects(layout.tcl(layout.plan(devices, "padcase", ("VLCD", "VSS", "INP", "INN", "OUT"))))
+    assert len(found) == pads
+    for width_um, height_um in found:
+        assert width_um * height_um >= 0.09

@@ -47,8 +47,8 @@ def test_layout_rules(sizes):
     for device in netlist.devices(sizes):
         p = device.params
         assert p["m"] == 1
-        assert p["l"] <= netlist.MAX_GATE_LENGTH_UM
-        assert 0.5 <= p["w"] / p["ng"] <= 10.0
+        assert netlist.MIN_GATE_LENGTH_UM[device.model] <= p["l"] <= 10.0
+        assert 0.3 <= p["w"] / p["ng"] <= 10.0
 
 
 def test_fault_groups_and_reference_nets(sizes):
@@ -63,10 +63,10 @@ def test_fault_groups_and_reference_nets(sizes):
 
 
 def test_long_group_becomes_series_stack():
-    size = {"w": 2.0, "l": 120.0, "ng": 1}
+    size = {"w": 2.0, "l": 27.0, "ng": 1}
     parts = netlist._stack("MX", "sg13_hv_nmos", "d", "g", "s", "VSS", "grp", size)
     assert [p.name for p in parts] == ["MX_1", "MX_2", "MX_3"]
-    assert [p.params["l"] for p in parts] == [40.0, 40.0, 40.0]
+    assert [p.params["l"] for p in parts] == [9.0, 9.0, 9.0]
     assert parts[0].net("d") == "d" and parts[-1].net("s") == "s"
     assert parts[0].net("s") == parts[1].net("d")
 
@@ -110,7 +110,7 @@ def test_broken_toml_fails(tmp_path):
 
 
 def test_finger_width_out_of_range_fails(tmp_path):
-    path = write_variant(tmp_path, "[output_p]\nw = 56\nl = 2\nng = 8", "[output_p]\nw = 56\nl = 2\nng = 5")
+    path = write_variant(tmp_path, "[output_p]\nw = 7\nl = 2\nng = 1", "[output_p]\nw = 56\nl = 2\nng = 5")
     with pytest.raises(netlist.SizesError, match=r"output_p\.w"):
         netlist.load_sizes(path)
 
@@ -121,10 +121,10 @@ def test_main_writes_file(tmp_path):
     assert out.read_text() == CELL.read_text()
 
 
-@pytest.mark.parametrize("width, fingers, good", [(40.0, 4, True), (40.04, 4, False), (2.0, 4, True),
-                                                  (1.96, 4, False)])
+@pytest.mark.parametrize("width, fingers, good", [(40.0, 4, True), (40.04, 4, False), (1.2, 4, True),
+                                                  (1.16, 4, False)])
 def test_finger_width_limits(tmp_path, width, fingers, good):
-    path = write_variant(tmp_path, "[output_p]\nw = 56\nl = 2\nng = 8",
+    path = write_variant(tmp_path, "[output_p]\nw = 7\nl = 2\nng = 1",
                          f"[output_p]\nw = {width}\nl = 2\nng = {fingers}")
     if good:
         assert netlist.load_sizes(path)["output_p"]["w"] == width
@@ -133,7 +133,7 @@ def test_finger_width_limits(tmp_path, width, fingers, good):
             netlist.load_sizes(path)
 
 
-@pytest.mark.parametrize("length, parts", [(50.0, 1), (50.01, 2), (100.0, 2), (100.01, 3)])
+@pytest.mark.parametrize("length, parts", [(10.0, 1), (10.01, 2), (20.0, 2), (20.01, 3)])
 def test_stack_split_at_the_longest_gate(length, parts):
     size = {"w": 1.0, "l": length, "ng": 1}
     assert len(netlist._stack("MX", "sg13_hv_pmos", "d", "g", "s", "VLCD", "grp", size)) == parts
@@ -147,7 +147,7 @@ def test_non_positive_or_non_number_fails(tmp_path, value):
 
 
 def test_fractional_finger_count_fails(tmp_path):
-    path = write_variant(tmp_path, "[output_n]\nw = 28\nl = 2\nng = 4", "[output_n]\nw = 28\nl = 2\nng = 3.5")
+    path = write_variant(tmp_path, "[output_n]\nw = 3.5\nl = 2\nng = 1", "[output_n]\nw = 28\nl = 2\nng = 3.5")
     with pytest.raises(netlist.SizesError, match=r"output_n\.ng"):
         netlist.load_sizes(path)
 
@@ -161,3 +161,52 @@ def test_unknown_key_is_named(tmp_path):
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(OSError):
         netlist.load_sizes(tmp_path / "absent.toml")
+
+
+# fitted range of the model, one drawn device at a time
+
+def drawn(model="sg13_hv_nmos", w=1.0, l=10.0, ng=1):
+    pins = (("d", "d"), ("g", "g"), ("s", "s"), ("b", "VSS"))
+    return netlist.Device("MX", model, pins, {"w": w, "l": l, "ng": ng, "m": 1}, "grp")
+
+
+@pytest.mark.parametrize("model, length, good", [
+    ("sg13_hv_nmos", 10.0, True), ("sg13_hv_nmos", 10.01, False),
+    ("sg13_hv_nmos", 0.45, True), ("sg13_hv_nmos", 0.44, False),
+    ("sg13_hv_pmos", 10.0, True), ("sg13_hv_pmos", 10.01, False),
+    ("sg13_hv_pmos", 0.40, True), ("sg13_hv_pmos", 0.39, False)])
+def test_gate_length_bounds(model, length, good):
+    device = drawn(model, l=length)
+    if good:
+        assert netlist.check_fitted(device) is device
+    else:
+        with pytest.raises(netlist.SizesError, match="outside the fitted"):
+            netlist.check_fitted(device)
+
+
+@pytest.mark.parametrize("width, fingers, good", [(0.3, 1, True), (0.29, 1, False), (0.58, 2, False),
+                                                  (10.0, 1, True), (10.01, 1, False), (20.0, 2, True)])
+def test_finger_width_bounds(width, fingers, good):
+    device = drawn(w=width, ng=fingers)
+    if good:
+        assert netlist.check_fitted(device) is device
+    else:
+        with pytest.raises(netlist.SizesError, match="per finger is outside the fitted"):
+            netlist.check_fitted(device)
+
+
+def test_sizes_with_narrow_finger_fail(tmp_path):
+    path = write_variant(tmp_path, "[tail_bleed]\nw = 0.3", "[tail_bleed]\nw = 0.29")
+    with pytest.raises(netlist.SizesError, match=r"tail_bleed\.w"):
+        netlist.load_sizes(path)
+
+
+def test_long_capacitor_is_refused_not_stacked():
+    size = {"w": 32.0, "l": 30.0, "ng": 4}
+    with pytest.raises(netlist.SizesError, match="MOS capacitor"):
+        netlist._stack("MCCP", "sg13_hv_pmos", "OUT", "fb", "OUT", "OUT", "miller_cap", size)
+
+
+def test_every_drawn_device_is_fitted(sizes):
+    for device in netlist.devices(sizes):
+        netlist.check_fitted(device)

@@ -7,11 +7,11 @@ Abbuf turns a specification file into a sized, simulated and laid-out micropower
 | command | what it does |
 |---|---|
 | `make` | builds the netlist, the benches and the layout of lcdbuf from source, prints the open items of signoff/pending, then runs `signoff run` on signoff/lcdbuf.toml, whose last line is the verdict |
-| `make test` | the unit tests (pytest), the project's ring-and-dummy check of the layout, then the same sign-off run; this is what CI runs |
+| `make test` | the unit tests (pytest), the operating-point report with its 50 mV saturation margins, the project's ring-and-dummy check of the layout, then the same sign-off run; this is what CI runs |
 
 Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest) install with `python3 -m pip install -e ".[test]"`, which .ci/run does before `make test`.
 
-Steps of their own: `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
+Steps of their own: `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make oppoint` (doc/lcdbuf-oppoint.md, every device at every corner and level), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
 
 ## Sign-off
 
@@ -22,8 +22,9 @@ The project needs the sign-off command `signoff` (see `signoff help`). It judges
 | path | contents |
 |---|---|
 | specs/lcdbuf.toml | the design's own choices (levels, loads, targets); it names the limits file |
+| specs/lcdbuf.oppoint.toml | the devices that are not meant to saturate, each with its reason |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| abbuf/ | the Python steps: spec, characterise, lookup, netlist, benches, layout, ringcheck, worst, views, lcd |
+| abbuf/ | the Python steps: spec, characterise, lookup, netlist, oppoint, benches, layout, ringcheck, worst, views, lcd |
 | sizing/lcdbuf.sizes.toml | the committed hand sizes |
 | cells/lcdbuf.spice | the schematic, generated from the sizes |
 | templates/bench/, benches/ | testbench templates and the decks rendered from them |

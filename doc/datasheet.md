@@ -15,26 +15,26 @@ lcdbuf is a micropower rail-to-rail amplifier on IHP SG13G2 (sg13_hv_nmos, sg13_
 
 ## Performance
 
-The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-19 20:51 UTC, on the extracted netlist. Its verdict is PASS (signed off).
+The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-20 01:06 UTC, on the extracted netlist. Its verdict is PASS (signed off).
 
 The benches hold VLCD at 3.3 V and set INP between 1.1 V and 2.2 V, and nothing here is claimed outside that range. The worst value is the one nearest its bound over every corner, level and load that the row was simulated at, and Where names that point. Met compares the worst value with the bound, and Sign-off gives signoff's own status of the row.
 
 | Row | Quantity | Bound | Unit | Typical (tt) | Worst | Where | Met | Sign-off |
 |---|---|---|---|---|---|---|---|---|
-| iq_typ | quiescent supply current, typical | ≤ 2 | uA | 1.176 to 1.382 | 1.382 | tt vin=2.2 | yes | pass |
-| iq | quiescent supply current, every corner | ≤ 3.5 | uA | 1.176 to 1.382 | 2.122 | ss_m40 vin=2.2 | yes | pass |
-| settle | 1% settling of a 1.1 V step between 1.1 V and 2.2 V on INP, unity-gain connection, worse edge, into 1 nF | ≤ 1000 | us | 248.7 | 521.6 | ff_85 cload=1n | yes | pass |
-| offset | input offset, mean and 3 sigma of 40 fixed-seed mismatch samples | ≥ -11, ≤ 11 | mV | -0.01516 to 0.1481 | 4.132 | tt vin=2.2, 3sigma of 40 samples | yes | pass |
-| dcgain | open-loop DC gain | ≥ 70 | dB | 114.1 to 134.1 | 87.39 | ff_85 vin=1.1 | yes | pass |
-| pm | phase margin of the unity-gain loop, Tian probe | ≥ 50 | deg | 63.23 to 79.62 | 58.95 | fs_m40 cload=1n vin=1.65 | yes | pass |
-| startup | from VLCD reaching 3.3 V (0 to 3.3 V in 100 us) to OUT within 1% of VLCD/3 (INP from a divider, unity-gain connection), into 1 nF | ≤ 2000 | us | 155.1 | 434.8 | ff_85 cload=1n | yes | pass |
-| area | bounding box of the laid-out buffer | ≤ 15000 | um2 | 14331 | 14331 | the bounding box of lcdbuf | yes | pass |
-| psrr | supply rejection at 1 kHz | ≥ 50 | dB | 48.63 | 40.53 | ff_85 vin=1.1 | no (stretch) | stretch, gates nothing |
-| noise | output noise from 0.1 Hz to 10 kHz | ≤ 100 | uVrms | 46.41 | 72.93 | ff_85 vin=1.1 | yes (stretch) | stretch, gates nothing |
-| pm_light | phase margin with only wiring and open switches on OUT, when the panel pattern releases the buffer | ≥ 45 | deg | 77.55 to 80.9 | 72.93 | fs_m40 cload=10p vin=1.65 | yes | pass |
-| ring_light | overshoot of a 20 mV step with only wiring and open switches on OUT, worse edge; a two-pole loop at 45 deg of margin gives about 23% | ≤ 25 | % | 0 | 1.645 | fs_m40 cload=10p vin=1.65 | yes | pass |
-| startup_slow | error of OUT against VLCD/3, 2 ms after VLCD reaches 3.3 V on a 100 ms ramp, into 1 nF | ≤ 1 | % | 0.005455 | 0.1179 | ff_85 cload=1n | yes | pass |
-| startup_zero | from release of the reference's zero-current state at full VLCD to OUT within 1% of VLCD/3, into 1 nF | ≤ 2000 | us | 439.6 | 812 | ff_85 cload=1n | yes | pass |
+| iq_typ | quiescent supply current, typical | ≤ 2 | uA | 1.347 to 1.477 | 1.477 | tt vin=2.2 | yes | pass |
+| iq | quiescent supply current, every corner | ≤ 3.5 | uA | 1.347 to 1.477 | 2.132 | ss_m40 vin=2.2 | yes | pass |
+| settle | 1% settling of a 1.1 V step between 1.1 V and 2.2 V on INP, unity-gain connection, worse edge, into 1 nF | ≤ 1000 | us | 216.6 | 423.9 | ff_85 cload=1n | yes | pass |
+| offset | input offset, mean and 3 sigma of 40 fixed-seed mismatch samples | ≥ -11, ≤ 11 | mV | 0.01555 to 0.1682 | 2.834 | tt vin=1.1, 3sigma of 40 samples | yes | pass |
+| dcgain | open-loop DC gain | ≥ 70 | dB | 132.9 to 138.1 | 116.6 | ff_85 vin=1.1 | yes | pass |
+| pm | phase margin of the unity-gain loop, Tian probe | ≥ 50 | deg | 68.73 to 83.27 | 63.39 | ss_m40 cload=1n vin=2.2 | yes | pass |
+| startup | from VLCD reaching 3.3 V (0 to 3.3 V in 100 us) to OUT within 1% of VLCD/3 (INP from a divider, unity-gain connection), into 1 nF | ≤ 2000 | us | 287.3 | 395.5 | ff_85 cload=1n | yes | pass |
+| area | bounding box of the laid-out buffer | ≤ 15000 | um2 | 14732 | 14732 | the bounding box of lcdbuf | yes | pass |
+| psrr | supply rejection at 1 kHz | ≥ 50 | dB | 49.42 | 41.5 | ff_85 vin=1.1 | no (stretch) | stretch, gates nothing |
+| noise | output noise from 0.1 Hz to 10 kHz | ≤ 100 | uVrms | 48.84 | 73.73 | ff_85 vin=1.1 | yes (stretch) | stretch, gates nothing |
+| pm_light | phase margin with only wiring and open switches on OUT, when the panel pattern releases the buffer | ≥ 45 | deg | 71.82 to 83.55 | 67.87 | ss_m40 cload=10p vin=2.2 | yes | pass |
+| ring_light | overshoot of a 20 mV step with only wiring and open switches on OUT, worse edge; a two-pole loop at 45 deg of margin gives about 23% | ≤ 25 | % | 0 to 1.1 | 3.5 | ss_m40 cload=10p vin=2.2 | yes | pass |
+| startup_slow | error of OUT against VLCD/3, 2 ms after VLCD reaches 3.3 V on a 100 ms ramp, into 1 nF | ≤ 1 | % | 0.0001818 | 0.001364 | ff_85 cload=1n | yes | pass |
+| startup_zero | from release of the reference's zero-current state at full VLCD to OUT within 1% of VLCD/3, into 1 nF | ≤ 2000 | us | 375.2 | 595.4 | ff_85 cload=1n | yes | pass |
 
 For offset, each point gives the mean minus and plus three sigma of its mismatch samples. The typical column gives the mean at tt, and the worst column the end of that interval nearest the bound.
 
@@ -44,12 +44,12 @@ Each cell is the worst value of its row at one corner, over every level and load
 
 | Corner | iq (uA) | settle (us) | dcgain (dB) | pm (deg) | startup (us) | psrr (dB) | noise (uVrms) | pm_light (deg) | ring_light (%) | startup_slow (%) | startup_zero (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.382 | 248.7 | 114.1 | 63.23 | 155.1 | 48.63 | 46.41 | 77.55 | 0 | 0.005455 | 439.6 |
-| ss_m40 | 2.122 | 141.9 | 131.1 | 59.67 | 69.87 | 56.13 | 28.02 | 75.06 | 0.125 | 0.0007273 | 436.3 |
-| ss_85 | 1.032 | 334.8 | 99.2 | 63.89 | 317.7 | 43.84 | 65.42 | 79.3 | 0 | 0.03027 | 568.1 |
-| ff_m40 | 1.949 | 178.6 | 131.5 | 62.27 | 83.66 | 54.64 | 29.15 | 75.37 | 0.685 | 0.0009091 | 325.9 |
-| ff_85 | 0.8573 | 521.6 | 87.39 | 64.86 | 434.8 | 40.53 | 72.93 | 80.76 | 0 | 0.1179 | 812 |
-| sf_m40 | 2.099 | 153.7 | 134.2 | 60.2 | 71.73 | 55.46 | 27.88 | 73.67 | 0.73 | 0.0006364 | 316.8 |
-| sf_85 | 1.001 | 370.5 | 96.52 | 64.03 | 332.9 | 42.99 | 65.53 | 80.1 | 0 | 0.04155 | 615.9 |
-| fs_m40 | 1.99 | 162.6 | 128.4 | 58.95 | 79.7 | 55.41 | 29.09 | 72.93 | 1.645 | 0.001091 | 353.4 |
-| fs_85 | 0.8997 | 427 | 90.01 | 64.85 | 399.7 | 42.29 | 70.59 | 80.53 | 0 | 0.08609 | 678.6 |
+| tt | 1.477 | 216.6 | 132.9 | 68.73 | 287.3 | 49.42 | 48.84 | 71.82 | 1.1 | 0.0001818 | 375.2 |
+| ss_m40 | 2.132 | 124.2 | 160.5 | 63.39 | 173.3 | 56.9 | 29.66 | 67.87 | 3.5 | 2.019e-14 | 286.3 |
+| ss_85 | 1.141 | 285.5 | 129.3 | 71.58 | 350 | 44.63 | 67.66 | 74.31 | 0.19 | 0.0002727 | 463.1 |
+| ff_m40 | 1.97 | 155.6 | 136.5 | 64.51 | 211.5 | 55.36 | 30.83 | 68.29 | 3.365 | 9.091e-05 | 286.6 |
+| ff_85 | 0.9707 | 423.9 | 116.6 | 72.88 | 395.5 | 41.5 | 73.73 | 75.19 | 0.03 | 0.001364 | 595.4 |
+| sf_m40 | 2.115 | 134.5 | 146.2 | 64.17 | 188.3 | 56.29 | 29.46 | 68.28 | 3.29 | 2.019e-14 | 267.4 |
+| sf_85 | 1.117 | 315.4 | 123.3 | 72.26 | 373.2 | 43.76 | 67.57 | 74.74 | 0.11 | 0.0006364 | 482.5 |
+| fs_m40 | 2.001 | 141.4 | 145.3 | 63.65 | 191.5 | 56.09 | 30.83 | 67.88 | 3.415 | 2.019e-14 | 286 |
+| fs_85 | 1.007 | 356 | 122.2 | 72.14 | 369.8 | 42.88 | 72 | 74.68 | 0.09 | 0.0007273 | 541 |
