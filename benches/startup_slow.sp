@@ -4,6 +4,9 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/lcdbuf.spice
+* The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
+* transient stop with a timestep too small.
+.options reltol=1e-4
 
 vsupply vlcd 0 pwl(0 0 100000u {vdd})
 rtop vlcd inp 200000

@@ -8,6 +8,9 @@
 {% set quiet_us = "%g" | format((1 - quiet_fraction) * window_us) %}
 .param vdd={{ vdd }} cload={{ cload }}
 {% include "setup.j2" %}
+* The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
+* transient stop with a timestep too small.
+.options reltol=1e-4
 
 vsupply vlcd 0 {vdd}
 vinp inp 0 pulse({{ low }} {{ high }} {{ rise_at_us }}u {{ edge_us }}u {{ edge_us }}u {{ window_us - edge_us }}u {{ 3 * window_us }}u)

@@ -2,6 +2,9 @@
 {% from "start.j2" import settle_after %}
 .param vdd={{ vdd }} cload={{ cload }}
 {% include "setup.j2" %}
+* The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
+* transient stop with a timestep too small.
+.options reltol=1e-4
 
 vsupply vlcd 0 {vdd}
 rtop vlcd inp {{ "%g" | format(2 * divider_ohm) }}
