@@ -39,13 +39,13 @@ Design review of the plan
    * - DR4 The class-AB fault named no device
      - Doubling one floating class-AB transistor raises the output current only 1.5 times, to near 2.2 µA, and doubling a stack diode lowers it, which a max-only row never catches.
      - medium
-     - The fault doubles MABS (group class_ab_source), the current source of the PMOS-side diode stack. From I_q = k (I_sp² + I_sn²)/I_F the budget predicts 2.36 µA to 2.89 µA.
+     - The fault doubles MABS (group class_ab_source), the current source of the PMOS-side diode stack. From I_q = k (I_sp² + I_sn²)/I_F the budget predicts 2.7 µA to 2.9 µA for the present cell, and the sign-off run of 2026-12-20 01:32 UTC gave 2.61 µA to 2.81 µA.
      - the fault class_ab_doubled, which must fail spec:iq_typ in the sign-off run
      - covered
    * - DR5 Halving the Miller capacitor may not fail phase margin
      - With cascoded Miller compensation a three-node model gave 85° to 90° at 100 pF and 1 nF, and halving one of the two capacitors moved the margin by 4° at most.
      - medium
-     - Both capacitors are in the group miller_cap, which the fault halves, and the sizing aims at about 60° at the worst point. The budget predicts 41° there with the fault.
+     - Both capacitors are in the group miller_cap, which the fault halves, and the sizing aims at about 60° at the worst point. The budget predicts 45° at the present worst point with the fault, and the sign-off run of 2026-12-20 01:32 UTC gave 42.3°.
      - the fault miller_halved, which must fail spec:pm in the sign-off run
      - covered
    * - DR6 CI ran past 60 minutes
@@ -69,7 +69,7 @@ Design review of the plan
    * - DR8 Offset, not stability, binds at nanoamp currents
      - A prototype on about 1 µA held 64° to 89° at 1 nF, but 30 mismatch samples gave σ = 7.8 mV (3σ = 23 mV against 11 mV). Its 40 nA folding sinks had 3.4 times the gm of the input pair, so their mismatch dominated.
      - high
-     - The input pairs run in weak inversion with 160 µm² and 300 µm² of gate, and the sinks and top sources near gm/ID = 6 with long channels. The budget sums each device's share of σ (1.28 mV at 1.1 V, 1.27 mV at 1.65 V).
+     - The input pairs run in weak inversion with 160 µm² and 300 µm² of gate, and the sinks and top sources run as long stacks of 700 µm² and 320 µm² (gm/ID near 10 as whole stacks, for the headroom of DR17). The budget sums each device's share of σ (0.95 mV at 1.1 V, 0.97 mV at 1.65 V).
      - the offset row (40 samples after extraction), compared with the hand sum in the lcdbuf budget (Offset)
      - covered
 
@@ -157,7 +157,7 @@ Review of the revised plan and of the signed-off cell
    * - DR15 Devices outside the model's fitted range
      - The kit's hv MOS parameter file gives a valid range of L = 0.45 µm to 10 µm (NMOS), 0.40 µm to 10 µm (PMOS) and W = 0.30 µm to 10 µm. The cell drew gates of 20 µm to 80 µm and MOS capacitors of L = 30 µm, and the gm/ID tables held rows at 20 µm and 50 µm, so the offset, gm/ID and capacitance figures rested on an unfitted extrapolation.
      - medium
-     - abbuf.netlist draws every gate longer than 10 µm as a series stack of equal devices of at most 10 µm, and the MOS capacitors as parallel devices of L = 10 µm. The gm/ID tables stop at L = 10 µm.
+     - abbuf.netlist draws every gate longer than 10 µm as a series stack of equal devices of at most 10 µm and refuses a stacked MOS capacitor, so the capacitors are drawn with L = 10 µm and twelve fingers. The bias devices whose matching does not matter were resized to one gate of at most 10 µm. The gm/ID tables stop at L = 10 µm.
      - tests/test_netlist.py (10 µm passes, 10.01 µm and 0.29 µm of finger width fail), tests/test_lookup.py (a point past 10 µm is refused)
      - fixed (issue 6)
    * - DR16 The open-loop gain is negative
@@ -167,9 +167,9 @@ Review of the revised plan and of the signed-off cell
      - issue 7. Until then tests/test_dcgain_transfer.py lists the sign as a miss, and abbuf:check:open_loop_sign stands in signoff/pending.
      - open
    * - DR17 Cascodes near triode
-     - The NMOS cascodes MCNA and MCNB behind the Miller capacitors had 0.15 V to 0.18 V across them at gm/ID near 6, so the node that the Miller current returns to was a weaker virtual ground than the budget assumes.
+     - The NMOS cascodes MCNA and MCNB behind the Miller capacitors had 0.15 V to 0.18 V across them at gm/ID near 6, so the node that the Miller current returns to was a weaker virtual ground than the budget assumes. The first report also found MCNB 80 mV inside triode at every point, the PMOS cascodes up to 48 mV inside triode at the 85 °C corners, and the bottom sinks short of 50 mV at five corners.
      - medium
-     - abbuf.oppoint writes the operating-point report (doc/lcdbuf-oppoint.md) at every corner and level, and fails on a device meant to saturate with less than 50 mV of V_DS − V_DSAT. The headroom of the summing circuit is repaired in the circuit.
+     - abbuf.oppoint writes the operating-point report (doc/lcdbuf-oppoint.md) at every corner and level, and fails on a device meant to saturate with less than 50 mV of V_DS − V_DSAT. The NMOS cascodes take their gate from a bias leg of their own (MCNS, MCND) and run in weak inversion, the top sources and bottom sinks run at higher gm/ID with more area, and the output devices run at four times the current density, which lifts both output gates by about 50 mV. The smallest margin is 61 mV (MSNB_1 at ff_85, 1.1 V).
      - ``make oppoint`` in CI, tests/test_oppoint.py
      - fixed (issue 6)
 
@@ -191,4 +191,10 @@ Findings made while building
      - low
      - The ring check requires the gate, source and drain of every dummy to reach a rail.
      - tests/test_ringcheck.py, with a planted floating-dummy case made by the project's own layout generator
+     - fixed (issue 6)
+   * - Stacked gates and the DC operating point
+     - With every long gate cut into 10 µm stacks and the first release's bias legs kept, ngspice's operating point at 14 of 27 corner and level points either failed or settled on points that break Kirchhoff's current law, with OUT between 0 V and 0.9 V. On the repaired cell, eight settling and start-up transients of the first sign-off run stopped with a timestep too small.
+     - high
+     - The reference family (MRP1, MRP2, MTP, MABNS, MCNS) is drawn with one 10 µm gate, and diodes replace the long stacks wherever matching does not matter, which leaves 43 stacked segments. The settling and start-up benches run at reltol = 1e-4, at which all eight transients complete. An operating point that lands elsewhere than the follower's own is refused by abbuf.oppoint.
+     - the signoff run of every row, abbuf.oppoint (OUT within 20 mV of INP at all 27 points)
      - fixed (issue 6)

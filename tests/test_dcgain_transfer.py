@@ -218,7 +218,7 @@ def test_dcgain_agrees_with_the_dc_transfer(schematic):
     assert_agree(schematic["gain_db"], 20 * math.log10(abs(schematic["slope"])))
 
 
-# A listed miss: a local positive-feedback loop inside the cell flips the open-loop DC gain at tt (about -5e6 V/V),
+# A listed miss: a local positive-feedback loop inside the cell flips the open-loop DC gain at tt (about -7.4e6 V/V at 1.65 V),
 # which the global feedback still stabilises. It stands in signoff/pending as abbuf:check:open_loop_sign.
 @pytest.mark.xfail(strict=True, reason="open-loop DC gain is negative at tt (abbuf:check:open_loop_sign)")
 def test_output_rises_with_the_noninverting_input(schematic):

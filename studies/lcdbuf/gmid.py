@@ -1,4 +1,4 @@
-"""gm/ID against drain current of single 1 um wide devices, L = 10 um and 50 um, at tt, ss_m40 and ff_85
+"""gm/ID against drain current of single devices, W/L = 1/10 and 0.3/10 (the longest and narrowest fitted gate), at tt, ss_m40 and ff_85
 (folder gmid)."""
 
 import pathlib
@@ -40,7 +40,7 @@ def main():
     lines = []
     for model in ("nmos", "pmos"):
         for corner in ("tt", "ss_m40", "ff_85"):
-            for w, l in ((1, 10), (1, 50)):
+            for w, l in ((1, 10), (0.3, 10)):
                 vg, current, gm = sweep(model, corner, w, l)
                 lines.append(f"{model} {corner} W/L={w}/{l}")
                 for target in TARGETS_A:
