@@ -39,7 +39,7 @@ Design review of the plan
    * - DR4 The class-AB fault named no device
      - Doubling one floating class-AB transistor raises the output current only 1.5 times, to near 2.2 µA, and doubling a stack diode lowers it, which a max-only row never catches.
      - medium
-     - The fault doubles MABS (group class_ab_source), the current source of the PMOS-side diode stack. From I_q = k (I_sp² + I_sn²)/I_F the budget predicts 2.7 µA to 2.9 µA for the present cell, and the sign-off run of 2026-12-20 01:32 UTC gave 2.61 µA to 2.81 µA.
+     - The fault doubles MABS (group class_ab_source), the current source of the PMOS-side diode stack. From I_q = k (I_sp² + I_sn²)/I_F the budget predicts 2.7 µA to 3.0 µA for the present cell, and the sign-off run of 2026-12-20 01:32 UTC gave 2.61 µA to 2.81 µA.
      - the fault class_ab_doubled, which must fail spec:iq_typ in the sign-off run
      - covered
    * - DR5 Halving the Miller capacitor may not fail phase margin

@@ -204,7 +204,7 @@ the current, so the equation overestimates. At tt and 1.1 V, I_sp = I_sn = 36.4 
 against 908 nA measured (`python3 -m studies.lcdbuf.devop`). For the fault we therefore use the ratio, which the
 same loop still sets. Doubling the W of MABS (group class_ab_source) doubles I_sp, so the weak-inversion loop raises
 I_q by (4 + 1)/2 = 2.5 times. The output current of 0.91 µA (1.1 V) and 1.01 µA (1.65 V) at tt becomes 2.3 µA and
-2.5 µA, and with the 0.44 µA of the rest of the cell that is 2.7 µA and 2.9 µA of supply current (calculation), over
+2.5 µA, and with the 0.44 µA of the rest of the cell that is 2.7 µA and 3.0 µA of supply current (calculation), over
 the 2.0 µA iq_typ row. The fault run of the sign-off run gave 2.61 µA to 2.81 µA at tt.
 
 ## The planted Miller fault
