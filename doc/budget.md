@@ -1,19 +1,18 @@
 # CI time on two cores
 
-One whole CI pass was timed on 2 cores on 2026-12-19. It ran on a fresh clone of main at commit 1777fd3, with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`. It passed in 1156 s (19.3 minutes), against the 60-minute limit and the plan's 50 minutes. signoff ran with -j 2, because `nproc` gives 2 under taskset. Its verdict was SIGNOFF PASS for lcdbuf, with eight open items in signoff/pending, none of them a check of lcdbuf.
+One whole CI pass was timed on 2 cores on 2026-12-20, for the cell with 10 µm stacks. It ran on a fresh clone of main at commit 6841a67, with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`. It passed in 2387 s (39.8 minutes), against the 60-minute limit and the plan's 50 minutes. signoff ran with -j 2, because `nproc` gives 2 under taskset. Its verdict was SIGNOFF PASS for lcdbuf, with the open items of signoff/pending, none of them a check of lcdbuf.
 
 | step | time |
 |---|---|
-| pip install of the package and its test extra | 12 s (timed again on its own, with the packages already present) |
-| unit tests (pytest, 413 tests and one listed miss) | 53 s |
-| layout, LEF and ring-and-dummy check | 7 s (timed again on its own with `make -B layout ringcheck`) |
+| unit tests (pytest, 506 tests and one listed miss) | 62 s |
+| pip install, operating-point report, layout, LEF and ring-and-dummy check | about 45 s together, the rest of the pass outside signoff |
 | signoff lock, lef, rebuilt | under 1 s each |
-| signoff drc | 28 s |
+| signoff drc | 30 s |
 | signoff lvs | 4 s |
 | signoff pex | 4 s |
-| signoff spec, 363 simulations | 800 s |
-| signoff faults, 7 planted faults | 282 s |
-| whole pass | 1156 s |
+| signoff spec, 363 simulations | 1757 s |
+| signoff faults, 7 planted faults | 523 s |
+| whole pass | 2387 s |
 
 signoff runs its checks side by side, so the rows above add up to a little more than the whole pass.
 
@@ -21,17 +20,19 @@ The table below gives the spec check's simulations, summed per bench. Each run's
 
 | bench | runs | sum of run times | longest run |
 |---|---|---|---|
-| step (ring_light) | 27 | 498 s | 22.4 s |
-| loopgain (pm and pm_light) | 108 | 267 s | 3.9 s |
-| startup_slow | 9 | 168 s | 23.3 s |
-| settle | 9 | 164 s | 25.8 s |
-| offset | 120 | 161 s | 2.2 s |
-| iq | 27 | 83 s | 10.7 s |
-| startup | 9 | 71 s | 10.3 s |
-| startup_zero | 9 | 71 s | 10.1 s |
-| dcgain | 27 | 65 s | 4.1 s |
-| noise | 9 | 13 s | 2.0 s |
-| psrr | 9 | 13 s | 2.0 s |
+| step (ring_light) | 27 | 1200 s | 54.9 s |
+| loopgain (pm and pm_light) | 108 | 590 s | 9.3 s |
+| startup_slow | 9 | 453 s | 60.3 s |
+| offset | 120 | 285 s | 3.4 s |
+| settle | 9 | 262 s | 39.9 s |
+| startup_zero | 9 | 193 s | 23.7 s |
+| startup | 9 | 184 s | 24.5 s |
+| dcgain | 27 | 160 s | 9.6 s |
+| iq | 27 | 104 s | 12.4 s |
+| noise | 9 | 26 s | 4.7 s |
+| psrr | 9 | 25 s | 3.6 s |
+
+The first release's pass at commit 1777fd3 took 1156 s on 2 cores, with 800 s for the spec check. The cell with 10 µm stacks has 83 devices instead of 49, with 36 nodes inside its stacks where the first release had 4, and its benches take 1.3 (iq) to 2.7 (startup_slow, startup_zero) times as long. The settling and start-up benches also run at reltol = 1e-4, which their transients need on the stacked cell.
 
 The bench lengths are not shortened for time:
 - The settling and start-up windows are 4 ms with a 1 µs largest step.
@@ -46,4 +47,4 @@ The faults re-run only the checks they must fail, each on a rebuilt copy:
 - the ring check;
 - the picker's unit test.
 
-An earlier pass on 2 cores, at commit 2b1e9dd and before the step bench and the 1 µHz dcgain reading, took 869 s. A pass on 8 cores (signoff -j 8) took 434 s for signoff alone, in the run of 2026-12-19 20:51 UTC.
+A pass on 8 cores of the same cell, at commit 2a01938 on a fresh clone, took 1020 s, with 482 s for the spec check and 435 s for the faults.
