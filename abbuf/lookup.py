@@ -18,13 +18,9 @@ from pathlib import Path
 import numpy as np
 
 from abbuf.characterise import CORNERS, DEVICES, GMID_COLUMNS, GMID_DIR, MOSCAP_COLUMNS, MOSCAP_CSV
+from abbuf.netlist import MAX_GATE_LENGTH_UM, MIN_GATE_LENGTH_UM
 
-
-# drawn L the kit's hv parameter file gives as the model's valid range
-FITTED_LENGTH_UM = {
-    "sg13_hv_nmos": (0.45, 10.0),
-    "sg13_hv_pmos": (0.40, 10.0),
-}
+FITTED_LENGTH_UM = {device: (MIN_GATE_LENGTH_UM[device], MAX_GATE_LENGTH_UM) for device in DEVICES}
 
 
 class TableError(ValueError):
