@@ -65,8 +65,56 @@ STEP = {
     "quiet_fraction": 0.25,
 }
 
+# open-loop transfer, owned by the openloop bench
+OPENLOOP = {
+    # OUT of the open-loop cell may lie this far from the closed-loop output, at 1e8 V/V a few nanovolts at the input
+    "gap_mv": 100,
+}
+
+# recovery after a release from a rail, and after a panel edge
+RELEASE = {
+    "cload": "10p",
+    "rail": 0,
+    "pull_ohm": 10e3,
+    "pull_at_us": 50,
+    "pull_us": 20,
+    "edge_us": 0.01,
+    "window_us": 3000,
+    "tail_us": 200,
+    "max_step_us": 1,
+    "tail_step_us": 0.1,
+    "tail_lead_us": 10,
+    "band_fraction": 0.01,
+    "ripple_mv": 2,
+    "level_mv": 2,
+}
+PANEL_SWITCH = {
+    "cload": "100p",
+    "rail": 1,
+    "line_cap": "1n",
+    "line_ohm": 10e3,
+    "join_at_us": 50,
+    "edge_us": 0.01,
+    # The window is three times the 100 us bound, so a late exit is still timed. Its last 50 us begin 150 us past
+    # the bound, well after the 40 us ring near 0.7 MHz that an older cell showed, and still hold 35 periods of it.
+    "window_us": 300,
+    "tail_us": 50,
+    "max_step_us": 0.2,
+    "tail_step_us": 0.04,
+    "tail_lead_us": 10,
+    "band_fraction": 0.01,
+    "ripple_mv": 2,
+    "level_mv": 2,
+}
+
 SETTINGS = {
-    "loopgain": {"f_start": "10m", "f_stop": "100meg", "points_per_decade": 20},
+    # The loop gain is read from 1 Hz, far above the dominant pole and far below the crossing, and the fine sweep
+    # around the highest point beyond the crossing resolves a peak that falls between the coarse points.
+    "loopgain": {"f_start": "1", "f_stop": "100meg", "points_per_decade": 20, "zoom_points": 101, "iload": 0,
+                 "level_mv": 20},
+    "openloop": OPENLOOP,
+    "release": RELEASE,
+    "panel_switch": PANEL_SWITCH,
     "dcgain": {"f_start": "100n", "f_gain": "1u", "f_check": "10u", "flat_db": 0.5, "f_stop": "10", "points_per_decade": 20},
     "settle": SETTLE,
     "iq": {},

@@ -12,7 +12,7 @@ import jinja2
 import numpy as np
 import pytest
 from scipy import signal
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from abbuf import benches
 
@@ -116,8 +116,10 @@ def follower_ramp_start_us(tau_us, enabled_us=0.0, vdd=3.3, ramp_us=STARTUP["ram
 
 # rendering
 
-DECKS = ["dcgain", "iq", "loopgain", "noise", "offset", "psrr", "settle", "startup", "startup_slow", "startup_zero", "step"]
-USES = {"loopgain": ["vin", "cload"], "dcgain": ["vin"], "settle": ["cload"], "iq": ["vin"], "offset": ["vin"],
+DECKS = ["dcgain", "iq", "loopgain", "noise", "offset", "openloop", "panel_switch", "psrr", "release", "settle", "startup",
+         "startup_slow", "startup_zero", "step"]
+USES = {"loopgain": ["vin", "cload", "iload"], "dcgain": ["vin"], "openloop": ["vin"],
+        "release": ["vin", "cload", "rail"], "panel_switch": ["vin", "cload", "rail"], "settle": ["cload"], "iq": ["vin"], "offset": ["vin"],
         "psrr": ["vin"], "noise": ["vin"], "startup": ["cload"], "startup_slow": ["cload"], "startup_zero": ["cload"],
         "step": ["vin", "cload"]}
 
@@ -133,7 +135,8 @@ def test_every_template_renders_a_deck_with_title_and_origin(tmp_path):
         assert "\nxdut vlcd 0 inp inn out lcdbuf\n" in text
         assert "{vdd}" in text and re.search(r"(?m)^\.param vdd=3\.3\b", text)
         for parameter in USES[name]:
-            assert f"{{{parameter}}}" in text and re.search(rf"(?m)^\.param .*\b{parameter}=", text), (name, parameter)
+            used = re.search(rf"\{{[^}}]*\b{parameter}\b[^}}]*\}}", text)
+            assert used and re.search(rf"(?m)^\.param .*\b{parameter}=", text), (name, parameter)
         assert ".temp" not in text and "_mismatch" not in text and not re.search(r"(?im)^tran\b.*\buic\b", text)
         assert text.count(".control") == 1 and lines[-2:] == [".end", ""]
 
@@ -166,6 +169,50 @@ def test_template_without_title_is_refused(tmp_path):
 
 # loop gain and DC gain
 
+LOOPGAIN = benches.SETTINGS["loopgain"]
+SWEEP_TOP_HZ = 100e6
+LOOP_LINE = re.compile(r"^crossing (\d+) (down|up) at (\S+) Hz, margin (\S+) deg$")
+LEAST_LINE = re.compile(r"^least margin (\S+) deg over (\d+) downward crossings$")
+
+
+def sweep_point_hz(step):
+    return float(LOOPGAIN["f_start"]) * 10 ** (step / LOOPGAIN["points_per_decade"])
+
+
+# the sweep point nearest 200 kHz
+PEAK_STEP = round(LOOPGAIN["points_per_decade"] * math.log10(200e3 / float(LOOPGAIN["f_start"])))
+
+
+def loop_crossings(loop):
+    """Frequencies where the loop gain passes 0 dB, each by root finding between two points of a dense grid."""
+    frequency = np.logspace(-2, 8, 200001)
+    above = np.abs(loop(frequency)) > 1
+    return [brentq(lambda f: abs(loop(f)) - 1, frequency[index], frequency[index + 1]) for index in np.nonzero(above[:-1] != above[1:])[0]]
+
+
+def margin_deg(loop, frequency):
+    """180 deg plus the phase at FREQUENCY, unwrapped from 10 mHz as cph does in the deck."""
+    grid = np.logspace(-2, math.log10(frequency), 20001)
+    return 180 + math.degrees(np.unwrap(np.angle(loop(grid)))[-1])
+
+
+def peak_db(loop, low_hz, high_hz):
+    found = minimize_scalar(lambda x: -abs(loop(10**x)), bounds=(math.log10(low_hz), math.log10(high_hz)), method="bounded",
+                            options={"xatol": 1e-7})
+    return 20 * math.log10(-found.fun)
+
+
+def least_margin(run):
+    lines = [match for line in run.log.splitlines() if (match := LEAST_LINE.match(line.strip()))]
+    assert len(lines) == 1, run.log[-2000:]
+    return float(lines[0][1])
+
+
+def crossing_lines(run):
+    return [(match[2], float(match[3])) for line in run.log.splitlines() if (match := LOOP_LINE.match(line.strip()))]
+
+
+# The phase of two poles never reaches -180 deg, so the gain margin is read at the top of the sweep.
 @pytest.mark.parametrize("cload, farads, rin", [("1n", 1e-9, math.inf), ("100p", 1e-10, math.inf), ("330p", 330e-12, 10e3)])
 def test_loopgain_matches_two_pole_amplifier(request, cload, farads, rin):
     run = simulate(request, "loopgain", "twopole", cload=cload, vin=1.1, standin_rin=min(rin, 1e15))
@@ -173,6 +220,82 @@ def test_loopgain_matches_two_pole_amplifier(request, cload, farads, rin):
     margin = 180 + math.degrees(np.angle(twopole_loop(ugf, cload=farads, rin=rin)))
     assert run["ugf_hz"] == pytest.approx(ugf, rel=0.005)
     assert run["pm_deg"] == pytest.approx(margin, abs=0.3)
+    assert run["gain_margin_db"] == pytest.approx(20 * math.log10(abs(twopole_loop(SWEEP_TOP_HZ, cload=farads, rin=rin))), abs=0.05)
+    assert any("top of the sweep" in line for line in run.log.splitlines())
+
+
+# OUT of the follower sits ro/(1 + a0) times the load current below INP*a0/(1 + a0), and the loop gain stays as it is.
+@pytest.mark.parametrize("iload, amperes", [("330u", 330e-6), ("-330u", -330e-6)], ids=["sourced", "sunk"])
+def test_loopgain_load_current_moves_out_and_keeps_the_loop(request, iload, amperes):
+    run = simulate(request, "loopgain", "twopole", cload="1n", vin=1.1, iload=iload)
+    shift = amperes * 10e3 / (1 + 1e4)
+    assert run["out_dc_v"] == pytest.approx(1.1 * 1e4 / (1 + 1e4) - shift, abs=2e-6)
+    ugf = brentq(lambda frequency: abs(twopole_loop(frequency)) - 1, 1, 1e8)
+    assert run["ugf_hz"] == pytest.approx(ugf, rel=0.005)
+    assert run["pm_deg"] == pytest.approx(180 + math.degrees(np.angle(twopole_loop(ugf))), abs=0.3)
+
+
+# With ro = 10 MOhm the load current moves OUT by about 1 kOhm times itself, so 19 uA leaves it within the 20 mV of
+# the level check and 21 uA takes it past, either way.
+@pytest.mark.parametrize("iload, refused", [("19u", False), ("21u", True), ("-21u", True)])
+def test_loopgain_refuses_a_reading_away_from_the_level(request, iload, refused):
+    run = simulate(request, "loopgain", "twopole", cload="100p", vin=1.65, iload=iload, standin_ro=1e7)
+    error = abs(run["out_dc_v"] - 1.65)
+    assert (error > LOOPGAIN["level_mv"] / 1000) == refused and abs(error - 0.02) < 0.0015
+    if refused:
+        assert_no_figure(run, "pm_deg", f"OUT sits {error * 1e3:.1f} mV from INP")
+        assert_no_figure(run, "gain_margin_db", f"OUT sits {error * 1e3:.1f} mV from INP")
+        assert any("from INP at the operating point" in line for line in run.errors), run.errors
+    else:
+        assert "pm_deg" in run.figures or any("pm_deg not measured" in line for line in run.errors)
+        assert not any("from INP at the operating point" in line for line in run.errors)
+
+
+def resonant_loop(frequency, f0_hz, q, p1_hz=1.0):
+    """The two-pole loop at 10 pF behind the stand-in's second-order low-pass."""
+    return twopole_loop(frequency, p1_hz=p1_hz, cload=10e-12) / (1 - (frequency / f0_hz) ** 2 + 1j * frequency / (f0_hz * q))
+
+
+# Near 200 kHz a Q near 20 lifts the loop gain back to 0 dB. Midway between two points of the sweep such a peak reads
+# several dB low, so only the second sweep around the highest point sees it above 0 dB.
+@pytest.mark.parametrize("top_db, step, refusal", [(0.5, PEAK_STEP, "rises through 0 dB again"),
+                                                   (0.5, PEAK_STEP + 0.5, "between sweep points"),
+                                                   (-0.5, PEAK_STEP + 0.5, None)],
+                         ids=["above_on_a_point", "above_between_points", "below"])
+def test_loopgain_resonant_peak_beyond_the_crossing(request, top_db, step, refusal):
+    f0_hz = sweep_point_hz(step)
+    q = brentq(lambda q: peak_db(lambda f: resonant_loop(f, f0_hz, q), f0_hz / 2, 2 * f0_hz) - top_db, 5, 80)
+    loop = lambda frequency: resonant_loop(frequency, f0_hz, q)
+    run = simulate(request, "loopgain", "resonant", cload="10p", standin_f0_hz=f0_hz, standin_q=q)
+    ugf = loop_crossings(loop)[0]
+    assert 15 < q < 25
+    assert run["ugf_hz"] == pytest.approx(ugf, rel=0.005)
+    assert run["gain_margin_db"] == pytest.approx(top_db, abs=0.05)
+    if refusal:
+        assert_no_figure(run, "pm_deg", "the loop gain peaks above 0 dB beyond its first crossing")
+        assert any(refusal in line for line in run.errors), run.errors
+    else:
+        assert run["pm_deg"] == pytest.approx(margin_deg(loop, ugf), abs=0.3)
+        assert len(crossing_lines(run)) == 1
+
+
+# A double pole (Q = 0.5) placed so that the margin lands 2 deg past each end of the range. A negative p1 puts the
+# first pole in the right half plane and turns the phase at the crossing positive.
+@pytest.mark.parametrize("margin, p1_hz", [(-2, 1.0), (2, 1.0), (182, -1.0)], ids=["below_0", "above_0", "above_180"])
+def test_loopgain_margin_outside_0_to_180_is_refused(request, margin, p1_hz):
+    def first_margin(f0_hz):
+        loop = lambda frequency: resonant_loop(frequency, f0_hz, 0.5, p1_hz)
+        return margin_deg(loop, loop_crossings(loop)[0])
+
+    f0_hz = brentq(lambda f0: first_margin(f0) - margin, 3e3, 2e4, xtol=0.1)
+    run = simulate(request, "loopgain", "resonant", cload="10p", standin_f0_hz=f0_hz, standin_q=0.5, standin_p1_hz=p1_hz)
+    assert least_margin(run) == pytest.approx(margin, abs=0.3)
+    if 0 <= margin <= 180:
+        assert run["pm_deg"] == pytest.approx(margin, abs=0.3)
+        assert run["gain_margin_db"] < 0
+    else:
+        assert_no_figure(run, "pm_deg", f"the margin is {margin} deg")
+        assert any("outside 0 deg to 180 deg" in line for line in run.errors), run.errors
 
 
 def shelf_loop(frequency, cload=10e-12, low_hz=0.1, mid_hz=100, high_hz=100e3):
@@ -180,21 +303,35 @@ def shelf_loop(frequency, cload=10e-12, low_hz=0.1, mid_hz=100, high_hz=100e3):
     return twopole_loop(frequency, a0=100, p1_hz=100e3, cload=cload) * shelf
 
 
-def test_loopgain_takes_the_last_of_three_crossings(request):
-    run = simulate(request, "loopgain", "shelf", cload="10p")
-    frequency = np.logspace(-2, 9, 100001)
-    above = np.abs(shelf_loop(frequency)) > 1
-    crossings = [brentq(lambda f: abs(shelf_loop(f)) - 1, frequency[index], frequency[index + 1]) for index in np.nonzero(above[:-1] != above[1:])[0]]
-    margins = [180 + math.degrees(np.angle(shelf_loop(f))) for f in crossings]
-    assert len(crossings) == 3 and margins[0] > margins[2] + 50
-    assert run["ugf_hz"] == pytest.approx(crossings[-1], rel=0.005)
-    assert run["pm_deg"] == pytest.approx(margins[-1], abs=0.3)
+# The shelf takes the loop gain down through 0 dB, up again and down a second time, with the lesser margin at the
+# last crossing at 10 pF and at the first with its zeros at 300 Hz and 1 nF.
+@pytest.mark.parametrize("cload, farads, mid_hz", [("10p", 10e-12, 100), ("1n", 1e-9, 300)], ids=["least_last", "least_first"])
+def test_loopgain_refuses_a_loop_that_rises_through_0_db_again(request, cload, farads, mid_hz):
+    loop = lambda frequency: shelf_loop(frequency, cload=farads, mid_hz=mid_hz)
+    crossings = loop_crossings(loop)
+    margins = [margin_deg(loop, crossings[0]), margin_deg(loop, crossings[2])]
+    assert len(crossings) == 3 and abs(margins[0] - margins[1]) > 10
+    run = simulate(request, "loopgain", "shelf", cload=cload, standin_shelf_mid_hz=mid_hz)
+    assert [direction for direction, _ in crossing_lines(run)] == ["down", "up", "down"]
+    assert [frequency for _, frequency in crossing_lines(run)] == pytest.approx(crossings, rel=0.005)
+    assert run["ugf_hz"] == pytest.approx(crossings[0], rel=0.005)
+    assert least_margin(run) == pytest.approx(min(margins), abs=0.3)
+    assert run["gain_margin_db"] == pytest.approx(peak_db(loop, crossings[1], crossings[2]), abs=0.05)
+    assert_no_figure(run, "pm_deg", "the loop gain rises through 0 dB again")
+    assert any("rises through 0 dB again" in line for line in run.errors), run.errors
 
 
 def test_loopgain_without_crossing_prints_no_margin(request):
     run = simulate(request, "loopgain", "twopole", standin_a0=0.5)
     assert "ugf_hz" not in run.figures
     assert_no_figure(run, "pm_deg", "the loop gain stays below 0 dB")
+    assert_no_figure(run, "gain_margin_db", "the loop gain stays below 0 dB")
+
+
+def test_loopgain_missing_setting_fails_to_render(monkeypatch):
+    monkeypatch.setitem(benches.SETTINGS, "loopgain", {key: value for key, value in LOOPGAIN.items() if key != "iload"})
+    with pytest.raises(jinja2.UndefinedError, match="iload"):
+        benches.render("loopgain")
 
 
 @pytest.mark.parametrize("a0, rin", [(1e4, math.inf), (3162.3, math.inf), (1e4, 10e3)])

@@ -1,0 +1,79 @@
+* lcdbuf recovery after OUT is pulled to a rail through 10 kOhm for 20 us and released, unity-gain connection
+* generated from templates/bench/release.sp.j2 by abbuf.benches
+.param vdd=3.3 vin=1.65 cload=10p rail=0
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../cells/lcdbuf.spice
+* The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
+* transient stop with a timestep too small.
+.options reltol=1e-4
+
+vsupply vlcd 0 {vdd}
+vinp inp 0 {vin}
+xdut vlcd 0 inp inn out lcdbuf
+vloop out inn 0
+cload out 0 {cload}
+
+* pull to VSS (rail=0) or VLCD (rail=1)
+vrail rail 0 {rail*vdd}
+rpull rail pulled 10k
+spull pulled out pull_drive 0 ideal_switch
+vpull_drive pull_drive 0 pulse(0 1 49.995u 0.01u 0.01u 19.99u 6140u)
+.model ideal_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+
+* Breakpoints every 0.1 us over the tail make ngspice sample a ring there as finely as that, while the
+* rest of the window runs at a largest step of 1 us and its own error control. They start
+* 10 us early, so the error that the coarse steps leave in a fast ring dies out before the tail.
+vtick tick 0 pulse(0 1 2860u 0.1u 0.1u 0.1u 0.4u)
+rtick tick 0 1meg
+
+.control
+set num_threads=1
+tran 1u 3070u 0 1u
+
+* An aborted transient leaves a short time axis that the measures below would still read.
+let stop_us = vecmax(time)*1e6
+if stop_us lt 3069.999
+  echo "Error: t_release_us not measured, the transient stopped at $&stop_us us of 3070 us"
+else
+  meas tran rail_level find v(rail) at=50u
+  meas tran supply_level find v(vlcd) at=50u
+  if abs(rail_level) gt 1e-3 and abs(rail_level - supply_level) gt 1e-3
+    echo "Error: t_release_us not measured, the pull goes to $&rail_level V, which is neither VSS nor VLCD"
+  else
+    * level and motion over the last 200 us
+    meas tran inp_level find v(inp) at=3070u
+    meas tran out_level avg v(out) from=2870u to=3070u
+    meas tran tail_max max v(out) from=2870u to=3070u
+    meas tran tail_min min v(out) from=2870u to=3070u
+    let ripple_mv = 1e3*(tail_max - tail_min)
+    let level_error = out_level - inp_level
+    print ripple_mv
+
+    * last exit from the band around INP, counted from the start of the pull
+    let band = 0.01*inp_level
+    let release_outside = (time ge 50e-6) and (time le 3070e-6) and (abs(v(out) - (inp_level)) gt band)
+    let release_exit_us = vecmax(release_outside * time)*1e6
+    let t_release_us = release_exit_us - 70
+
+    if ripple_mv gt 2
+      echo "Error: t_release_us not measured, OUT still moves by $&ripple_mv mV peak to peak over the last 200 us"
+    else
+      if abs(level_error) gt 0.002
+        echo "Error: t_release_us not measured, OUT ends at $&out_level V, more than 0.002 V from INP"
+      else
+        if release_exit_us le 0
+          echo "Error: t_release_us not measured, OUT never left the band, so the pull did nothing"
+        else
+          * OUT back in the band before the release counts as no time at all.
+          if t_release_us lt 0
+            let t_release_us = 0
+          end
+          print t_release_us
+        end
+      end
+    end
+  end
+end
+.endc
+.end

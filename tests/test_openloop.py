@@ -1,0 +1,162 @@
+"""The openloop bench, run on stand-ins whose open-loop DC gain is known by hand."""
+
+import os
+import re
+import shutil
+import subprocess
+
+import jinja2
+import pytest
+
+from abbuf import benches
+
+ROOT = benches.ROOT
+CASES = ROOT / "tests" / "cases"
+RUNS = ROOT / "build" / "runs" / "openloop" / "tests"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+OPENLOOP = benches.OPENLOOP
+VDD = benches.COMMON["vdd"]
+GAP_V = OPENLOOP["gap_mv"] * 1e-3
+STANDIN_OHM = 1e6
+
+
+# running the deck on a stand-in
+
+class Run:
+    def __init__(self, log):
+        self.log = log
+        self.figures = {}
+        for line in log.split("\n"):
+            if match := FIGURE.match(line):
+                self.figures[match[1].lower()] = float(match[2])
+        self.errors = [line for line in log.split("\n") if re.match(r"\s*Error\b", line)]
+
+    def __getitem__(self, name):
+        assert name in self.figures, f"{name} not printed; errors: {self.errors}"
+        return self.figures[name]
+
+
+def run_deck(request, text):
+    folder = RUNS / re.sub(r"[^\w.-]", "_", request.node.name)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    (folder / "openloop.sp").write_text(text)
+
+    # The time-out only turns a hung ngspice into a failure, and bounds no work.
+    done = subprocess.run(["ngspice", "-b", "openloop.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": PDK_ROOT, "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    return done.returncode, Run(log)
+
+
+def simulate(request, standin, clean=True, **params):
+    """Render the deck with the stand-in as its cell, append .param lines (the last one wins) and run it.
+
+    ngspice exits non-zero when its last analysis aborts, so CLEAN is false for runs that are meant to stop early.
+    """
+    lines = benches.render("openloop", cell_include=str(CASES / f"standin_{standin}.spice")).rstrip("\n").split("\n")
+    assert lines[-1] == ".end"
+    lines[-1:] = [f".param {name}={value}" for name, value in params.items()] + [".end"]
+    returncode, run = run_deck(request, "\n".join(lines) + "\n")
+    assert returncode == 0 or not clean, run.log[-2000:]
+    return run
+
+
+def assert_refused(run, reason):
+    assert "gain_vv" not in run.figures, f"gain_vv = {run.figures['gain_vv']} printed where {reason}"
+    assert any(line.startswith("Error: gain_vv not measured") for line in run.errors), run.log[-2000:]
+
+
+def follower(gain, vin=1.65, **params):
+    """Parameters of standin_openloop with the same gain on both sides."""
+    return {"standin_gain_above": gain, "standin_gain_below": gain, "vin": vin} | params
+
+
+# rendering
+
+def test_deck_has_title_origin_and_parameters():
+    text = benches.render("openloop")
+    lines = text.split("\n")
+    assert lines[0].startswith("* lcdbuf ")
+    assert lines[1] == "* generated from templates/bench/openloop.sp.j2 by abbuf.benches"
+    assert "\nxdut vlcd 0 inp inn out lcdbuf\n" in text
+    assert re.search(r"(?m)^\.param vdd=3\.3 vin=1\.65$", text) and "{vdd}" in text and "{vin}" in text
+    assert ".temp" not in text and text.count(".control") == 1 and lines[-2:] == [".end", ""]
+
+
+def test_committed_deck_matches_the_template():
+    assert (benches.BENCHES / "openloop.sp").read_text() == benches.render("openloop"), "benches/openloop.sp is stale"
+
+
+@pytest.mark.parametrize("setting", sorted(OPENLOOP))
+def test_missing_setting_fails_to_render(monkeypatch, setting):
+    monkeypatch.setitem(benches.SETTINGS, "openloop", {key: value for key, value in OPENLOOP.items() if key != setting})
+    with pytest.raises(jinja2.UndefinedError, match=setting):
+        benches.render("openloop")
+
+
+def test_garbled_setting_fails_to_render(monkeypatch):
+    monkeypatch.setitem(benches.SETTINGS, "openloop", OPENLOOP | {"gap_mv": "ten"})
+    with pytest.raises(TypeError):
+        benches.render("openloop")
+
+
+# gain and sign
+
+@pytest.mark.parametrize("vin", [1.1, 1.65, 2.2])
+def test_positive_gain(request, vin):
+    run = simulate(request, "openloop", **follower(1e5, vin))
+    assert run["gain_vv"] == pytest.approx(1e5, rel=1e-3)
+
+
+# a local loop gain of 3 around a stage gain of 1e5 gives 1e5/(1 - 3)
+def test_local_loop_turns_the_sign(request):
+    run = simulate(request, "openloop_local", standin_gain=1e5, standin_local=3)
+    assert run["gain_vv"] == pytest.approx(-5e4, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [3100, 3230, -3230])
+def test_gain_next_to_the_row_limit(request, gain):
+    assert simulate(request, "openloop", **follower(gain))["gain_vv"] == pytest.approx(gain, rel=1e-3)
+
+
+# band
+
+# The gain is the small-signal transfer at the operating point, so it holds far beyond what a DC sweep resolves.
+@pytest.mark.parametrize("gain", [1e9, -1e9])
+def test_very_high_gain_of_either_sign(request, gain):
+    assert simulate(request, "openloop", **follower(gain, 2.2))["gain_vv"] == pytest.approx(gain, rel=1e-3)
+
+
+# distance from the closed-loop output at vdiff = 0
+
+@pytest.mark.parametrize("gap_v, measured", [(GAP_V - 0.2e-3, True), (GAP_V + 0.2e-3, False), (-GAP_V - 0.2e-3, False)])
+def test_gap_limit(request, gap_v, measured):
+    run = simulate(request, "openloop", **follower(2e5, standin_inn_na=gap_v / STANDIN_OHM * 1e9, standin_ro=STANDIN_OHM))
+    if measured:
+        assert run["gain_vv"] == pytest.approx(2e5, rel=0.01)
+    else:
+        assert_refused(run, f"OUT sits {gap_v * 1e3:g} mV from the closed-loop output")
+        assert any("from the closed-loop output" in line for line in run.errors)
+
+
+# runs that cannot finish
+
+# Without an operating point ngspice stops in the transfer analysis, with an error and no figure.
+def test_no_operating_point_is_refused(request):
+    lines = benches.render("openloop", cell_include=str(CASES / "standin_openloop.spice")).rstrip("\n").split("\n")
+    lines[-1:] = [f".param {name}={value}" for name, value in follower(1e5, standin_stop_above_nv=-1).items()] + [".end"]
+    returncode, run = run_deck(request, "\n".join(lines) + "\n")
+    assert "gain_vv" not in run.figures
+    assert returncode != 0 and "operating point could not be simulated" in run.log, run.log[-2000:]
+
+
+def test_missing_cell_prints_no_gain(request):
+    text = benches.render("openloop", cell_include=str(CASES / "standin_missing.spice"))
+    returncode, run = run_deck(request, text)
+    assert "gain_vv" not in run.figures
+    assert returncode != 0 or any(line.startswith("Error: gain_vv not measured") for line in run.errors), run.log[-2000:]
