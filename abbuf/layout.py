@@ -31,7 +31,8 @@ GATE_CONTACT_ABOVE = 220
 POLY_ABOVE = 370
 STRIP_INSET = 30
 COLUMN_M1_WIDTH = 300
-COLUMN_M1_SHORTER = 90
+# The generator's contact column is 140 nm shorter than the finger (0.26 um of Metal1 on a 0.4 um PMOS finger).
+COLUMN_M1_SHORTER = 140
 COLUMN_M1_BELOW_STRIP = 40
 MIN_M1_AREA = 90000
 GATE_TO_COLUMN = 190

@@ -98,10 +98,15 @@ TOPOLOGY = (
     ("MTSB", PMOS, "fb", "ref_p", "VLCD", "VLCD", "top_source"),
     ("MCPA", PMOS, "xa", "vcasp", "fa", "VLCD", "cascode_p"),
     ("MCPB", PMOS, "xb", "vcasp", "fb", "VLCD", "cascode_p"),
+    # The NMOS of each floating pair stands on a cascode whose gate is abp, one PMOS diode drop below VLCD, so
+    # the two share the 1.7 V (ss_m40) to 2.3 V (ff_85) between xb and yb. Across all of it, MABN's
+    # impact-ionisation current closed a local positive loop that turned the open-loop gain negative.
     ("MFP", PMOS, "ya", "vabp", "xa", "VLCD", "class_ab_p"),
-    ("MFN", NMOS, "xa", "vabn", "ya", "VSS", "class_ab_n"),
+    ("MFNC", NMOS, "xa", "abp", "xan", "VSS", "class_ab_cascode"),
+    ("MFN", NMOS, "xan", "vabn", "ya", "VSS", "class_ab_n"),
     ("MABP", PMOS, "yb", "vabp", "xb", "VLCD", "class_ab_p"),
-    ("MABN", NMOS, "xb", "vabn", "yb", "VSS", "class_ab_n"),
+    ("MABNC", NMOS, "xb", "abp", "xbn", "VSS", "class_ab_cascode"),
+    ("MABN", NMOS, "xbn", "vabn", "yb", "VSS", "class_ab_n"),
     ("MCNA", NMOS, "ya", "vcasn", "ga", "VSS", "cascode_n"),
     ("MCNB", NMOS, "yb", "vcasn", "gb", "VSS", "cascode_n"),
     ("MSNA", NMOS, "ga", "ya", "VSS", "VSS", "bottom_sink"),
@@ -120,8 +125,13 @@ TOPOLOGY = (
     ("MON", NMOS, "OUT", "yb", "VSS", "VSS", "output_n"),
 
     # Miller capacitors
+    # The cascoded pair sets the dominant pole. The small direct pair from OUT to each output gate closes
+    # a one-pole local loop around the output device, which holds the cascoded loop's inner resonance down
+    # when a load current raises the output device's gm; both sit in MCCP's well on OUT.
     ("MCCP", PMOS, "OUT", "fb", "OUT", "OUT", "miller_cap"),
     ("MCCN", PMOS, "gb", "OUT", "gb", "gb", "miller_cap"),
+    ("MCMP", PMOS, "OUT", "xb", "OUT", "OUT", "direct_miller_p"),
+    ("MCMN", PMOS, "OUT", "yb", "OUT", "OUT", "direct_miller_n"),
 
     # supply-ripple balance
     # fb follows VLCD, so MCCP feeds sCc times the ripple into branch b. An equal capacitor from fa to VSS

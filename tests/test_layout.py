@@ -195,7 +195,8 @@ def pad_rects(script):
     return rects
 
 
-@pytest.mark.parametrize("width, pads", [(0.3, 2), (0.38, 2), (0.39, 0), (0.5, 0)])
+# The generator draws 0.26 um of Metal1 on a 0.4 um finger, which failed M1.d (0.09 um2) until the pads reached it.
+@pytest.mark.parametrize("width, pads", [(0.3, 2), (0.4, 2), (0.43, 2), (0.44, 0), (0.5, 0)])
 def test_narrow_finger_columns_get_pads(width, pads):
     devices = [mos("M1", "sg13_hv_nmos", "OUT", "INP", "VSS", "VSS", width, 2.0),
                mos("M2", "sg13_hv_pmos", "OUT", "INN", "VLCD", "VLCD", 1.0, 2.0)]

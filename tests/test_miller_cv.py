@@ -29,7 +29,7 @@ CAPACITORS = ("MCCP", "MCCN")
 FREQUENCY_HZ = 1e3
 
 # smallest total Cc at ss_m40 that the budget assumed, and how far the simulated value may stray from it
-BUDGET_CC_MIN_PF = 6.4
+BUDGET_CC_MIN_PF = 3.2
 TOLERANCE = 0.10
 
 # bench nets of the cell's ports in unity gain
@@ -252,29 +252,32 @@ def test_miller_cap_total_matches_budget_at_ss_m40(measured):
 
 # reductions without ngspice
 
+BUDGET = BUDGET_CC_MIN_PF
+
+
 def test_judge_passes_the_budget_value():
-    assert judge({("ss_m40", 1.1): 6.4, ("ss_m40", 1.65): 7.0, ("tt", 1.1): 7.5}) == []
+    assert judge({("ss_m40", 1.1): BUDGET, ("ss_m40", 1.65): 1.1 * BUDGET, ("tt", 1.1): 1.2 * BUDGET}) == []
 
 
-@pytest.mark.parametrize("least, passes", [(6.4 * 1.1 - 1e-6, True), (6.4 * 1.1 + 1e-6, False),
-                                           (6.4 * 0.9 + 1e-6, True), (6.4 * 0.9 - 1e-6, False)])
+@pytest.mark.parametrize("least, passes", [(BUDGET * 1.1 - 1e-6, True), (BUDGET * 1.1 + 1e-6, False),
+                                           (BUDGET * 0.9 + 1e-6, True), (BUDGET * 0.9 - 1e-6, False)])
 def test_judge_least_at_ss_m40_just_inside_and_past_each_limit(least, passes):
-    totals = {("ss_m40", 1.1): least, ("ss_m40", 2.2): 8.0, ("tt", 1.1): 7.0}
+    totals = {("ss_m40", 1.1): least, ("ss_m40", 2.2): 1.25 * BUDGET, ("tt", 1.1): 1.1 * BUDGET}
     assert (judge(totals) == []) is passes
 
 
-@pytest.mark.parametrize("order", [(5.0, 6.5), (6.5, 5.0)])
+@pytest.mark.parametrize("order", [(0.78, 1.02), (1.02, 0.78)])
 def test_judge_takes_the_least_level_in_either_order(order):
-    totals = {("ss_m40", 1.1): order[0], ("ss_m40", 2.2): order[1]}
+    totals = {("ss_m40", 1.1): order[0] * BUDGET, ("ss_m40", 2.2): order[1] * BUDGET}
     failures = judge(totals)
-    assert any("least Cc at ss_m40 is 5.000" in failure for failure in failures)
+    assert any(f"least Cc at ss_m40 is {0.78 * BUDGET:.3f}" in failure for failure in failures)
 
 
-@pytest.mark.parametrize("order", [(5.7, 6.6), (6.6, 5.7)])
+@pytest.mark.parametrize("order", [(0.89, 1.03), (1.03, 0.89)])
 def test_judge_floor_holds_at_tt_too(order):
-    totals = {("ss_m40", 1.1): 6.4, ("tt", 1.1): order[0], ("tt", 2.2): order[1]}
+    totals = {("ss_m40", 1.1): BUDGET, ("tt", 1.1): order[0] * BUDGET, ("tt", 2.2): order[1] * BUDGET}
     failures = judge(totals)
-    assert len(failures) == 1 and "tt, INP = " in failures[0] and "5.700" in failures[0]
+    assert len(failures) == 1 and "tt, INP = " in failures[0] and f"{0.89 * BUDGET:.3f}" in failures[0]
 
 
 @pytest.mark.parametrize("totals", [{}, {("tt", 1.1): 7.0}, {("ss_m40", 1.1): float("nan")},

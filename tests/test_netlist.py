@@ -110,7 +110,7 @@ def test_broken_toml_fails(tmp_path):
 
 
 def test_finger_width_out_of_range_fails(tmp_path):
-    path = write_variant(tmp_path, "[output_p]\nw = 7\nl = 2\nng = 1", "[output_p]\nw = 56\nl = 2\nng = 5")
+    path = write_variant(tmp_path, "[output_p]\nw = 21\nl = 2\nng = 3", "[output_p]\nw = 56\nl = 2\nng = 5")
     with pytest.raises(netlist.SizesError, match=r"output_p\.w"):
         netlist.load_sizes(path)
 
@@ -124,7 +124,7 @@ def test_main_writes_file(tmp_path):
 @pytest.mark.parametrize("width, fingers, good", [(40.0, 4, True), (40.04, 4, False), (1.2, 4, True),
                                                   (1.16, 4, False)])
 def test_finger_width_limits(tmp_path, width, fingers, good):
-    path = write_variant(tmp_path, "[output_p]\nw = 7\nl = 2\nng = 1",
+    path = write_variant(tmp_path, "[output_p]\nw = 21\nl = 2\nng = 3",
                          f"[output_p]\nw = {width}\nl = 2\nng = {fingers}")
     if good:
         assert netlist.load_sizes(path)["output_p"]["w"] == width
@@ -147,7 +147,7 @@ def test_non_positive_or_non_number_fails(tmp_path, value):
 
 
 def test_fractional_finger_count_fails(tmp_path):
-    path = write_variant(tmp_path, "[output_n]\nw = 3.5\nl = 2\nng = 1", "[output_n]\nw = 28\nl = 2\nng = 3.5")
+    path = write_variant(tmp_path, "[output_n]\nw = 8\nl = 2\nng = 1", "[output_n]\nw = 28\nl = 2\nng = 3.5")
     with pytest.raises(netlist.SizesError, match=r"output_n\.ng"):
         netlist.load_sizes(path)
 

@@ -218,12 +218,12 @@ def test_comparison_edges(figure, sign):
 
 # Each change moves one figure just past its tolerance, so the comparison must fail on it.
 PAST = [
-    ("pm_1n", "loopgain", {"vin": "1.65", "cload": "1n"}, "pm_deg", "pole2_hz", "24.5e3"),
-    ("ugf_1n", "loopgain", {"vin": "1.65", "cload": "1n"}, "ugf_hz", "gbw_hz", "14.3e3"),
-    ("gain", "dcgain", {"vin": "1.65"}, "gain_db", "gain_db", "133.7"),
-    ("settle_rise", "settle", {"cload": "1n"}, "t_rise_us", "slew_rise_v_per_ms", "4.7"),
-    ("settle_fall", "settle", {"cload": "1n"}, "t_settle_us", "slew_fall_v_per_ms", "4.25"),
-    ("iq", "iq", {"vin": "1.65"}, "iq_ua", "iq_ua", "1.365"),
+    ("pm_1n", "loopgain", {"vin": "1.65", "cload": "1n"}, "pm_deg", "pole2_hz", "26.5e3"),
+    ("ugf_1n", "loopgain", {"vin": "1.65", "cload": "1n"}, "ugf_hz", "gbw_hz", "12.3e3"),
+    ("gain", "dcgain", {"vin": "1.65"}, "gain_db", "gain_db", "156.5"),
+    ("settle_rise", "settle", {"cload": "1n"}, "t_rise_us", "slew_rise_v_per_ms", "4.15"),
+    ("settle_fall", "settle", {"cload": "1n"}, "t_settle_us", "slew_fall_v_per_ms", "3.55"),
+    ("iq", "iq", {"vin": "1.65"}, "iq_ua", "iq_ua", "1.455"),
 ]
 
 
@@ -273,8 +273,8 @@ FIXTURE_TEXT = TRANSISTOR.read_text() if TRANSISTOR.is_file() else ""
     (None, "is missing"),
     (lambda text: text.split("\n", 1)[1], "naming its run"),
     (lambda text: text.replace("bench,vin,cload,figure,value", "bench,vin,figure,value"), "header"),
-    (lambda text: text.replace("iq,1.65,,iq_ua,1.4468", "iq,1.65,,iq_ua,1.44x"), "not a number"),
-    (lambda text: text.replace("iq,1.65,,iq_ua,1.4468", "iq,1.65,iq_ua,1.4468"), "fields"),
+    (lambda text: text.replace("iq,1.65,,iq_ua,1.5426", "iq,1.65,,iq_ua,1.54x"), "not a number"),
+    (lambda text: text.replace("iq,1.65,,iq_ua,1.5426", "iq,1.65,iq_ua,1.5426"), "fields"),
 ], ids=["missing", "no_run_line", "header", "value", "fields"])
 def test_damaged_transistor_file_fails(tmp_path, damage, message):
     path = tmp_path / "lcdbuf_tt_schematic.csv"

@@ -12,15 +12,15 @@ module lcdbuf(VLCD, VSS, INP, INN, OUT);
     electrical VLCD, VSS, INP, INN, OUT;
     electrical integ, lag;
 
-    parameter real gain_db = 137.0 from [20:200];
-    parameter real gbw_hz = 11.28e3 from (0:inf);
-    parameter real pole2_hz = 35.5e3 from (0:inf);
-    parameter real rout_ohm = 475 from (0:inf);
-    parameter real slew_rise_v_per_ms = 6.05 from (0:inf);
-    parameter real slew_fall_v_per_ms = 5.43 from (0:inf);
+    parameter real gain_db = 159.8 from [20:200];
+    parameter real gbw_hz = 9.85e3 from (0:inf);
+    parameter real pole2_hz = 43.5e3 from (0:inf);
+    parameter real rout_ohm = 2750 from (0:inf);
+    parameter real slew_rise_v_per_ms = 5.38 from (0:inf);
+    parameter real slew_fall_v_per_ms = 4.63 from (0:inf);
     parameter real headroom_low_v = 50e-6 from [0:1];
     parameter real headroom_high_v = 50e-6 from [0:1];
-    parameter real iq_ua = 1.447 from [0:inf);
+    parameter real iq_ua = 1.543 from [0:inf);
 
     // The integrator capacitance only scales the internal currents. At 1 uF they sit in the microamp to milliamp
     // range, well above the simulator's current tolerance.

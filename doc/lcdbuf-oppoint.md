@@ -17,25 +17,26 @@ Every judged device keeps 50 mV at every point.
 | startup_chain | MSC1 | ff_85 | 1.1 | 541.2 |
 | casp_source | MCPS | ss_m40 | 1.1 | 1903.5 |
 | casp_diode | MCPD_1 | ff_85 | 1.1 | 599.6 |
-| casn_source | MCNS | ss_m40 | 1.1 | 1951.9 |
-| casn_diode | MCND_1 | ff_85 | 1.1 | 478.8 |
-| tail_source | MTP | ss_m40 | 2.2 | 554.3 |
-| input_p | MIPA | ff_85 | 1.1 | 1062.0 |
+| casn_source | MCNS | ss_m40 | 1.1 | 1967.4 |
+| casn_diode | MCND_1 | ff_85 | 1.1 | 474.6 |
+| tail_source | MTP | ss_m40 | 2.2 | 607.3 |
+| input_p | MIPA | ff_85 | 1.1 | 1033.7 |
 | top_source | MTSA_1 | ff_85 | 1.1 | 83.9 |
-| cascode_p | MCPA | ff_85 | 1.1 | 169.0 |
-| class_ab_p | MFP | ss_m40 | 1.1 | 1435.8 |
-| class_ab_n | MFN | ss_m40 | 2.2 | 1499.6 |
-| cascode_n | MCNB | ff_85 | 2.2 | 97.6 |
-| bottom_sink | MSNB_1 | ff_85 | 1.1 | 60.8 |
-| ab_diode_p | MDP1 | ff_85 | 1.65 | 419.6 |
-| class_ab_source | MABS | ss_m40 | 1.1 | 1113.1 |
-| ab_diode_n | MDN1 | ff_85 | 1.1 | 350.4 |
-| ab_source_n | MABNS | ss_m40 | 1.1 | 1491.6 |
-| output_p | MOP | ss_85 | 2.2 | 940.3 |
-| output_n | MON | ss_85 | 1.1 | 945.4 |
-| tail_switch | MSW | ff_85 | 2.2 | 1040.3 |
-| tail_mirror | MTN1 | ff_85 | 1.65 | 352.6 |
-| input_n | MINA | ff_85 | 2.2 | 1392.9 |
+| cascode_p | MCPA | ff_85 | 1.1 | 93.8 |
+| class_ab_p | MFP | ss_m40 | 1.1 | 1513.7 |
+| class_ab_cascode | MFNC | ff_85 | 1.1 | 655.0 |
+| class_ab_n | MABN | ss_m40 | 1.65 | 616.1 |
+| cascode_n | MCNB | ff_85 | 2.2 | 60.3 |
+| bottom_sink | MSNB_1 | ff_85 | 1.1 | 56.6 |
+| ab_diode_p | MDP1 | ff_85 | 1.65 | 385.4 |
+| class_ab_source | MABS | ss_m40 | 1.1 | 1202.9 |
+| ab_diode_n | MDN1 | ff_85 | 1.1 | 327.3 |
+| ab_source_n | MABNS | ss_m40 | 1.1 | 1521.8 |
+| output_p | MOP | ss_85 | 2.2 | 963.0 |
+| output_n | MON | ss_85 | 1.1 | 960.3 |
+| tail_switch | MSW | ff_85 | 1.65 | 1050.2 |
+| tail_mirror | MTN1 | ff_85 | 2.2 | 310.3 |
+| input_n | MINB | ff_85 | 2.2 | 1371.2 |
 
 ## Exceptions
 
@@ -45,7 +46,7 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 |---|---|---|---|
 | MRR | every point | triode resistor | the reference's resistor, a long NMOS held in triode by design |
 | MSS | every point | start-up sense in triode | the start-up sense device pulls su to VSS in triode once the reference runs |
-| MCCP, MCCN, MCB | every point | MOS capacitor | MOS capacitors with drain, source and well tied together, so no channel current flows |
+| MCCP, MCCN, MCB, MCMP, MCMN | every point | MOS capacitor | MOS capacitors with drain, source and well tied together, so no channel current flows |
 | MTB | every point | bleed in triode | the 4 nA bleed holds the tail switch's node sw at VSS while the switch is open, and is in triode there |
 | MIPA, MIPB, MINA, MINB | |I_D| < 1 nA | input pair off | each input pair is off at the levels where the tail switch gives the tail current to the other pair |
 | MSW, MTN1, MTN2 | |I_D| < 1 nA | tail switch open | the tail switch and the NMOS tail mirror carry no current while the switch is open |
@@ -76,22 +77,22 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | tt | 1.1 | MCPD_2 | casp_diode | 29.86 | 1.031 | 0.074 | 0.255 | -181.1 | series-stack segment |
 | tt | 1.1 | MCPD_3 | casp_diode | 29.86 | 1.086 | 0.055 | 0.296 | -241.7 | series-stack segment |
 | tt | 1.1 | MCPD_4 | casp_diode | 29.86 | 1.131 | 0.045 | 0.331 | -286.3 | series-stack segment |
-| tt | 1.1 | MCNS | casn_source | 42.45 | 0.807 | 2.279 | 0.159 | 2119.6 | saturated |
-| tt | 1.1 | MCND_1 | casn_diode | 42.45 | 0.814 | 0.814 | 0.185 | 629.1 | saturated |
-| tt | 1.1 | MCND_2 | casn_diode | 42.45 | 0.878 | 0.064 | 0.230 | -166.1 | series-stack segment |
-| tt | 1.1 | MCND_3 | casn_diode | 42.45 | 0.924 | 0.046 | 0.264 | -218.2 | series-stack segment |
-| tt | 1.1 | MCND_4 | casn_diode | 42.45 | 0.961 | 0.037 | 0.293 | -255.3 | series-stack segment |
-| tt | 1.1 | MCND_5 | casn_diode | 42.45 | 0.993 | 0.032 | 0.317 | -285.4 | series-stack segment |
-| tt | 1.1 | MCND_6 | casn_diode | 42.45 | 1.021 | 0.028 | 0.340 | -311.2 | series-stack segment |
-| tt | 1.1 | MTP | tail_source | 42.42 | 0.807 | 1.631 | 0.159 | 1472.1 | saturated |
-| tt | 1.1 | MIPA | input_p | 21.21 | 0.569 | 1.318 | 0.103 | 1214.6 | saturated |
-| tt | 1.1 | MIPB | input_p | 21.21 | 0.569 | 1.318 | 0.103 | 1214.9 | saturated |
-| tt | 1.1 | MSW | tail_switch | 0.00163 | 0.318 | 1.669 | 0.101 | 1567.7 | tail switch open |
-| tt | 1.1 | MTN1 | tail_mirror | 1.515e-09 | 0.000 | 0.000 | 0.101 | -101.2 | tail switch open |
-| tt | 1.1 | MTB | tail_bleed | 0.001632 | 0.592 | 0.000 | 0.116 | -116.3 | bleed in triode |
-| tt | 1.1 | MTN2 | tail_mirror | 2.465e-06 | 0.000 | 0.877 | 0.101 | 776.2 | tail switch open |
-| tt | 1.1 | MINA | input_n | 5.746e-06 | 0.223 | 2.115 | 0.101 | 2014.3 | input pair off |
-| tt | 1.1 | MINB | input_n | 5.745e-06 | 0.223 | 2.115 | 0.101 | 2014.3 | input pair off |
+| tt | 1.1 | MCNS | casn_source | 42.45 | 0.807 | 2.292 | 0.159 | 2132.6 | saturated |
+| tt | 1.1 | MCND_1 | casn_diode | 42.45 | 0.806 | 0.806 | 0.181 | 624.8 | saturated |
+| tt | 1.1 | MCND_2 | casn_diode | 42.45 | 0.868 | 0.062 | 0.225 | -162.3 | series-stack segment |
+| tt | 1.1 | MCND_3 | casn_diode | 42.45 | 0.913 | 0.045 | 0.258 | -213.0 | series-stack segment |
+| tt | 1.1 | MCND_4 | casn_diode | 42.45 | 0.950 | 0.036 | 0.285 | -249.1 | series-stack segment |
+| tt | 1.1 | MCND_5 | casn_diode | 42.45 | 0.981 | 0.031 | 0.310 | -278.3 | series-stack segment |
+| tt | 1.1 | MCND_6 | casn_diode | 42.45 | 1.008 | 0.028 | 0.331 | -303.5 | series-stack segment |
+| tt | 1.1 | MTP | tail_source | 20.68 | 0.807 | 1.661 | 0.164 | 1496.5 | saturated |
+| tt | 1.1 | MIPA | input_p | 10.34 | 0.539 | 1.298 | 0.102 | 1196.3 | saturated |
+| tt | 1.1 | MIPB | input_p | 10.34 | 0.539 | 1.299 | 0.102 | 1196.7 | saturated |
+| tt | 1.1 | MSW | tail_switch | 0.0007926 | 0.288 | 1.639 | 0.101 | 1538.2 | tail switch open |
+| tt | 1.1 | MTN1 | tail_mirror | 7.375e-10 | 0.000 | 0.000 | 0.101 | -101.2 | tail switch open |
+| tt | 1.1 | MTB | tail_bleed | 0.0007947 | 0.592 | 0.000 | 0.116 | -116.3 | bleed in triode |
+| tt | 1.1 | MTN2 | tail_mirror | 2.464e-06 | 0.000 | 0.877 | 0.101 | 776.3 | tail switch open |
+| tt | 1.1 | MINA | input_n | 5.738e-06 | 0.223 | 2.115 | 0.101 | 2014.3 | input pair off |
+| tt | 1.1 | MINB | input_n | 5.739e-06 | 0.223 | 2.115 | 0.101 | 2014.3 | input pair off |
 | tt | 1.1 | MTSA_1 | top_source | 78.69 | 0.734 | 0.234 | 0.121 | 112.7 | saturated |
 | tt | 1.1 | MTSA_2 | top_source | 78.69 | 0.766 | 0.032 | 0.136 | -103.6 | series-stack segment |
 | tt | 1.1 | MTSA_3 | top_source | 78.69 | 0.789 | 0.023 | 0.148 | -125.2 | series-stack segment |
@@ -100,44 +101,48 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | tt | 1.1 | MTSB_2 | top_source | 78.69 | 0.766 | 0.032 | 0.136 | -103.6 | series-stack segment |
 | tt | 1.1 | MTSB_3 | top_source | 78.69 | 0.789 | 0.023 | 0.148 | -125.2 | series-stack segment |
 | tt | 1.1 | MTSB_4 | top_source | 78.69 | 0.807 | 0.018 | 0.158 | -140.2 | series-stack segment |
-| tt | 1.1 | MCPA | cascode_p | 78.69 | 0.824 | 0.435 | 0.118 | 317.1 | saturated |
-| tt | 1.1 | MCPB | cascode_p | 78.69 | 0.824 | 0.450 | 0.118 | 332.1 | saturated |
-| tt | 1.1 | MFP | class_ab_p | 76.51 | 0.992 | 1.822 | 0.118 | 1703.2 | saturated |
-| tt | 1.1 | MFN | class_ab_n | 2.18 | 0.658 | 1.822 | 0.102 | 1719.9 | saturated |
-| tt | 1.1 | MABP | class_ab_p | 51.83 | 0.977 | 1.875 | 0.114 | 1761.6 | saturated |
-| tt | 1.1 | MABN | class_ab_n | 26.86 | 0.727 | 1.875 | 0.107 | 1768.3 | saturated |
-| tt | 1.1 | MCNA | cascode_n | 78.69 | 0.670 | 0.384 | 0.110 | 274.2 | saturated |
-| tt | 1.1 | MCNB | cascode_n | 78.69 | 0.670 | 0.316 | 0.110 | 205.8 | saturated |
-| tt | 1.1 | MSNA_1 | bottom_sink | 99.9 | 0.609 | 0.225 | 0.118 | 107.3 | saturated |
-| tt | 1.1 | MSNA_2 | bottom_sink | 99.9 | 0.639 | 0.029 | 0.129 | -100.3 | series-stack segment |
-| tt | 1.1 | MSNA_3 | bottom_sink | 99.9 | 0.659 | 0.020 | 0.139 | -119.3 | series-stack segment |
-| tt | 1.1 | MSNA_4 | bottom_sink | 99.9 | 0.674 | 0.016 | 0.148 | -132.0 | series-stack segment |
-| tt | 1.1 | MSNA_5 | bottom_sink | 99.9 | 0.688 | 0.013 | 0.155 | -142.1 | series-stack segment |
-| tt | 1.1 | MSNA_6 | bottom_sink | 99.9 | 0.699 | 0.012 | 0.162 | -150.7 | series-stack segment |
-| tt | 1.1 | MSNA_7 | bottom_sink | 99.9 | 0.710 | 0.010 | 0.169 | -158.4 | series-stack segment |
-| tt | 1.1 | MSNA_8 | bottom_sink | 99.9 | 0.719 | 0.009 | 0.175 | -165.4 | series-stack segment |
-| tt | 1.1 | MSNA_9 | bottom_sink | 99.9 | 0.728 | 0.009 | 0.181 | -171.8 | series-stack segment |
-| tt | 1.1 | MSNA_10 | bottom_sink | 99.9 | 0.736 | 0.008 | 0.186 | -177.8 | series-stack segment |
-| tt | 1.1 | MSNB_1 | bottom_sink | 99.9 | 0.609 | 0.225 | 0.118 | 107.0 | saturated |
-| tt | 1.1 | MSNB_2 | bottom_sink | 99.9 | 0.639 | 0.029 | 0.129 | -100.3 | series-stack segment |
-| tt | 1.1 | MSNB_3 | bottom_sink | 99.9 | 0.659 | 0.020 | 0.139 | -119.3 | series-stack segment |
-| tt | 1.1 | MSNB_4 | bottom_sink | 99.9 | 0.674 | 0.016 | 0.148 | -132.0 | series-stack segment |
-| tt | 1.1 | MSNB_5 | bottom_sink | 99.9 | 0.688 | 0.013 | 0.155 | -142.1 | series-stack segment |
-| tt | 1.1 | MSNB_6 | bottom_sink | 99.9 | 0.699 | 0.012 | 0.162 | -150.7 | series-stack segment |
-| tt | 1.1 | MSNB_7 | bottom_sink | 99.9 | 0.710 | 0.010 | 0.169 | -158.4 | series-stack segment |
-| tt | 1.1 | MSNB_8 | bottom_sink | 99.9 | 0.719 | 0.009 | 0.175 | -165.4 | series-stack segment |
-| tt | 1.1 | MSNB_9 | bottom_sink | 99.9 | 0.728 | 0.009 | 0.181 | -171.8 | series-stack segment |
-| tt | 1.1 | MSNB_10 | bottom_sink | 99.9 | 0.736 | 0.008 | 0.186 | -177.8 | series-stack segment |
-| tt | 1.1 | MDP1 | ab_diode_p | 36.38 | 0.711 | 0.711 | 0.127 | 584.4 | saturated |
-| tt | 1.1 | MDP2 | ab_diode_p | 36.38 | 1.023 | 1.023 | 0.131 | 891.8 | saturated |
-| tt | 1.1 | MABS | class_ab_source | 36.38 | 0.592 | 1.566 | 0.119 | 1446.5 | saturated |
-| tt | 1.1 | MDN1 | ab_diode_n | 36.11 | 0.616 | 0.616 | 0.120 | 496.1 | saturated |
-| tt | 1.1 | MDN2 | ab_diode_n | 36.11 | 0.778 | 0.778 | 0.120 | 657.5 | saturated |
-| tt | 1.1 | MABNS | ab_source_n | 36.11 | 0.807 | 1.906 | 0.159 | 1746.6 | saturated |
-| tt | 1.1 | MOP | output_p | 907.9 | 0.758 | 2.200 | 0.141 | 2058.7 | saturated |
-| tt | 1.1 | MON | output_n | 907.9 | 0.667 | 1.100 | 0.141 | 959.1 | saturated |
+| tt | 1.1 | MCPA | cascode_p | 78.69 | 0.824 | 0.365 | 0.118 | 246.2 | saturated |
+| tt | 1.1 | MCPB | cascode_p | 78.69 | 0.824 | 0.382 | 0.118 | 264.1 | saturated |
+| tt | 1.1 | MFP | class_ab_p | 77.93 | 0.965 | 1.904 | 0.118 | 1785.8 | saturated |
+| tt | 1.1 | MFNC | class_ab_cascode | 0.7558 | 0.850 | 0.849 | 0.101 | 748.0 | saturated |
+| tt | 1.1 | MFN | class_ab_n | 0.7558 | 0.623 | 1.055 | 0.101 | 953.5 | class-AB copy off |
+| tt | 1.1 | MABP | class_ab_p | 48.8 | 0.947 | 1.986 | 0.113 | 1873.6 | saturated |
+| tt | 1.1 | MABNC | class_ab_cascode | 29.89 | 0.950 | 0.932 | 0.108 | 823.8 | saturated |
+| tt | 1.1 | MABN | class_ab_n | 29.89 | 0.723 | 1.055 | 0.108 | 947.4 | saturated |
+| tt | 1.1 | MCNA | cascode_n | 78.69 | 0.667 | 0.383 | 0.110 | 272.7 | saturated |
+| tt | 1.1 | MCNB | cascode_n | 78.69 | 0.668 | 0.283 | 0.110 | 173.0 | saturated |
+| tt | 1.1 | MSNA_1 | bottom_sink | 89.03 | 0.602 | 0.219 | 0.116 | 103.1 | saturated |
+| tt | 1.1 | MSNA_2 | bottom_sink | 89.03 | 0.630 | 0.028 | 0.127 | -98.8 | series-stack segment |
+| tt | 1.1 | MSNA_3 | bottom_sink | 89.03 | 0.650 | 0.019 | 0.136 | -116.9 | series-stack segment |
+| tt | 1.1 | MSNA_4 | bottom_sink | 89.03 | 0.665 | 0.015 | 0.144 | -128.9 | series-stack segment |
+| tt | 1.1 | MSNA_5 | bottom_sink | 89.03 | 0.678 | 0.013 | 0.151 | -138.5 | series-stack segment |
+| tt | 1.1 | MSNA_6 | bottom_sink | 89.03 | 0.689 | 0.011 | 0.158 | -146.6 | series-stack segment |
+| tt | 1.1 | MSNA_7 | bottom_sink | 89.03 | 0.699 | 0.010 | 0.164 | -153.9 | series-stack segment |
+| tt | 1.1 | MSNA_8 | bottom_sink | 89.03 | 0.708 | 0.009 | 0.170 | -160.5 | series-stack segment |
+| tt | 1.1 | MSNA_9 | bottom_sink | 89.03 | 0.716 | 0.008 | 0.175 | -166.5 | series-stack segment |
+| tt | 1.1 | MSNA_10 | bottom_sink | 89.03 | 0.724 | 0.008 | 0.180 | -172.2 | series-stack segment |
+| tt | 1.1 | MSNB_1 | bottom_sink | 89.03 | 0.602 | 0.219 | 0.116 | 102.6 | saturated |
+| tt | 1.1 | MSNB_2 | bottom_sink | 89.03 | 0.630 | 0.028 | 0.127 | -98.8 | series-stack segment |
+| tt | 1.1 | MSNB_3 | bottom_sink | 89.03 | 0.650 | 0.019 | 0.136 | -116.9 | series-stack segment |
+| tt | 1.1 | MSNB_4 | bottom_sink | 89.03 | 0.665 | 0.015 | 0.144 | -128.9 | series-stack segment |
+| tt | 1.1 | MSNB_5 | bottom_sink | 89.03 | 0.678 | 0.013 | 0.151 | -138.5 | series-stack segment |
+| tt | 1.1 | MSNB_6 | bottom_sink | 89.03 | 0.689 | 0.011 | 0.158 | -146.6 | series-stack segment |
+| tt | 1.1 | MSNB_7 | bottom_sink | 89.03 | 0.699 | 0.010 | 0.164 | -153.9 | series-stack segment |
+| tt | 1.1 | MSNB_8 | bottom_sink | 89.03 | 0.708 | 0.009 | 0.170 | -160.5 | series-stack segment |
+| tt | 1.1 | MSNB_9 | bottom_sink | 89.03 | 0.716 | 0.008 | 0.175 | -166.5 | series-stack segment |
+| tt | 1.1 | MSNB_10 | bottom_sink | 89.03 | 0.724 | 0.008 | 0.180 | -172.2 | series-stack segment |
+| tt | 1.1 | MDP1 | ab_diode_p | 36.51 | 0.671 | 0.671 | 0.115 | 556.0 | saturated |
+| tt | 1.1 | MDP2 | ab_diode_p | 36.51 | 0.966 | 0.966 | 0.118 | 847.7 | saturated |
+| tt | 1.1 | MABS | class_ab_source | 36.51 | 0.592 | 1.663 | 0.119 | 1543.7 | saturated |
+| tt | 1.1 | MDN1 | ab_diode_n | 36.11 | 0.592 | 0.592 | 0.117 | 475.2 | saturated |
+| tt | 1.1 | MDN2 | ab_diode_n | 36.11 | 0.755 | 0.755 | 0.117 | 637.9 | saturated |
+| tt | 1.1 | MABNS | ab_source_n | 36.11 | 0.807 | 1.953 | 0.159 | 1793.5 | saturated |
+| tt | 1.1 | MOP | output_p | 1059 | 0.690 | 2.200 | 0.120 | 2079.9 | saturated |
+| tt | 1.1 | MON | output_n | 1059 | 0.624 | 1.100 | 0.125 | 974.7 | saturated |
 | tt | 1.1 | MCCP | miller_cap | 0 | -1.893 | 0.000 | 0.101 | -101.2 | MOS capacitor |
-| tt | 1.1 | MCCN | miller_cap | 0 | -0.749 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 1.1 | MCCN | miller_cap | 0 | -0.759 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 1.1 | MCMP | direct_miller_p | 0 | -1.510 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 1.1 | MCMN | direct_miller_n | 0 | 0.476 | 0.000 | 0.101 | -101.4 | MOS capacitor |
 | tt | 1.1 | MCB | balance_cap | 0 | -2.993 | 0.000 | 0.101 | -101.2 | MOS capacitor |
 | tt | 1.65 | MRP1 | ref_mirror | 42.36 | 0.807 | 0.807 | 0.159 | 647.9 | saturated |
 | tt | 1.65 | MRP2 | ref_mirror | 42.43 | 0.807 | 1.949 | 0.159 | 1789.8 | saturated |
@@ -159,69 +164,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | tt | 1.65 | MCPD_2 | casp_diode | 29.86 | 1.031 | 0.074 | 0.255 | -181.1 | series-stack segment |
 | tt | 1.65 | MCPD_3 | casp_diode | 29.86 | 1.086 | 0.055 | 0.296 | -241.7 | series-stack segment |
 | tt | 1.65 | MCPD_4 | casp_diode | 29.86 | 1.131 | 0.045 | 0.331 | -286.3 | series-stack segment |
-| tt | 1.65 | MCNS | casn_source | 42.45 | 0.807 | 2.279 | 0.159 | 2119.6 | saturated |
-| tt | 1.65 | MCND_1 | casn_diode | 42.45 | 0.814 | 0.814 | 0.185 | 629.1 | saturated |
-| tt | 1.65 | MCND_2 | casn_diode | 42.45 | 0.878 | 0.064 | 0.230 | -166.1 | series-stack segment |
-| tt | 1.65 | MCND_3 | casn_diode | 42.45 | 0.924 | 0.046 | 0.264 | -218.2 | series-stack segment |
-| tt | 1.65 | MCND_4 | casn_diode | 42.45 | 0.961 | 0.037 | 0.293 | -255.3 | series-stack segment |
-| tt | 1.65 | MCND_5 | casn_diode | 42.45 | 0.993 | 0.032 | 0.317 | -285.4 | series-stack segment |
-| tt | 1.65 | MCND_6 | casn_diode | 42.45 | 1.021 | 0.028 | 0.340 | -311.2 | series-stack segment |
-| tt | 1.65 | MTP | tail_source | 42.39 | 0.807 | 1.158 | 0.159 | 998.9 | saturated |
-| tt | 1.65 | MIPA | input_p | 3.18 | 0.492 | 1.783 | 0.101 | 1682.0 | saturated |
-| tt | 1.65 | MIPB | input_p | 3.18 | 0.492 | 1.784 | 0.101 | 1682.1 | saturated |
-| tt | 1.65 | MSW | tail_switch | 36.03 | 0.791 | 1.516 | 0.153 | 1363.4 | saturated |
-| tt | 1.65 | MTN1 | tail_mirror | 31.99 | 0.626 | 0.626 | 0.134 | 491.9 | saturated |
-| tt | 1.65 | MTB | tail_bleed | 4.038 | 0.592 | 0.626 | 0.116 | 509.8 | bleed in triode |
-| tt | 1.65 | MTN2 | tail_mirror | 32.2 | 0.626 | 0.929 | 0.134 | 794.5 | saturated |
-| tt | 1.65 | MINA | input_n | 16.1 | 0.721 | 2.055 | 0.103 | 1952.4 | saturated |
-| tt | 1.65 | MINB | input_n | 16.1 | 0.721 | 2.055 | 0.103 | 1952.4 | saturated |
-| tt | 1.65 | MTSA_1 | top_source | 78.69 | 0.734 | 0.243 | 0.121 | 121.7 | saturated |
+| tt | 1.65 | MCNS | casn_source | 42.45 | 0.807 | 2.292 | 0.159 | 2132.6 | saturated |
+| tt | 1.65 | MCND_1 | casn_diode | 42.45 | 0.806 | 0.806 | 0.181 | 624.8 | saturated |
+| tt | 1.65 | MCND_2 | casn_diode | 42.45 | 0.868 | 0.062 | 0.225 | -162.3 | series-stack segment |
+| tt | 1.65 | MCND_3 | casn_diode | 42.45 | 0.913 | 0.045 | 0.258 | -213.0 | series-stack segment |
+| tt | 1.65 | MCND_4 | casn_diode | 42.45 | 0.950 | 0.036 | 0.285 | -249.1 | series-stack segment |
+| tt | 1.65 | MCND_5 | casn_diode | 42.45 | 0.981 | 0.031 | 0.310 | -278.3 | series-stack segment |
+| tt | 1.65 | MCND_6 | casn_diode | 42.45 | 1.008 | 0.028 | 0.331 | -303.5 | series-stack segment |
+| tt | 1.65 | MTP | tail_source | 20.67 | 0.807 | 1.212 | 0.164 | 1047.9 | saturated |
+| tt | 1.65 | MIPA | input_p | 0.8188 | 0.438 | 1.744 | 0.101 | 1642.5 | input pair off |
+| tt | 1.65 | MIPB | input_p | 0.8188 | 0.438 | 1.744 | 0.101 | 1642.8 | input pair off |
+| tt | 1.65 | MSW | tail_switch | 19.03 | 0.737 | 1.507 | 0.133 | 1373.8 | saturated |
+| tt | 1.65 | MTN1 | tail_mirror | 15 | 0.581 | 0.581 | 0.120 | 461.7 | saturated |
+| tt | 1.65 | MTB | tail_bleed | 4.029 | 0.592 | 0.581 | 0.116 | 465.0 | bleed in triode |
+| tt | 1.65 | MTN2 | tail_mirror | 15.12 | 0.581 | 0.949 | 0.120 | 829.5 | saturated |
+| tt | 1.65 | MINA | input_n | 7.56 | 0.701 | 2.040 | 0.102 | 1937.9 | saturated |
+| tt | 1.65 | MINB | input_n | 7.56 | 0.701 | 2.040 | 0.102 | 1937.9 | saturated |
+| tt | 1.65 | MTSA_1 | top_source | 78.69 | 0.734 | 0.238 | 0.121 | 116.7 | saturated |
 | tt | 1.65 | MTSA_2 | top_source | 78.69 | 0.766 | 0.032 | 0.136 | -103.6 | series-stack segment |
 | tt | 1.65 | MTSA_3 | top_source | 78.69 | 0.789 | 0.023 | 0.148 | -125.2 | series-stack segment |
 | tt | 1.65 | MTSA_4 | top_source | 78.69 | 0.807 | 0.018 | 0.158 | -140.2 | series-stack segment |
-| tt | 1.65 | MTSB_1 | top_source | 78.69 | 0.734 | 0.243 | 0.121 | 121.7 | saturated |
+| tt | 1.65 | MTSB_1 | top_source | 78.69 | 0.734 | 0.238 | 0.121 | 116.7 | saturated |
 | tt | 1.65 | MTSB_2 | top_source | 78.69 | 0.766 | 0.032 | 0.136 | -103.6 | series-stack segment |
 | tt | 1.65 | MTSB_3 | top_source | 78.69 | 0.789 | 0.023 | 0.148 | -125.2 | series-stack segment |
 | tt | 1.65 | MTSB_4 | top_source | 78.69 | 0.807 | 0.018 | 0.158 | -140.2 | series-stack segment |
-| tt | 1.65 | MCPA | cascode_p | 62.59 | 0.815 | 0.441 | 0.115 | 325.6 | saturated |
-| tt | 1.65 | MCPB | cascode_p | 62.59 | 0.815 | 0.451 | 0.115 | 335.2 | saturated |
-| tt | 1.65 | MFP | class_ab_p | 52.6 | 0.977 | 1.848 | 0.114 | 1733.9 | saturated |
-| tt | 1.65 | MFN | class_ab_n | 9.986 | 0.699 | 1.848 | 0.103 | 1744.2 | saturated |
-| tt | 1.65 | MABP | class_ab_p | 40.22 | 0.968 | 1.861 | 0.111 | 1749.7 | saturated |
-| tt | 1.65 | MABN | class_ab_n | 22.37 | 0.721 | 1.861 | 0.106 | 1754.8 | saturated |
-| tt | 1.65 | MCNA | cascode_n | 62.59 | 0.663 | 0.337 | 0.109 | 228.0 | saturated |
-| tt | 1.65 | MCNB | cascode_n | 62.59 | 0.663 | 0.314 | 0.109 | 205.3 | saturated |
-| tt | 1.65 | MSNA_1 | bottom_sink | 65.77 | 0.584 | 0.247 | 0.113 | 134.7 | saturated |
-| tt | 1.65 | MSNA_2 | bottom_sink | 65.77 | 0.610 | 0.026 | 0.122 | -95.3 | series-stack segment |
-| tt | 1.65 | MSNA_3 | bottom_sink | 65.77 | 0.628 | 0.018 | 0.129 | -111.4 | series-stack segment |
-| tt | 1.65 | MSNA_4 | bottom_sink | 65.77 | 0.642 | 0.014 | 0.136 | -121.8 | series-stack segment |
-| tt | 1.65 | MSNA_5 | bottom_sink | 65.77 | 0.653 | 0.012 | 0.142 | -130.0 | series-stack segment |
-| tt | 1.65 | MSNA_6 | bottom_sink | 65.77 | 0.664 | 0.010 | 0.147 | -137.0 | series-stack segment |
-| tt | 1.65 | MSNA_7 | bottom_sink | 65.77 | 0.673 | 0.009 | 0.152 | -143.2 | series-stack segment |
-| tt | 1.65 | MSNA_8 | bottom_sink | 65.77 | 0.681 | 0.008 | 0.157 | -148.9 | series-stack segment |
-| tt | 1.65 | MSNA_9 | bottom_sink | 65.77 | 0.688 | 0.008 | 0.162 | -154.1 | series-stack segment |
-| tt | 1.65 | MSNA_10 | bottom_sink | 65.77 | 0.695 | 0.007 | 0.166 | -158.9 | series-stack segment |
-| tt | 1.65 | MSNB_1 | bottom_sink | 65.77 | 0.584 | 0.247 | 0.113 | 134.6 | saturated |
-| tt | 1.65 | MSNB_2 | bottom_sink | 65.77 | 0.610 | 0.026 | 0.122 | -95.3 | series-stack segment |
-| tt | 1.65 | MSNB_3 | bottom_sink | 65.77 | 0.628 | 0.018 | 0.129 | -111.4 | series-stack segment |
-| tt | 1.65 | MSNB_4 | bottom_sink | 65.77 | 0.642 | 0.014 | 0.136 | -121.8 | series-stack segment |
-| tt | 1.65 | MSNB_5 | bottom_sink | 65.77 | 0.653 | 0.012 | 0.142 | -130.0 | series-stack segment |
-| tt | 1.65 | MSNB_6 | bottom_sink | 65.77 | 0.664 | 0.010 | 0.147 | -137.0 | series-stack segment |
-| tt | 1.65 | MSNB_7 | bottom_sink | 65.77 | 0.673 | 0.009 | 0.152 | -143.2 | series-stack segment |
-| tt | 1.65 | MSNB_8 | bottom_sink | 65.77 | 0.681 | 0.008 | 0.157 | -148.9 | series-stack segment |
-| tt | 1.65 | MSNB_9 | bottom_sink | 65.77 | 0.688 | 0.008 | 0.162 | -154.1 | series-stack segment |
-| tt | 1.65 | MSNB_10 | bottom_sink | 65.77 | 0.695 | 0.007 | 0.166 | -158.9 | series-stack segment |
-| tt | 1.65 | MDP1 | ab_diode_p | 36.38 | 0.711 | 0.711 | 0.127 | 584.4 | saturated |
-| tt | 1.65 | MDP2 | ab_diode_p | 36.38 | 1.023 | 1.023 | 0.131 | 891.8 | saturated |
-| tt | 1.65 | MABS | class_ab_source | 36.38 | 0.592 | 1.566 | 0.119 | 1446.5 | saturated |
-| tt | 1.65 | MDN1 | ab_diode_n | 36.11 | 0.616 | 0.616 | 0.120 | 496.1 | saturated |
-| tt | 1.65 | MDN2 | ab_diode_n | 36.11 | 0.778 | 0.778 | 0.120 | 657.5 | saturated |
-| tt | 1.65 | MABNS | ab_source_n | 36.11 | 0.807 | 1.906 | 0.159 | 1746.6 | saturated |
-| tt | 1.65 | MOP | output_p | 1008 | 0.767 | 1.650 | 0.145 | 1505.4 | saturated |
-| tt | 1.65 | MON | output_n | 1008 | 0.673 | 1.650 | 0.144 | 1506.4 | saturated |
-| tt | 1.65 | MCCP | miller_cap | 0 | -1.334 | 0.000 | 0.101 | -101.2 | MOS capacitor |
-| tt | 1.65 | MCCN | miller_cap | 0 | -1.291 | 0.000 | 0.101 | -101.2 | MOS capacitor |
-| tt | 1.65 | MCB | balance_cap | 0 | -2.984 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 1.65 | MCPA | cascode_p | 71.13 | 0.820 | 0.365 | 0.117 | 248.2 | saturated |
+| tt | 1.65 | MCPB | cascode_p | 71.13 | 0.820 | 0.383 | 0.117 | 265.8 | saturated |
+| tt | 1.65 | MFP | class_ab_p | 69.47 | 0.961 | 1.920 | 0.117 | 1803.3 | saturated |
+| tt | 1.65 | MFNC | class_ab_cascode | 1.66 | 0.870 | 0.865 | 0.102 | 763.7 | saturated |
+| tt | 1.65 | MFN | class_ab_n | 1.66 | 0.643 | 1.055 | 0.102 | 953.4 | saturated |
+| tt | 1.65 | MABP | class_ab_p | 43.17 | 0.943 | 1.980 | 0.112 | 1868.4 | saturated |
+| tt | 1.65 | MABNC | class_ab_cascode | 27.96 | 0.948 | 0.925 | 0.107 | 817.7 | saturated |
+| tt | 1.65 | MABN | class_ab_n | 27.96 | 0.721 | 1.055 | 0.107 | 947.7 | saturated |
+| tt | 1.65 | MCNA | cascode_n | 71.13 | 0.664 | 0.359 | 0.110 | 249.7 | saturated |
+| tt | 1.65 | MCNB | cascode_n | 71.13 | 0.664 | 0.282 | 0.110 | 172.5 | saturated |
+| tt | 1.65 | MSNA_1 | bottom_sink | 71.95 | 0.589 | 0.230 | 0.114 | 116.4 | saturated |
+| tt | 1.65 | MSNA_2 | bottom_sink | 71.95 | 0.616 | 0.027 | 0.123 | -96.3 | series-stack segment |
+| tt | 1.65 | MSNA_3 | bottom_sink | 71.95 | 0.634 | 0.018 | 0.131 | -112.9 | series-stack segment |
+| tt | 1.65 | MSNA_4 | bottom_sink | 71.95 | 0.649 | 0.014 | 0.138 | -123.8 | series-stack segment |
+| tt | 1.65 | MSNA_5 | bottom_sink | 71.95 | 0.660 | 0.012 | 0.144 | -132.4 | series-stack segment |
+| tt | 1.65 | MSNA_6 | bottom_sink | 71.95 | 0.671 | 0.010 | 0.150 | -139.7 | series-stack segment |
+| tt | 1.65 | MSNA_7 | bottom_sink | 71.95 | 0.680 | 0.009 | 0.155 | -146.2 | series-stack segment |
+| tt | 1.65 | MSNA_8 | bottom_sink | 71.95 | 0.689 | 0.008 | 0.161 | -152.1 | series-stack segment |
+| tt | 1.65 | MSNA_9 | bottom_sink | 71.95 | 0.696 | 0.008 | 0.165 | -157.5 | series-stack segment |
+| tt | 1.65 | MSNA_10 | bottom_sink | 71.95 | 0.704 | 0.007 | 0.170 | -162.6 | series-stack segment |
+| tt | 1.65 | MSNB_1 | bottom_sink | 71.95 | 0.589 | 0.230 | 0.114 | 116.1 | saturated |
+| tt | 1.65 | MSNB_2 | bottom_sink | 71.95 | 0.616 | 0.027 | 0.123 | -96.3 | series-stack segment |
+| tt | 1.65 | MSNB_3 | bottom_sink | 71.95 | 0.634 | 0.018 | 0.131 | -112.9 | series-stack segment |
+| tt | 1.65 | MSNB_4 | bottom_sink | 71.95 | 0.649 | 0.014 | 0.138 | -123.8 | series-stack segment |
+| tt | 1.65 | MSNB_5 | bottom_sink | 71.95 | 0.660 | 0.012 | 0.144 | -132.4 | series-stack segment |
+| tt | 1.65 | MSNB_6 | bottom_sink | 71.95 | 0.671 | 0.010 | 0.150 | -139.7 | series-stack segment |
+| tt | 1.65 | MSNB_7 | bottom_sink | 71.95 | 0.680 | 0.009 | 0.155 | -146.2 | series-stack segment |
+| tt | 1.65 | MSNB_8 | bottom_sink | 71.95 | 0.689 | 0.008 | 0.161 | -152.1 | series-stack segment |
+| tt | 1.65 | MSNB_9 | bottom_sink | 71.95 | 0.696 | 0.008 | 0.165 | -157.5 | series-stack segment |
+| tt | 1.65 | MSNB_10 | bottom_sink | 71.95 | 0.704 | 0.007 | 0.170 | -162.6 | series-stack segment |
+| tt | 1.65 | MDP1 | ab_diode_p | 36.51 | 0.671 | 0.671 | 0.115 | 556.0 | saturated |
+| tt | 1.65 | MDP2 | ab_diode_p | 36.51 | 0.966 | 0.966 | 0.118 | 847.7 | saturated |
+| tt | 1.65 | MABS | class_ab_source | 36.51 | 0.592 | 1.663 | 0.119 | 1543.7 | saturated |
+| tt | 1.65 | MDN1 | ab_diode_n | 36.11 | 0.592 | 0.592 | 0.117 | 475.2 | saturated |
+| tt | 1.65 | MDN2 | ab_diode_n | 36.11 | 0.755 | 0.755 | 0.117 | 637.9 | saturated |
+| tt | 1.65 | MABNS | ab_source_n | 36.11 | 0.807 | 1.953 | 0.159 | 1793.5 | saturated |
+| tt | 1.65 | MOP | output_p | 1133 | 0.694 | 1.650 | 0.121 | 1528.8 | saturated |
+| tt | 1.65 | MON | output_n | 1133 | 0.626 | 1.650 | 0.126 | 1523.6 | saturated |
+| tt | 1.65 | MCCP | miller_cap | 0 | -1.339 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 1.65 | MCCN | miller_cap | 0 | -1.306 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 1.65 | MCMP | direct_miller_p | 0 | -0.956 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 1.65 | MCMN | direct_miller_n | 0 | 1.024 | 0.000 | 0.264 | -263.6 | MOS capacitor |
+| tt | 1.65 | MCB | balance_cap | 0 | -2.989 | 0.000 | 0.101 | -101.2 | MOS capacitor |
 | tt | 2.2 | MRP1 | ref_mirror | 42.36 | 0.807 | 0.807 | 0.159 | 647.9 | saturated |
 | tt | 2.2 | MRP2 | ref_mirror | 42.43 | 0.807 | 1.949 | 0.159 | 1789.8 | saturated |
 | tt | 2.2 | MRN1 | ref_diode | 42.43 | 0.592 | 0.592 | 0.119 | 472.7 | saturated |
@@ -242,69 +251,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | tt | 2.2 | MCPD_2 | casp_diode | 29.86 | 1.031 | 0.074 | 0.255 | -181.1 | series-stack segment |
 | tt | 2.2 | MCPD_3 | casp_diode | 29.86 | 1.086 | 0.055 | 0.296 | -241.7 | series-stack segment |
 | tt | 2.2 | MCPD_4 | casp_diode | 29.86 | 1.131 | 0.045 | 0.331 | -286.3 | series-stack segment |
-| tt | 2.2 | MCNS | casn_source | 42.45 | 0.807 | 2.279 | 0.159 | 2119.6 | saturated |
-| tt | 2.2 | MCND_1 | casn_diode | 42.45 | 0.814 | 0.814 | 0.185 | 629.1 | saturated |
-| tt | 2.2 | MCND_2 | casn_diode | 42.45 | 0.878 | 0.064 | 0.230 | -166.1 | series-stack segment |
-| tt | 2.2 | MCND_3 | casn_diode | 42.45 | 0.924 | 0.046 | 0.264 | -218.2 | series-stack segment |
-| tt | 2.2 | MCND_4 | casn_diode | 42.45 | 0.961 | 0.037 | 0.293 | -255.3 | series-stack segment |
-| tt | 2.2 | MCND_5 | casn_diode | 42.45 | 0.993 | 0.032 | 0.317 | -285.4 | series-stack segment |
-| tt | 2.2 | MCND_6 | casn_diode | 42.45 | 1.021 | 0.028 | 0.340 | -311.2 | series-stack segment |
-| tt | 2.2 | MTP | tail_source | 42.39 | 0.807 | 1.142 | 0.159 | 983.1 | saturated |
-| tt | 2.2 | MIPA | input_p | 7.82e-06 | -0.042 | 1.798 | 0.101 | 1696.4 | input pair off |
-| tt | 2.2 | MIPB | input_p | 7.82e-06 | -0.042 | 1.798 | 0.101 | 1696.5 | input pair off |
-| tt | 2.2 | MSW | tail_switch | 42.39 | 0.807 | 1.520 | 0.159 | 1360.6 | saturated |
-| tt | 2.2 | MTN1 | tail_mirror | 38.35 | 0.638 | 0.638 | 0.139 | 499.4 | saturated |
-| tt | 2.2 | MTB | tail_bleed | 4.04 | 0.592 | 0.638 | 0.116 | 522.1 | bleed in triode |
-| tt | 2.2 | MTN2 | tail_mirror | 38.86 | 0.638 | 1.371 | 0.139 | 1231.9 | saturated |
-| tt | 2.2 | MINA | input_n | 19.43 | 0.829 | 1.611 | 0.103 | 1507.9 | saturated |
-| tt | 2.2 | MINB | input_n | 19.43 | 0.829 | 1.611 | 0.103 | 1507.9 | saturated |
-| tt | 2.2 | MTSA_1 | top_source | 78.69 | 0.734 | 0.245 | 0.121 | 123.8 | saturated |
+| tt | 2.2 | MCNS | casn_source | 42.45 | 0.807 | 2.292 | 0.159 | 2132.6 | saturated |
+| tt | 2.2 | MCND_1 | casn_diode | 42.45 | 0.806 | 0.806 | 0.181 | 624.8 | saturated |
+| tt | 2.2 | MCND_2 | casn_diode | 42.45 | 0.868 | 0.062 | 0.225 | -162.3 | series-stack segment |
+| tt | 2.2 | MCND_3 | casn_diode | 42.45 | 0.913 | 0.045 | 0.258 | -213.0 | series-stack segment |
+| tt | 2.2 | MCND_4 | casn_diode | 42.45 | 0.950 | 0.036 | 0.285 | -249.1 | series-stack segment |
+| tt | 2.2 | MCND_5 | casn_diode | 42.45 | 0.981 | 0.031 | 0.310 | -278.3 | series-stack segment |
+| tt | 2.2 | MCND_6 | casn_diode | 42.45 | 1.008 | 0.028 | 0.331 | -303.5 | series-stack segment |
+| tt | 2.2 | MTP | tail_source | 20.67 | 0.807 | 1.206 | 0.164 | 1041.6 | saturated |
+| tt | 2.2 | MIPA | input_p | 1.858e-06 | -0.106 | 1.750 | 0.101 | 1648.5 | input pair off |
+| tt | 2.2 | MIPB | input_p | 1.858e-06 | -0.106 | 1.750 | 0.101 | 1648.8 | input pair off |
+| tt | 2.2 | MSW | tail_switch | 20.67 | 0.743 | 1.507 | 0.135 | 1372.5 | saturated |
+| tt | 2.2 | MTN1 | tail_mirror | 16.64 | 0.587 | 0.587 | 0.121 | 465.7 | saturated |
+| tt | 2.2 | MTB | tail_bleed | 4.031 | 0.592 | 0.587 | 0.116 | 470.6 | bleed in triode |
+| tt | 2.2 | MTN2 | tail_mirror | 16.89 | 0.587 | 1.393 | 0.121 | 1272.2 | saturated |
+| tt | 2.2 | MINA | input_n | 8.444 | 0.807 | 1.595 | 0.102 | 1493.0 | saturated |
+| tt | 2.2 | MINB | input_n | 8.444 | 0.807 | 1.595 | 0.102 | 1493.0 | saturated |
+| tt | 2.2 | MTSA_1 | top_source | 78.69 | 0.734 | 0.239 | 0.121 | 117.2 | saturated |
 | tt | 2.2 | MTSA_2 | top_source | 78.69 | 0.766 | 0.032 | 0.136 | -103.6 | series-stack segment |
 | tt | 2.2 | MTSA_3 | top_source | 78.69 | 0.789 | 0.023 | 0.148 | -125.2 | series-stack segment |
 | tt | 2.2 | MTSA_4 | top_source | 78.69 | 0.807 | 0.018 | 0.158 | -140.2 | series-stack segment |
-| tt | 2.2 | MTSB_1 | top_source | 78.69 | 0.734 | 0.245 | 0.121 | 123.8 | saturated |
+| tt | 2.2 | MTSB_1 | top_source | 78.69 | 0.734 | 0.239 | 0.121 | 117.2 | saturated |
 | tt | 2.2 | MTSB_2 | top_source | 78.69 | 0.766 | 0.032 | 0.136 | -103.6 | series-stack segment |
 | tt | 2.2 | MTSB_3 | top_source | 78.69 | 0.789 | 0.023 | 0.148 | -125.2 | series-stack segment |
 | tt | 2.2 | MTSB_4 | top_source | 78.69 | 0.807 | 0.018 | 0.158 | -140.2 | series-stack segment |
-| tt | 2.2 | MCPA | cascode_p | 59.26 | 0.813 | 0.444 | 0.115 | 329.5 | saturated |
-| tt | 2.2 | MCPB | cascode_p | 59.26 | 0.813 | 0.451 | 0.115 | 336.5 | saturated |
-| tt | 2.2 | MFP | class_ab_p | 45.33 | 0.972 | 1.851 | 0.112 | 1739.2 | saturated |
-| tt | 2.2 | MFN | class_ab_n | 13.93 | 0.708 | 1.851 | 0.104 | 1747.1 | saturated |
-| tt | 2.2 | MABP | class_ab_p | 37.09 | 0.965 | 1.858 | 0.110 | 1747.3 | saturated |
-| tt | 2.2 | MABN | class_ab_n | 22.17 | 0.721 | 1.858 | 0.106 | 1751.8 | saturated |
-| tt | 2.2 | MCNA | cascode_n | 59.26 | 0.661 | 0.326 | 0.108 | 217.4 | saturated |
-| tt | 2.2 | MCNB | cascode_n | 59.26 | 0.661 | 0.313 | 0.108 | 204.2 | saturated |
-| tt | 2.2 | MSNA_1 | bottom_sink | 59.26 | 0.578 | 0.253 | 0.112 | 140.7 | saturated |
-| tt | 2.2 | MSNA_2 | bottom_sink | 59.26 | 0.604 | 0.026 | 0.120 | -94.3 | series-stack segment |
-| tt | 2.2 | MSNA_3 | bottom_sink | 59.26 | 0.621 | 0.017 | 0.127 | -109.7 | series-stack segment |
-| tt | 2.2 | MSNA_4 | bottom_sink | 59.26 | 0.634 | 0.013 | 0.133 | -119.6 | series-stack segment |
-| tt | 2.2 | MSNA_5 | bottom_sink | 59.26 | 0.646 | 0.011 | 0.139 | -127.4 | series-stack segment |
-| tt | 2.2 | MSNA_6 | bottom_sink | 59.26 | 0.655 | 0.010 | 0.144 | -134.1 | series-stack segment |
-| tt | 2.2 | MSNA_7 | bottom_sink | 59.26 | 0.664 | 0.009 | 0.149 | -140.0 | series-stack segment |
-| tt | 2.2 | MSNA_8 | bottom_sink | 59.26 | 0.672 | 0.008 | 0.153 | -145.3 | series-stack segment |
-| tt | 2.2 | MSNA_9 | bottom_sink | 59.26 | 0.679 | 0.007 | 0.157 | -150.2 | series-stack segment |
-| tt | 2.2 | MSNA_10 | bottom_sink | 59.26 | 0.686 | 0.007 | 0.162 | -154.8 | series-stack segment |
-| tt | 2.2 | MSNB_1 | bottom_sink | 59.26 | 0.578 | 0.252 | 0.112 | 140.7 | saturated |
-| tt | 2.2 | MSNB_2 | bottom_sink | 59.26 | 0.604 | 0.026 | 0.120 | -94.3 | series-stack segment |
-| tt | 2.2 | MSNB_3 | bottom_sink | 59.26 | 0.621 | 0.017 | 0.127 | -109.7 | series-stack segment |
-| tt | 2.2 | MSNB_4 | bottom_sink | 59.26 | 0.634 | 0.013 | 0.133 | -119.6 | series-stack segment |
-| tt | 2.2 | MSNB_5 | bottom_sink | 59.26 | 0.646 | 0.011 | 0.139 | -127.4 | series-stack segment |
-| tt | 2.2 | MSNB_6 | bottom_sink | 59.26 | 0.655 | 0.010 | 0.144 | -134.1 | series-stack segment |
-| tt | 2.2 | MSNB_7 | bottom_sink | 59.26 | 0.664 | 0.009 | 0.149 | -140.0 | series-stack segment |
-| tt | 2.2 | MSNB_8 | bottom_sink | 59.26 | 0.672 | 0.008 | 0.153 | -145.3 | series-stack segment |
-| tt | 2.2 | MSNB_9 | bottom_sink | 59.26 | 0.679 | 0.007 | 0.157 | -150.2 | series-stack segment |
-| tt | 2.2 | MSNB_10 | bottom_sink | 59.26 | 0.686 | 0.007 | 0.162 | -154.8 | series-stack segment |
-| tt | 2.2 | MDP1 | ab_diode_p | 36.38 | 0.711 | 0.711 | 0.127 | 584.4 | saturated |
-| tt | 2.2 | MDP2 | ab_diode_p | 36.38 | 1.023 | 1.023 | 0.131 | 891.8 | saturated |
-| tt | 2.2 | MABS | class_ab_source | 36.38 | 0.592 | 1.566 | 0.119 | 1446.5 | saturated |
-| tt | 2.2 | MDN1 | ab_diode_n | 36.11 | 0.616 | 0.616 | 0.120 | 496.1 | saturated |
-| tt | 2.2 | MDN2 | ab_diode_n | 36.11 | 0.778 | 0.778 | 0.120 | 657.5 | saturated |
-| tt | 2.2 | MABNS | ab_source_n | 36.11 | 0.807 | 1.906 | 0.159 | 1746.6 | saturated |
-| tt | 2.2 | MOP | output_p | 1038 | 0.769 | 1.100 | 0.146 | 954.4 | saturated |
-| tt | 2.2 | MON | output_n | 1037 | 0.673 | 2.200 | 0.144 | 2055.9 | saturated |
-| tt | 2.2 | MCCP | miller_cap | 0 | -0.782 | 0.000 | 0.101 | -101.2 | MOS capacitor |
-| tt | 2.2 | MCCN | miller_cap | 0 | -1.840 | 0.000 | 0.101 | -101.2 | MOS capacitor |
-| tt | 2.2 | MCB | balance_cap | 0 | -2.982 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 2.2 | MCPA | cascode_p | 70.25 | 0.819 | 0.365 | 0.117 | 248.4 | saturated |
+| tt | 2.2 | MCPB | cascode_p | 70.25 | 0.819 | 0.384 | 0.117 | 266.7 | saturated |
+| tt | 2.2 | MFP | class_ab_p | 68.44 | 0.960 | 1.922 | 0.117 | 1805.1 | saturated |
+| tt | 2.2 | MFNC | class_ab_cascode | 1.807 | 0.872 | 0.867 | 0.102 | 765.2 | saturated |
+| tt | 2.2 | MFN | class_ab_n | 1.807 | 0.646 | 1.055 | 0.102 | 953.3 | saturated |
+| tt | 2.2 | MABP | class_ab_p | 41.64 | 0.942 | 1.979 | 0.111 | 1868.1 | saturated |
+| tt | 2.2 | MABNC | class_ab_cascode | 28.6 | 0.948 | 0.925 | 0.108 | 817.1 | saturated |
+| tt | 2.2 | MABN | class_ab_n | 28.6 | 0.722 | 1.055 | 0.107 | 947.6 | saturated |
+| tt | 2.2 | MCNA | cascode_n | 70.25 | 0.664 | 0.357 | 0.109 | 247.1 | saturated |
+| tt | 2.2 | MCNB | cascode_n | 70.25 | 0.664 | 0.281 | 0.109 | 171.5 | saturated |
+| tt | 2.2 | MSNA_1 | bottom_sink | 70.25 | 0.588 | 0.231 | 0.113 | 117.9 | saturated |
+| tt | 2.2 | MSNA_2 | bottom_sink | 70.25 | 0.615 | 0.027 | 0.123 | -96.0 | series-stack segment |
+| tt | 2.2 | MSNA_3 | bottom_sink | 70.25 | 0.633 | 0.018 | 0.130 | -112.5 | series-stack segment |
+| tt | 2.2 | MSNA_4 | bottom_sink | 70.25 | 0.647 | 0.014 | 0.137 | -123.2 | series-stack segment |
+| tt | 2.2 | MSNA_5 | bottom_sink | 70.25 | 0.659 | 0.012 | 0.144 | -131.7 | series-stack segment |
+| tt | 2.2 | MSNA_6 | bottom_sink | 70.25 | 0.669 | 0.010 | 0.149 | -139.0 | series-stack segment |
+| tt | 2.2 | MSNA_7 | bottom_sink | 70.25 | 0.678 | 0.009 | 0.155 | -145.4 | series-stack segment |
+| tt | 2.2 | MSNA_8 | bottom_sink | 70.25 | 0.686 | 0.008 | 0.160 | -151.2 | series-stack segment |
+| tt | 2.2 | MSNA_9 | bottom_sink | 70.25 | 0.694 | 0.008 | 0.164 | -156.6 | series-stack segment |
+| tt | 2.2 | MSNA_10 | bottom_sink | 70.25 | 0.701 | 0.007 | 0.169 | -161.6 | series-stack segment |
+| tt | 2.2 | MSNB_1 | bottom_sink | 70.25 | 0.588 | 0.231 | 0.113 | 117.6 | saturated |
+| tt | 2.2 | MSNB_2 | bottom_sink | 70.25 | 0.615 | 0.027 | 0.123 | -96.0 | series-stack segment |
+| tt | 2.2 | MSNB_3 | bottom_sink | 70.25 | 0.633 | 0.018 | 0.130 | -112.5 | series-stack segment |
+| tt | 2.2 | MSNB_4 | bottom_sink | 70.25 | 0.647 | 0.014 | 0.137 | -123.2 | series-stack segment |
+| tt | 2.2 | MSNB_5 | bottom_sink | 70.25 | 0.659 | 0.012 | 0.144 | -131.7 | series-stack segment |
+| tt | 2.2 | MSNB_6 | bottom_sink | 70.25 | 0.669 | 0.010 | 0.149 | -139.0 | series-stack segment |
+| tt | 2.2 | MSNB_7 | bottom_sink | 70.25 | 0.678 | 0.009 | 0.155 | -145.4 | series-stack segment |
+| tt | 2.2 | MSNB_8 | bottom_sink | 70.25 | 0.686 | 0.008 | 0.160 | -151.2 | series-stack segment |
+| tt | 2.2 | MSNB_9 | bottom_sink | 70.25 | 0.694 | 0.008 | 0.164 | -156.6 | series-stack segment |
+| tt | 2.2 | MSNB_10 | bottom_sink | 70.25 | 0.701 | 0.007 | 0.169 | -161.6 | series-stack segment |
+| tt | 2.2 | MDP1 | ab_diode_p | 36.51 | 0.671 | 0.671 | 0.115 | 556.0 | saturated |
+| tt | 2.2 | MDP2 | ab_diode_p | 36.51 | 0.966 | 0.966 | 0.118 | 847.7 | saturated |
+| tt | 2.2 | MABS | class_ab_source | 36.51 | 0.592 | 1.663 | 0.119 | 1543.7 | saturated |
+| tt | 2.2 | MDN1 | ab_diode_n | 36.11 | 0.592 | 0.592 | 0.117 | 475.2 | saturated |
+| tt | 2.2 | MDN2 | ab_diode_n | 36.11 | 0.755 | 0.755 | 0.117 | 637.9 | saturated |
+| tt | 2.2 | MABNS | ab_source_n | 36.11 | 0.807 | 1.953 | 0.159 | 1793.5 | saturated |
+| tt | 2.2 | MOP | output_p | 1152 | 0.695 | 1.100 | 0.122 | 978.5 | saturated |
+| tt | 2.2 | MON | output_n | 1152 | 0.625 | 2.200 | 0.127 | 2073.5 | saturated |
+| tt | 2.2 | MCCP | miller_cap | 0 | -0.788 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 2.2 | MCCN | miller_cap | 0 | -1.856 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 2.2 | MCMP | direct_miller_p | 0 | -0.405 | 0.000 | 0.101 | -101.2 | MOS capacitor |
+| tt | 2.2 | MCMN | direct_miller_n | 0 | 1.575 | 0.000 | 0.579 | -579.2 | MOS capacitor |
+| tt | 2.2 | MCB | balance_cap | 0 | -2.988 | 0.000 | 0.101 | -101.2 | MOS capacitor |
 | ss_m40 | 1.1 | MRP1 | ref_mirror | 66.62 | 0.957 | 0.957 | 0.154 | 803.1 | saturated |
 | ss_m40 | 1.1 | MRP2 | ref_mirror | 66.7 | 0.957 | 1.665 | 0.154 | 1511.0 | saturated |
 | ss_m40 | 1.1 | MRN1 | ref_diode | 66.7 | 0.721 | 0.721 | 0.107 | 614.0 | saturated |
@@ -325,22 +338,22 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_m40 | 1.1 | MCPD_2 | casp_diode | 46.95 | 1.184 | 0.078 | 0.262 | -184.1 | series-stack segment |
 | ss_m40 | 1.1 | MCPD_3 | casp_diode | 46.95 | 1.242 | 0.059 | 0.309 | -250.8 | series-stack segment |
 | ss_m40 | 1.1 | MCPD_4 | casp_diode | 46.95 | 1.291 | 0.049 | 0.349 | -300.1 | series-stack segment |
-| ss_m40 | 1.1 | MCNS | casn_source | 66.73 | 0.957 | 2.106 | 0.154 | 1951.9 | saturated |
-| ss_m40 | 1.1 | MCND_1 | casn_diode | 66.73 | 0.968 | 0.968 | 0.194 | 773.9 | saturated |
-| ss_m40 | 1.1 | MCND_2 | casn_diode | 66.73 | 1.038 | 0.070 | 0.248 | -177.7 | series-stack segment |
-| ss_m40 | 1.1 | MCND_3 | casn_diode | 66.73 | 1.088 | 0.050 | 0.288 | -237.5 | series-stack segment |
-| ss_m40 | 1.1 | MCND_4 | casn_diode | 66.73 | 1.129 | 0.041 | 0.321 | -279.8 | series-stack segment |
-| ss_m40 | 1.1 | MCND_5 | casn_diode | 66.73 | 1.163 | 0.035 | 0.349 | -314.0 | series-stack segment |
-| ss_m40 | 1.1 | MCND_6 | casn_diode | 66.73 | 1.194 | 0.031 | 0.374 | -343.1 | series-stack segment |
-| ss_m40 | 1.1 | MTP | tail_source | 66.68 | 0.957 | 1.466 | 0.154 | 1312.4 | saturated |
-| ss_m40 | 1.1 | MIPA | input_p | 33.34 | 0.734 | 1.440 | 0.081 | 1358.9 | saturated |
-| ss_m40 | 1.1 | MIPB | input_p | 33.34 | 0.734 | 1.441 | 0.081 | 1359.4 | saturated |
-| ss_m40 | 1.1 | MSW | tail_switch | 5.56e-08 | 0.199 | 1.834 | 0.079 | 1755.2 | tail switch open |
-| ss_m40 | 1.1 | MTN1 | tail_mirror | 3.217e-16 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
-| ss_m40 | 1.1 | MTB | tail_bleed | 1.89e-06 | 0.721 | 0.000 | 0.099 | -99.1 | bleed in triode |
+| ss_m40 | 1.1 | MCNS | casn_source | 66.73 | 0.957 | 2.121 | 0.154 | 1967.4 | saturated |
+| ss_m40 | 1.1 | MCND_1 | casn_diode | 66.73 | 0.958 | 0.958 | 0.189 | 769.3 | saturated |
+| ss_m40 | 1.1 | MCND_2 | casn_diode | 66.73 | 1.026 | 0.068 | 0.241 | -172.5 | series-stack segment |
+| ss_m40 | 1.1 | MCND_3 | casn_diode | 66.73 | 1.075 | 0.049 | 0.280 | -230.7 | series-stack segment |
+| ss_m40 | 1.1 | MCND_4 | casn_diode | 66.73 | 1.115 | 0.040 | 0.312 | -271.9 | series-stack segment |
+| ss_m40 | 1.1 | MCND_5 | casn_diode | 66.73 | 1.149 | 0.034 | 0.339 | -305.1 | series-stack segment |
+| ss_m40 | 1.1 | MCND_6 | casn_diode | 66.73 | 1.179 | 0.030 | 0.364 | -333.5 | series-stack segment |
+| ss_m40 | 1.1 | MTP | tail_source | 34.38 | 0.957 | 1.488 | 0.162 | 1326.5 | saturated |
+| ss_m40 | 1.1 | MIPA | input_p | 17.19 | 0.712 | 1.431 | 0.080 | 1350.7 | saturated |
+| ss_m40 | 1.1 | MIPB | input_p | 17.19 | 0.712 | 1.431 | 0.080 | 1351.3 | saturated |
+| ss_m40 | 1.1 | MSW | tail_switch | 2.836e-08 | 0.177 | 1.812 | 0.079 | 1733.3 | tail switch open |
+| ss_m40 | 1.1 | MTN1 | tail_mirror | 3.133e-16 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
+| ss_m40 | 1.1 | MTB | tail_bleed | 1.84e-06 | 0.721 | 0.000 | 0.099 | -99.1 | bleed in triode |
 | ss_m40 | 1.1 | MTN2 | tail_mirror | 4.631e-10 | 0.000 | 1.490 | 0.079 | 1411.0 | tail switch open |
-| ss_m40 | 1.1 | MINA | input_n | 4.13e-23 | -0.390 | 1.494 | 0.079 | 1415.3 | input pair off |
-| ss_m40 | 1.1 | MINB | input_n | 4.13e-23 | -0.390 | 1.494 | 0.079 | 1415.3 | input pair off |
+| ss_m40 | 1.1 | MINA | input_n | 4.132e-23 | -0.390 | 1.494 | 0.079 | 1415.4 | input pair off |
+| ss_m40 | 1.1 | MINB | input_n | 4.132e-23 | -0.390 | 1.494 | 0.079 | 1415.4 | input pair off |
 | ss_m40 | 1.1 | MTSA_1 | top_source | 119.7 | 0.883 | 0.243 | 0.107 | 136.0 | saturated |
 | ss_m40 | 1.1 | MTSA_2 | top_source | 119.7 | 0.915 | 0.032 | 0.125 | -92.7 | series-stack segment |
 | ss_m40 | 1.1 | MTSA_3 | top_source | 119.7 | 0.938 | 0.023 | 0.139 | -116.3 | series-stack segment |
@@ -349,45 +362,49 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_m40 | 1.1 | MTSB_2 | top_source | 119.7 | 0.915 | 0.032 | 0.125 | -92.7 | series-stack segment |
 | ss_m40 | 1.1 | MTSB_3 | top_source | 119.7 | 0.938 | 0.023 | 0.139 | -116.3 | series-stack segment |
 | ss_m40 | 1.1 | MTSB_4 | top_source | 119.7 | 0.957 | 0.019 | 0.152 | -133.3 | series-stack segment |
-| ss_m40 | 1.1 | MCPA | cascode_p | 119.7 | 0.975 | 0.571 | 0.103 | 467.9 | saturated |
-| ss_m40 | 1.1 | MCPB | cascode_p | 119.7 | 0.975 | 0.583 | 0.103 | 480.2 | saturated |
-| ss_m40 | 1.1 | MFP | class_ab_p | 119.1 | 1.193 | 1.540 | 0.104 | 1435.8 | saturated |
-| ss_m40 | 1.1 | MFN | class_ab_n | 0.5612 | 0.781 | 1.540 | 0.079 | 1461.1 | class-AB copy off |
-| ss_m40 | 1.1 | MABP | class_ab_p | 85.99 | 1.181 | 1.615 | 0.098 | 1516.3 | saturated |
-| ss_m40 | 1.1 | MABN | class_ab_n | 33.68 | 0.868 | 1.615 | 0.086 | 1528.7 | saturated |
-| ss_m40 | 1.1 | MCNA | cascode_n | 119.7 | 0.801 | 0.480 | 0.093 | 386.6 | saturated |
-| ss_m40 | 1.1 | MCNB | cascode_n | 119.7 | 0.801 | 0.393 | 0.093 | 299.8 | saturated |
-| ss_m40 | 1.1 | MSNA_1 | bottom_sink | 153 | 0.740 | 0.260 | 0.105 | 155.2 | saturated |
-| ss_m40 | 1.1 | MSNA_2 | bottom_sink | 153 | 0.769 | 0.030 | 0.121 | -91.5 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_3 | bottom_sink | 153 | 0.790 | 0.021 | 0.134 | -113.3 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_4 | bottom_sink | 153 | 0.807 | 0.017 | 0.145 | -128.5 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_5 | bottom_sink | 153 | 0.821 | 0.014 | 0.155 | -140.8 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_6 | bottom_sink | 153 | 0.834 | 0.012 | 0.164 | -151.2 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_7 | bottom_sink | 153 | 0.845 | 0.011 | 0.172 | -160.5 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_8 | bottom_sink | 153 | 0.855 | 0.010 | 0.179 | -168.9 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_9 | bottom_sink | 153 | 0.864 | 0.009 | 0.186 | -176.6 | series-stack segment |
-| ss_m40 | 1.1 | MSNA_10 | bottom_sink | 153 | 0.873 | 0.009 | 0.193 | -183.8 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_1 | bottom_sink | 153 | 0.740 | 0.260 | 0.105 | 154.7 | saturated |
-| ss_m40 | 1.1 | MSNB_2 | bottom_sink | 153 | 0.769 | 0.030 | 0.121 | -91.5 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_3 | bottom_sink | 153 | 0.790 | 0.021 | 0.134 | -113.3 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_4 | bottom_sink | 153 | 0.807 | 0.017 | 0.145 | -128.5 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_5 | bottom_sink | 153 | 0.821 | 0.014 | 0.155 | -140.8 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_6 | bottom_sink | 153 | 0.834 | 0.012 | 0.164 | -151.2 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_7 | bottom_sink | 153 | 0.845 | 0.011 | 0.172 | -160.5 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_8 | bottom_sink | 153 | 0.855 | 0.010 | 0.179 | -168.9 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_9 | bottom_sink | 153 | 0.864 | 0.009 | 0.186 | -176.6 | series-stack segment |
-| ss_m40 | 1.1 | MSNB_10 | bottom_sink | 153 | 0.873 | 0.009 | 0.193 | -183.8 | series-stack segment |
-| ss_m40 | 1.1 | MDP1 | ab_diode_p | 56.33 | 0.857 | 0.857 | 0.113 | 744.0 | saturated |
-| ss_m40 | 1.1 | MDP2 | ab_diode_p | 56.33 | 1.223 | 1.223 | 0.120 | 1103.2 | saturated |
-| ss_m40 | 1.1 | MABS | class_ab_source | 56.33 | 0.721 | 1.219 | 0.106 | 1113.1 | saturated |
-| ss_m40 | 1.1 | MDN1 | ab_diode_n | 57.2 | 0.735 | 0.735 | 0.102 | 633.0 | saturated |
-| ss_m40 | 1.1 | MDN2 | ab_diode_n | 57.2 | 0.919 | 0.919 | 0.102 | 817.3 | saturated |
-| ss_m40 | 1.1 | MABNS | ab_source_n | 57.2 | 0.957 | 1.646 | 0.155 | 1491.6 | saturated |
-| ss_m40 | 1.1 | MOP | output_p | 1285 | 0.900 | 2.200 | 0.129 | 2071.0 | saturated |
-| ss_m40 | 1.1 | MON | output_n | 1285 | 0.786 | 1.100 | 0.132 | 967.6 | saturated |
-| ss_m40 | 1.1 | MCCP | miller_cap | 0 | -1.883 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ss_m40 | 1.1 | MCCN | miller_cap | 0 | -0.707 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ss_m40 | 1.1 | MCB | balance_cap | 0 | -2.983 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.1 | MCPA | cascode_p | 119.7 | 0.975 | 0.505 | 0.103 | 402.4 | saturated |
+| ss_m40 | 1.1 | MCPB | cascode_p | 119.7 | 0.975 | 0.524 | 0.103 | 421.0 | saturated |
+| ss_m40 | 1.1 | MFP | class_ab_p | 119.4 | 1.169 | 1.618 | 0.104 | 1513.7 | saturated |
+| ss_m40 | 1.1 | MFNC | class_ab_cascode | 0.2779 | 0.914 | 0.913 | 0.079 | 834.3 | saturated |
+| ss_m40 | 1.1 | MFN | class_ab_n | 0.2779 | 0.763 | 0.705 | 0.079 | 625.9 | class-AB copy off |
+| ss_m40 | 1.1 | MABP | class_ab_p | 71.91 | 1.150 | 1.711 | 0.096 | 1615.2 | saturated |
+| ss_m40 | 1.1 | MABNC | class_ab_cascode | 47.76 | 1.025 | 1.005 | 0.089 | 916.7 | saturated |
+| ss_m40 | 1.1 | MABN | class_ab_n | 47.76 | 0.875 | 0.705 | 0.089 | 616.5 | saturated |
+| ss_m40 | 1.1 | MCNA | cascode_n | 119.7 | 0.798 | 0.480 | 0.093 | 386.7 | saturated |
+| ss_m40 | 1.1 | MCNB | cascode_n | 119.7 | 0.798 | 0.369 | 0.093 | 275.4 | saturated |
+| ss_m40 | 1.1 | MSNA_1 | bottom_sink | 136.9 | 0.733 | 0.253 | 0.103 | 150.1 | saturated |
+| ss_m40 | 1.1 | MSNA_2 | bottom_sink | 136.9 | 0.761 | 0.029 | 0.118 | -89.4 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_3 | bottom_sink | 136.9 | 0.781 | 0.020 | 0.130 | -110.2 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_4 | bottom_sink | 136.9 | 0.797 | 0.016 | 0.141 | -124.6 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_5 | bottom_sink | 136.9 | 0.811 | 0.014 | 0.150 | -136.2 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_6 | bottom_sink | 136.9 | 0.823 | 0.012 | 0.158 | -146.2 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_7 | bottom_sink | 136.9 | 0.834 | 0.011 | 0.166 | -155.0 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_8 | bottom_sink | 136.9 | 0.843 | 0.010 | 0.173 | -163.0 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_9 | bottom_sink | 136.9 | 0.852 | 0.009 | 0.179 | -170.3 | series-stack segment |
+| ss_m40 | 1.1 | MSNA_10 | bottom_sink | 136.9 | 0.861 | 0.008 | 0.186 | -177.1 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_1 | bottom_sink | 136.9 | 0.733 | 0.252 | 0.103 | 149.5 | saturated |
+| ss_m40 | 1.1 | MSNB_2 | bottom_sink | 136.9 | 0.761 | 0.029 | 0.118 | -89.4 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_3 | bottom_sink | 136.9 | 0.781 | 0.020 | 0.130 | -110.2 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_4 | bottom_sink | 136.9 | 0.797 | 0.016 | 0.141 | -124.6 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_5 | bottom_sink | 136.9 | 0.811 | 0.014 | 0.150 | -136.2 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_6 | bottom_sink | 136.9 | 0.823 | 0.012 | 0.158 | -146.2 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_7 | bottom_sink | 136.9 | 0.834 | 0.011 | 0.166 | -155.0 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_8 | bottom_sink | 136.9 | 0.843 | 0.010 | 0.173 | -163.0 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_9 | bottom_sink | 136.9 | 0.852 | 0.009 | 0.179 | -170.3 | series-stack segment |
+| ss_m40 | 1.1 | MSNB_10 | bottom_sink | 136.9 | 0.861 | 0.008 | 0.186 | -177.1 | series-stack segment |
+| ss_m40 | 1.1 | MDP1 | ab_diode_p | 56.58 | 0.821 | 0.821 | 0.099 | 722.1 | saturated |
+| ss_m40 | 1.1 | MDP2 | ab_diode_p | 56.58 | 1.170 | 1.170 | 0.103 | 1066.6 | saturated |
+| ss_m40 | 1.1 | MABS | class_ab_source | 56.58 | 0.721 | 1.309 | 0.106 | 1202.9 | saturated |
+| ss_m40 | 1.1 | MDN1 | ab_diode_n | 57.2 | 0.718 | 0.718 | 0.102 | 616.0 | saturated |
+| ss_m40 | 1.1 | MDN2 | ab_diode_n | 57.2 | 0.906 | 0.906 | 0.102 | 803.7 | saturated |
+| ss_m40 | 1.1 | MABNS | ab_source_n | 57.2 | 0.957 | 1.676 | 0.155 | 1521.8 | saturated |
+| ss_m40 | 1.1 | MOP | output_p | 1672 | 0.840 | 2.200 | 0.106 | 2094.1 | saturated |
+| ss_m40 | 1.1 | MON | output_n | 1672 | 0.749 | 1.100 | 0.116 | 984.2 | saturated |
+| ss_m40 | 1.1 | MCCP | miller_cap | 0 | -1.884 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.1 | MCCN | miller_cap | 0 | -0.719 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.1 | MCMP | direct_miller_p | 0 | -1.360 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.1 | MCMN | direct_miller_n | 0 | 0.351 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.1 | MCB | balance_cap | 0 | -2.984 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | ss_m40 | 1.65 | MRP1 | ref_mirror | 66.62 | 0.957 | 0.957 | 0.154 | 803.1 | saturated |
 | ss_m40 | 1.65 | MRP2 | ref_mirror | 66.7 | 0.957 | 1.665 | 0.154 | 1511.0 | saturated |
 | ss_m40 | 1.65 | MRN1 | ref_diode | 66.7 | 0.721 | 0.721 | 0.107 | 614.0 | saturated |
@@ -408,22 +425,22 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_m40 | 1.65 | MCPD_2 | casp_diode | 46.95 | 1.184 | 0.078 | 0.262 | -184.1 | series-stack segment |
 | ss_m40 | 1.65 | MCPD_3 | casp_diode | 46.95 | 1.242 | 0.059 | 0.309 | -250.8 | series-stack segment |
 | ss_m40 | 1.65 | MCPD_4 | casp_diode | 46.95 | 1.291 | 0.049 | 0.349 | -300.1 | series-stack segment |
-| ss_m40 | 1.65 | MCNS | casn_source | 66.73 | 0.957 | 2.106 | 0.154 | 1951.9 | saturated |
-| ss_m40 | 1.65 | MCND_1 | casn_diode | 66.73 | 0.968 | 0.968 | 0.194 | 773.9 | saturated |
-| ss_m40 | 1.65 | MCND_2 | casn_diode | 66.73 | 1.038 | 0.070 | 0.248 | -177.7 | series-stack segment |
-| ss_m40 | 1.65 | MCND_3 | casn_diode | 66.73 | 1.088 | 0.050 | 0.288 | -237.5 | series-stack segment |
-| ss_m40 | 1.65 | MCND_4 | casn_diode | 66.73 | 1.129 | 0.041 | 0.321 | -279.8 | series-stack segment |
-| ss_m40 | 1.65 | MCND_5 | casn_diode | 66.73 | 1.163 | 0.035 | 0.349 | -314.0 | series-stack segment |
-| ss_m40 | 1.65 | MCND_6 | casn_diode | 66.73 | 1.194 | 0.031 | 0.374 | -343.1 | series-stack segment |
-| ss_m40 | 1.65 | MTP | tail_source | 66.62 | 0.957 | 0.917 | 0.154 | 763.6 | saturated |
-| ss_m40 | 1.65 | MIPA | input_p | 32.29 | 0.733 | 1.989 | 0.081 | 1907.9 | saturated |
-| ss_m40 | 1.65 | MIPB | input_p | 32.29 | 0.733 | 1.990 | 0.081 | 1908.4 | saturated |
-| ss_m40 | 1.65 | MSW | tail_switch | 2.038 | 0.747 | 2.365 | 0.083 | 2281.3 | saturated |
-| ss_m40 | 1.65 | MTN1 | tail_mirror | 5.171e-10 | 0.018 | 0.018 | 0.079 | -60.5 | tail switch open |
-| ss_m40 | 1.65 | MTB | tail_bleed | 2.038 | 0.721 | 0.018 | 0.099 | -81.0 | bleed in triode |
-| ss_m40 | 1.65 | MTN2 | tail_mirror | 8.655e-10 | 0.018 | 1.490 | 0.079 | 1411.1 | tail switch open |
-| ss_m40 | 1.65 | MINA | input_n | 1.063e-13 | 0.160 | 1.494 | 0.079 | 1415.3 | input pair off |
-| ss_m40 | 1.65 | MINB | input_n | 1.063e-13 | 0.160 | 1.494 | 0.079 | 1415.3 | input pair off |
+| ss_m40 | 1.65 | MCNS | casn_source | 66.73 | 0.957 | 2.121 | 0.154 | 1967.4 | saturated |
+| ss_m40 | 1.65 | MCND_1 | casn_diode | 66.73 | 0.958 | 0.958 | 0.189 | 769.3 | saturated |
+| ss_m40 | 1.65 | MCND_2 | casn_diode | 66.73 | 1.026 | 0.068 | 0.241 | -172.5 | series-stack segment |
+| ss_m40 | 1.65 | MCND_3 | casn_diode | 66.73 | 1.075 | 0.049 | 0.280 | -230.7 | series-stack segment |
+| ss_m40 | 1.65 | MCND_4 | casn_diode | 66.73 | 1.115 | 0.040 | 0.312 | -271.9 | series-stack segment |
+| ss_m40 | 1.65 | MCND_5 | casn_diode | 66.73 | 1.149 | 0.034 | 0.339 | -305.1 | series-stack segment |
+| ss_m40 | 1.65 | MCND_6 | casn_diode | 66.73 | 1.179 | 0.030 | 0.364 | -333.5 | series-stack segment |
+| ss_m40 | 1.65 | MTP | tail_source | 34.35 | 0.957 | 0.939 | 0.162 | 777.6 | saturated |
+| ss_m40 | 1.65 | MIPA | input_p | 16.63 | 0.711 | 1.980 | 0.080 | 1899.7 | saturated |
+| ss_m40 | 1.65 | MIPB | input_p | 16.63 | 0.711 | 1.980 | 0.080 | 1900.2 | saturated |
+| ss_m40 | 1.65 | MSW | tail_switch | 1.093 | 0.726 | 2.352 | 0.081 | 2270.8 | saturated |
+| ss_m40 | 1.65 | MTN1 | tail_mirror | 2.236e-10 | 0.009 | 0.009 | 0.079 | -69.8 | tail switch open |
+| ss_m40 | 1.65 | MTB | tail_bleed | 1.093 | 0.721 | 0.009 | 0.099 | -90.3 | bleed in triode |
+| ss_m40 | 1.65 | MTN2 | tail_mirror | 6.273e-10 | 0.009 | 1.490 | 0.079 | 1411.1 | tail switch open |
+| ss_m40 | 1.65 | MINA | input_n | 1.062e-13 | 0.160 | 1.494 | 0.079 | 1415.3 | input pair off |
+| ss_m40 | 1.65 | MINB | input_n | 1.062e-13 | 0.160 | 1.494 | 0.079 | 1415.3 | input pair off |
 | ss_m40 | 1.65 | MTSA_1 | top_source | 119.7 | 0.883 | 0.243 | 0.107 | 136.0 | saturated |
 | ss_m40 | 1.65 | MTSA_2 | top_source | 119.7 | 0.915 | 0.032 | 0.125 | -92.7 | series-stack segment |
 | ss_m40 | 1.65 | MTSA_3 | top_source | 119.7 | 0.938 | 0.023 | 0.139 | -116.3 | series-stack segment |
@@ -432,45 +449,49 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_m40 | 1.65 | MTSB_2 | top_source | 119.7 | 0.915 | 0.032 | 0.125 | -92.7 | series-stack segment |
 | ss_m40 | 1.65 | MTSB_3 | top_source | 119.7 | 0.938 | 0.023 | 0.139 | -116.3 | series-stack segment |
 | ss_m40 | 1.65 | MTSB_4 | top_source | 119.7 | 0.957 | 0.019 | 0.152 | -133.3 | series-stack segment |
-| ss_m40 | 1.65 | MCPA | cascode_p | 119.7 | 0.975 | 0.571 | 0.103 | 467.9 | saturated |
-| ss_m40 | 1.65 | MCPB | cascode_p | 119.7 | 0.975 | 0.584 | 0.103 | 481.2 | saturated |
-| ss_m40 | 1.65 | MFP | class_ab_p | 119.1 | 1.193 | 1.541 | 0.104 | 1436.6 | saturated |
-| ss_m40 | 1.65 | MFN | class_ab_n | 0.583 | 0.782 | 1.541 | 0.079 | 1461.9 | class-AB copy off |
-| ss_m40 | 1.65 | MABP | class_ab_p | 83.7 | 1.180 | 1.615 | 0.098 | 1517.4 | saturated |
-| ss_m40 | 1.65 | MABN | class_ab_n | 35.96 | 0.870 | 1.615 | 0.086 | 1529.0 | saturated |
-| ss_m40 | 1.65 | MCNA | cascode_n | 119.7 | 0.801 | 0.479 | 0.093 | 385.8 | saturated |
-| ss_m40 | 1.65 | MCNB | cascode_n | 119.7 | 0.801 | 0.391 | 0.093 | 298.1 | saturated |
-| ss_m40 | 1.65 | MSNA_1 | bottom_sink | 152 | 0.739 | 0.260 | 0.105 | 155.6 | saturated |
-| ss_m40 | 1.65 | MSNA_2 | bottom_sink | 152 | 0.769 | 0.030 | 0.121 | -91.3 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_3 | bottom_sink | 152 | 0.790 | 0.021 | 0.134 | -113.1 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_4 | bottom_sink | 152 | 0.806 | 0.017 | 0.145 | -128.3 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_5 | bottom_sink | 152 | 0.820 | 0.014 | 0.155 | -140.5 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_6 | bottom_sink | 152 | 0.833 | 0.012 | 0.163 | -150.9 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_7 | bottom_sink | 152 | 0.844 | 0.011 | 0.171 | -160.2 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_8 | bottom_sink | 152 | 0.854 | 0.010 | 0.179 | -168.5 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_9 | bottom_sink | 152 | 0.863 | 0.009 | 0.186 | -176.2 | series-stack segment |
-| ss_m40 | 1.65 | MSNA_10 | bottom_sink | 152 | 0.872 | 0.009 | 0.192 | -183.4 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_1 | bottom_sink | 152 | 0.739 | 0.260 | 0.105 | 155.2 | saturated |
-| ss_m40 | 1.65 | MSNB_2 | bottom_sink | 152 | 0.769 | 0.030 | 0.121 | -91.4 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_3 | bottom_sink | 152 | 0.790 | 0.021 | 0.134 | -113.1 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_4 | bottom_sink | 152 | 0.806 | 0.017 | 0.145 | -128.3 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_5 | bottom_sink | 152 | 0.820 | 0.014 | 0.155 | -140.5 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_6 | bottom_sink | 152 | 0.833 | 0.012 | 0.163 | -150.9 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_7 | bottom_sink | 152 | 0.844 | 0.011 | 0.171 | -160.2 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_8 | bottom_sink | 152 | 0.854 | 0.010 | 0.179 | -168.5 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_9 | bottom_sink | 152 | 0.863 | 0.009 | 0.186 | -176.2 | series-stack segment |
-| ss_m40 | 1.65 | MSNB_10 | bottom_sink | 152 | 0.872 | 0.009 | 0.192 | -183.4 | series-stack segment |
-| ss_m40 | 1.65 | MDP1 | ab_diode_p | 56.33 | 0.857 | 0.857 | 0.113 | 744.0 | saturated |
-| ss_m40 | 1.65 | MDP2 | ab_diode_p | 56.33 | 1.223 | 1.223 | 0.120 | 1103.2 | saturated |
-| ss_m40 | 1.65 | MABS | class_ab_source | 56.33 | 0.721 | 1.219 | 0.106 | 1113.1 | saturated |
-| ss_m40 | 1.65 | MDN1 | ab_diode_n | 57.2 | 0.735 | 0.735 | 0.102 | 633.0 | saturated |
-| ss_m40 | 1.65 | MDN2 | ab_diode_n | 57.2 | 0.919 | 0.919 | 0.102 | 817.3 | saturated |
-| ss_m40 | 1.65 | MABNS | ab_source_n | 57.2 | 0.957 | 1.646 | 0.155 | 1491.6 | saturated |
-| ss_m40 | 1.65 | MOP | output_p | 1297 | 0.900 | 1.650 | 0.129 | 1520.6 | saturated |
-| ss_m40 | 1.65 | MON | output_n | 1297 | 0.784 | 1.650 | 0.132 | 1517.8 | saturated |
-| ss_m40 | 1.65 | MCCP | miller_cap | 0 | -1.333 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ss_m40 | 1.65 | MCCN | miller_cap | 0 | -1.257 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ss_m40 | 1.65 | MCB | balance_cap | 0 | -2.983 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.65 | MCPA | cascode_p | 119.7 | 0.975 | 0.505 | 0.103 | 402.4 | saturated |
+| ss_m40 | 1.65 | MCPB | cascode_p | 119.7 | 0.975 | 0.525 | 0.103 | 422.0 | saturated |
+| ss_m40 | 1.65 | MFP | class_ab_p | 119.4 | 1.169 | 1.618 | 0.104 | 1514.2 | saturated |
+| ss_m40 | 1.65 | MFNC | class_ab_cascode | 0.284 | 0.914 | 0.913 | 0.079 | 834.7 | saturated |
+| ss_m40 | 1.65 | MFN | class_ab_n | 0.284 | 0.763 | 0.705 | 0.079 | 625.9 | class-AB copy off |
+| ss_m40 | 1.65 | MABP | class_ab_p | 69.74 | 1.149 | 1.711 | 0.095 | 1615.8 | saturated |
+| ss_m40 | 1.65 | MABNC | class_ab_cascode | 49.93 | 1.026 | 1.006 | 0.089 | 916.5 | saturated |
+| ss_m40 | 1.65 | MABN | class_ab_n | 49.93 | 0.876 | 0.705 | 0.089 | 616.1 | saturated |
+| ss_m40 | 1.65 | MCNA | cascode_n | 119.7 | 0.798 | 0.479 | 0.093 | 386.3 | saturated |
+| ss_m40 | 1.65 | MCNB | cascode_n | 119.7 | 0.798 | 0.367 | 0.093 | 274.1 | saturated |
+| ss_m40 | 1.65 | MSNA_1 | bottom_sink | 136.3 | 0.732 | 0.253 | 0.103 | 150.3 | saturated |
+| ss_m40 | 1.65 | MSNA_2 | bottom_sink | 136.3 | 0.761 | 0.029 | 0.118 | -89.3 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_3 | bottom_sink | 136.3 | 0.781 | 0.020 | 0.130 | -110.1 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_4 | bottom_sink | 136.3 | 0.797 | 0.016 | 0.141 | -124.5 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_5 | bottom_sink | 136.3 | 0.811 | 0.014 | 0.150 | -136.1 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_6 | bottom_sink | 136.3 | 0.823 | 0.012 | 0.158 | -146.0 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_7 | bottom_sink | 136.3 | 0.833 | 0.011 | 0.165 | -154.8 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_8 | bottom_sink | 136.3 | 0.843 | 0.010 | 0.173 | -162.8 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_9 | bottom_sink | 136.3 | 0.852 | 0.009 | 0.179 | -170.1 | series-stack segment |
+| ss_m40 | 1.65 | MSNA_10 | bottom_sink | 136.3 | 0.860 | 0.008 | 0.185 | -176.9 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_1 | bottom_sink | 136.3 | 0.732 | 0.253 | 0.103 | 149.7 | saturated |
+| ss_m40 | 1.65 | MSNB_2 | bottom_sink | 136.3 | 0.761 | 0.029 | 0.118 | -89.3 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_3 | bottom_sink | 136.3 | 0.781 | 0.020 | 0.130 | -110.1 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_4 | bottom_sink | 136.3 | 0.797 | 0.016 | 0.141 | -124.5 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_5 | bottom_sink | 136.3 | 0.811 | 0.014 | 0.150 | -136.1 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_6 | bottom_sink | 136.3 | 0.823 | 0.012 | 0.158 | -146.0 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_7 | bottom_sink | 136.3 | 0.833 | 0.011 | 0.165 | -154.8 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_8 | bottom_sink | 136.3 | 0.843 | 0.010 | 0.173 | -162.8 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_9 | bottom_sink | 136.3 | 0.852 | 0.009 | 0.179 | -170.1 | series-stack segment |
+| ss_m40 | 1.65 | MSNB_10 | bottom_sink | 136.3 | 0.860 | 0.008 | 0.185 | -176.9 | series-stack segment |
+| ss_m40 | 1.65 | MDP1 | ab_diode_p | 56.58 | 0.821 | 0.821 | 0.099 | 722.1 | saturated |
+| ss_m40 | 1.65 | MDP2 | ab_diode_p | 56.58 | 1.170 | 1.170 | 0.103 | 1066.6 | saturated |
+| ss_m40 | 1.65 | MABS | class_ab_source | 56.58 | 0.721 | 1.309 | 0.106 | 1202.9 | saturated |
+| ss_m40 | 1.65 | MDN1 | ab_diode_n | 57.2 | 0.718 | 0.718 | 0.102 | 616.0 | saturated |
+| ss_m40 | 1.65 | MDN2 | ab_diode_n | 57.2 | 0.906 | 0.906 | 0.102 | 803.7 | saturated |
+| ss_m40 | 1.65 | MABNS | ab_source_n | 57.2 | 0.957 | 1.676 | 0.155 | 1521.8 | saturated |
+| ss_m40 | 1.65 | MOP | output_p | 1697 | 0.841 | 1.650 | 0.106 | 1543.8 | saturated |
+| ss_m40 | 1.65 | MON | output_n | 1697 | 0.748 | 1.650 | 0.116 | 1534.3 | saturated |
+| ss_m40 | 1.65 | MCCP | miller_cap | 0 | -1.334 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.65 | MCCN | miller_cap | 0 | -1.270 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.65 | MCMP | direct_miller_p | 0 | -0.809 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 1.65 | MCMN | direct_miller_n | 0 | 0.902 | 0.000 | 0.128 | -127.6 | MOS capacitor |
+| ss_m40 | 1.65 | MCB | balance_cap | 0 | -2.984 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | ss_m40 | 2.2 | MRP1 | ref_mirror | 66.62 | 0.957 | 0.957 | 0.154 | 803.1 | saturated |
 | ss_m40 | 2.2 | MRP2 | ref_mirror | 66.7 | 0.957 | 1.665 | 0.154 | 1511.0 | saturated |
 | ss_m40 | 2.2 | MRN1 | ref_diode | 66.7 | 0.721 | 0.721 | 0.107 | 614.0 | saturated |
@@ -491,69 +512,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_m40 | 2.2 | MCPD_2 | casp_diode | 46.95 | 1.184 | 0.078 | 0.262 | -184.1 | series-stack segment |
 | ss_m40 | 2.2 | MCPD_3 | casp_diode | 46.95 | 1.242 | 0.059 | 0.309 | -250.8 | series-stack segment |
 | ss_m40 | 2.2 | MCPD_4 | casp_diode | 46.95 | 1.291 | 0.049 | 0.349 | -300.1 | series-stack segment |
-| ss_m40 | 2.2 | MCNS | casn_source | 66.73 | 0.957 | 2.106 | 0.154 | 1951.9 | saturated |
-| ss_m40 | 2.2 | MCND_1 | casn_diode | 66.73 | 0.968 | 0.968 | 0.194 | 773.9 | saturated |
-| ss_m40 | 2.2 | MCND_2 | casn_diode | 66.73 | 1.038 | 0.070 | 0.248 | -177.7 | series-stack segment |
-| ss_m40 | 2.2 | MCND_3 | casn_diode | 66.73 | 1.088 | 0.050 | 0.288 | -237.5 | series-stack segment |
-| ss_m40 | 2.2 | MCND_4 | casn_diode | 66.73 | 1.129 | 0.041 | 0.321 | -279.8 | series-stack segment |
-| ss_m40 | 2.2 | MCND_5 | casn_diode | 66.73 | 1.163 | 0.035 | 0.349 | -314.0 | series-stack segment |
-| ss_m40 | 2.2 | MCND_6 | casn_diode | 66.73 | 1.194 | 0.031 | 0.374 | -343.1 | series-stack segment |
-| ss_m40 | 2.2 | MTP | tail_source | 66.58 | 0.957 | 0.708 | 0.154 | 554.3 | saturated |
-| ss_m40 | 2.2 | MIPA | input_p | 0.000529 | 0.392 | 2.190 | 0.079 | 2111.2 | input pair off |
-| ss_m40 | 2.2 | MIPB | input_p | 0.000529 | 0.392 | 2.190 | 0.079 | 2111.3 | input pair off |
-| ss_m40 | 2.2 | MSW | tail_switch | 66.58 | 0.957 | 1.817 | 0.154 | 1663.1 | saturated |
-| ss_m40 | 2.2 | MTN1 | tail_mirror | 61.52 | 0.775 | 0.775 | 0.136 | 639.5 | saturated |
-| ss_m40 | 2.2 | MTB | tail_bleed | 5.064 | 0.721 | 0.775 | 0.099 | 676.0 | bleed in triode |
-| ss_m40 | 2.2 | MTN2 | tail_mirror | 62.11 | 0.775 | 1.263 | 0.136 | 1126.8 | saturated |
-| ss_m40 | 2.2 | MINA | input_n | 31.06 | 0.937 | 1.710 | 0.082 | 1627.7 | saturated |
-| ss_m40 | 2.2 | MINB | input_n | 31.06 | 0.937 | 1.710 | 0.082 | 1627.7 | saturated |
-| ss_m40 | 2.2 | MTSA_1 | top_source | 119.7 | 0.883 | 0.254 | 0.107 | 147.2 | saturated |
+| ss_m40 | 2.2 | MCNS | casn_source | 66.73 | 0.957 | 2.121 | 0.154 | 1967.4 | saturated |
+| ss_m40 | 2.2 | MCND_1 | casn_diode | 66.73 | 0.958 | 0.958 | 0.189 | 769.3 | saturated |
+| ss_m40 | 2.2 | MCND_2 | casn_diode | 66.73 | 1.026 | 0.068 | 0.241 | -172.5 | series-stack segment |
+| ss_m40 | 2.2 | MCND_3 | casn_diode | 66.73 | 1.075 | 0.049 | 0.280 | -230.7 | series-stack segment |
+| ss_m40 | 2.2 | MCND_4 | casn_diode | 66.73 | 1.115 | 0.040 | 0.312 | -271.9 | series-stack segment |
+| ss_m40 | 2.2 | MCND_5 | casn_diode | 66.73 | 1.149 | 0.034 | 0.339 | -305.1 | series-stack segment |
+| ss_m40 | 2.2 | MCND_6 | casn_diode | 66.73 | 1.179 | 0.030 | 0.364 | -333.5 | series-stack segment |
+| ss_m40 | 2.2 | MTP | tail_source | 34.34 | 0.957 | 0.769 | 0.162 | 607.3 | saturated |
+| ss_m40 | 2.2 | MIPA | input_p | 7.618e-05 | 0.331 | 2.146 | 0.079 | 2067.5 | input pair off |
+| ss_m40 | 2.2 | MIPB | input_p | 7.618e-05 | 0.331 | 2.147 | 0.079 | 2067.9 | input pair off |
+| ss_m40 | 2.2 | MSW | tail_switch | 34.34 | 0.896 | 1.805 | 0.126 | 1678.5 | saturated |
+| ss_m40 | 2.2 | MTN1 | tail_mirror | 29.29 | 0.726 | 0.726 | 0.113 | 613.4 | saturated |
+| ss_m40 | 2.2 | MTB | tail_bleed | 5.05 | 0.721 | 0.726 | 0.099 | 627.3 | bleed in triode |
+| ss_m40 | 2.2 | MTN2 | tail_mirror | 29.66 | 0.726 | 1.279 | 0.113 | 1165.8 | saturated |
+| ss_m40 | 2.2 | MINA | input_n | 14.83 | 0.921 | 1.699 | 0.080 | 1619.1 | saturated |
+| ss_m40 | 2.2 | MINB | input_n | 14.83 | 0.921 | 1.699 | 0.080 | 1619.1 | saturated |
+| ss_m40 | 2.2 | MTSA_1 | top_source | 119.7 | 0.883 | 0.248 | 0.107 | 141.0 | saturated |
 | ss_m40 | 2.2 | MTSA_2 | top_source | 119.7 | 0.915 | 0.032 | 0.125 | -92.7 | series-stack segment |
 | ss_m40 | 2.2 | MTSA_3 | top_source | 119.7 | 0.938 | 0.023 | 0.139 | -116.3 | series-stack segment |
 | ss_m40 | 2.2 | MTSA_4 | top_source | 119.7 | 0.957 | 0.019 | 0.152 | -133.3 | series-stack segment |
-| ss_m40 | 2.2 | MTSB_1 | top_source | 119.7 | 0.883 | 0.254 | 0.107 | 147.2 | saturated |
+| ss_m40 | 2.2 | MTSB_1 | top_source | 119.7 | 0.883 | 0.248 | 0.107 | 141.0 | saturated |
 | ss_m40 | 2.2 | MTSB_2 | top_source | 119.7 | 0.915 | 0.032 | 0.125 | -92.7 | series-stack segment |
 | ss_m40 | 2.2 | MTSB_3 | top_source | 119.7 | 0.938 | 0.023 | 0.139 | -116.3 | series-stack segment |
 | ss_m40 | 2.2 | MTSB_4 | top_source | 119.7 | 0.957 | 0.019 | 0.152 | -133.3 | series-stack segment |
-| ss_m40 | 2.2 | MCPA | cascode_p | 88.61 | 0.963 | 0.574 | 0.098 | 476.5 | saturated |
-| ss_m40 | 2.2 | MCPB | cascode_p | 88.61 | 0.963 | 0.583 | 0.098 | 485.6 | saturated |
-| ss_m40 | 2.2 | MFP | class_ab_p | 80.28 | 1.179 | 1.580 | 0.097 | 1483.1 | saturated |
-| ss_m40 | 2.2 | MFN | class_ab_n | 8.332 | 0.836 | 1.580 | 0.081 | 1499.6 | saturated |
-| ss_m40 | 2.2 | MABP | class_ab_p | 61.46 | 1.170 | 1.598 | 0.094 | 1504.2 | saturated |
-| ss_m40 | 2.2 | MABN | class_ab_n | 27.15 | 0.863 | 1.598 | 0.085 | 1513.2 | saturated |
-| ss_m40 | 2.2 | MCNA | cascode_n | 88.61 | 0.792 | 0.416 | 0.090 | 325.7 | saturated |
-| ss_m40 | 2.2 | MCNB | cascode_n | 88.61 | 0.792 | 0.389 | 0.090 | 299.2 | saturated |
-| ss_m40 | 2.2 | MSNA_1 | bottom_sink | 88.61 | 0.707 | 0.291 | 0.096 | 195.5 | saturated |
-| ss_m40 | 2.2 | MSNA_2 | bottom_sink | 88.61 | 0.732 | 0.025 | 0.108 | -82.4 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_3 | bottom_sink | 88.61 | 0.750 | 0.017 | 0.117 | -99.7 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_4 | bottom_sink | 88.61 | 0.763 | 0.014 | 0.125 | -111.5 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_5 | bottom_sink | 88.61 | 0.775 | 0.012 | 0.133 | -121.0 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_6 | bottom_sink | 88.61 | 0.785 | 0.010 | 0.139 | -129.1 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_7 | bottom_sink | 88.61 | 0.795 | 0.009 | 0.145 | -136.2 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_8 | bottom_sink | 88.61 | 0.803 | 0.008 | 0.151 | -142.7 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_9 | bottom_sink | 88.61 | 0.811 | 0.008 | 0.156 | -148.7 | series-stack segment |
-| ss_m40 | 2.2 | MSNA_10 | bottom_sink | 88.61 | 0.818 | 0.007 | 0.161 | -154.3 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_1 | bottom_sink | 88.61 | 0.707 | 0.291 | 0.096 | 195.4 | saturated |
-| ss_m40 | 2.2 | MSNB_2 | bottom_sink | 88.61 | 0.732 | 0.025 | 0.108 | -82.4 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_3 | bottom_sink | 88.61 | 0.750 | 0.017 | 0.117 | -99.7 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_4 | bottom_sink | 88.61 | 0.763 | 0.014 | 0.125 | -111.5 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_5 | bottom_sink | 88.61 | 0.775 | 0.012 | 0.133 | -121.0 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_6 | bottom_sink | 88.61 | 0.785 | 0.010 | 0.139 | -129.1 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_7 | bottom_sink | 88.61 | 0.795 | 0.009 | 0.145 | -136.2 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_8 | bottom_sink | 88.61 | 0.803 | 0.008 | 0.151 | -142.7 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_9 | bottom_sink | 88.61 | 0.811 | 0.008 | 0.156 | -148.7 | series-stack segment |
-| ss_m40 | 2.2 | MSNB_10 | bottom_sink | 88.61 | 0.818 | 0.007 | 0.161 | -154.3 | series-stack segment |
-| ss_m40 | 2.2 | MDP1 | ab_diode_p | 56.33 | 0.857 | 0.857 | 0.113 | 744.0 | saturated |
-| ss_m40 | 2.2 | MDP2 | ab_diode_p | 56.33 | 1.223 | 1.223 | 0.120 | 1103.2 | saturated |
-| ss_m40 | 2.2 | MABS | class_ab_source | 56.33 | 0.721 | 1.219 | 0.106 | 1113.1 | saturated |
-| ss_m40 | 2.2 | MDN1 | ab_diode_n | 57.2 | 0.735 | 0.735 | 0.102 | 633.0 | saturated |
-| ss_m40 | 2.2 | MDN2 | ab_diode_n | 57.2 | 0.919 | 0.919 | 0.102 | 817.3 | saturated |
-| ss_m40 | 2.2 | MABNS | ab_source_n | 57.2 | 0.957 | 1.646 | 0.155 | 1491.6 | saturated |
-| ss_m40 | 2.2 | MOP | output_p | 1464 | 0.911 | 1.100 | 0.134 | 966.0 | saturated |
-| ss_m40 | 2.2 | MON | output_n | 1464 | 0.791 | 2.200 | 0.136 | 2063.8 | saturated |
-| ss_m40 | 2.2 | MCCP | miller_cap | 0 | -0.772 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ss_m40 | 2.2 | MCCN | miller_cap | 0 | -1.798 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ss_m40 | 2.2 | MCB | balance_cap | 0 | -2.972 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 2.2 | MCPA | cascode_p | 104.8 | 0.970 | 0.506 | 0.100 | 405.1 | saturated |
+| ss_m40 | 2.2 | MCPB | cascode_p | 104.8 | 0.970 | 0.525 | 0.100 | 424.4 | saturated |
+| ss_m40 | 2.2 | MFP | class_ab_p | 103.8 | 1.164 | 1.639 | 0.101 | 1538.1 | saturated |
+| ss_m40 | 2.2 | MFNC | class_ab_cascode | 1.067 | 0.941 | 0.935 | 0.079 | 855.7 | saturated |
+| ss_m40 | 2.2 | MFN | class_ab_n | 1.067 | 0.790 | 0.705 | 0.079 | 625.8 | saturated |
+| ss_m40 | 2.2 | MABP | class_ab_p | 59.83 | 1.144 | 1.703 | 0.093 | 1609.8 | saturated |
+| ss_m40 | 2.2 | MABNC | class_ab_cascode | 45.01 | 1.023 | 0.998 | 0.088 | 909.5 | saturated |
+| ss_m40 | 2.2 | MABN | class_ab_n | 45.01 | 0.873 | 0.705 | 0.088 | 616.9 | saturated |
+| ss_m40 | 2.2 | MCNA | cascode_n | 104.8 | 0.794 | 0.449 | 0.092 | 357.0 | saturated |
+| ss_m40 | 2.2 | MCNB | cascode_n | 104.8 | 0.794 | 0.366 | 0.092 | 274.4 | saturated |
+| ss_m40 | 2.2 | MSNA_1 | bottom_sink | 104.8 | 0.717 | 0.268 | 0.098 | 169.6 | saturated |
+| ss_m40 | 2.2 | MSNA_2 | bottom_sink | 104.8 | 0.743 | 0.026 | 0.111 | -84.9 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_3 | bottom_sink | 104.8 | 0.761 | 0.018 | 0.122 | -103.5 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_4 | bottom_sink | 104.8 | 0.776 | 0.015 | 0.131 | -116.2 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_5 | bottom_sink | 104.8 | 0.788 | 0.012 | 0.139 | -126.5 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_6 | bottom_sink | 104.8 | 0.799 | 0.011 | 0.146 | -135.2 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_7 | bottom_sink | 104.8 | 0.809 | 0.010 | 0.153 | -143.0 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_8 | bottom_sink | 104.8 | 0.818 | 0.009 | 0.159 | -150.1 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_9 | bottom_sink | 104.8 | 0.826 | 0.008 | 0.165 | -156.5 | series-stack segment |
+| ss_m40 | 2.2 | MSNA_10 | bottom_sink | 104.8 | 0.834 | 0.008 | 0.170 | -162.6 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_1 | bottom_sink | 104.8 | 0.717 | 0.268 | 0.098 | 169.2 | saturated |
+| ss_m40 | 2.2 | MSNB_2 | bottom_sink | 104.8 | 0.743 | 0.026 | 0.111 | -84.9 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_3 | bottom_sink | 104.8 | 0.761 | 0.018 | 0.122 | -103.5 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_4 | bottom_sink | 104.8 | 0.776 | 0.015 | 0.131 | -116.2 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_5 | bottom_sink | 104.8 | 0.788 | 0.012 | 0.139 | -126.5 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_6 | bottom_sink | 104.8 | 0.799 | 0.011 | 0.146 | -135.2 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_7 | bottom_sink | 104.8 | 0.809 | 0.010 | 0.153 | -143.0 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_8 | bottom_sink | 104.8 | 0.818 | 0.009 | 0.159 | -150.1 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_9 | bottom_sink | 104.8 | 0.826 | 0.008 | 0.165 | -156.5 | series-stack segment |
+| ss_m40 | 2.2 | MSNB_10 | bottom_sink | 104.8 | 0.834 | 0.008 | 0.170 | -162.6 | series-stack segment |
+| ss_m40 | 2.2 | MDP1 | ab_diode_p | 56.58 | 0.821 | 0.821 | 0.099 | 722.1 | saturated |
+| ss_m40 | 2.2 | MDP2 | ab_diode_p | 56.58 | 1.170 | 1.170 | 0.103 | 1066.6 | saturated |
+| ss_m40 | 2.2 | MABS | class_ab_source | 56.58 | 0.721 | 1.309 | 0.106 | 1202.9 | saturated |
+| ss_m40 | 2.2 | MDN1 | ab_diode_n | 57.2 | 0.718 | 0.718 | 0.102 | 616.0 | saturated |
+| ss_m40 | 2.2 | MDN2 | ab_diode_n | 57.2 | 0.906 | 0.906 | 0.102 | 803.7 | saturated |
+| ss_m40 | 2.2 | MABNS | ab_source_n | 57.2 | 0.957 | 1.676 | 0.155 | 1521.8 | saturated |
+| ss_m40 | 2.2 | MOP | output_p | 1835 | 0.846 | 1.100 | 0.108 | 992.0 | saturated |
+| ss_m40 | 2.2 | MON | output_n | 1835 | 0.751 | 2.200 | 0.117 | 2082.5 | saturated |
+| ss_m40 | 2.2 | MCCP | miller_cap | 0 | -0.778 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 2.2 | MCCN | miller_cap | 0 | -1.815 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 2.2 | MCMP | direct_miller_p | 0 | -0.254 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ss_m40 | 2.2 | MCMN | direct_miller_n | 0 | 1.449 | 0.000 | 0.427 | -426.6 | MOS capacitor |
+| ss_m40 | 2.2 | MCB | balance_cap | 0 | -2.978 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | ss_85 | 1.1 | MRP1 | ref_mirror | 32.38 | 0.774 | 0.774 | 0.172 | 601.6 | saturated |
 | ss_85 | 1.1 | MRP2 | ref_mirror | 32.44 | 0.774 | 2.009 | 0.172 | 1837.1 | saturated |
 | ss_85 | 1.1 | MRN1 | ref_diode | 32.44 | 0.559 | 0.559 | 0.136 | 423.6 | saturated |
@@ -574,22 +599,22 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_85 | 1.1 | MCPD_2 | casp_diode | 22.87 | 1.020 | 0.075 | 0.265 | -190.3 | series-stack segment |
 | ss_85 | 1.1 | MCPD_3 | casp_diode | 22.87 | 1.075 | 0.055 | 0.306 | -250.5 | series-stack segment |
 | ss_85 | 1.1 | MCPD_4 | casp_diode | 22.87 | 1.120 | 0.046 | 0.340 | -294.5 | series-stack segment |
-| ss_85 | 1.1 | MCNS | casn_source | 32.45 | 0.774 | 2.307 | 0.172 | 2135.3 | saturated |
-| ss_85 | 1.1 | MCND_1 | casn_diode | 32.45 | 0.784 | 0.784 | 0.194 | 589.9 | saturated |
-| ss_85 | 1.1 | MCND_2 | casn_diode | 32.45 | 0.848 | 0.064 | 0.236 | -171.6 | series-stack segment |
-| ss_85 | 1.1 | MCND_3 | casn_diode | 32.45 | 0.894 | 0.046 | 0.269 | -222.4 | series-stack segment |
-| ss_85 | 1.1 | MCND_4 | casn_diode | 32.45 | 0.932 | 0.037 | 0.296 | -258.5 | series-stack segment |
-| ss_85 | 1.1 | MCND_5 | casn_diode | 32.45 | 0.964 | 0.032 | 0.320 | -287.9 | series-stack segment |
-| ss_85 | 1.1 | MCND_6 | casn_diode | 32.45 | 0.993 | 0.029 | 0.342 | -313.2 | series-stack segment |
-| ss_85 | 1.1 | MTP | tail_source | 32.43 | 0.774 | 1.696 | 0.172 | 1523.6 | saturated |
-| ss_85 | 1.1 | MIPA | input_p | 16.2 | 0.504 | 1.258 | 0.122 | 1135.8 | saturated |
-| ss_85 | 1.1 | MIPB | input_p | 16.2 | 0.504 | 1.258 | 0.122 | 1136.0 | saturated |
-| ss_85 | 1.1 | MSW | tail_switch | 0.01283 | 0.313 | 1.604 | 0.121 | 1483.4 | tail switch open |
-| ss_85 | 1.1 | MTN1 | tail_mirror | 3.464e-07 | 0.000 | 0.000 | 0.121 | -120.6 | tail switch open |
-| ss_85 | 1.1 | MTB | tail_bleed | 0.01298 | 0.559 | 0.000 | 0.135 | -134.8 | bleed in triode |
-| ss_85 | 1.1 | MTN2 | tail_mirror | 7.167e-05 | 0.000 | 0.888 | 0.121 | 767.0 | tail switch open |
-| ss_85 | 1.1 | MINA | input_n | 8.509e-05 | 0.212 | 2.091 | 0.121 | 1970.3 | input pair off |
-| ss_85 | 1.1 | MINB | input_n | 8.508e-05 | 0.212 | 2.091 | 0.121 | 1970.3 | input pair off |
+| ss_85 | 1.1 | MCNS | casn_source | 32.45 | 0.774 | 2.320 | 0.172 | 2148.0 | saturated |
+| ss_85 | 1.1 | MCND_1 | casn_diode | 32.45 | 0.776 | 0.776 | 0.191 | 585.3 | saturated |
+| ss_85 | 1.1 | MCND_2 | casn_diode | 32.45 | 0.839 | 0.063 | 0.231 | -168.3 | series-stack segment |
+| ss_85 | 1.1 | MCND_3 | casn_diode | 32.45 | 0.884 | 0.045 | 0.263 | -217.7 | series-stack segment |
+| ss_85 | 1.1 | MCND_4 | casn_diode | 32.45 | 0.920 | 0.037 | 0.289 | -252.8 | series-stack segment |
+| ss_85 | 1.1 | MCND_5 | casn_diode | 32.45 | 0.952 | 0.031 | 0.313 | -281.4 | series-stack segment |
+| ss_85 | 1.1 | MCND_6 | casn_diode | 32.45 | 0.980 | 0.028 | 0.334 | -306.0 | series-stack segment |
+| ss_85 | 1.1 | MTP | tail_source | 15.01 | 0.774 | 1.734 | 0.175 | 1558.9 | saturated |
+| ss_85 | 1.1 | MIPA | input_p | 7.5 | 0.466 | 1.229 | 0.121 | 1107.8 | saturated |
+| ss_85 | 1.1 | MIPB | input_p | 7.5 | 0.466 | 1.230 | 0.121 | 1108.2 | saturated |
+| ss_85 | 1.1 | MSW | tail_switch | 0.005982 | 0.275 | 1.566 | 0.121 | 1445.0 | tail switch open |
+| ss_85 | 1.1 | MTN1 | tail_mirror | 1.634e-07 | 0.000 | 0.000 | 0.121 | -120.7 | tail switch open |
+| ss_85 | 1.1 | MTB | tail_bleed | 0.006131 | 0.559 | 0.000 | 0.135 | -134.9 | bleed in triode |
+| ss_85 | 1.1 | MTN2 | tail_mirror | 7.155e-05 | 0.000 | 0.888 | 0.121 | 767.0 | tail switch open |
+| ss_85 | 1.1 | MINA | input_n | 8.504e-05 | 0.212 | 2.091 | 0.121 | 1970.3 | input pair off |
+| ss_85 | 1.1 | MINB | input_n | 8.504e-05 | 0.212 | 2.091 | 0.121 | 1970.3 | input pair off |
 | ss_85 | 1.1 | MTSA_1 | top_source | 61.97 | 0.697 | 0.244 | 0.138 | 106.1 | saturated |
 | ss_85 | 1.1 | MTSA_2 | top_source | 61.97 | 0.731 | 0.034 | 0.151 | -117.0 | series-stack segment |
 | ss_85 | 1.1 | MTSA_3 | top_source | 61.97 | 0.755 | 0.024 | 0.162 | -138.8 | series-stack segment |
@@ -598,44 +623,48 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_85 | 1.1 | MTSB_2 | top_source | 61.97 | 0.731 | 0.034 | 0.151 | -117.0 | series-stack segment |
 | ss_85 | 1.1 | MTSB_3 | top_source | 61.97 | 0.755 | 0.024 | 0.162 | -138.8 | series-stack segment |
 | ss_85 | 1.1 | MTSB_4 | top_source | 61.97 | 0.774 | 0.019 | 0.172 | -153.5 | series-stack segment |
-| ss_85 | 1.1 | MCPA | cascode_p | 61.97 | 0.799 | 0.387 | 0.136 | 251.7 | saturated |
-| ss_85 | 1.1 | MCPB | cascode_p | 61.97 | 0.799 | 0.401 | 0.136 | 265.8 | saturated |
-| ss_85 | 1.1 | MFP | class_ab_p | 59.76 | 0.960 | 1.878 | 0.135 | 1742.3 | saturated |
-| ss_85 | 1.1 | MFN | class_ab_n | 2.214 | 0.629 | 1.878 | 0.121 | 1756.4 | saturated |
-| ss_85 | 1.1 | MABP | class_ab_p | 42.74 | 0.946 | 1.933 | 0.132 | 1801.5 | saturated |
-| ss_85 | 1.1 | MABN | class_ab_n | 19.22 | 0.698 | 1.933 | 0.125 | 1808.0 | saturated |
-| ss_85 | 1.1 | MCNA | cascode_n | 61.97 | 0.646 | 0.367 | 0.128 | 239.2 | saturated |
-| ss_85 | 1.1 | MCNB | cascode_n | 61.97 | 0.646 | 0.298 | 0.128 | 169.9 | saturated |
-| ss_85 | 1.1 | MSNA_1 | bottom_sink | 78.18 | 0.582 | 0.215 | 0.134 | 80.9 | saturated |
-| ss_85 | 1.1 | MSNA_2 | bottom_sink | 78.18 | 0.613 | 0.031 | 0.144 | -113.1 | series-stack segment |
-| ss_85 | 1.1 | MSNA_3 | bottom_sink | 78.18 | 0.634 | 0.021 | 0.153 | -131.9 | series-stack segment |
-| ss_85 | 1.1 | MSNA_4 | bottom_sink | 78.18 | 0.651 | 0.016 | 0.160 | -144.1 | series-stack segment |
-| ss_85 | 1.1 | MSNA_5 | bottom_sink | 78.18 | 0.664 | 0.014 | 0.167 | -153.7 | series-stack segment |
-| ss_85 | 1.1 | MSNA_6 | bottom_sink | 78.18 | 0.676 | 0.012 | 0.174 | -161.8 | series-stack segment |
-| ss_85 | 1.1 | MSNA_7 | bottom_sink | 78.18 | 0.687 | 0.011 | 0.180 | -169.1 | series-stack segment |
-| ss_85 | 1.1 | MSNA_8 | bottom_sink | 78.18 | 0.697 | 0.010 | 0.185 | -175.7 | series-stack segment |
-| ss_85 | 1.1 | MSNA_9 | bottom_sink | 78.18 | 0.705 | 0.009 | 0.191 | -181.8 | series-stack segment |
-| ss_85 | 1.1 | MSNA_10 | bottom_sink | 78.18 | 0.714 | 0.008 | 0.196 | -187.5 | series-stack segment |
-| ss_85 | 1.1 | MSNB_1 | bottom_sink | 78.18 | 0.582 | 0.215 | 0.134 | 80.6 | saturated |
-| ss_85 | 1.1 | MSNB_2 | bottom_sink | 78.18 | 0.613 | 0.031 | 0.144 | -113.1 | series-stack segment |
-| ss_85 | 1.1 | MSNB_3 | bottom_sink | 78.18 | 0.634 | 0.021 | 0.153 | -131.9 | series-stack segment |
-| ss_85 | 1.1 | MSNB_4 | bottom_sink | 78.18 | 0.651 | 0.016 | 0.160 | -144.1 | series-stack segment |
-| ss_85 | 1.1 | MSNB_5 | bottom_sink | 78.18 | 0.664 | 0.014 | 0.167 | -153.7 | series-stack segment |
-| ss_85 | 1.1 | MSNB_6 | bottom_sink | 78.18 | 0.676 | 0.012 | 0.174 | -161.8 | series-stack segment |
-| ss_85 | 1.1 | MSNB_7 | bottom_sink | 78.18 | 0.687 | 0.011 | 0.180 | -169.1 | series-stack segment |
-| ss_85 | 1.1 | MSNB_8 | bottom_sink | 78.18 | 0.697 | 0.010 | 0.185 | -175.7 | series-stack segment |
-| ss_85 | 1.1 | MSNB_9 | bottom_sink | 78.18 | 0.705 | 0.009 | 0.191 | -181.8 | series-stack segment |
-| ss_85 | 1.1 | MSNB_10 | bottom_sink | 78.18 | 0.714 | 0.008 | 0.196 | -187.5 | series-stack segment |
-| ss_85 | 1.1 | MDP1 | ab_diode_p | 27.82 | 0.675 | 0.675 | 0.143 | 532.0 | saturated |
-| ss_85 | 1.1 | MDP2 | ab_diode_p | 27.82 | 0.994 | 0.994 | 0.146 | 847.3 | saturated |
-| ss_85 | 1.1 | MABS | class_ab_source | 27.82 | 0.559 | 1.631 | 0.136 | 1495.9 | saturated |
-| ss_85 | 1.1 | MDN1 | ab_diode_n | 27.41 | 0.587 | 0.587 | 0.138 | 449.1 | saturated |
-| ss_85 | 1.1 | MDN2 | ab_diode_n | 27.41 | 0.756 | 0.756 | 0.139 | 616.8 | saturated |
-| ss_85 | 1.1 | MABNS | ab_source_n | 27.41 | 0.774 | 1.957 | 0.172 | 1785.0 | saturated |
-| ss_85 | 1.1 | MOP | output_p | 704.9 | 0.723 | 2.200 | 0.156 | 2044.1 | saturated |
-| ss_85 | 1.1 | MON | output_n | 704.9 | 0.644 | 1.100 | 0.155 | 945.4 | saturated |
+| ss_85 | 1.1 | MCPA | cascode_p | 61.97 | 0.799 | 0.305 | 0.136 | 169.4 | saturated |
+| ss_85 | 1.1 | MCPB | cascode_p | 61.97 | 0.799 | 0.323 | 0.136 | 187.6 | saturated |
+| ss_85 | 1.1 | MFP | class_ab_p | 61.18 | 0.927 | 1.973 | 0.135 | 1837.1 | saturated |
+| ss_85 | 1.1 | MFNC | class_ab_cascode | 0.7871 | 0.845 | 0.847 | 0.121 | 725.9 | saturated |
+| ss_85 | 1.1 | MFN | class_ab_n | 0.7871 | 0.587 | 1.126 | 0.121 | 1004.7 | class-AB copy off |
+| ss_85 | 1.1 | MABP | class_ab_p | 39.66 | 0.909 | 2.062 | 0.131 | 1930.9 | saturated |
+| ss_85 | 1.1 | MABNC | class_ab_cascode | 22.31 | 0.953 | 0.936 | 0.126 | 809.9 | saturated |
+| ss_85 | 1.1 | MABN | class_ab_n | 22.31 | 0.694 | 1.126 | 0.126 | 999.8 | saturated |
+| ss_85 | 1.1 | MCNA | cascode_n | 61.97 | 0.643 | 0.365 | 0.128 | 236.4 | saturated |
+| ss_85 | 1.1 | MCNB | cascode_n | 61.97 | 0.644 | 0.258 | 0.128 | 129.5 | saturated |
+| ss_85 | 1.1 | MSNA_1 | bottom_sink | 69.47 | 0.574 | 0.210 | 0.133 | 76.9 | saturated |
+| ss_85 | 1.1 | MSNA_2 | bottom_sink | 69.47 | 0.604 | 0.030 | 0.142 | -111.8 | series-stack segment |
+| ss_85 | 1.1 | MSNA_3 | bottom_sink | 69.47 | 0.625 | 0.020 | 0.150 | -129.7 | series-stack segment |
+| ss_85 | 1.1 | MSNA_4 | bottom_sink | 69.47 | 0.640 | 0.016 | 0.157 | -141.2 | series-stack segment |
+| ss_85 | 1.1 | MSNA_5 | bottom_sink | 69.47 | 0.654 | 0.013 | 0.164 | -150.3 | series-stack segment |
+| ss_85 | 1.1 | MSNA_6 | bottom_sink | 69.47 | 0.665 | 0.011 | 0.169 | -158.0 | series-stack segment |
+| ss_85 | 1.1 | MSNA_7 | bottom_sink | 69.47 | 0.675 | 0.010 | 0.175 | -164.8 | series-stack segment |
+| ss_85 | 1.1 | MSNA_8 | bottom_sink | 69.47 | 0.685 | 0.009 | 0.180 | -171.0 | series-stack segment |
+| ss_85 | 1.1 | MSNA_9 | bottom_sink | 69.47 | 0.693 | 0.009 | 0.185 | -176.7 | series-stack segment |
+| ss_85 | 1.1 | MSNA_10 | bottom_sink | 69.47 | 0.701 | 0.008 | 0.190 | -182.1 | series-stack segment |
+| ss_85 | 1.1 | MSNB_1 | bottom_sink | 69.47 | 0.574 | 0.209 | 0.133 | 76.5 | saturated |
+| ss_85 | 1.1 | MSNB_2 | bottom_sink | 69.47 | 0.604 | 0.030 | 0.142 | -111.8 | series-stack segment |
+| ss_85 | 1.1 | MSNB_3 | bottom_sink | 69.47 | 0.625 | 0.020 | 0.150 | -129.7 | series-stack segment |
+| ss_85 | 1.1 | MSNB_4 | bottom_sink | 69.47 | 0.640 | 0.016 | 0.157 | -141.2 | series-stack segment |
+| ss_85 | 1.1 | MSNB_5 | bottom_sink | 69.47 | 0.654 | 0.013 | 0.164 | -150.3 | series-stack segment |
+| ss_85 | 1.1 | MSNB_6 | bottom_sink | 69.47 | 0.665 | 0.011 | 0.169 | -158.0 | series-stack segment |
+| ss_85 | 1.1 | MSNB_7 | bottom_sink | 69.47 | 0.675 | 0.010 | 0.175 | -164.8 | series-stack segment |
+| ss_85 | 1.1 | MSNB_8 | bottom_sink | 69.47 | 0.685 | 0.009 | 0.180 | -171.0 | series-stack segment |
+| ss_85 | 1.1 | MSNB_9 | bottom_sink | 69.47 | 0.693 | 0.009 | 0.185 | -176.7 | series-stack segment |
+| ss_85 | 1.1 | MSNB_10 | bottom_sink | 69.47 | 0.701 | 0.008 | 0.190 | -182.1 | series-stack segment |
+| ss_85 | 1.1 | MDP1 | ab_diode_p | 27.91 | 0.628 | 0.628 | 0.133 | 495.1 | saturated |
+| ss_85 | 1.1 | MDP2 | ab_diode_p | 27.91 | 0.926 | 0.926 | 0.135 | 791.3 | saturated |
+| ss_85 | 1.1 | MABS | class_ab_source | 27.91 | 0.559 | 1.746 | 0.136 | 1610.8 | saturated |
+| ss_85 | 1.1 | MDN1 | ab_diode_n | 27.41 | 0.559 | 0.559 | 0.134 | 425.8 | saturated |
+| ss_85 | 1.1 | MDN2 | ab_diode_n | 27.41 | 0.728 | 0.728 | 0.134 | 594.2 | saturated |
+| ss_85 | 1.1 | MABNS | ab_source_n | 27.41 | 0.774 | 2.012 | 0.172 | 1839.6 | saturated |
+| ss_85 | 1.1 | MOP | output_p | 773.1 | 0.644 | 2.200 | 0.136 | 2064.0 | saturated |
+| ss_85 | 1.1 | MON | output_n | 773.1 | 0.594 | 1.100 | 0.140 | 960.3 | saturated |
 | ss_85 | 1.1 | MCCP | miller_cap | 0 | -1.879 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ss_85 | 1.1 | MCCN | miller_cap | 0 | -0.754 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 1.1 | MCCN | miller_cap | 0 | -0.764 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 1.1 | MCMP | direct_miller_p | 0 | -1.556 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 1.1 | MCMN | direct_miller_n | 0 | 0.506 | 0.000 | 0.122 | -122.2 | MOS capacitor |
 | ss_85 | 1.1 | MCB | balance_cap | 0 | -2.979 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | ss_85 | 1.65 | MRP1 | ref_mirror | 32.38 | 0.774 | 0.774 | 0.172 | 601.6 | saturated |
 | ss_85 | 1.65 | MRP2 | ref_mirror | 32.44 | 0.774 | 2.009 | 0.172 | 1837.1 | saturated |
@@ -657,69 +686,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_85 | 1.65 | MCPD_2 | casp_diode | 22.87 | 1.020 | 0.075 | 0.265 | -190.3 | series-stack segment |
 | ss_85 | 1.65 | MCPD_3 | casp_diode | 22.87 | 1.075 | 0.055 | 0.306 | -250.5 | series-stack segment |
 | ss_85 | 1.65 | MCPD_4 | casp_diode | 22.87 | 1.120 | 0.046 | 0.340 | -294.5 | series-stack segment |
-| ss_85 | 1.65 | MCNS | casn_source | 32.45 | 0.774 | 2.307 | 0.172 | 2135.3 | saturated |
-| ss_85 | 1.65 | MCND_1 | casn_diode | 32.45 | 0.784 | 0.784 | 0.194 | 589.9 | saturated |
-| ss_85 | 1.65 | MCND_2 | casn_diode | 32.45 | 0.848 | 0.064 | 0.236 | -171.6 | series-stack segment |
-| ss_85 | 1.65 | MCND_3 | casn_diode | 32.45 | 0.894 | 0.046 | 0.269 | -222.4 | series-stack segment |
-| ss_85 | 1.65 | MCND_4 | casn_diode | 32.45 | 0.932 | 0.037 | 0.296 | -258.5 | series-stack segment |
-| ss_85 | 1.65 | MCND_5 | casn_diode | 32.45 | 0.964 | 0.032 | 0.320 | -287.9 | series-stack segment |
-| ss_85 | 1.65 | MCND_6 | casn_diode | 32.45 | 0.993 | 0.029 | 0.342 | -313.2 | series-stack segment |
-| ss_85 | 1.65 | MTP | tail_source | 32.41 | 0.774 | 1.249 | 0.172 | 1077.2 | saturated |
-| ss_85 | 1.65 | MIPA | input_p | 2.011 | 0.401 | 1.696 | 0.121 | 1575.4 | saturated |
-| ss_85 | 1.65 | MIPB | input_p | 2.011 | 0.401 | 1.696 | 0.121 | 1575.5 | saturated |
-| ss_85 | 1.65 | MSW | tail_switch | 28.38 | 0.760 | 1.457 | 0.167 | 1289.6 | saturated |
-| ss_85 | 1.65 | MTN1 | tail_mirror | 24.58 | 0.594 | 0.594 | 0.148 | 446.1 | saturated |
-| ss_85 | 1.65 | MTB | tail_bleed | 3.802 | 0.559 | 0.594 | 0.135 | 458.9 | bleed in triode |
-| ss_85 | 1.65 | MTN2 | tail_mirror | 24.74 | 0.594 | 0.950 | 0.148 | 802.4 | saturated |
-| ss_85 | 1.65 | MINA | input_n | 12.37 | 0.700 | 2.019 | 0.122 | 1897.0 | saturated |
-| ss_85 | 1.65 | MINB | input_n | 12.37 | 0.700 | 2.019 | 0.122 | 1897.0 | saturated |
-| ss_85 | 1.65 | MTSA_1 | top_source | 61.97 | 0.697 | 0.254 | 0.138 | 115.6 | saturated |
+| ss_85 | 1.65 | MCNS | casn_source | 32.45 | 0.774 | 2.320 | 0.172 | 2148.0 | saturated |
+| ss_85 | 1.65 | MCND_1 | casn_diode | 32.45 | 0.776 | 0.776 | 0.191 | 585.3 | saturated |
+| ss_85 | 1.65 | MCND_2 | casn_diode | 32.45 | 0.839 | 0.063 | 0.231 | -168.3 | series-stack segment |
+| ss_85 | 1.65 | MCND_3 | casn_diode | 32.45 | 0.884 | 0.045 | 0.263 | -217.7 | series-stack segment |
+| ss_85 | 1.65 | MCND_4 | casn_diode | 32.45 | 0.920 | 0.037 | 0.289 | -252.8 | series-stack segment |
+| ss_85 | 1.65 | MCND_5 | casn_diode | 32.45 | 0.952 | 0.031 | 0.313 | -281.4 | series-stack segment |
+| ss_85 | 1.65 | MCND_6 | casn_diode | 32.45 | 0.980 | 0.028 | 0.334 | -306.1 | series-stack segment |
+| ss_85 | 1.65 | MTP | tail_source | 15.01 | 0.774 | 1.314 | 0.175 | 1138.5 | saturated |
+| ss_85 | 1.65 | MIPA | input_p | 0.5461 | 0.336 | 1.646 | 0.121 | 1525.7 | input pair off |
+| ss_85 | 1.65 | MIPB | input_p | 0.5461 | 0.336 | 1.647 | 0.121 | 1526.0 | input pair off |
+| ss_85 | 1.65 | MSW | tail_switch | 13.9 | 0.695 | 1.448 | 0.147 | 1300.8 | saturated |
+| ss_85 | 1.65 | MTN1 | tail_mirror | 10.11 | 0.538 | 0.538 | 0.134 | 404.4 | saturated |
+| ss_85 | 1.65 | MTB | tail_bleed | 3.793 | 0.559 | 0.538 | 0.135 | 403.2 | bleed in triode |
+| ss_85 | 1.65 | MTN2 | tail_mirror | 10.18 | 0.538 | 0.978 | 0.134 | 844.5 | saturated |
+| ss_85 | 1.65 | MINA | input_n | 5.091 | 0.672 | 1.997 | 0.121 | 1875.5 | saturated |
+| ss_85 | 1.65 | MINB | input_n | 5.092 | 0.672 | 1.997 | 0.121 | 1875.5 | saturated |
+| ss_85 | 1.65 | MTSA_1 | top_source | 61.97 | 0.697 | 0.248 | 0.138 | 109.8 | saturated |
 | ss_85 | 1.65 | MTSA_2 | top_source | 61.97 | 0.731 | 0.034 | 0.151 | -117.0 | series-stack segment |
 | ss_85 | 1.65 | MTSA_3 | top_source | 61.97 | 0.755 | 0.024 | 0.162 | -138.8 | series-stack segment |
 | ss_85 | 1.65 | MTSA_4 | top_source | 61.97 | 0.774 | 0.019 | 0.172 | -153.5 | series-stack segment |
-| ss_85 | 1.65 | MTSB_1 | top_source | 61.97 | 0.697 | 0.254 | 0.138 | 115.6 | saturated |
+| ss_85 | 1.65 | MTSB_1 | top_source | 61.97 | 0.697 | 0.248 | 0.138 | 109.8 | saturated |
 | ss_85 | 1.65 | MTSB_2 | top_source | 61.97 | 0.731 | 0.034 | 0.151 | -117.0 | series-stack segment |
 | ss_85 | 1.65 | MTSB_3 | top_source | 61.97 | 0.755 | 0.024 | 0.162 | -138.8 | series-stack segment |
 | ss_85 | 1.65 | MTSB_4 | top_source | 61.97 | 0.774 | 0.019 | 0.172 | -153.5 | series-stack segment |
-| ss_85 | 1.65 | MCPA | cascode_p | 49.6 | 0.790 | 0.393 | 0.133 | 260.4 | saturated |
-| ss_85 | 1.65 | MCPB | cascode_p | 49.6 | 0.790 | 0.402 | 0.133 | 268.6 | saturated |
-| ss_85 | 1.65 | MFP | class_ab_p | 41.21 | 0.944 | 1.904 | 0.131 | 1773.0 | saturated |
-| ss_85 | 1.65 | MFN | class_ab_n | 8.394 | 0.671 | 1.904 | 0.123 | 1781.5 | saturated |
-| ss_85 | 1.65 | MABP | class_ab_p | 33.5 | 0.936 | 1.917 | 0.130 | 1788.0 | saturated |
-| ss_85 | 1.65 | MABN | class_ab_n | 16.1 | 0.692 | 1.917 | 0.125 | 1793.0 | saturated |
-| ss_85 | 1.65 | MCNA | cascode_n | 49.6 | 0.638 | 0.317 | 0.127 | 190.4 | saturated |
-| ss_85 | 1.65 | MCNB | cascode_n | 49.6 | 0.638 | 0.296 | 0.127 | 169.1 | saturated |
-| ss_85 | 1.65 | MSNA_1 | bottom_sink | 51.62 | 0.555 | 0.237 | 0.130 | 107.5 | saturated |
-| ss_85 | 1.65 | MSNA_2 | bottom_sink | 51.62 | 0.583 | 0.028 | 0.137 | -109.0 | series-stack segment |
-| ss_85 | 1.65 | MSNA_3 | bottom_sink | 51.62 | 0.602 | 0.019 | 0.144 | -125.0 | series-stack segment |
-| ss_85 | 1.65 | MSNA_4 | bottom_sink | 51.62 | 0.616 | 0.015 | 0.150 | -135.1 | series-stack segment |
-| ss_85 | 1.65 | MSNA_5 | bottom_sink | 51.62 | 0.628 | 0.012 | 0.155 | -142.9 | series-stack segment |
-| ss_85 | 1.65 | MSNA_6 | bottom_sink | 51.62 | 0.639 | 0.010 | 0.160 | -149.4 | series-stack segment |
-| ss_85 | 1.65 | MSNA_7 | bottom_sink | 51.62 | 0.648 | 0.009 | 0.165 | -155.2 | series-stack segment |
-| ss_85 | 1.65 | MSNA_8 | bottom_sink | 51.62 | 0.657 | 0.008 | 0.169 | -160.5 | series-stack segment |
-| ss_85 | 1.65 | MSNA_9 | bottom_sink | 51.62 | 0.664 | 0.008 | 0.173 | -165.4 | series-stack segment |
-| ss_85 | 1.65 | MSNA_10 | bottom_sink | 51.62 | 0.672 | 0.007 | 0.177 | -170.0 | series-stack segment |
-| ss_85 | 1.65 | MSNB_1 | bottom_sink | 51.62 | 0.555 | 0.237 | 0.130 | 107.4 | saturated |
-| ss_85 | 1.65 | MSNB_2 | bottom_sink | 51.62 | 0.583 | 0.028 | 0.137 | -109.0 | series-stack segment |
-| ss_85 | 1.65 | MSNB_3 | bottom_sink | 51.62 | 0.602 | 0.019 | 0.144 | -125.0 | series-stack segment |
-| ss_85 | 1.65 | MSNB_4 | bottom_sink | 51.62 | 0.616 | 0.015 | 0.150 | -135.1 | series-stack segment |
-| ss_85 | 1.65 | MSNB_5 | bottom_sink | 51.62 | 0.628 | 0.012 | 0.155 | -142.9 | series-stack segment |
-| ss_85 | 1.65 | MSNB_6 | bottom_sink | 51.62 | 0.639 | 0.010 | 0.160 | -149.4 | series-stack segment |
-| ss_85 | 1.65 | MSNB_7 | bottom_sink | 51.62 | 0.648 | 0.009 | 0.165 | -155.2 | series-stack segment |
-| ss_85 | 1.65 | MSNB_8 | bottom_sink | 51.62 | 0.657 | 0.008 | 0.169 | -160.5 | series-stack segment |
-| ss_85 | 1.65 | MSNB_9 | bottom_sink | 51.62 | 0.664 | 0.008 | 0.173 | -165.4 | series-stack segment |
-| ss_85 | 1.65 | MSNB_10 | bottom_sink | 51.62 | 0.672 | 0.007 | 0.177 | -170.0 | series-stack segment |
-| ss_85 | 1.65 | MDP1 | ab_diode_p | 27.82 | 0.675 | 0.675 | 0.143 | 532.0 | saturated |
-| ss_85 | 1.65 | MDP2 | ab_diode_p | 27.82 | 0.994 | 0.994 | 0.146 | 847.3 | saturated |
-| ss_85 | 1.65 | MABS | class_ab_source | 27.82 | 0.559 | 1.631 | 0.136 | 1495.9 | saturated |
-| ss_85 | 1.65 | MDN1 | ab_diode_n | 27.41 | 0.587 | 0.587 | 0.138 | 449.1 | saturated |
-| ss_85 | 1.65 | MDN2 | ab_diode_n | 27.41 | 0.756 | 0.756 | 0.139 | 616.8 | saturated |
-| ss_85 | 1.65 | MABNS | ab_source_n | 27.41 | 0.774 | 1.957 | 0.172 | 1785.0 | saturated |
-| ss_85 | 1.65 | MOP | output_p | 782.3 | 0.732 | 1.650 | 0.159 | 1491.0 | saturated |
-| ss_85 | 1.65 | MON | output_n | 782.3 | 0.650 | 1.650 | 0.157 | 1492.9 | saturated |
-| ss_85 | 1.65 | MCCP | miller_cap | 0 | -1.319 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ss_85 | 1.65 | MCCN | miller_cap | 0 | -1.296 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ss_85 | 1.65 | MCB | balance_cap | 0 | -2.969 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 1.65 | MCPA | cascode_p | 56.88 | 0.795 | 0.306 | 0.135 | 171.1 | saturated |
+| ss_85 | 1.65 | MCPB | cascode_p | 56.88 | 0.795 | 0.324 | 0.135 | 189.0 | saturated |
+| ss_85 | 1.65 | MFP | class_ab_p | 55.42 | 0.923 | 1.988 | 0.134 | 1853.3 | saturated |
+| ss_85 | 1.65 | MFNC | class_ab_cascode | 1.464 | 0.865 | 0.862 | 0.121 | 740.7 | saturated |
+| ss_85 | 1.65 | MFN | class_ab_n | 1.464 | 0.606 | 1.126 | 0.121 | 1004.6 | saturated |
+| ss_85 | 1.65 | MABP | class_ab_p | 35.74 | 0.905 | 2.056 | 0.130 | 1925.8 | saturated |
+| ss_85 | 1.65 | MABNC | class_ab_cascode | 21.14 | 0.951 | 0.930 | 0.126 | 804.2 | saturated |
+| ss_85 | 1.65 | MABN | class_ab_n | 21.14 | 0.692 | 1.126 | 0.126 | 1000.0 | saturated |
+| ss_85 | 1.65 | MCNA | cascode_n | 56.88 | 0.640 | 0.342 | 0.128 | 214.6 | saturated |
+| ss_85 | 1.65 | MCNB | cascode_n | 56.88 | 0.641 | 0.256 | 0.128 | 128.8 | saturated |
+| ss_85 | 1.65 | MSNA_1 | bottom_sink | 57.43 | 0.562 | 0.219 | 0.131 | 88.5 | saturated |
+| ss_85 | 1.65 | MSNA_2 | bottom_sink | 57.43 | 0.590 | 0.029 | 0.139 | -109.9 | series-stack segment |
+| ss_85 | 1.65 | MSNA_3 | bottom_sink | 57.43 | 0.610 | 0.019 | 0.146 | -126.6 | series-stack segment |
+| ss_85 | 1.65 | MSNA_4 | bottom_sink | 57.43 | 0.625 | 0.015 | 0.152 | -137.2 | series-stack segment |
+| ss_85 | 1.65 | MSNA_5 | bottom_sink | 57.43 | 0.637 | 0.012 | 0.158 | -145.4 | series-stack segment |
+| ss_85 | 1.65 | MSNA_6 | bottom_sink | 57.43 | 0.648 | 0.011 | 0.163 | -152.3 | series-stack segment |
+| ss_85 | 1.65 | MSNA_7 | bottom_sink | 57.43 | 0.658 | 0.010 | 0.168 | -158.5 | series-stack segment |
+| ss_85 | 1.65 | MSNA_8 | bottom_sink | 57.43 | 0.666 | 0.009 | 0.173 | -164.1 | series-stack segment |
+| ss_85 | 1.65 | MSNA_9 | bottom_sink | 57.43 | 0.674 | 0.008 | 0.177 | -169.2 | series-stack segment |
+| ss_85 | 1.65 | MSNA_10 | bottom_sink | 57.43 | 0.682 | 0.007 | 0.182 | -174.1 | series-stack segment |
+| ss_85 | 1.65 | MSNB_1 | bottom_sink | 57.43 | 0.562 | 0.219 | 0.131 | 88.1 | saturated |
+| ss_85 | 1.65 | MSNB_2 | bottom_sink | 57.43 | 0.590 | 0.029 | 0.139 | -109.9 | series-stack segment |
+| ss_85 | 1.65 | MSNB_3 | bottom_sink | 57.43 | 0.610 | 0.019 | 0.146 | -126.6 | series-stack segment |
+| ss_85 | 1.65 | MSNB_4 | bottom_sink | 57.43 | 0.625 | 0.015 | 0.152 | -137.2 | series-stack segment |
+| ss_85 | 1.65 | MSNB_5 | bottom_sink | 57.43 | 0.637 | 0.012 | 0.158 | -145.4 | series-stack segment |
+| ss_85 | 1.65 | MSNB_6 | bottom_sink | 57.43 | 0.648 | 0.011 | 0.163 | -152.3 | series-stack segment |
+| ss_85 | 1.65 | MSNB_7 | bottom_sink | 57.43 | 0.658 | 0.010 | 0.168 | -158.5 | series-stack segment |
+| ss_85 | 1.65 | MSNB_8 | bottom_sink | 57.43 | 0.666 | 0.009 | 0.173 | -164.1 | series-stack segment |
+| ss_85 | 1.65 | MSNB_9 | bottom_sink | 57.43 | 0.674 | 0.008 | 0.177 | -169.2 | series-stack segment |
+| ss_85 | 1.65 | MSNB_10 | bottom_sink | 57.43 | 0.682 | 0.007 | 0.182 | -174.1 | series-stack segment |
+| ss_85 | 1.65 | MDP1 | ab_diode_p | 27.91 | 0.628 | 0.628 | 0.133 | 495.1 | saturated |
+| ss_85 | 1.65 | MDP2 | ab_diode_p | 27.91 | 0.926 | 0.926 | 0.135 | 791.3 | saturated |
+| ss_85 | 1.65 | MABS | class_ab_source | 27.91 | 0.559 | 1.746 | 0.136 | 1610.8 | saturated |
+| ss_85 | 1.65 | MDN1 | ab_diode_n | 27.41 | 0.559 | 0.559 | 0.134 | 425.8 | saturated |
+| ss_85 | 1.65 | MDN2 | ab_diode_n | 27.41 | 0.728 | 0.728 | 0.134 | 594.2 | saturated |
+| ss_85 | 1.65 | MABNS | ab_source_n | 27.41 | 0.774 | 2.012 | 0.172 | 1839.6 | saturated |
+| ss_85 | 1.65 | MOP | output_p | 819.2 | 0.649 | 1.650 | 0.137 | 1513.2 | saturated |
+| ss_85 | 1.65 | MON | output_n | 819.2 | 0.596 | 1.650 | 0.140 | 1509.6 | saturated |
+| ss_85 | 1.65 | MCCP | miller_cap | 0 | -1.325 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 1.65 | MCCN | miller_cap | 0 | -1.311 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 1.65 | MCMP | direct_miller_p | 0 | -1.001 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 1.65 | MCMN | direct_miller_n | 0 | 1.054 | 0.000 | 0.300 | -300.1 | MOS capacitor |
+| ss_85 | 1.65 | MCB | balance_cap | 0 | -2.975 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | ss_85 | 2.2 | MRP1 | ref_mirror | 32.38 | 0.774 | 0.774 | 0.172 | 601.6 | saturated |
 | ss_85 | 2.2 | MRP2 | ref_mirror | 32.44 | 0.774 | 2.009 | 0.172 | 1837.1 | saturated |
 | ss_85 | 2.2 | MRN1 | ref_diode | 32.44 | 0.559 | 0.559 | 0.136 | 423.6 | saturated |
@@ -740,69 +773,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ss_85 | 2.2 | MCPD_2 | casp_diode | 22.87 | 1.020 | 0.075 | 0.265 | -190.3 | series-stack segment |
 | ss_85 | 2.2 | MCPD_3 | casp_diode | 22.87 | 1.075 | 0.055 | 0.306 | -250.5 | series-stack segment |
 | ss_85 | 2.2 | MCPD_4 | casp_diode | 22.87 | 1.120 | 0.046 | 0.340 | -294.5 | series-stack segment |
-| ss_85 | 2.2 | MCNS | casn_source | 32.45 | 0.774 | 2.307 | 0.172 | 2135.3 | saturated |
-| ss_85 | 2.2 | MCND_1 | casn_diode | 32.45 | 0.784 | 0.784 | 0.194 | 589.9 | saturated |
-| ss_85 | 2.2 | MCND_2 | casn_diode | 32.45 | 0.848 | 0.064 | 0.236 | -171.6 | series-stack segment |
-| ss_85 | 2.2 | MCND_3 | casn_diode | 32.45 | 0.894 | 0.046 | 0.269 | -222.4 | series-stack segment |
-| ss_85 | 2.2 | MCND_4 | casn_diode | 32.45 | 0.932 | 0.037 | 0.296 | -258.5 | series-stack segment |
-| ss_85 | 2.2 | MCND_5 | casn_diode | 32.45 | 0.964 | 0.032 | 0.320 | -287.9 | series-stack segment |
-| ss_85 | 2.2 | MCND_6 | casn_diode | 32.45 | 0.993 | 0.029 | 0.342 | -313.2 | series-stack segment |
-| ss_85 | 2.2 | MTP | tail_source | 32.41 | 0.774 | 1.236 | 0.172 | 1063.4 | saturated |
-| ss_85 | 2.2 | MIPA | input_p | 6.81e-05 | -0.136 | 1.709 | 0.121 | 1587.9 | input pair off |
-| ss_85 | 2.2 | MIPB | input_p | 6.81e-05 | -0.136 | 1.709 | 0.121 | 1587.9 | input pair off |
-| ss_85 | 2.2 | MSW | tail_switch | 32.4 | 0.774 | 1.460 | 0.172 | 1287.6 | saturated |
-| ss_85 | 2.2 | MTN1 | tail_mirror | 28.6 | 0.605 | 0.605 | 0.151 | 453.5 | saturated |
-| ss_85 | 2.2 | MTB | tail_bleed | 3.803 | 0.559 | 0.605 | 0.135 | 469.8 | bleed in triode |
-| ss_85 | 2.2 | MTN2 | tail_mirror | 28.94 | 0.605 | 1.387 | 0.151 | 1235.8 | saturated |
-| ss_85 | 2.2 | MINA | input_n | 14.47 | 0.813 | 1.580 | 0.122 | 1458.2 | saturated |
-| ss_85 | 2.2 | MINB | input_n | 14.47 | 0.813 | 1.580 | 0.122 | 1458.2 | saturated |
-| ss_85 | 2.2 | MTSA_1 | top_source | 61.97 | 0.697 | 0.256 | 0.138 | 117.4 | saturated |
+| ss_85 | 2.2 | MCNS | casn_source | 32.45 | 0.774 | 2.320 | 0.172 | 2148.0 | saturated |
+| ss_85 | 2.2 | MCND_1 | casn_diode | 32.45 | 0.776 | 0.776 | 0.191 | 585.3 | saturated |
+| ss_85 | 2.2 | MCND_2 | casn_diode | 32.45 | 0.839 | 0.063 | 0.231 | -168.3 | series-stack segment |
+| ss_85 | 2.2 | MCND_3 | casn_diode | 32.45 | 0.884 | 0.045 | 0.263 | -217.7 | series-stack segment |
+| ss_85 | 2.2 | MCND_4 | casn_diode | 32.45 | 0.920 | 0.037 | 0.289 | -252.8 | series-stack segment |
+| ss_85 | 2.2 | MCND_5 | casn_diode | 32.45 | 0.952 | 0.031 | 0.313 | -281.4 | series-stack segment |
+| ss_85 | 2.2 | MCND_6 | casn_diode | 32.45 | 0.980 | 0.028 | 0.334 | -306.1 | series-stack segment |
+| ss_85 | 2.2 | MTP | tail_source | 15 | 0.774 | 1.308 | 0.175 | 1132.3 | saturated |
+| ss_85 | 2.2 | MIPA | input_p | 1.933e-05 | -0.208 | 1.652 | 0.121 | 1531.6 | input pair off |
+| ss_85 | 2.2 | MIPB | input_p | 1.933e-05 | -0.208 | 1.653 | 0.121 | 1531.9 | input pair off |
+| ss_85 | 2.2 | MSW | tail_switch | 15 | 0.702 | 1.448 | 0.149 | 1299.5 | saturated |
+| ss_85 | 2.2 | MTN1 | tail_mirror | 11.2 | 0.544 | 0.544 | 0.135 | 409.1 | saturated |
+| ss_85 | 2.2 | MTB | tail_bleed | 3.794 | 0.559 | 0.544 | 0.135 | 409.0 | bleed in triode |
+| ss_85 | 2.2 | MTN2 | tail_mirror | 11.34 | 0.544 | 1.417 | 0.135 | 1281.8 | saturated |
+| ss_85 | 2.2 | MINA | input_n | 5.671 | 0.783 | 1.558 | 0.121 | 1436.5 | saturated |
+| ss_85 | 2.2 | MINB | input_n | 5.671 | 0.783 | 1.558 | 0.121 | 1436.5 | saturated |
+| ss_85 | 2.2 | MTSA_1 | top_source | 61.97 | 0.697 | 0.248 | 0.138 | 110.2 | saturated |
 | ss_85 | 2.2 | MTSA_2 | top_source | 61.97 | 0.731 | 0.034 | 0.151 | -117.0 | series-stack segment |
 | ss_85 | 2.2 | MTSA_3 | top_source | 61.97 | 0.755 | 0.024 | 0.162 | -138.8 | series-stack segment |
 | ss_85 | 2.2 | MTSA_4 | top_source | 61.97 | 0.774 | 0.019 | 0.172 | -153.5 | series-stack segment |
-| ss_85 | 2.2 | MTSB_1 | top_source | 61.97 | 0.697 | 0.256 | 0.138 | 117.4 | saturated |
+| ss_85 | 2.2 | MTSB_1 | top_source | 61.97 | 0.697 | 0.248 | 0.138 | 110.2 | saturated |
 | ss_85 | 2.2 | MTSB_2 | top_source | 61.97 | 0.731 | 0.034 | 0.151 | -117.0 | series-stack segment |
 | ss_85 | 2.2 | MTSB_3 | top_source | 61.97 | 0.755 | 0.024 | 0.162 | -138.8 | series-stack segment |
 | ss_85 | 2.2 | MTSB_4 | top_source | 61.97 | 0.774 | 0.019 | 0.172 | -153.5 | series-stack segment |
-| ss_85 | 2.2 | MCPA | cascode_p | 47.5 | 0.788 | 0.396 | 0.133 | 263.5 | saturated |
-| ss_85 | 2.2 | MCPB | cascode_p | 47.5 | 0.788 | 0.402 | 0.133 | 269.7 | saturated |
-| ss_85 | 2.2 | MFP | class_ab_p | 36.85 | 0.940 | 1.908 | 0.130 | 1777.2 | saturated |
-| ss_85 | 2.2 | MFN | class_ab_n | 10.65 | 0.679 | 1.908 | 0.123 | 1784.2 | saturated |
-| ss_85 | 2.2 | MABP | class_ab_p | 31.42 | 0.934 | 1.915 | 0.129 | 1785.9 | saturated |
-| ss_85 | 2.2 | MABN | class_ab_n | 16.08 | 0.692 | 1.915 | 0.125 | 1790.4 | saturated |
-| ss_85 | 2.2 | MCNA | cascode_n | 47.5 | 0.637 | 0.308 | 0.127 | 181.4 | saturated |
-| ss_85 | 2.2 | MCNB | cascode_n | 47.5 | 0.637 | 0.294 | 0.127 | 167.8 | saturated |
-| ss_85 | 2.2 | MSNA_1 | bottom_sink | 47.51 | 0.549 | 0.242 | 0.129 | 112.2 | saturated |
-| ss_85 | 2.2 | MSNA_2 | bottom_sink | 47.51 | 0.577 | 0.028 | 0.136 | -108.3 | series-stack segment |
-| ss_85 | 2.2 | MSNA_3 | bottom_sink | 47.51 | 0.596 | 0.018 | 0.142 | -123.9 | series-stack segment |
-| ss_85 | 2.2 | MSNA_4 | bottom_sink | 47.51 | 0.610 | 0.014 | 0.148 | -133.6 | series-stack segment |
-| ss_85 | 2.2 | MSNA_5 | bottom_sink | 47.51 | 0.622 | 0.012 | 0.153 | -141.0 | series-stack segment |
-| ss_85 | 2.2 | MSNA_6 | bottom_sink | 47.51 | 0.632 | 0.010 | 0.158 | -147.3 | series-stack segment |
-| ss_85 | 2.2 | MSNA_7 | bottom_sink | 47.51 | 0.641 | 0.009 | 0.162 | -152.9 | series-stack segment |
-| ss_85 | 2.2 | MSNA_8 | bottom_sink | 47.51 | 0.649 | 0.008 | 0.166 | -157.9 | series-stack segment |
-| ss_85 | 2.2 | MSNA_9 | bottom_sink | 47.51 | 0.657 | 0.008 | 0.170 | -162.6 | series-stack segment |
-| ss_85 | 2.2 | MSNA_10 | bottom_sink | 47.51 | 0.664 | 0.007 | 0.174 | -166.9 | series-stack segment |
-| ss_85 | 2.2 | MSNB_1 | bottom_sink | 47.51 | 0.549 | 0.241 | 0.129 | 112.2 | saturated |
-| ss_85 | 2.2 | MSNB_2 | bottom_sink | 47.51 | 0.577 | 0.028 | 0.136 | -108.3 | series-stack segment |
-| ss_85 | 2.2 | MSNB_3 | bottom_sink | 47.51 | 0.596 | 0.018 | 0.142 | -123.9 | series-stack segment |
-| ss_85 | 2.2 | MSNB_4 | bottom_sink | 47.51 | 0.610 | 0.014 | 0.148 | -133.6 | series-stack segment |
-| ss_85 | 2.2 | MSNB_5 | bottom_sink | 47.51 | 0.622 | 0.012 | 0.153 | -141.0 | series-stack segment |
-| ss_85 | 2.2 | MSNB_6 | bottom_sink | 47.51 | 0.632 | 0.010 | 0.158 | -147.3 | series-stack segment |
-| ss_85 | 2.2 | MSNB_7 | bottom_sink | 47.51 | 0.641 | 0.009 | 0.162 | -152.9 | series-stack segment |
-| ss_85 | 2.2 | MSNB_8 | bottom_sink | 47.51 | 0.649 | 0.008 | 0.166 | -157.9 | series-stack segment |
-| ss_85 | 2.2 | MSNB_9 | bottom_sink | 47.51 | 0.657 | 0.008 | 0.170 | -162.6 | series-stack segment |
-| ss_85 | 2.2 | MSNB_10 | bottom_sink | 47.51 | 0.664 | 0.007 | 0.174 | -166.9 | series-stack segment |
-| ss_85 | 2.2 | MDP1 | ab_diode_p | 27.82 | 0.675 | 0.675 | 0.143 | 532.0 | saturated |
-| ss_85 | 2.2 | MDP2 | ab_diode_p | 27.82 | 0.994 | 0.994 | 0.146 | 847.3 | saturated |
-| ss_85 | 2.2 | MABS | class_ab_source | 27.82 | 0.559 | 1.631 | 0.136 | 1495.9 | saturated |
-| ss_85 | 2.2 | MDN1 | ab_diode_n | 27.41 | 0.587 | 0.587 | 0.138 | 449.1 | saturated |
-| ss_85 | 2.2 | MDN2 | ab_diode_n | 27.41 | 0.756 | 0.756 | 0.139 | 616.8 | saturated |
-| ss_85 | 2.2 | MABNS | ab_source_n | 27.41 | 0.774 | 1.957 | 0.172 | 1785.0 | saturated |
-| ss_85 | 2.2 | MOP | output_p | 801.3 | 0.735 | 1.100 | 0.160 | 940.3 | saturated |
-| ss_85 | 2.2 | MON | output_n | 801 | 0.650 | 2.200 | 0.158 | 2042.5 | saturated |
-| ss_85 | 2.2 | MCCP | miller_cap | 0 | -0.767 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ss_85 | 2.2 | MCCN | miller_cap | 0 | -1.844 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ss_85 | 2.2 | MCB | balance_cap | 0 | -2.967 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 2.2 | MCPA | cascode_p | 56.3 | 0.795 | 0.306 | 0.134 | 171.3 | saturated |
+| ss_85 | 2.2 | MCPB | cascode_p | 56.3 | 0.795 | 0.324 | 0.134 | 189.9 | saturated |
+| ss_85 | 2.2 | MFP | class_ab_p | 54.74 | 0.923 | 1.989 | 0.134 | 1854.9 | saturated |
+| ss_85 | 2.2 | MFNC | class_ab_cascode | 1.557 | 0.867 | 0.863 | 0.121 | 742.1 | saturated |
+| ss_85 | 2.2 | MFN | class_ab_n | 1.557 | 0.608 | 1.126 | 0.121 | 1004.6 | saturated |
+| ss_85 | 2.2 | MABP | class_ab_p | 34.71 | 0.904 | 2.055 | 0.130 | 1925.6 | saturated |
+| ss_85 | 2.2 | MABNC | class_ab_cascode | 21.59 | 0.952 | 0.930 | 0.126 | 803.7 | saturated |
+| ss_85 | 2.2 | MABN | class_ab_n | 21.59 | 0.693 | 1.126 | 0.126 | 999.9 | saturated |
+| ss_85 | 2.2 | MCNA | cascode_n | 56.3 | 0.640 | 0.340 | 0.128 | 212.3 | saturated |
+| ss_85 | 2.2 | MCNB | cascode_n | 56.3 | 0.640 | 0.255 | 0.128 | 127.7 | saturated |
+| ss_85 | 2.2 | MSNA_1 | bottom_sink | 56.3 | 0.560 | 0.220 | 0.131 | 89.7 | saturated |
+| ss_85 | 2.2 | MSNA_2 | bottom_sink | 56.3 | 0.589 | 0.029 | 0.139 | -109.7 | series-stack segment |
+| ss_85 | 2.2 | MSNA_3 | bottom_sink | 56.3 | 0.608 | 0.019 | 0.145 | -126.3 | series-stack segment |
+| ss_85 | 2.2 | MSNA_4 | bottom_sink | 56.3 | 0.623 | 0.015 | 0.152 | -136.8 | series-stack segment |
+| ss_85 | 2.2 | MSNA_5 | bottom_sink | 56.3 | 0.636 | 0.012 | 0.157 | -144.9 | series-stack segment |
+| ss_85 | 2.2 | MSNA_6 | bottom_sink | 56.3 | 0.646 | 0.011 | 0.163 | -151.8 | series-stack segment |
+| ss_85 | 2.2 | MSNA_7 | bottom_sink | 56.3 | 0.656 | 0.010 | 0.167 | -157.9 | series-stack segment |
+| ss_85 | 2.2 | MSNA_8 | bottom_sink | 56.3 | 0.665 | 0.009 | 0.172 | -163.4 | series-stack segment |
+| ss_85 | 2.2 | MSNA_9 | bottom_sink | 56.3 | 0.673 | 0.008 | 0.176 | -168.5 | series-stack segment |
+| ss_85 | 2.2 | MSNA_10 | bottom_sink | 56.3 | 0.680 | 0.007 | 0.181 | -173.3 | series-stack segment |
+| ss_85 | 2.2 | MSNB_1 | bottom_sink | 56.3 | 0.560 | 0.220 | 0.131 | 89.3 | saturated |
+| ss_85 | 2.2 | MSNB_2 | bottom_sink | 56.3 | 0.589 | 0.029 | 0.139 | -109.7 | series-stack segment |
+| ss_85 | 2.2 | MSNB_3 | bottom_sink | 56.3 | 0.608 | 0.019 | 0.145 | -126.3 | series-stack segment |
+| ss_85 | 2.2 | MSNB_4 | bottom_sink | 56.3 | 0.623 | 0.015 | 0.152 | -136.8 | series-stack segment |
+| ss_85 | 2.2 | MSNB_5 | bottom_sink | 56.3 | 0.636 | 0.012 | 0.157 | -144.9 | series-stack segment |
+| ss_85 | 2.2 | MSNB_6 | bottom_sink | 56.3 | 0.646 | 0.011 | 0.163 | -151.8 | series-stack segment |
+| ss_85 | 2.2 | MSNB_7 | bottom_sink | 56.3 | 0.656 | 0.010 | 0.167 | -157.9 | series-stack segment |
+| ss_85 | 2.2 | MSNB_8 | bottom_sink | 56.3 | 0.665 | 0.009 | 0.172 | -163.4 | series-stack segment |
+| ss_85 | 2.2 | MSNB_9 | bottom_sink | 56.3 | 0.673 | 0.008 | 0.176 | -168.5 | series-stack segment |
+| ss_85 | 2.2 | MSNB_10 | bottom_sink | 56.3 | 0.680 | 0.007 | 0.181 | -173.3 | series-stack segment |
+| ss_85 | 2.2 | MDP1 | ab_diode_p | 27.91 | 0.628 | 0.628 | 0.133 | 495.1 | saturated |
+| ss_85 | 2.2 | MDP2 | ab_diode_p | 27.91 | 0.926 | 0.926 | 0.135 | 791.3 | saturated |
+| ss_85 | 2.2 | MABS | class_ab_source | 27.91 | 0.559 | 1.746 | 0.136 | 1610.8 | saturated |
+| ss_85 | 2.2 | MDN1 | ab_diode_n | 27.41 | 0.559 | 0.559 | 0.134 | 425.8 | saturated |
+| ss_85 | 2.2 | MDN2 | ab_diode_n | 27.41 | 0.728 | 0.728 | 0.134 | 594.2 | saturated |
+| ss_85 | 2.2 | MABNS | ab_source_n | 27.41 | 0.774 | 2.012 | 0.172 | 1839.6 | saturated |
+| ss_85 | 2.2 | MOP | output_p | 830.6 | 0.650 | 1.100 | 0.137 | 963.0 | saturated |
+| ss_85 | 2.2 | MON | output_n | 830.3 | 0.595 | 2.200 | 0.141 | 2059.5 | saturated |
+| ss_85 | 2.2 | MCCP | miller_cap | 0 | -0.775 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 2.2 | MCCN | miller_cap | 0 | -1.860 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 2.2 | MCMP | direct_miller_p | 0 | -0.450 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ss_85 | 2.2 | MCMN | direct_miller_n | 0 | 1.605 | 0.000 | 0.606 | -606.1 | MOS capacitor |
+| ss_85 | 2.2 | MCB | balance_cap | 0 | -2.975 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | ff_m40 | 1.1 | MRP1 | ref_mirror | 59.02 | 0.836 | 0.836 | 0.145 | 690.5 | saturated |
 | ff_m40 | 1.1 | MRP2 | ref_mirror | 59.12 | 0.836 | 1.898 | 0.145 | 1753.2 | saturated |
 | ff_m40 | 1.1 | MRN1 | ref_diode | 59.12 | 0.621 | 0.621 | 0.103 | 517.7 | saturated |
@@ -823,22 +860,22 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_m40 | 1.1 | MCPD_2 | casp_diode | 41.77 | 1.038 | 0.072 | 0.244 | -171.6 | series-stack segment |
 | ff_m40 | 1.1 | MCPD_3 | casp_diode | 41.77 | 1.092 | 0.054 | 0.286 | -232.6 | series-stack segment |
 | ff_m40 | 1.1 | MCPD_4 | casp_diode | 41.77 | 1.137 | 0.045 | 0.322 | -277.8 | series-stack segment |
-| ff_m40 | 1.1 | MCNS | casn_source | 59.14 | 0.836 | 2.245 | 0.145 | 2100.3 | saturated |
-| ff_m40 | 1.1 | MCND_1 | casn_diode | 59.14 | 0.847 | 0.847 | 0.181 | 666.7 | saturated |
-| ff_m40 | 1.1 | MCND_2 | casn_diode | 59.14 | 0.912 | 0.064 | 0.229 | -165.2 | series-stack segment |
-| ff_m40 | 1.1 | MCND_3 | casn_diode | 59.14 | 0.957 | 0.046 | 0.266 | -219.6 | series-stack segment |
-| ff_m40 | 1.1 | MCND_4 | casn_diode | 59.14 | 0.995 | 0.037 | 0.295 | -258.1 | series-stack segment |
-| ff_m40 | 1.1 | MCND_5 | casn_diode | 59.14 | 1.026 | 0.032 | 0.321 | -289.1 | series-stack segment |
-| ff_m40 | 1.1 | MCND_6 | casn_diode | 59.14 | 1.055 | 0.028 | 0.344 | -315.6 | series-stack segment |
-| ff_m40 | 1.1 | MTP | tail_source | 59.1 | 0.836 | 1.571 | 0.145 | 1426.0 | saturated |
-| ff_m40 | 1.1 | MIPA | input_p | 29.55 | 0.629 | 1.365 | 0.081 | 1284.0 | saturated |
-| ff_m40 | 1.1 | MIPB | input_p | 29.55 | 0.629 | 1.365 | 0.081 | 1284.4 | saturated |
-| ff_m40 | 1.1 | MSW | tail_switch | 6.249e-05 | 0.327 | 1.729 | 0.079 | 1650.3 | tail switch open |
-| ff_m40 | 1.1 | MTN1 | tail_mirror | 2.404e-13 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
-| ff_m40 | 1.1 | MTB | tail_bleed | 6.458e-05 | 0.621 | 0.000 | 0.095 | -95.3 | bleed in triode |
+| ff_m40 | 1.1 | MCNS | casn_source | 59.14 | 0.836 | 2.259 | 0.145 | 2114.3 | saturated |
+| ff_m40 | 1.1 | MCND_1 | casn_diode | 59.14 | 0.838 | 0.838 | 0.176 | 662.5 | saturated |
+| ff_m40 | 1.1 | MCND_2 | casn_diode | 59.14 | 0.901 | 0.063 | 0.223 | -160.5 | series-stack segment |
+| ff_m40 | 1.1 | MCND_3 | casn_diode | 59.14 | 0.946 | 0.045 | 0.258 | -213.5 | series-stack segment |
+| ff_m40 | 1.1 | MCND_4 | casn_diode | 59.14 | 0.982 | 0.036 | 0.287 | -250.9 | series-stack segment |
+| ff_m40 | 1.1 | MCND_5 | casn_diode | 59.14 | 1.013 | 0.031 | 0.312 | -281.1 | series-stack segment |
+| ff_m40 | 1.1 | MCND_6 | casn_diode | 59.14 | 1.041 | 0.027 | 0.334 | -306.9 | series-stack segment |
+| ff_m40 | 1.1 | MTP | tail_source | 30.75 | 0.836 | 1.592 | 0.153 | 1439.4 | saturated |
+| ff_m40 | 1.1 | MIPA | input_p | 15.37 | 0.608 | 1.355 | 0.080 | 1275.4 | saturated |
+| ff_m40 | 1.1 | MIPB | input_p | 15.37 | 0.608 | 1.356 | 0.080 | 1275.9 | saturated |
+| ff_m40 | 1.1 | MSW | tail_switch | 3.165e-05 | 0.306 | 1.708 | 0.079 | 1629.4 | tail switch open |
+| ff_m40 | 1.1 | MTN1 | tail_mirror | 1.255e-13 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
+| ff_m40 | 1.1 | MTB | tail_bleed | 3.371e-05 | 0.621 | 0.000 | 0.095 | -95.3 | bleed in triode |
 | ff_m40 | 1.1 | MTN2 | tail_mirror | 9.017e-09 | 0.000 | 1.467 | 0.079 | 1388.7 | tail switch open |
-| ff_m40 | 1.1 | MINA | input_n | 6.071e-21 | -0.367 | 1.541 | 0.079 | 1462.2 | input pair off |
-| ff_m40 | 1.1 | MINB | input_n | 6.071e-21 | -0.367 | 1.541 | 0.079 | 1462.2 | input pair off |
+| ff_m40 | 1.1 | MINA | input_n | 6.064e-21 | -0.367 | 1.541 | 0.079 | 1462.2 | input pair off |
+| ff_m40 | 1.1 | MINB | input_n | 6.064e-21 | -0.367 | 1.541 | 0.079 | 1462.1 | input pair off |
 | ff_m40 | 1.1 | MTSA_1 | top_source | 105.5 | 0.767 | 0.223 | 0.103 | 120.3 | saturated |
 | ff_m40 | 1.1 | MTSA_2 | top_source | 105.5 | 0.797 | 0.030 | 0.119 | -88.9 | series-stack segment |
 | ff_m40 | 1.1 | MTSA_3 | top_source | 105.5 | 0.818 | 0.021 | 0.132 | -110.6 | series-stack segment |
@@ -847,44 +884,48 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_m40 | 1.1 | MTSB_2 | top_source | 105.5 | 0.797 | 0.030 | 0.119 | -88.9 | series-stack segment |
 | ff_m40 | 1.1 | MTSB_3 | top_source | 105.5 | 0.818 | 0.021 | 0.132 | -110.6 | series-stack segment |
 | ff_m40 | 1.1 | MTSB_4 | top_source | 105.5 | 0.836 | 0.017 | 0.143 | -126.0 | series-stack segment |
-| ff_m40 | 1.1 | MCPA | cascode_p | 105.5 | 0.845 | 0.480 | 0.099 | 380.3 | saturated |
-| ff_m40 | 1.1 | MCPB | cascode_p | 105.5 | 0.845 | 0.493 | 0.099 | 393.7 | saturated |
-| ff_m40 | 1.1 | MFP | class_ab_p | 104.4 | 1.017 | 1.771 | 0.100 | 1671.3 | saturated |
-| ff_m40 | 1.1 | MFN | class_ab_n | 1.123 | 0.669 | 1.771 | 0.079 | 1692.4 | saturated |
-| ff_m40 | 1.1 | MABP | class_ab_p | 71.35 | 1.003 | 1.831 | 0.094 | 1736.4 | saturated |
-| ff_m40 | 1.1 | MABN | class_ab_n | 34.14 | 0.742 | 1.831 | 0.086 | 1745.4 | saturated |
-| ff_m40 | 1.1 | MCNA | cascode_n | 105.5 | 0.691 | 0.393 | 0.091 | 302.3 | saturated |
-| ff_m40 | 1.1 | MCNB | cascode_n | 105.5 | 0.691 | 0.321 | 0.091 | 229.7 | saturated |
-| ff_m40 | 1.1 | MSNA_1 | bottom_sink | 135 | 0.634 | 0.240 | 0.101 | 139.0 | saturated |
-| ff_m40 | 1.1 | MSNA_2 | bottom_sink | 135 | 0.661 | 0.028 | 0.116 | -87.9 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_3 | bottom_sink | 135 | 0.681 | 0.019 | 0.127 | -107.8 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_4 | bottom_sink | 135 | 0.696 | 0.015 | 0.137 | -121.6 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_5 | bottom_sink | 135 | 0.709 | 0.013 | 0.146 | -132.7 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_6 | bottom_sink | 135 | 0.721 | 0.011 | 0.154 | -142.2 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_7 | bottom_sink | 135 | 0.731 | 0.010 | 0.161 | -150.5 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_8 | bottom_sink | 135 | 0.740 | 0.009 | 0.167 | -158.1 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_9 | bottom_sink | 135 | 0.749 | 0.009 | 0.174 | -165.1 | series-stack segment |
-| ff_m40 | 1.1 | MSNA_10 | bottom_sink | 135 | 0.757 | 0.008 | 0.180 | -171.6 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_1 | bottom_sink | 135 | 0.634 | 0.240 | 0.101 | 138.7 | saturated |
-| ff_m40 | 1.1 | MSNB_2 | bottom_sink | 135 | 0.661 | 0.028 | 0.116 | -87.9 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_3 | bottom_sink | 135 | 0.681 | 0.019 | 0.127 | -107.9 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_4 | bottom_sink | 135 | 0.696 | 0.015 | 0.137 | -121.6 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_5 | bottom_sink | 135 | 0.709 | 0.013 | 0.146 | -132.7 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_6 | bottom_sink | 135 | 0.721 | 0.011 | 0.154 | -142.2 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_7 | bottom_sink | 135 | 0.731 | 0.010 | 0.161 | -150.5 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_8 | bottom_sink | 135 | 0.740 | 0.009 | 0.167 | -158.1 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_9 | bottom_sink | 135 | 0.749 | 0.009 | 0.174 | -165.1 | series-stack segment |
-| ff_m40 | 1.1 | MSNB_10 | bottom_sink | 135 | 0.757 | 0.008 | 0.180 | -171.6 | series-stack segment |
-| ff_m40 | 1.1 | MDP1 | ab_diode_p | 50.81 | 0.743 | 0.743 | 0.109 | 633.6 | saturated |
-| ff_m40 | 1.1 | MDP2 | ab_diode_p | 50.81 | 1.045 | 1.045 | 0.115 | 930.6 | saturated |
-| ff_m40 | 1.1 | MABS | class_ab_source | 50.81 | 0.621 | 1.512 | 0.103 | 1408.9 | saturated |
-| ff_m40 | 1.1 | MDN1 | ab_diode_n | 50.77 | 0.636 | 0.636 | 0.098 | 537.8 | saturated |
-| ff_m40 | 1.1 | MDN2 | ab_diode_n | 50.77 | 0.790 | 0.790 | 0.099 | 690.9 | saturated |
-| ff_m40 | 1.1 | MABNS | ab_source_n | 50.77 | 0.836 | 1.874 | 0.146 | 1728.1 | saturated |
-| ff_m40 | 1.1 | MOP | output_p | 1191 | 0.785 | 2.200 | 0.124 | 2075.6 | saturated |
-| ff_m40 | 1.1 | MON | output_n | 1191 | 0.684 | 1.100 | 0.127 | 972.9 | saturated |
+| ff_m40 | 1.1 | MCPA | cascode_p | 105.5 | 0.845 | 0.421 | 0.099 | 321.3 | saturated |
+| ff_m40 | 1.1 | MCPB | cascode_p | 105.5 | 0.845 | 0.438 | 0.099 | 338.7 | saturated |
+| ff_m40 | 1.1 | MFP | class_ab_p | 105 | 0.996 | 1.841 | 0.100 | 1741.4 | saturated |
+| ff_m40 | 1.1 | MFNC | class_ab_cascode | 0.4893 | 0.848 | 0.845 | 0.079 | 766.7 | saturated |
+| ff_m40 | 1.1 | MFN | class_ab_n | 0.4893 | 0.648 | 0.996 | 0.079 | 917.3 | class-AB copy off |
+| ff_m40 | 1.1 | MABP | class_ab_p | 63.25 | 0.978 | 1.920 | 0.093 | 1827.1 | saturated |
+| ff_m40 | 1.1 | MABNC | class_ab_cascode | 42.24 | 0.944 | 0.924 | 0.087 | 836.7 | saturated |
+| ff_m40 | 1.1 | MABN | class_ab_n | 42.24 | 0.744 | 0.996 | 0.087 | 909.0 | saturated |
+| ff_m40 | 1.1 | MCNA | cascode_n | 105.5 | 0.688 | 0.393 | 0.091 | 302.5 | saturated |
+| ff_m40 | 1.1 | MCNB | cascode_n | 105.5 | 0.688 | 0.298 | 0.091 | 206.9 | saturated |
+| ff_m40 | 1.1 | MSNA_1 | bottom_sink | 120.9 | 0.627 | 0.234 | 0.099 | 134.2 | saturated |
+| ff_m40 | 1.1 | MSNA_2 | bottom_sink | 120.9 | 0.654 | 0.027 | 0.113 | -86.0 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_3 | bottom_sink | 120.9 | 0.673 | 0.019 | 0.124 | -105.1 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_4 | bottom_sink | 120.9 | 0.688 | 0.015 | 0.133 | -118.2 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_5 | bottom_sink | 120.9 | 0.700 | 0.013 | 0.141 | -128.7 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_6 | bottom_sink | 120.9 | 0.711 | 0.011 | 0.149 | -137.7 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_7 | bottom_sink | 120.9 | 0.721 | 0.010 | 0.156 | -145.6 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_8 | bottom_sink | 120.9 | 0.730 | 0.009 | 0.162 | -152.8 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_9 | bottom_sink | 120.9 | 0.738 | 0.008 | 0.168 | -159.5 | series-stack segment |
+| ff_m40 | 1.1 | MSNA_10 | bottom_sink | 120.9 | 0.746 | 0.008 | 0.173 | -165.6 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_1 | bottom_sink | 120.9 | 0.627 | 0.233 | 0.099 | 133.7 | saturated |
+| ff_m40 | 1.1 | MSNB_2 | bottom_sink | 120.9 | 0.654 | 0.027 | 0.113 | -86.0 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_3 | bottom_sink | 120.9 | 0.673 | 0.019 | 0.124 | -105.1 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_4 | bottom_sink | 120.9 | 0.688 | 0.015 | 0.133 | -118.2 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_5 | bottom_sink | 120.9 | 0.700 | 0.013 | 0.141 | -128.7 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_6 | bottom_sink | 120.9 | 0.711 | 0.011 | 0.149 | -137.7 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_7 | bottom_sink | 120.9 | 0.721 | 0.010 | 0.156 | -145.6 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_8 | bottom_sink | 120.9 | 0.730 | 0.009 | 0.162 | -152.8 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_9 | bottom_sink | 120.9 | 0.738 | 0.008 | 0.168 | -159.5 | series-stack segment |
+| ff_m40 | 1.1 | MSNB_10 | bottom_sink | 120.9 | 0.746 | 0.008 | 0.173 | -165.6 | series-stack segment |
+| ff_m40 | 1.1 | MDP1 | ab_diode_p | 50.99 | 0.710 | 0.710 | 0.096 | 613.9 | saturated |
+| ff_m40 | 1.1 | MDP2 | ab_diode_p | 50.99 | 0.998 | 0.998 | 0.100 | 898.4 | saturated |
+| ff_m40 | 1.1 | MABS | class_ab_source | 50.99 | 0.621 | 1.592 | 0.103 | 1488.8 | saturated |
+| ff_m40 | 1.1 | MDN1 | ab_diode_n | 50.77 | 0.619 | 0.619 | 0.099 | 520.5 | saturated |
+| ff_m40 | 1.1 | MDN2 | ab_diode_n | 50.77 | 0.775 | 0.775 | 0.099 | 675.9 | saturated |
+| ff_m40 | 1.1 | MABNS | ab_source_n | 50.77 | 0.836 | 1.906 | 0.146 | 1760.1 | saturated |
+| ff_m40 | 1.1 | MOP | output_p | 1560 | 0.730 | 2.200 | 0.103 | 2096.7 | saturated |
+| ff_m40 | 1.1 | MON | output_n | 1560 | 0.650 | 1.100 | 0.112 | 987.9 | saturated |
 | ff_m40 | 1.1 | MCCP | miller_cap | 0 | -1.908 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ff_m40 | 1.1 | MCCN | miller_cap | 0 | -0.737 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 1.1 | MCCN | miller_cap | 0 | -0.748 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 1.1 | MCMP | direct_miller_p | 0 | -1.470 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 1.1 | MCMN | direct_miller_n | 0 | 0.450 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | ff_m40 | 1.1 | MCB | balance_cap | 0 | -3.008 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | ff_m40 | 1.65 | MRP1 | ref_mirror | 59.02 | 0.836 | 0.836 | 0.145 | 690.5 | saturated |
 | ff_m40 | 1.65 | MRP2 | ref_mirror | 59.12 | 0.836 | 1.898 | 0.145 | 1753.2 | saturated |
@@ -906,69 +947,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_m40 | 1.65 | MCPD_2 | casp_diode | 41.77 | 1.038 | 0.072 | 0.244 | -171.6 | series-stack segment |
 | ff_m40 | 1.65 | MCPD_3 | casp_diode | 41.77 | 1.092 | 0.054 | 0.286 | -232.6 | series-stack segment |
 | ff_m40 | 1.65 | MCPD_4 | casp_diode | 41.77 | 1.137 | 0.045 | 0.322 | -277.8 | series-stack segment |
-| ff_m40 | 1.65 | MCNS | casn_source | 59.14 | 0.836 | 2.245 | 0.145 | 2100.3 | saturated |
-| ff_m40 | 1.65 | MCND_1 | casn_diode | 59.14 | 0.847 | 0.847 | 0.181 | 666.7 | saturated |
-| ff_m40 | 1.65 | MCND_2 | casn_diode | 59.14 | 0.912 | 0.064 | 0.229 | -165.2 | series-stack segment |
-| ff_m40 | 1.65 | MCND_3 | casn_diode | 59.14 | 0.957 | 0.046 | 0.266 | -219.6 | series-stack segment |
-| ff_m40 | 1.65 | MCND_4 | casn_diode | 59.14 | 0.995 | 0.037 | 0.295 | -258.1 | series-stack segment |
-| ff_m40 | 1.65 | MCND_5 | casn_diode | 59.14 | 1.026 | 0.032 | 0.321 | -289.1 | series-stack segment |
-| ff_m40 | 1.65 | MCND_6 | casn_diode | 59.14 | 1.055 | 0.028 | 0.344 | -315.6 | series-stack segment |
-| ff_m40 | 1.65 | MTP | tail_source | 59.05 | 0.836 | 1.079 | 0.145 | 933.5 | saturated |
-| ff_m40 | 1.65 | MIPA | input_p | 4.653 | 0.571 | 1.851 | 0.079 | 1771.7 | saturated |
-| ff_m40 | 1.65 | MIPB | input_p | 4.653 | 0.571 | 1.851 | 0.079 | 1771.8 | saturated |
-| ff_m40 | 1.65 | MSW | tail_switch | 49.75 | 0.820 | 1.564 | 0.138 | 1425.8 | saturated |
-| ff_m40 | 1.65 | MTN1 | tail_mirror | 45.59 | 0.658 | 0.658 | 0.123 | 534.7 | saturated |
-| ff_m40 | 1.65 | MTB | tail_bleed | 4.158 | 0.621 | 0.658 | 0.095 | 562.4 | bleed in triode |
-| ff_m40 | 1.65 | MTN2 | tail_mirror | 45.89 | 0.658 | 0.910 | 0.123 | 786.4 | saturated |
-| ff_m40 | 1.65 | MINA | input_n | 22.95 | 0.740 | 2.090 | 0.081 | 2008.8 | saturated |
-| ff_m40 | 1.65 | MINB | input_n | 22.95 | 0.740 | 2.090 | 0.081 | 2008.8 | saturated |
-| ff_m40 | 1.65 | MTSA_1 | top_source | 105.5 | 0.767 | 0.232 | 0.103 | 129.0 | saturated |
+| ff_m40 | 1.65 | MCNS | casn_source | 59.14 | 0.836 | 2.259 | 0.145 | 2114.3 | saturated |
+| ff_m40 | 1.65 | MCND_1 | casn_diode | 59.14 | 0.838 | 0.838 | 0.176 | 662.5 | saturated |
+| ff_m40 | 1.65 | MCND_2 | casn_diode | 59.14 | 0.901 | 0.063 | 0.223 | -160.5 | series-stack segment |
+| ff_m40 | 1.65 | MCND_3 | casn_diode | 59.14 | 0.946 | 0.045 | 0.258 | -213.5 | series-stack segment |
+| ff_m40 | 1.65 | MCND_4 | casn_diode | 59.14 | 0.982 | 0.036 | 0.287 | -250.9 | series-stack segment |
+| ff_m40 | 1.65 | MCND_5 | casn_diode | 59.14 | 1.013 | 0.031 | 0.312 | -281.1 | series-stack segment |
+| ff_m40 | 1.65 | MCND_6 | casn_diode | 59.14 | 1.041 | 0.027 | 0.334 | -306.9 | series-stack segment |
+| ff_m40 | 1.65 | MTP | tail_source | 30.73 | 0.836 | 1.123 | 0.153 | 970.3 | saturated |
+| ff_m40 | 1.65 | MIPA | input_p | 1.061 | 0.527 | 1.821 | 0.079 | 1742.3 | saturated |
+| ff_m40 | 1.65 | MIPB | input_p | 1.061 | 0.527 | 1.821 | 0.079 | 1742.6 | saturated |
+| ff_m40 | 1.65 | MSW | tail_switch | 28.61 | 0.775 | 1.555 | 0.119 | 1436.9 | saturated |
+| ff_m40 | 1.65 | MTN1 | tail_mirror | 24.46 | 0.622 | 0.622 | 0.107 | 514.3 | saturated |
+| ff_m40 | 1.65 | MTB | tail_bleed | 4.148 | 0.621 | 0.622 | 0.095 | 526.3 | bleed in triode |
+| ff_m40 | 1.65 | MTN2 | tail_mirror | 24.67 | 0.622 | 0.923 | 0.107 | 815.6 | saturated |
+| ff_m40 | 1.65 | MINA | input_n | 12.33 | 0.727 | 2.081 | 0.080 | 2000.6 | saturated |
+| ff_m40 | 1.65 | MINB | input_n | 12.34 | 0.727 | 2.081 | 0.080 | 2000.6 | saturated |
+| ff_m40 | 1.65 | MTSA_1 | top_source | 105.5 | 0.767 | 0.228 | 0.103 | 124.8 | saturated |
 | ff_m40 | 1.65 | MTSA_2 | top_source | 105.5 | 0.797 | 0.030 | 0.119 | -88.9 | series-stack segment |
 | ff_m40 | 1.65 | MTSA_3 | top_source | 105.5 | 0.818 | 0.021 | 0.132 | -110.6 | series-stack segment |
 | ff_m40 | 1.65 | MTSA_4 | top_source | 105.5 | 0.836 | 0.017 | 0.143 | -126.0 | series-stack segment |
-| ff_m40 | 1.65 | MTSB_1 | top_source | 105.5 | 0.767 | 0.232 | 0.103 | 129.0 | saturated |
+| ff_m40 | 1.65 | MTSB_1 | top_source | 105.5 | 0.767 | 0.228 | 0.103 | 124.8 | saturated |
 | ff_m40 | 1.65 | MTSB_2 | top_source | 105.5 | 0.797 | 0.030 | 0.119 | -88.9 | series-stack segment |
 | ff_m40 | 1.65 | MTSB_3 | top_source | 105.5 | 0.818 | 0.021 | 0.132 | -110.6 | series-stack segment |
 | ff_m40 | 1.65 | MTSB_4 | top_source | 105.5 | 0.836 | 0.017 | 0.143 | -126.0 | series-stack segment |
-| ff_m40 | 1.65 | MCPA | cascode_p | 82.54 | 0.836 | 0.483 | 0.096 | 387.4 | saturated |
-| ff_m40 | 1.65 | MCPB | cascode_p | 82.54 | 0.836 | 0.493 | 0.096 | 397.2 | saturated |
-| ff_m40 | 1.65 | MFP | class_ab_p | 74.25 | 1.005 | 1.800 | 0.095 | 1705.4 | saturated |
-| ff_m40 | 1.65 | MFN | class_ab_n | 8.294 | 0.710 | 1.800 | 0.081 | 1719.7 | saturated |
-| ff_m40 | 1.65 | MABP | class_ab_p | 54.73 | 0.995 | 1.817 | 0.091 | 1726.1 | saturated |
-| ff_m40 | 1.65 | MABN | class_ab_n | 27.81 | 0.737 | 1.817 | 0.084 | 1733.0 | saturated |
-| ff_m40 | 1.65 | MCNA | cascode_n | 82.54 | 0.684 | 0.345 | 0.089 | 256.6 | saturated |
-| ff_m40 | 1.65 | MCNB | cascode_n | 82.54 | 0.684 | 0.319 | 0.089 | 229.8 | saturated |
-| ff_m40 | 1.65 | MSNA_1 | bottom_sink | 87.2 | 0.609 | 0.264 | 0.095 | 169.1 | saturated |
-| ff_m40 | 1.65 | MSNA_2 | bottom_sink | 87.2 | 0.634 | 0.024 | 0.106 | -81.2 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_3 | bottom_sink | 87.2 | 0.650 | 0.017 | 0.115 | -97.9 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_4 | bottom_sink | 87.2 | 0.664 | 0.013 | 0.122 | -109.1 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_5 | bottom_sink | 87.2 | 0.675 | 0.011 | 0.129 | -118.1 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_6 | bottom_sink | 87.2 | 0.685 | 0.010 | 0.136 | -125.8 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_7 | bottom_sink | 87.2 | 0.694 | 0.009 | 0.141 | -132.7 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_8 | bottom_sink | 87.2 | 0.702 | 0.008 | 0.147 | -138.8 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_9 | bottom_sink | 87.2 | 0.709 | 0.007 | 0.152 | -144.5 | series-stack segment |
-| ff_m40 | 1.65 | MSNA_10 | bottom_sink | 87.2 | 0.716 | 0.007 | 0.157 | -149.8 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_1 | bottom_sink | 87.2 | 0.609 | 0.264 | 0.095 | 168.9 | saturated |
-| ff_m40 | 1.65 | MSNB_2 | bottom_sink | 87.2 | 0.634 | 0.024 | 0.106 | -81.2 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_3 | bottom_sink | 87.2 | 0.650 | 0.017 | 0.115 | -97.9 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_4 | bottom_sink | 87.2 | 0.664 | 0.013 | 0.122 | -109.1 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_5 | bottom_sink | 87.2 | 0.675 | 0.011 | 0.129 | -118.1 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_6 | bottom_sink | 87.2 | 0.685 | 0.010 | 0.136 | -125.8 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_7 | bottom_sink | 87.2 | 0.694 | 0.009 | 0.141 | -132.7 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_8 | bottom_sink | 87.2 | 0.702 | 0.008 | 0.147 | -138.8 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_9 | bottom_sink | 87.2 | 0.709 | 0.007 | 0.152 | -144.5 | series-stack segment |
-| ff_m40 | 1.65 | MSNB_10 | bottom_sink | 87.2 | 0.716 | 0.007 | 0.157 | -149.8 | series-stack segment |
-| ff_m40 | 1.65 | MDP1 | ab_diode_p | 50.81 | 0.743 | 0.743 | 0.109 | 633.6 | saturated |
-| ff_m40 | 1.65 | MDP2 | ab_diode_p | 50.81 | 1.045 | 1.045 | 0.115 | 930.6 | saturated |
-| ff_m40 | 1.65 | MABS | class_ab_source | 50.81 | 0.621 | 1.512 | 0.103 | 1408.9 | saturated |
-| ff_m40 | 1.65 | MDN1 | ab_diode_n | 50.77 | 0.636 | 0.636 | 0.098 | 537.8 | saturated |
-| ff_m40 | 1.65 | MDN2 | ab_diode_n | 50.77 | 0.790 | 0.790 | 0.099 | 690.9 | saturated |
-| ff_m40 | 1.65 | MABNS | ab_source_n | 50.77 | 0.836 | 1.874 | 0.146 | 1728.1 | saturated |
-| ff_m40 | 1.65 | MOP | output_p | 1324 | 0.793 | 1.650 | 0.128 | 1522.0 | saturated |
-| ff_m40 | 1.65 | MON | output_n | 1324 | 0.689 | 1.650 | 0.130 | 1519.9 | saturated |
-| ff_m40 | 1.65 | MCCP | miller_cap | 0 | -1.349 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ff_m40 | 1.65 | MCCN | miller_cap | 0 | -1.279 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ff_m40 | 1.65 | MCB | balance_cap | 0 | -2.999 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 1.65 | MCPA | cascode_p | 93.16 | 0.840 | 0.421 | 0.097 | 323.7 | saturated |
+| ff_m40 | 1.65 | MCPB | cascode_p | 93.16 | 0.840 | 0.438 | 0.097 | 340.8 | saturated |
+| ff_m40 | 1.65 | MFP | class_ab_p | 91.62 | 0.991 | 1.860 | 0.098 | 1761.8 | saturated |
+| ff_m40 | 1.65 | MFNC | class_ab_cascode | 1.539 | 0.871 | 0.864 | 0.079 | 784.6 | saturated |
+| ff_m40 | 1.65 | MFN | class_ab_n | 1.539 | 0.671 | 0.996 | 0.079 | 917.0 | saturated |
+| ff_m40 | 1.65 | MABP | class_ab_p | 54.53 | 0.974 | 1.913 | 0.091 | 1821.8 | saturated |
+| ff_m40 | 1.65 | MABNC | class_ab_cascode | 38.63 | 0.941 | 0.917 | 0.087 | 830.3 | saturated |
+| ff_m40 | 1.65 | MABN | class_ab_n | 38.63 | 0.742 | 0.996 | 0.086 | 909.6 | saturated |
+| ff_m40 | 1.65 | MCNA | cascode_n | 93.16 | 0.684 | 0.367 | 0.090 | 276.9 | saturated |
+| ff_m40 | 1.65 | MCNB | cascode_n | 93.16 | 0.685 | 0.297 | 0.090 | 206.8 | saturated |
+| ff_m40 | 1.65 | MSNA_1 | bottom_sink | 94.22 | 0.613 | 0.247 | 0.096 | 150.8 | saturated |
+| ff_m40 | 1.65 | MSNA_2 | bottom_sink | 94.22 | 0.638 | 0.025 | 0.107 | -82.3 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_3 | bottom_sink | 94.22 | 0.656 | 0.017 | 0.117 | -99.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_4 | bottom_sink | 94.22 | 0.669 | 0.014 | 0.125 | -111.1 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_5 | bottom_sink | 94.22 | 0.681 | 0.012 | 0.132 | -120.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_6 | bottom_sink | 94.22 | 0.691 | 0.010 | 0.139 | -128.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_7 | bottom_sink | 94.22 | 0.700 | 0.009 | 0.145 | -135.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_8 | bottom_sink | 94.22 | 0.708 | 0.008 | 0.150 | -142.0 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_9 | bottom_sink | 94.22 | 0.716 | 0.008 | 0.155 | -147.9 | series-stack segment |
+| ff_m40 | 1.65 | MSNA_10 | bottom_sink | 94.22 | 0.723 | 0.007 | 0.160 | -153.3 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_1 | bottom_sink | 94.22 | 0.613 | 0.246 | 0.096 | 150.5 | saturated |
+| ff_m40 | 1.65 | MSNB_2 | bottom_sink | 94.22 | 0.638 | 0.025 | 0.107 | -82.3 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_3 | bottom_sink | 94.22 | 0.656 | 0.017 | 0.117 | -99.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_4 | bottom_sink | 94.22 | 0.669 | 0.014 | 0.125 | -111.1 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_5 | bottom_sink | 94.22 | 0.681 | 0.012 | 0.132 | -120.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_6 | bottom_sink | 94.22 | 0.691 | 0.010 | 0.139 | -128.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_7 | bottom_sink | 94.22 | 0.700 | 0.009 | 0.145 | -135.5 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_8 | bottom_sink | 94.22 | 0.708 | 0.008 | 0.150 | -142.0 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_9 | bottom_sink | 94.22 | 0.716 | 0.008 | 0.155 | -147.9 | series-stack segment |
+| ff_m40 | 1.65 | MSNB_10 | bottom_sink | 94.22 | 0.723 | 0.007 | 0.160 | -153.3 | series-stack segment |
+| ff_m40 | 1.65 | MDP1 | ab_diode_p | 50.99 | 0.710 | 0.710 | 0.096 | 613.9 | saturated |
+| ff_m40 | 1.65 | MDP2 | ab_diode_p | 50.99 | 0.998 | 0.998 | 0.100 | 898.4 | saturated |
+| ff_m40 | 1.65 | MABS | class_ab_source | 50.99 | 0.621 | 1.592 | 0.103 | 1488.8 | saturated |
+| ff_m40 | 1.65 | MDN1 | ab_diode_n | 50.77 | 0.619 | 0.619 | 0.099 | 520.5 | saturated |
+| ff_m40 | 1.65 | MDN2 | ab_diode_n | 50.77 | 0.775 | 0.775 | 0.099 | 675.9 | saturated |
+| ff_m40 | 1.65 | MABNS | ab_source_n | 50.77 | 0.836 | 1.906 | 0.146 | 1760.1 | saturated |
+| ff_m40 | 1.65 | MOP | output_p | 1686 | 0.735 | 1.650 | 0.105 | 1545.2 | saturated |
+| ff_m40 | 1.65 | MON | output_n | 1686 | 0.652 | 1.650 | 0.114 | 1536.4 | saturated |
+| ff_m40 | 1.65 | MCCP | miller_cap | 0 | -1.354 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 1.65 | MCCN | miller_cap | 0 | -1.294 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 1.65 | MCMP | direct_miller_p | 0 | -0.915 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 1.65 | MCMN | direct_miller_n | 0 | 0.998 | 0.000 | 0.228 | -228.3 | MOS capacitor |
+| ff_m40 | 1.65 | MCB | balance_cap | 0 | -3.004 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | ff_m40 | 2.2 | MRP1 | ref_mirror | 59.02 | 0.836 | 0.836 | 0.145 | 690.5 | saturated |
 | ff_m40 | 2.2 | MRP2 | ref_mirror | 59.12 | 0.836 | 1.898 | 0.145 | 1753.2 | saturated |
 | ff_m40 | 2.2 | MRN1 | ref_diode | 59.12 | 0.621 | 0.621 | 0.103 | 517.7 | saturated |
@@ -989,69 +1034,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_m40 | 2.2 | MCPD_2 | casp_diode | 41.77 | 1.038 | 0.072 | 0.244 | -171.6 | series-stack segment |
 | ff_m40 | 2.2 | MCPD_3 | casp_diode | 41.77 | 1.092 | 0.054 | 0.286 | -232.6 | series-stack segment |
 | ff_m40 | 2.2 | MCPD_4 | casp_diode | 41.77 | 1.137 | 0.045 | 0.322 | -277.8 | series-stack segment |
-| ff_m40 | 2.2 | MCNS | casn_source | 59.14 | 0.836 | 2.245 | 0.145 | 2100.3 | saturated |
-| ff_m40 | 2.2 | MCND_1 | casn_diode | 59.14 | 0.847 | 0.847 | 0.181 | 666.7 | saturated |
-| ff_m40 | 2.2 | MCND_2 | casn_diode | 59.14 | 0.912 | 0.064 | 0.229 | -165.2 | series-stack segment |
-| ff_m40 | 2.2 | MCND_3 | casn_diode | 59.14 | 0.957 | 0.046 | 0.266 | -219.6 | series-stack segment |
-| ff_m40 | 2.2 | MCND_4 | casn_diode | 59.14 | 0.995 | 0.037 | 0.295 | -258.1 | series-stack segment |
-| ff_m40 | 2.2 | MCND_5 | casn_diode | 59.14 | 1.026 | 0.032 | 0.321 | -289.1 | series-stack segment |
-| ff_m40 | 2.2 | MCND_6 | casn_diode | 59.14 | 1.055 | 0.028 | 0.344 | -315.6 | series-stack segment |
-| ff_m40 | 2.2 | MTP | tail_source | 59.05 | 0.836 | 1.063 | 0.145 | 917.7 | saturated |
-| ff_m40 | 2.2 | MIPA | input_p | 1.299e-07 | 0.037 | 1.865 | 0.079 | 1786.2 | input pair off |
-| ff_m40 | 2.2 | MIPB | input_p | 1.299e-07 | 0.037 | 1.865 | 0.079 | 1786.3 | input pair off |
-| ff_m40 | 2.2 | MSW | tail_switch | 59.05 | 0.836 | 1.567 | 0.145 | 1421.9 | saturated |
-| ff_m40 | 2.2 | MTN1 | tail_mirror | 54.89 | 0.670 | 0.670 | 0.129 | 541.1 | saturated |
-| ff_m40 | 2.2 | MTB | tail_bleed | 4.161 | 0.621 | 0.670 | 0.095 | 574.7 | bleed in triode |
-| ff_m40 | 2.2 | MTN2 | tail_mirror | 55.7 | 0.670 | 1.358 | 0.129 | 1228.8 | saturated |
-| ff_m40 | 2.2 | MINA | input_n | 27.85 | 0.842 | 1.639 | 0.082 | 1557.9 | saturated |
-| ff_m40 | 2.2 | MINB | input_n | 27.85 | 0.842 | 1.639 | 0.082 | 1557.9 | saturated |
-| ff_m40 | 2.2 | MTSA_1 | top_source | 105.5 | 0.767 | 0.234 | 0.103 | 131.0 | saturated |
+| ff_m40 | 2.2 | MCNS | casn_source | 59.14 | 0.836 | 2.259 | 0.145 | 2114.3 | saturated |
+| ff_m40 | 2.2 | MCND_1 | casn_diode | 59.14 | 0.838 | 0.838 | 0.176 | 662.5 | saturated |
+| ff_m40 | 2.2 | MCND_2 | casn_diode | 59.14 | 0.901 | 0.063 | 0.223 | -160.5 | series-stack segment |
+| ff_m40 | 2.2 | MCND_3 | casn_diode | 59.14 | 0.946 | 0.045 | 0.258 | -213.5 | series-stack segment |
+| ff_m40 | 2.2 | MCND_4 | casn_diode | 59.14 | 0.982 | 0.036 | 0.287 | -250.9 | series-stack segment |
+| ff_m40 | 2.2 | MCND_5 | casn_diode | 59.14 | 1.013 | 0.031 | 0.312 | -281.1 | series-stack segment |
+| ff_m40 | 2.2 | MCND_6 | casn_diode | 59.14 | 1.041 | 0.027 | 0.334 | -306.9 | series-stack segment |
+| ff_m40 | 2.2 | MTP | tail_source | 30.73 | 0.836 | 1.118 | 0.153 | 965.0 | saturated |
+| ff_m40 | 2.2 | MIPA | input_p | 2.377e-08 | -0.018 | 1.826 | 0.079 | 1747.2 | input pair off |
+| ff_m40 | 2.2 | MIPB | input_p | 2.377e-08 | -0.018 | 1.826 | 0.079 | 1747.5 | input pair off |
+| ff_m40 | 2.2 | MSW | tail_switch | 30.73 | 0.781 | 1.556 | 0.121 | 1435.6 | saturated |
+| ff_m40 | 2.2 | MTN1 | tail_mirror | 26.58 | 0.626 | 0.626 | 0.109 | 516.9 | saturated |
+| ff_m40 | 2.2 | MTB | tail_bleed | 4.149 | 0.621 | 0.626 | 0.095 | 530.7 | bleed in triode |
+| ff_m40 | 2.2 | MTN2 | tail_mirror | 27.06 | 0.626 | 1.374 | 0.109 | 1264.5 | saturated |
+| ff_m40 | 2.2 | MINA | input_n | 13.53 | 0.826 | 1.629 | 0.080 | 1549.3 | saturated |
+| ff_m40 | 2.2 | MINB | input_n | 13.53 | 0.826 | 1.629 | 0.080 | 1549.3 | saturated |
+| ff_m40 | 2.2 | MTSA_1 | top_source | 105.5 | 0.767 | 0.228 | 0.103 | 125.2 | saturated |
 | ff_m40 | 2.2 | MTSA_2 | top_source | 105.5 | 0.797 | 0.030 | 0.119 | -88.9 | series-stack segment |
 | ff_m40 | 2.2 | MTSA_3 | top_source | 105.5 | 0.818 | 0.021 | 0.132 | -110.6 | series-stack segment |
 | ff_m40 | 2.2 | MTSA_4 | top_source | 105.5 | 0.836 | 0.017 | 0.143 | -126.0 | series-stack segment |
-| ff_m40 | 2.2 | MTSB_1 | top_source | 105.5 | 0.767 | 0.234 | 0.103 | 131.0 | saturated |
+| ff_m40 | 2.2 | MTSB_1 | top_source | 105.5 | 0.767 | 0.228 | 0.103 | 125.2 | saturated |
 | ff_m40 | 2.2 | MTSB_2 | top_source | 105.5 | 0.797 | 0.030 | 0.119 | -88.9 | series-stack segment |
 | ff_m40 | 2.2 | MTSB_3 | top_source | 105.5 | 0.818 | 0.021 | 0.132 | -110.6 | series-stack segment |
 | ff_m40 | 2.2 | MTSB_4 | top_source | 105.5 | 0.836 | 0.017 | 0.143 | -126.0 | series-stack segment |
-| ff_m40 | 2.2 | MCPA | cascode_p | 77.64 | 0.834 | 0.486 | 0.095 | 390.7 | saturated |
-| ff_m40 | 2.2 | MCPB | cascode_p | 77.65 | 0.834 | 0.494 | 0.095 | 398.7 | saturated |
-| ff_m40 | 2.2 | MFP | class_ab_p | 64.52 | 1.000 | 1.806 | 0.093 | 1712.4 | saturated |
-| ff_m40 | 2.2 | MFN | class_ab_n | 13.12 | 0.720 | 1.806 | 0.082 | 1723.9 | saturated |
-| ff_m40 | 2.2 | MABP | class_ab_p | 50.04 | 0.992 | 1.815 | 0.090 | 1724.1 | saturated |
-| ff_m40 | 2.2 | MABN | class_ab_n | 27.61 | 0.737 | 1.815 | 0.084 | 1730.2 | saturated |
-| ff_m40 | 2.2 | MCNA | cascode_n | 77.64 | 0.682 | 0.334 | 0.088 | 245.6 | saturated |
-| ff_m40 | 2.2 | MCNB | cascode_n | 77.64 | 0.682 | 0.317 | 0.088 | 228.8 | saturated |
-| ff_m40 | 2.2 | MSNA_1 | bottom_sink | 77.64 | 0.603 | 0.269 | 0.093 | 176.1 | saturated |
-| ff_m40 | 2.2 | MSNA_2 | bottom_sink | 77.64 | 0.627 | 0.024 | 0.104 | -79.8 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_3 | bottom_sink | 77.64 | 0.643 | 0.016 | 0.112 | -95.6 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_4 | bottom_sink | 77.64 | 0.656 | 0.013 | 0.119 | -106.3 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_5 | bottom_sink | 77.64 | 0.667 | 0.011 | 0.126 | -114.8 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_6 | bottom_sink | 77.64 | 0.676 | 0.009 | 0.132 | -122.1 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_7 | bottom_sink | 77.64 | 0.685 | 0.008 | 0.137 | -128.5 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_8 | bottom_sink | 77.64 | 0.692 | 0.008 | 0.142 | -134.4 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_9 | bottom_sink | 77.64 | 0.700 | 0.007 | 0.147 | -139.8 | series-stack segment |
-| ff_m40 | 2.2 | MSNA_10 | bottom_sink | 77.64 | 0.706 | 0.007 | 0.151 | -144.8 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_1 | bottom_sink | 77.64 | 0.603 | 0.269 | 0.093 | 176.0 | saturated |
-| ff_m40 | 2.2 | MSNB_2 | bottom_sink | 77.64 | 0.627 | 0.024 | 0.104 | -79.8 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_3 | bottom_sink | 77.64 | 0.643 | 0.016 | 0.112 | -95.6 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_4 | bottom_sink | 77.64 | 0.656 | 0.013 | 0.119 | -106.3 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_5 | bottom_sink | 77.64 | 0.667 | 0.011 | 0.126 | -114.8 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_6 | bottom_sink | 77.64 | 0.676 | 0.009 | 0.132 | -122.1 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_7 | bottom_sink | 77.64 | 0.685 | 0.008 | 0.137 | -128.5 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_8 | bottom_sink | 77.64 | 0.692 | 0.008 | 0.142 | -134.4 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_9 | bottom_sink | 77.64 | 0.700 | 0.007 | 0.147 | -139.8 | series-stack segment |
-| ff_m40 | 2.2 | MSNB_10 | bottom_sink | 77.64 | 0.706 | 0.007 | 0.151 | -144.8 | series-stack segment |
-| ff_m40 | 2.2 | MDP1 | ab_diode_p | 50.81 | 0.743 | 0.743 | 0.109 | 633.6 | saturated |
-| ff_m40 | 2.2 | MDP2 | ab_diode_p | 50.81 | 1.045 | 1.045 | 0.115 | 930.6 | saturated |
-| ff_m40 | 2.2 | MABS | class_ab_source | 50.81 | 0.621 | 1.512 | 0.103 | 1408.9 | saturated |
-| ff_m40 | 2.2 | MDN1 | ab_diode_n | 50.77 | 0.636 | 0.636 | 0.098 | 537.8 | saturated |
-| ff_m40 | 2.2 | MDN2 | ab_diode_n | 50.77 | 0.790 | 0.790 | 0.099 | 690.9 | saturated |
-| ff_m40 | 2.2 | MABNS | ab_source_n | 50.77 | 0.836 | 1.874 | 0.146 | 1728.1 | saturated |
-| ff_m40 | 2.2 | MOP | output_p | 1366 | 0.796 | 1.100 | 0.129 | 970.8 | saturated |
-| ff_m40 | 2.2 | MON | output_n | 1366 | 0.689 | 2.200 | 0.131 | 2069.2 | saturated |
-| ff_m40 | 2.2 | MCCP | miller_cap | 0 | -0.797 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ff_m40 | 2.2 | MCCN | miller_cap | 0 | -1.828 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| ff_m40 | 2.2 | MCB | balance_cap | 0 | -2.997 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 2.2 | MCPA | cascode_p | 91.97 | 0.840 | 0.421 | 0.097 | 324.0 | saturated |
+| ff_m40 | 2.2 | MCPB | cascode_p | 91.97 | 0.840 | 0.439 | 0.097 | 341.9 | saturated |
+| ff_m40 | 2.2 | MFP | class_ab_p | 90.26 | 0.990 | 1.861 | 0.098 | 1763.7 | saturated |
+| ff_m40 | 2.2 | MFNC | class_ab_cascode | 1.71 | 0.873 | 0.865 | 0.079 | 786.1 | saturated |
+| ff_m40 | 2.2 | MFN | class_ab_n | 1.71 | 0.673 | 0.996 | 0.079 | 917.0 | saturated |
+| ff_m40 | 2.2 | MABP | class_ab_p | 52.23 | 0.972 | 1.912 | 0.091 | 1821.6 | saturated |
+| ff_m40 | 2.2 | MABNC | class_ab_cascode | 39.74 | 0.942 | 0.916 | 0.087 | 829.5 | saturated |
+| ff_m40 | 2.2 | MABN | class_ab_n | 39.74 | 0.742 | 0.996 | 0.087 | 909.4 | saturated |
+| ff_m40 | 2.2 | MCNA | cascode_n | 91.97 | 0.684 | 0.364 | 0.090 | 274.5 | saturated |
+| ff_m40 | 2.2 | MCNB | cascode_n | 91.97 | 0.684 | 0.296 | 0.090 | 205.8 | saturated |
+| ff_m40 | 2.2 | MSNA_1 | bottom_sink | 91.97 | 0.612 | 0.248 | 0.095 | 152.4 | saturated |
+| ff_m40 | 2.2 | MSNA_2 | bottom_sink | 91.97 | 0.637 | 0.025 | 0.107 | -82.0 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_3 | bottom_sink | 91.97 | 0.654 | 0.017 | 0.116 | -99.0 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_4 | bottom_sink | 91.97 | 0.668 | 0.014 | 0.124 | -110.5 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_5 | bottom_sink | 91.97 | 0.679 | 0.011 | 0.131 | -119.7 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_6 | bottom_sink | 91.97 | 0.689 | 0.010 | 0.138 | -127.6 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_7 | bottom_sink | 91.97 | 0.698 | 0.009 | 0.144 | -134.6 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_8 | bottom_sink | 91.97 | 0.706 | 0.008 | 0.149 | -141.0 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_9 | bottom_sink | 91.97 | 0.714 | 0.008 | 0.154 | -146.8 | series-stack segment |
+| ff_m40 | 2.2 | MSNA_10 | bottom_sink | 91.97 | 0.721 | 0.007 | 0.159 | -152.2 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_1 | bottom_sink | 91.97 | 0.612 | 0.247 | 0.095 | 152.0 | saturated |
+| ff_m40 | 2.2 | MSNB_2 | bottom_sink | 91.97 | 0.637 | 0.025 | 0.107 | -82.0 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_3 | bottom_sink | 91.97 | 0.654 | 0.017 | 0.116 | -99.0 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_4 | bottom_sink | 91.97 | 0.668 | 0.014 | 0.124 | -110.5 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_5 | bottom_sink | 91.97 | 0.679 | 0.011 | 0.131 | -119.7 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_6 | bottom_sink | 91.97 | 0.689 | 0.010 | 0.138 | -127.6 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_7 | bottom_sink | 91.97 | 0.698 | 0.009 | 0.144 | -134.6 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_8 | bottom_sink | 91.97 | 0.706 | 0.008 | 0.149 | -141.0 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_9 | bottom_sink | 91.97 | 0.714 | 0.008 | 0.154 | -146.8 | series-stack segment |
+| ff_m40 | 2.2 | MSNB_10 | bottom_sink | 91.97 | 0.721 | 0.007 | 0.159 | -152.2 | series-stack segment |
+| ff_m40 | 2.2 | MDP1 | ab_diode_p | 50.99 | 0.710 | 0.710 | 0.096 | 613.9 | saturated |
+| ff_m40 | 2.2 | MDP2 | ab_diode_p | 50.99 | 0.998 | 0.998 | 0.100 | 898.4 | saturated |
+| ff_m40 | 2.2 | MABS | class_ab_source | 50.99 | 0.621 | 1.592 | 0.103 | 1488.8 | saturated |
+| ff_m40 | 2.2 | MDN1 | ab_diode_n | 50.77 | 0.619 | 0.619 | 0.099 | 520.5 | saturated |
+| ff_m40 | 2.2 | MDN2 | ab_diode_n | 50.77 | 0.775 | 0.775 | 0.099 | 675.9 | saturated |
+| ff_m40 | 2.2 | MABNS | ab_source_n | 50.77 | 0.836 | 1.906 | 0.146 | 1760.1 | saturated |
+| ff_m40 | 2.2 | MOP | output_p | 1719 | 0.736 | 1.100 | 0.105 | 994.7 | saturated |
+| ff_m40 | 2.2 | MON | output_n | 1718 | 0.652 | 2.200 | 0.114 | 2086.2 | saturated |
+| ff_m40 | 2.2 | MCCP | miller_cap | 0 | -0.803 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 2.2 | MCCN | miller_cap | 0 | -1.844 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 2.2 | MCMP | direct_miller_p | 0 | -0.364 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| ff_m40 | 2.2 | MCMN | direct_miller_n | 0 | 1.548 | 0.000 | 0.556 | -555.7 | MOS capacitor |
+| ff_m40 | 2.2 | MCB | balance_cap | 0 | -3.003 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | ff_85 | 1.1 | MRP1 | ref_mirror | 26.28 | 0.649 | 0.649 | 0.163 | 486.8 | saturated |
 | ff_85 | 1.1 | MRP2 | ref_mirror | 26.34 | 0.649 | 2.249 | 0.163 | 2086.1 | saturated |
 | ff_85 | 1.1 | MRN1 | ref_diode | 26.34 | 0.457 | 0.457 | 0.132 | 324.6 | saturated |
@@ -1072,22 +1121,22 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_85 | 1.1 | MCPD_2 | casp_diode | 18.6 | 0.864 | 0.067 | 0.242 | -174.9 | series-stack segment |
 | ff_85 | 1.1 | MCPD_3 | casp_diode | 18.6 | 0.913 | 0.049 | 0.277 | -227.7 | series-stack segment |
 | ff_85 | 1.1 | MCPD_4 | casp_diode | 18.6 | 0.953 | 0.040 | 0.306 | -266.1 | series-stack segment |
-| ff_85 | 1.1 | MCNS | casn_source | 26.35 | 0.649 | 2.455 | 0.163 | 2292.7 | saturated |
-| ff_85 | 1.1 | MCND_1 | casn_diode | 26.35 | 0.659 | 0.659 | 0.181 | 478.8 | saturated |
-| ff_85 | 1.1 | MCND_2 | casn_diode | 26.35 | 0.717 | 0.057 | 0.216 | -158.8 | series-stack segment |
-| ff_85 | 1.1 | MCND_3 | casn_diode | 26.35 | 0.758 | 0.041 | 0.244 | -203.1 | series-stack segment |
-| ff_85 | 1.1 | MCND_4 | casn_diode | 26.35 | 0.791 | 0.033 | 0.268 | -234.5 | series-stack segment |
-| ff_85 | 1.1 | MCND_5 | casn_diode | 26.35 | 0.819 | 0.028 | 0.288 | -259.9 | series-stack segment |
-| ff_85 | 1.1 | MCND_6 | casn_diode | 26.35 | 0.845 | 0.025 | 0.307 | -281.9 | series-stack segment |
-| ff_85 | 1.1 | MTP | tail_source | 26.33 | 0.649 | 1.804 | 0.163 | 1641.2 | saturated |
-| ff_85 | 1.1 | MIPA | input_p | 12.56 | 0.396 | 1.184 | 0.122 | 1062.0 | saturated |
-| ff_85 | 1.1 | MIPB | input_p | 12.57 | 0.396 | 1.184 | 0.122 | 1062.2 | saturated |
-| ff_85 | 1.1 | MSW | tail_switch | 1.196 | 0.445 | 1.476 | 0.123 | 1353.0 | saturated |
-| ff_85 | 1.1 | MTN1 | tail_mirror | 0.0003412 | 0.020 | 0.020 | 0.121 | -100.9 | tail switch open |
-| ff_85 | 1.1 | MTB | tail_bleed | 1.196 | 0.457 | 0.020 | 0.132 | -111.7 | bleed in triode |
-| ff_85 | 1.1 | MTN2 | tail_mirror | 0.0007095 | 0.020 | 0.915 | 0.121 | 794.5 | tail switch open |
-| ff_85 | 1.1 | MINA | input_n | 0.0004143 | 0.185 | 2.095 | 0.121 | 1974.6 | input pair off |
-| ff_85 | 1.1 | MINB | input_n | 0.0004142 | 0.185 | 2.095 | 0.121 | 1974.6 | input pair off |
+| ff_85 | 1.1 | MCNS | casn_source | 26.35 | 0.649 | 2.466 | 0.163 | 2303.8 | saturated |
+| ff_85 | 1.1 | MCND_1 | casn_diode | 26.35 | 0.652 | 0.652 | 0.178 | 474.6 | saturated |
+| ff_85 | 1.1 | MCND_2 | casn_diode | 26.35 | 0.709 | 0.056 | 0.212 | -156.0 | series-stack segment |
+| ff_85 | 1.1 | MCND_3 | casn_diode | 26.35 | 0.749 | 0.040 | 0.239 | -199.1 | series-stack segment |
+| ff_85 | 1.1 | MCND_4 | casn_diode | 26.35 | 0.781 | 0.032 | 0.262 | -229.6 | series-stack segment |
+| ff_85 | 1.1 | MCND_5 | casn_diode | 26.35 | 0.809 | 0.028 | 0.282 | -254.4 | series-stack segment |
+| ff_85 | 1.1 | MCND_6 | casn_diode | 26.35 | 0.834 | 0.025 | 0.300 | -275.7 | series-stack segment |
+| ff_85 | 1.1 | MTP | tail_source | 12.23 | 0.649 | 1.841 | 0.165 | 1675.8 | saturated |
+| ff_85 | 1.1 | MIPA | input_p | 5.828 | 0.359 | 1.155 | 0.121 | 1033.7 | saturated |
+| ff_85 | 1.1 | MIPB | input_p | 5.828 | 0.359 | 1.155 | 0.121 | 1034.1 | saturated |
+| ff_85 | 1.1 | MSW | tail_switch | 0.5699 | 0.407 | 1.450 | 0.122 | 1328.3 | tail switch open |
+| ff_85 | 1.1 | MTN1 | tail_mirror | 0.000133 | 0.008 | 0.008 | 0.121 | -112.3 | tail switch open |
+| ff_85 | 1.1 | MTB | tail_bleed | 0.5699 | 0.457 | 0.008 | 0.132 | -123.2 | bleed in triode |
+| ff_85 | 1.1 | MTN2 | tail_mirror | 0.0005504 | 0.008 | 0.923 | 0.121 | 801.9 | tail switch open |
+| ff_85 | 1.1 | MINA | input_n | 0.0003257 | 0.177 | 2.088 | 0.121 | 1967.2 | input pair off |
+| ff_85 | 1.1 | MINB | input_n | 0.0003257 | 0.177 | 2.088 | 0.121 | 1967.2 | input pair off |
 | ff_85 | 1.1 | MTSA_1 | top_source | 50.27 | 0.579 | 0.218 | 0.135 | 83.9 | saturated |
 | ff_85 | 1.1 | MTSA_2 | top_source | 50.27 | 0.610 | 0.032 | 0.145 | -113.3 | series-stack segment |
 | ff_85 | 1.1 | MTSA_3 | top_source | 50.27 | 0.632 | 0.022 | 0.155 | -132.7 | series-stack segment |
@@ -1096,44 +1145,48 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_85 | 1.1 | MTSB_2 | top_source | 50.27 | 0.610 | 0.032 | 0.145 | -113.3 | series-stack segment |
 | ff_85 | 1.1 | MTSB_3 | top_source | 50.27 | 0.632 | 0.022 | 0.155 | -132.7 | series-stack segment |
 | ff_85 | 1.1 | MTSB_4 | top_source | 50.27 | 0.649 | 0.017 | 0.163 | -145.5 | series-stack segment |
-| ff_85 | 1.1 | MCPA | cascode_p | 50.27 | 0.664 | 0.301 | 0.132 | 169.0 | saturated |
-| ff_85 | 1.1 | MCPB | cascode_p | 50.27 | 0.664 | 0.315 | 0.132 | 182.6 | saturated |
-| ff_85 | 1.1 | MFP | class_ab_p | 47.24 | 0.780 | 2.116 | 0.132 | 1983.8 | saturated |
-| ff_85 | 1.1 | MFN | class_ab_n | 3.027 | 0.512 | 2.116 | 0.121 | 1994.2 | saturated |
-| ff_85 | 1.1 | MABP | class_ab_p | 33.51 | 0.766 | 2.157 | 0.129 | 2028.1 | saturated |
-| ff_85 | 1.1 | MABN | class_ab_n | 16.76 | 0.566 | 2.157 | 0.124 | 2032.6 | saturated |
-| ff_85 | 1.1 | MCNA | cascode_n | 50.27 | 0.532 | 0.281 | 0.126 | 154.6 | saturated |
-| ff_85 | 1.1 | MCNB | cascode_n | 50.27 | 0.532 | 0.226 | 0.126 | 99.9 | saturated |
-| ff_85 | 1.1 | MSNA_1 | bottom_sink | 62.84 | 0.473 | 0.192 | 0.131 | 61.0 | saturated |
-| ff_85 | 1.1 | MSNA_2 | bottom_sink | 62.84 | 0.502 | 0.029 | 0.139 | -110.1 | series-stack segment |
-| ff_85 | 1.1 | MSNA_3 | bottom_sink | 62.84 | 0.521 | 0.019 | 0.146 | -126.9 | series-stack segment |
-| ff_85 | 1.1 | MSNA_4 | bottom_sink | 62.84 | 0.536 | 0.015 | 0.152 | -137.4 | series-stack segment |
-| ff_85 | 1.1 | MSNA_5 | bottom_sink | 62.84 | 0.549 | 0.012 | 0.158 | -145.7 | series-stack segment |
-| ff_85 | 1.1 | MSNA_6 | bottom_sink | 62.84 | 0.560 | 0.011 | 0.164 | -152.7 | series-stack segment |
-| ff_85 | 1.1 | MSNA_7 | bottom_sink | 62.84 | 0.569 | 0.010 | 0.168 | -158.8 | series-stack segment |
-| ff_85 | 1.1 | MSNA_8 | bottom_sink | 62.84 | 0.578 | 0.009 | 0.173 | -164.5 | series-stack segment |
-| ff_85 | 1.1 | MSNA_9 | bottom_sink | 62.84 | 0.586 | 0.008 | 0.178 | -169.6 | series-stack segment |
-| ff_85 | 1.1 | MSNA_10 | bottom_sink | 62.84 | 0.594 | 0.007 | 0.182 | -174.5 | series-stack segment |
-| ff_85 | 1.1 | MSNB_1 | bottom_sink | 62.84 | 0.473 | 0.192 | 0.131 | 60.8 | saturated |
-| ff_85 | 1.1 | MSNB_2 | bottom_sink | 62.84 | 0.502 | 0.029 | 0.139 | -110.1 | series-stack segment |
-| ff_85 | 1.1 | MSNB_3 | bottom_sink | 62.84 | 0.521 | 0.019 | 0.146 | -126.9 | series-stack segment |
-| ff_85 | 1.1 | MSNB_4 | bottom_sink | 62.84 | 0.536 | 0.015 | 0.152 | -137.4 | series-stack segment |
-| ff_85 | 1.1 | MSNB_5 | bottom_sink | 62.84 | 0.549 | 0.012 | 0.158 | -145.7 | series-stack segment |
-| ff_85 | 1.1 | MSNB_6 | bottom_sink | 62.84 | 0.560 | 0.011 | 0.164 | -152.7 | series-stack segment |
-| ff_85 | 1.1 | MSNB_7 | bottom_sink | 62.84 | 0.569 | 0.010 | 0.168 | -158.8 | series-stack segment |
-| ff_85 | 1.1 | MSNB_8 | bottom_sink | 62.84 | 0.578 | 0.009 | 0.173 | -164.5 | series-stack segment |
-| ff_85 | 1.1 | MSNB_9 | bottom_sink | 62.84 | 0.586 | 0.008 | 0.178 | -169.6 | series-stack segment |
-| ff_85 | 1.1 | MSNB_10 | bottom_sink | 62.84 | 0.594 | 0.007 | 0.182 | -174.5 | series-stack segment |
-| ff_85 | 1.1 | MDP1 | ab_diode_p | 22.81 | 0.558 | 0.558 | 0.138 | 419.6 | saturated |
-| ff_85 | 1.1 | MDP2 | ab_diode_p | 22.81 | 0.813 | 0.813 | 0.141 | 671.6 | saturated |
-| ff_85 | 1.1 | MABS | class_ab_source | 22.8 | 0.457 | 1.929 | 0.132 | 1796.7 | saturated |
-| ff_85 | 1.1 | MDN1 | ab_diode_n | 22.26 | 0.485 | 0.485 | 0.134 | 350.4 | saturated |
-| ff_85 | 1.1 | MDN2 | ab_diode_n | 22.26 | 0.620 | 0.620 | 0.135 | 485.4 | saturated |
-| ff_85 | 1.1 | MABNS | ab_source_n | 22.26 | 0.649 | 2.195 | 0.163 | 2032.0 | saturated |
-| ff_85 | 1.1 | MOP | output_p | 591.2 | 0.604 | 2.200 | 0.150 | 2050.1 | saturated |
-| ff_85 | 1.1 | MON | output_n | 591.3 | 0.539 | 1.100 | 0.149 | 951.4 | saturated |
+| ff_85 | 1.1 | MCPA | cascode_p | 50.27 | 0.664 | 0.226 | 0.132 | 93.8 | saturated |
+| ff_85 | 1.1 | MCPB | cascode_p | 50.27 | 0.664 | 0.243 | 0.132 | 110.4 | saturated |
+| ff_85 | 1.1 | MFP | class_ab_p | 49.23 | 0.752 | 2.202 | 0.132 | 2069.6 | saturated |
+| ff_85 | 1.1 | MFNC | class_ab_cascode | 1.04 | 0.776 | 0.776 | 0.121 | 655.0 | saturated |
+| ff_85 | 1.1 | MFN | class_ab_n | 1.04 | 0.468 | 1.426 | 0.121 | 1304.7 | saturated |
+| ff_85 | 1.1 | MABP | class_ab_p | 32.34 | 0.735 | 2.276 | 0.128 | 2147.3 | saturated |
+| ff_85 | 1.1 | MABNC | class_ab_cascode | 17.93 | 0.867 | 0.850 | 0.125 | 725.4 | saturated |
+| ff_85 | 1.1 | MABN | class_ab_n | 17.93 | 0.559 | 1.425 | 0.125 | 1300.9 | saturated |
+| ff_85 | 1.1 | MCNA | cascode_n | 50.27 | 0.530 | 0.279 | 0.126 | 152.5 | saturated |
+| ff_85 | 1.1 | MCNB | cascode_n | 50.27 | 0.530 | 0.189 | 0.126 | 62.1 | saturated |
+| ff_85 | 1.1 | MSNA_1 | bottom_sink | 56.1 | 0.466 | 0.187 | 0.130 | 57.1 | saturated |
+| ff_85 | 1.1 | MSNA_2 | bottom_sink | 56.1 | 0.494 | 0.028 | 0.137 | -109.1 | series-stack segment |
+| ff_85 | 1.1 | MSNA_3 | bottom_sink | 56.1 | 0.513 | 0.019 | 0.144 | -125.2 | series-stack segment |
+| ff_85 | 1.1 | MSNA_4 | bottom_sink | 56.1 | 0.528 | 0.015 | 0.150 | -135.2 | series-stack segment |
+| ff_85 | 1.1 | MSNA_5 | bottom_sink | 56.1 | 0.540 | 0.012 | 0.155 | -143.0 | series-stack segment |
+| ff_85 | 1.1 | MSNA_6 | bottom_sink | 56.1 | 0.550 | 0.010 | 0.160 | -149.6 | series-stack segment |
+| ff_85 | 1.1 | MSNA_7 | bottom_sink | 56.1 | 0.559 | 0.009 | 0.165 | -155.4 | series-stack segment |
+| ff_85 | 1.1 | MSNA_8 | bottom_sink | 56.1 | 0.568 | 0.008 | 0.169 | -160.7 | series-stack segment |
+| ff_85 | 1.1 | MSNA_9 | bottom_sink | 56.1 | 0.576 | 0.008 | 0.173 | -165.6 | series-stack segment |
+| ff_85 | 1.1 | MSNA_10 | bottom_sink | 56.1 | 0.583 | 0.007 | 0.177 | -170.1 | series-stack segment |
+| ff_85 | 1.1 | MSNB_1 | bottom_sink | 56.1 | 0.466 | 0.187 | 0.130 | 56.6 | saturated |
+| ff_85 | 1.1 | MSNB_2 | bottom_sink | 56.1 | 0.494 | 0.028 | 0.137 | -109.1 | series-stack segment |
+| ff_85 | 1.1 | MSNB_3 | bottom_sink | 56.1 | 0.513 | 0.019 | 0.144 | -125.2 | series-stack segment |
+| ff_85 | 1.1 | MSNB_4 | bottom_sink | 56.1 | 0.528 | 0.015 | 0.150 | -135.2 | series-stack segment |
+| ff_85 | 1.1 | MSNB_5 | bottom_sink | 56.1 | 0.540 | 0.012 | 0.155 | -143.0 | series-stack segment |
+| ff_85 | 1.1 | MSNB_6 | bottom_sink | 56.1 | 0.550 | 0.010 | 0.160 | -149.6 | series-stack segment |
+| ff_85 | 1.1 | MSNB_7 | bottom_sink | 56.1 | 0.559 | 0.009 | 0.165 | -155.4 | series-stack segment |
+| ff_85 | 1.1 | MSNB_8 | bottom_sink | 56.1 | 0.568 | 0.008 | 0.169 | -160.7 | series-stack segment |
+| ff_85 | 1.1 | MSNB_9 | bottom_sink | 56.1 | 0.576 | 0.008 | 0.173 | -165.6 | series-stack segment |
+| ff_85 | 1.1 | MSNB_10 | bottom_sink | 56.1 | 0.583 | 0.007 | 0.177 | -170.1 | series-stack segment |
+| ff_85 | 1.1 | MDP1 | ab_diode_p | 22.87 | 0.515 | 0.515 | 0.130 | 385.4 | saturated |
+| ff_85 | 1.1 | MDP2 | ab_diode_p | 22.87 | 0.752 | 0.752 | 0.132 | 620.5 | saturated |
+| ff_85 | 1.1 | MABS | class_ab_source | 22.86 | 0.457 | 2.033 | 0.132 | 1900.1 | saturated |
+| ff_85 | 1.1 | MDN1 | ab_diode_n | 22.27 | 0.458 | 0.458 | 0.131 | 327.3 | saturated |
+| ff_85 | 1.1 | MDN2 | ab_diode_n | 22.27 | 0.593 | 0.593 | 0.131 | 461.8 | saturated |
+| ff_85 | 1.1 | MABNS | ab_source_n | 22.26 | 0.649 | 2.249 | 0.163 | 2085.8 | saturated |
+| ff_85 | 1.1 | MOP | output_p | 646.9 | 0.532 | 2.200 | 0.133 | 2066.9 | saturated |
+| ff_85 | 1.1 | MON | output_n | 646.9 | 0.492 | 1.100 | 0.136 | 963.9 | saturated |
 | ff_85 | 1.1 | MCCP | miller_cap | 0 | -1.911 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ff_85 | 1.1 | MCCN | miller_cap | 0 | -0.788 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 1.1 | MCCN | miller_cap | 0 | -0.797 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 1.1 | MCMP | direct_miller_p | 0 | -1.668 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 1.1 | MCMN | direct_miller_n | 0 | 0.608 | 0.000 | 0.150 | -149.7 | MOS capacitor |
 | ff_85 | 1.1 | MCB | balance_cap | 0 | -3.011 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | ff_85 | 1.65 | MRP1 | ref_mirror | 26.28 | 0.649 | 0.649 | 0.163 | 486.8 | saturated |
 | ff_85 | 1.65 | MRP2 | ref_mirror | 26.34 | 0.649 | 2.249 | 0.163 | 2086.1 | saturated |
@@ -1155,69 +1208,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_85 | 1.65 | MCPD_2 | casp_diode | 18.6 | 0.864 | 0.067 | 0.242 | -174.9 | series-stack segment |
 | ff_85 | 1.65 | MCPD_3 | casp_diode | 18.6 | 0.913 | 0.049 | 0.277 | -227.7 | series-stack segment |
 | ff_85 | 1.65 | MCPD_4 | casp_diode | 18.6 | 0.953 | 0.040 | 0.306 | -266.1 | series-stack segment |
-| ff_85 | 1.65 | MCNS | casn_source | 26.35 | 0.649 | 2.455 | 0.163 | 2292.7 | saturated |
-| ff_85 | 1.65 | MCND_1 | casn_diode | 26.35 | 0.659 | 0.659 | 0.181 | 478.8 | saturated |
-| ff_85 | 1.65 | MCND_2 | casn_diode | 26.35 | 0.717 | 0.057 | 0.216 | -158.8 | series-stack segment |
-| ff_85 | 1.65 | MCND_3 | casn_diode | 26.35 | 0.758 | 0.041 | 0.244 | -203.1 | series-stack segment |
-| ff_85 | 1.65 | MCND_4 | casn_diode | 26.35 | 0.791 | 0.033 | 0.268 | -234.5 | series-stack segment |
-| ff_85 | 1.65 | MCND_5 | casn_diode | 26.35 | 0.819 | 0.028 | 0.288 | -259.9 | series-stack segment |
-| ff_85 | 1.65 | MCND_6 | casn_diode | 26.35 | 0.845 | 0.025 | 0.307 | -281.9 | series-stack segment |
-| ff_85 | 1.65 | MTP | tail_source | 26.32 | 0.649 | 1.599 | 0.163 | 1436.7 | saturated |
-| ff_85 | 1.65 | MIPA | input_p | 0.01131 | 0.051 | 1.379 | 0.121 | 1258.2 | input pair off |
-| ff_85 | 1.65 | MIPB | input_p | 0.01131 | 0.051 | 1.379 | 0.121 | 1258.2 | input pair off |
-| ff_85 | 1.65 | MSW | tail_switch | 26.29 | 0.649 | 1.203 | 0.163 | 1040.3 | saturated |
-| ff_85 | 1.65 | MTN1 | tail_mirror | 23.32 | 0.498 | 0.498 | 0.145 | 352.6 | saturated |
-| ff_85 | 1.65 | MTB | tail_bleed | 2.977 | 0.457 | 0.498 | 0.132 | 366.2 | bleed in triode |
-| ff_85 | 1.65 | MTN2 | tail_mirror | 23.55 | 0.498 | 1.036 | 0.145 | 890.9 | saturated |
-| ff_85 | 1.65 | MINA | input_n | 11.77 | 0.614 | 1.964 | 0.122 | 1841.9 | saturated |
-| ff_85 | 1.65 | MINB | input_n | 11.77 | 0.614 | 1.964 | 0.122 | 1841.9 | saturated |
-| ff_85 | 1.65 | MTSA_1 | top_source | 50.27 | 0.579 | 0.229 | 0.135 | 94.7 | saturated |
+| ff_85 | 1.65 | MCNS | casn_source | 26.35 | 0.649 | 2.466 | 0.163 | 2303.8 | saturated |
+| ff_85 | 1.65 | MCND_1 | casn_diode | 26.35 | 0.652 | 0.652 | 0.178 | 474.6 | saturated |
+| ff_85 | 1.65 | MCND_2 | casn_diode | 26.35 | 0.709 | 0.056 | 0.212 | -156.0 | series-stack segment |
+| ff_85 | 1.65 | MCND_3 | casn_diode | 26.35 | 0.749 | 0.040 | 0.239 | -199.1 | series-stack segment |
+| ff_85 | 1.65 | MCND_4 | casn_diode | 26.35 | 0.781 | 0.032 | 0.262 | -229.6 | series-stack segment |
+| ff_85 | 1.65 | MCND_5 | casn_diode | 26.35 | 0.809 | 0.028 | 0.282 | -254.4 | series-stack segment |
+| ff_85 | 1.65 | MCND_6 | casn_diode | 26.35 | 0.834 | 0.025 | 0.300 | -275.7 | series-stack segment |
+| ff_85 | 1.65 | MTP | tail_source | 12.23 | 0.649 | 1.664 | 0.165 | 1498.6 | saturated |
+| ff_85 | 1.65 | MIPA | input_p | 0.003206 | -0.014 | 1.329 | 0.121 | 1207.9 | input pair off |
+| ff_85 | 1.65 | MIPB | input_p | 0.003206 | -0.014 | 1.329 | 0.121 | 1208.3 | input pair off |
+| ff_85 | 1.65 | MSW | tail_switch | 12.22 | 0.585 | 1.194 | 0.143 | 1050.2 | saturated |
+| ff_85 | 1.65 | MTN1 | tail_mirror | 9.245 | 0.442 | 0.442 | 0.132 | 310.3 | saturated |
+| ff_85 | 1.65 | MTB | tail_bleed | 2.97 | 0.457 | 0.442 | 0.132 | 310.8 | bleed in triode |
+| ff_85 | 1.65 | MTN2 | tail_mirror | 9.339 | 0.442 | 1.065 | 0.132 | 933.2 | saturated |
+| ff_85 | 1.65 | MINA | input_n | 4.669 | 0.585 | 1.941 | 0.121 | 1820.2 | saturated |
+| ff_85 | 1.65 | MINB | input_n | 4.669 | 0.585 | 1.941 | 0.121 | 1820.2 | saturated |
+| ff_85 | 1.65 | MTSA_1 | top_source | 50.27 | 0.579 | 0.222 | 0.135 | 87.9 | saturated |
 | ff_85 | 1.65 | MTSA_2 | top_source | 50.27 | 0.610 | 0.032 | 0.145 | -113.3 | series-stack segment |
 | ff_85 | 1.65 | MTSA_3 | top_source | 50.27 | 0.632 | 0.022 | 0.155 | -132.7 | series-stack segment |
 | ff_85 | 1.65 | MTSA_4 | top_source | 50.27 | 0.649 | 0.017 | 0.163 | -145.5 | series-stack segment |
-| ff_85 | 1.65 | MTSB_1 | top_source | 50.27 | 0.579 | 0.229 | 0.135 | 94.7 | saturated |
+| ff_85 | 1.65 | MTSB_1 | top_source | 50.27 | 0.579 | 0.222 | 0.135 | 87.9 | saturated |
 | ff_85 | 1.65 | MTSB_2 | top_source | 50.27 | 0.610 | 0.032 | 0.145 | -113.3 | series-stack segment |
 | ff_85 | 1.65 | MTSB_3 | top_source | 50.27 | 0.632 | 0.022 | 0.155 | -132.7 | series-stack segment |
 | ff_85 | 1.65 | MTSB_4 | top_source | 50.27 | 0.649 | 0.017 | 0.163 | -145.5 | series-stack segment |
-| ff_85 | 1.65 | MCPA | cascode_p | 38.5 | 0.653 | 0.313 | 0.130 | 183.2 | saturated |
-| ff_85 | 1.65 | MCPB | cascode_p | 38.5 | 0.653 | 0.315 | 0.130 | 185.3 | saturated |
-| ff_85 | 1.65 | MFP | class_ab_p | 26.52 | 0.758 | 2.137 | 0.127 | 2009.8 | saturated |
-| ff_85 | 1.65 | MFN | class_ab_n | 11.97 | 0.555 | 2.137 | 0.123 | 2013.7 | saturated |
-| ff_85 | 1.65 | MABP | class_ab_p | 25.01 | 0.755 | 2.139 | 0.127 | 2011.8 | saturated |
-| ff_85 | 1.65 | MABN | class_ab_n | 13.49 | 0.559 | 2.139 | 0.124 | 2015.1 | saturated |
-| ff_85 | 1.65 | MCNA | cascode_n | 38.5 | 0.523 | 0.228 | 0.125 | 102.8 | saturated |
-| ff_85 | 1.65 | MCNB | cascode_n | 38.5 | 0.523 | 0.224 | 0.125 | 98.9 | saturated |
-| ff_85 | 1.65 | MSNA_1 | bottom_sink | 38.51 | 0.443 | 0.215 | 0.127 | 88.1 | saturated |
-| ff_85 | 1.65 | MSNA_2 | bottom_sink | 38.51 | 0.470 | 0.026 | 0.133 | -106.3 | series-stack segment |
-| ff_85 | 1.65 | MSNA_3 | bottom_sink | 38.51 | 0.487 | 0.017 | 0.138 | -120.5 | series-stack segment |
-| ff_85 | 1.65 | MSNA_4 | bottom_sink | 38.51 | 0.500 | 0.013 | 0.142 | -129.0 | series-stack segment |
-| ff_85 | 1.65 | MSNA_5 | bottom_sink | 38.51 | 0.511 | 0.011 | 0.146 | -135.5 | series-stack segment |
-| ff_85 | 1.65 | MSNA_6 | bottom_sink | 38.51 | 0.521 | 0.009 | 0.150 | -140.9 | series-stack segment |
-| ff_85 | 1.65 | MSNA_7 | bottom_sink | 38.51 | 0.529 | 0.008 | 0.154 | -145.6 | series-stack segment |
-| ff_85 | 1.65 | MSNA_8 | bottom_sink | 38.51 | 0.537 | 0.008 | 0.157 | -149.9 | series-stack segment |
-| ff_85 | 1.65 | MSNA_9 | bottom_sink | 38.51 | 0.543 | 0.007 | 0.161 | -153.9 | series-stack segment |
-| ff_85 | 1.65 | MSNA_10 | bottom_sink | 38.51 | 0.550 | 0.006 | 0.164 | -157.6 | series-stack segment |
-| ff_85 | 1.65 | MSNB_1 | bottom_sink | 38.51 | 0.443 | 0.215 | 0.127 | 88.1 | saturated |
-| ff_85 | 1.65 | MSNB_2 | bottom_sink | 38.51 | 0.470 | 0.026 | 0.133 | -106.3 | series-stack segment |
-| ff_85 | 1.65 | MSNB_3 | bottom_sink | 38.51 | 0.487 | 0.017 | 0.138 | -120.5 | series-stack segment |
-| ff_85 | 1.65 | MSNB_4 | bottom_sink | 38.51 | 0.500 | 0.013 | 0.142 | -129.0 | series-stack segment |
-| ff_85 | 1.65 | MSNB_5 | bottom_sink | 38.51 | 0.511 | 0.011 | 0.146 | -135.5 | series-stack segment |
-| ff_85 | 1.65 | MSNB_6 | bottom_sink | 38.51 | 0.521 | 0.009 | 0.150 | -140.9 | series-stack segment |
-| ff_85 | 1.65 | MSNB_7 | bottom_sink | 38.51 | 0.529 | 0.008 | 0.154 | -145.6 | series-stack segment |
-| ff_85 | 1.65 | MSNB_8 | bottom_sink | 38.51 | 0.537 | 0.008 | 0.157 | -149.9 | series-stack segment |
-| ff_85 | 1.65 | MSNB_9 | bottom_sink | 38.51 | 0.543 | 0.007 | 0.161 | -153.9 | series-stack segment |
-| ff_85 | 1.65 | MSNB_10 | bottom_sink | 38.51 | 0.550 | 0.006 | 0.164 | -157.6 | series-stack segment |
-| ff_85 | 1.65 | MDP1 | ab_diode_p | 22.81 | 0.558 | 0.558 | 0.138 | 419.6 | saturated |
-| ff_85 | 1.65 | MDP2 | ab_diode_p | 22.81 | 0.813 | 0.813 | 0.141 | 671.6 | saturated |
-| ff_85 | 1.65 | MABS | class_ab_source | 22.8 | 0.457 | 1.929 | 0.132 | 1796.7 | saturated |
-| ff_85 | 1.65 | MDN1 | ab_diode_n | 22.26 | 0.485 | 0.485 | 0.134 | 350.4 | saturated |
-| ff_85 | 1.65 | MDN2 | ab_diode_n | 22.26 | 0.620 | 0.620 | 0.135 | 485.4 | saturated |
-| ff_85 | 1.65 | MABNS | ab_source_n | 22.26 | 0.649 | 2.195 | 0.163 | 2032.0 | saturated |
-| ff_85 | 1.65 | MOP | output_p | 672.9 | 0.615 | 1.650 | 0.153 | 1496.9 | saturated |
-| ff_85 | 1.65 | MON | output_n | 672.9 | 0.546 | 1.650 | 0.151 | 1498.7 | saturated |
-| ff_85 | 1.65 | MCCP | miller_cap | 0 | -1.350 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ff_85 | 1.65 | MCCN | miller_cap | 0 | -1.328 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ff_85 | 1.65 | MCB | balance_cap | 0 | -3.000 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 1.65 | MCPA | cascode_p | 45.6 | 0.660 | 0.227 | 0.131 | 95.6 | saturated |
+| ff_85 | 1.65 | MCPB | cascode_p | 45.6 | 0.660 | 0.243 | 0.131 | 111.7 | saturated |
+| ff_85 | 1.65 | MFP | class_ab_p | 43.71 | 0.747 | 2.215 | 0.131 | 2084.6 | saturated |
+| ff_85 | 1.65 | MFNC | class_ab_cascode | 1.895 | 0.795 | 0.790 | 0.121 | 668.6 | saturated |
+| ff_85 | 1.65 | MFN | class_ab_n | 1.895 | 0.487 | 1.426 | 0.121 | 1304.5 | saturated |
+| ff_85 | 1.65 | MABP | class_ab_p | 28.8 | 0.731 | 2.269 | 0.128 | 2141.5 | saturated |
+| ff_85 | 1.65 | MABNC | class_ab_cascode | 16.8 | 0.865 | 0.844 | 0.125 | 719.1 | saturated |
+| ff_85 | 1.65 | MABN | class_ab_n | 16.8 | 0.557 | 1.425 | 0.124 | 1301.1 | saturated |
+| ff_85 | 1.65 | MCNA | cascode_n | 45.6 | 0.526 | 0.257 | 0.126 | 130.9 | saturated |
+| ff_85 | 1.65 | MCNB | cascode_n | 45.6 | 0.527 | 0.187 | 0.126 | 61.3 | saturated |
+| ff_85 | 1.65 | MSNA_1 | bottom_sink | 45.61 | 0.453 | 0.197 | 0.128 | 68.1 | saturated |
+| ff_85 | 1.65 | MSNA_2 | bottom_sink | 45.61 | 0.481 | 0.027 | 0.135 | -107.5 | series-stack segment |
+| ff_85 | 1.65 | MSNA_3 | bottom_sink | 45.61 | 0.498 | 0.018 | 0.140 | -122.5 | series-stack segment |
+| ff_85 | 1.65 | MSNA_4 | bottom_sink | 45.61 | 0.512 | 0.014 | 0.145 | -131.6 | series-stack segment |
+| ff_85 | 1.65 | MSNA_5 | bottom_sink | 45.61 | 0.524 | 0.011 | 0.150 | -138.6 | series-stack segment |
+| ff_85 | 1.65 | MSNA_6 | bottom_sink | 45.61 | 0.534 | 0.010 | 0.154 | -144.5 | series-stack segment |
+| ff_85 | 1.65 | MSNA_7 | bottom_sink | 45.61 | 0.542 | 0.009 | 0.158 | -149.7 | series-stack segment |
+| ff_85 | 1.65 | MSNA_8 | bottom_sink | 45.61 | 0.550 | 0.008 | 0.162 | -154.4 | series-stack segment |
+| ff_85 | 1.65 | MSNA_9 | bottom_sink | 45.61 | 0.557 | 0.007 | 0.166 | -158.8 | series-stack segment |
+| ff_85 | 1.65 | MSNA_10 | bottom_sink | 45.61 | 0.564 | 0.007 | 0.170 | -162.9 | series-stack segment |
+| ff_85 | 1.65 | MSNB_1 | bottom_sink | 45.61 | 0.453 | 0.196 | 0.128 | 67.8 | saturated |
+| ff_85 | 1.65 | MSNB_2 | bottom_sink | 45.61 | 0.481 | 0.027 | 0.135 | -107.5 | series-stack segment |
+| ff_85 | 1.65 | MSNB_3 | bottom_sink | 45.61 | 0.498 | 0.018 | 0.140 | -122.5 | series-stack segment |
+| ff_85 | 1.65 | MSNB_4 | bottom_sink | 45.61 | 0.512 | 0.014 | 0.145 | -131.6 | series-stack segment |
+| ff_85 | 1.65 | MSNB_5 | bottom_sink | 45.61 | 0.524 | 0.011 | 0.150 | -138.6 | series-stack segment |
+| ff_85 | 1.65 | MSNB_6 | bottom_sink | 45.61 | 0.534 | 0.010 | 0.154 | -144.5 | series-stack segment |
+| ff_85 | 1.65 | MSNB_7 | bottom_sink | 45.61 | 0.542 | 0.009 | 0.158 | -149.7 | series-stack segment |
+| ff_85 | 1.65 | MSNB_8 | bottom_sink | 45.61 | 0.550 | 0.008 | 0.162 | -154.4 | series-stack segment |
+| ff_85 | 1.65 | MSNB_9 | bottom_sink | 45.61 | 0.557 | 0.007 | 0.166 | -158.8 | series-stack segment |
+| ff_85 | 1.65 | MSNB_10 | bottom_sink | 45.61 | 0.564 | 0.007 | 0.170 | -162.9 | series-stack segment |
+| ff_85 | 1.65 | MDP1 | ab_diode_p | 22.87 | 0.515 | 0.515 | 0.130 | 385.4 | saturated |
+| ff_85 | 1.65 | MDP2 | ab_diode_p | 22.87 | 0.752 | 0.752 | 0.132 | 620.5 | saturated |
+| ff_85 | 1.65 | MABS | class_ab_source | 22.86 | 0.457 | 2.033 | 0.132 | 1900.1 | saturated |
+| ff_85 | 1.65 | MDN1 | ab_diode_n | 22.27 | 0.458 | 0.458 | 0.131 | 327.3 | saturated |
+| ff_85 | 1.65 | MDN2 | ab_diode_n | 22.27 | 0.593 | 0.593 | 0.131 | 461.8 | saturated |
+| ff_85 | 1.65 | MABNS | ab_source_n | 22.27 | 0.649 | 2.249 | 0.163 | 2085.8 | saturated |
+| ff_85 | 1.65 | MOP | output_p | 691.2 | 0.537 | 1.650 | 0.134 | 1516.2 | saturated |
+| ff_85 | 1.65 | MON | output_n | 691.2 | 0.494 | 1.650 | 0.137 | 1513.2 | saturated |
+| ff_85 | 1.65 | MCCP | miller_cap | 0 | -1.357 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 1.65 | MCCN | miller_cap | 0 | -1.343 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 1.65 | MCMP | direct_miller_p | 0 | -1.113 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 1.65 | MCMN | direct_miller_n | 0 | 1.156 | 0.000 | 0.412 | -411.6 | MOS capacitor |
+| ff_85 | 1.65 | MCB | balance_cap | 0 | -3.007 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | ff_85 | 2.2 | MRP1 | ref_mirror | 26.28 | 0.649 | 0.649 | 0.163 | 486.8 | saturated |
 | ff_85 | 2.2 | MRP2 | ref_mirror | 26.34 | 0.649 | 2.249 | 0.163 | 2086.1 | saturated |
 | ff_85 | 2.2 | MRN1 | ref_diode | 26.34 | 0.457 | 0.457 | 0.132 | 324.6 | saturated |
@@ -1238,69 +1295,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | ff_85 | 2.2 | MCPD_2 | casp_diode | 18.6 | 0.864 | 0.067 | 0.242 | -174.9 | series-stack segment |
 | ff_85 | 2.2 | MCPD_3 | casp_diode | 18.6 | 0.913 | 0.049 | 0.277 | -227.7 | series-stack segment |
 | ff_85 | 2.2 | MCPD_4 | casp_diode | 18.6 | 0.953 | 0.040 | 0.306 | -266.1 | series-stack segment |
-| ff_85 | 2.2 | MCNS | casn_source | 26.35 | 0.649 | 2.455 | 0.163 | 2292.7 | saturated |
-| ff_85 | 2.2 | MCND_1 | casn_diode | 26.35 | 0.659 | 0.659 | 0.181 | 478.8 | saturated |
-| ff_85 | 2.2 | MCND_2 | casn_diode | 26.35 | 0.717 | 0.057 | 0.216 | -158.8 | series-stack segment |
-| ff_85 | 2.2 | MCND_3 | casn_diode | 26.35 | 0.758 | 0.041 | 0.244 | -203.1 | series-stack segment |
-| ff_85 | 2.2 | MCND_4 | casn_diode | 26.35 | 0.791 | 0.033 | 0.268 | -234.5 | series-stack segment |
-| ff_85 | 2.2 | MCND_5 | casn_diode | 26.35 | 0.819 | 0.028 | 0.288 | -259.9 | series-stack segment |
-| ff_85 | 2.2 | MCND_6 | casn_diode | 26.35 | 0.845 | 0.025 | 0.307 | -281.9 | series-stack segment |
-| ff_85 | 2.2 | MTP | tail_source | 26.32 | 0.649 | 1.599 | 0.163 | 1436.6 | saturated |
-| ff_85 | 2.2 | MIPA | input_p | 6.826e-07 | -0.499 | 1.379 | 0.121 | 1258.2 | input pair off |
-| ff_85 | 2.2 | MIPB | input_p | 6.826e-07 | -0.499 | 1.379 | 0.121 | 1258.2 | input pair off |
-| ff_85 | 2.2 | MSW | tail_switch | 26.31 | 0.649 | 1.203 | 0.163 | 1040.3 | saturated |
-| ff_85 | 2.2 | MTN1 | tail_mirror | 23.33 | 0.498 | 0.498 | 0.145 | 352.6 | saturated |
-| ff_85 | 2.2 | MTB | tail_bleed | 2.977 | 0.457 | 0.498 | 0.132 | 366.3 | bleed in triode |
-| ff_85 | 2.2 | MTN2 | tail_mirror | 23.7 | 0.498 | 1.485 | 0.145 | 1339.7 | saturated |
-| ff_85 | 2.2 | MINA | input_n | 11.85 | 0.715 | 1.515 | 0.122 | 1392.9 | saturated |
-| ff_85 | 2.2 | MINB | input_n | 11.85 | 0.715 | 1.515 | 0.122 | 1392.9 | saturated |
-| ff_85 | 2.2 | MTSA_1 | top_source | 50.27 | 0.579 | 0.229 | 0.135 | 94.7 | saturated |
+| ff_85 | 2.2 | MCNS | casn_source | 26.35 | 0.649 | 2.466 | 0.163 | 2303.8 | saturated |
+| ff_85 | 2.2 | MCND_1 | casn_diode | 26.35 | 0.652 | 0.652 | 0.178 | 474.6 | saturated |
+| ff_85 | 2.2 | MCND_2 | casn_diode | 26.35 | 0.709 | 0.056 | 0.212 | -156.0 | series-stack segment |
+| ff_85 | 2.2 | MCND_3 | casn_diode | 26.35 | 0.749 | 0.040 | 0.239 | -199.1 | series-stack segment |
+| ff_85 | 2.2 | MCND_4 | casn_diode | 26.35 | 0.781 | 0.032 | 0.262 | -229.6 | series-stack segment |
+| ff_85 | 2.2 | MCND_5 | casn_diode | 26.35 | 0.809 | 0.028 | 0.282 | -254.4 | series-stack segment |
+| ff_85 | 2.2 | MCND_6 | casn_diode | 26.35 | 0.834 | 0.025 | 0.300 | -275.7 | series-stack segment |
+| ff_85 | 2.2 | MTP | tail_source | 12.23 | 0.649 | 1.664 | 0.165 | 1498.6 | saturated |
+| ff_85 | 2.2 | MIPA | input_p | 2.666e-07 | -0.564 | 1.329 | 0.121 | 1207.9 | input pair off |
+| ff_85 | 2.2 | MIPB | input_p | 2.666e-07 | -0.564 | 1.329 | 0.121 | 1208.2 | input pair off |
+| ff_85 | 2.2 | MSW | tail_switch | 12.21 | 0.585 | 1.194 | 0.143 | 1050.2 | saturated |
+| ff_85 | 2.2 | MTN1 | tail_mirror | 9.243 | 0.442 | 0.442 | 0.132 | 310.3 | saturated |
+| ff_85 | 2.2 | MTB | tail_bleed | 2.97 | 0.457 | 0.442 | 0.132 | 310.8 | bleed in triode |
+| ff_85 | 2.2 | MTN2 | tail_mirror | 9.383 | 0.442 | 1.514 | 0.132 | 1382.2 | saturated |
+| ff_85 | 2.2 | MINA | input_n | 4.692 | 0.686 | 1.492 | 0.121 | 1371.2 | saturated |
+| ff_85 | 2.2 | MINB | input_n | 4.692 | 0.686 | 1.492 | 0.121 | 1371.2 | saturated |
+| ff_85 | 2.2 | MTSA_1 | top_source | 50.27 | 0.579 | 0.222 | 0.135 | 87.9 | saturated |
 | ff_85 | 2.2 | MTSA_2 | top_source | 50.27 | 0.610 | 0.032 | 0.145 | -113.3 | series-stack segment |
 | ff_85 | 2.2 | MTSA_3 | top_source | 50.27 | 0.632 | 0.022 | 0.155 | -132.7 | series-stack segment |
 | ff_85 | 2.2 | MTSA_4 | top_source | 50.27 | 0.649 | 0.017 | 0.163 | -145.5 | series-stack segment |
-| ff_85 | 2.2 | MTSB_1 | top_source | 50.27 | 0.579 | 0.229 | 0.135 | 94.7 | saturated |
+| ff_85 | 2.2 | MTSB_1 | top_source | 50.27 | 0.579 | 0.222 | 0.135 | 87.9 | saturated |
 | ff_85 | 2.2 | MTSB_2 | top_source | 50.27 | 0.610 | 0.032 | 0.145 | -113.3 | series-stack segment |
 | ff_85 | 2.2 | MTSB_3 | top_source | 50.27 | 0.632 | 0.022 | 0.155 | -132.7 | series-stack segment |
 | ff_85 | 2.2 | MTSB_4 | top_source | 50.27 | 0.649 | 0.017 | 0.163 | -145.5 | series-stack segment |
-| ff_85 | 2.2 | MCPA | cascode_p | 38.42 | 0.653 | 0.313 | 0.130 | 183.3 | saturated |
-| ff_85 | 2.2 | MCPB | cascode_p | 38.43 | 0.653 | 0.316 | 0.130 | 186.1 | saturated |
-| ff_85 | 2.2 | MFP | class_ab_p | 26.39 | 0.757 | 2.137 | 0.127 | 2009.8 | saturated |
-| ff_85 | 2.2 | MFN | class_ab_n | 12.04 | 0.556 | 2.137 | 0.123 | 2013.6 | saturated |
-| ff_85 | 2.2 | MABP | class_ab_p | 24.42 | 0.755 | 2.139 | 0.127 | 2012.3 | saturated |
-| ff_85 | 2.2 | MABN | class_ab_n | 14 | 0.560 | 2.139 | 0.124 | 2015.4 | saturated |
-| ff_85 | 2.2 | MCNA | cascode_n | 38.42 | 0.523 | 0.228 | 0.125 | 102.6 | saturated |
-| ff_85 | 2.2 | MCNB | cascode_n | 38.42 | 0.523 | 0.223 | 0.125 | 97.6 | saturated |
-| ff_85 | 2.2 | MSNA_1 | bottom_sink | 38.43 | 0.443 | 0.216 | 0.127 | 88.2 | saturated |
-| ff_85 | 2.2 | MSNA_2 | bottom_sink | 38.43 | 0.470 | 0.026 | 0.133 | -106.3 | series-stack segment |
-| ff_85 | 2.2 | MSNA_3 | bottom_sink | 38.43 | 0.487 | 0.017 | 0.138 | -120.5 | series-stack segment |
-| ff_85 | 2.2 | MSNA_4 | bottom_sink | 38.43 | 0.500 | 0.013 | 0.142 | -129.0 | series-stack segment |
-| ff_85 | 2.2 | MSNA_5 | bottom_sink | 38.43 | 0.511 | 0.011 | 0.146 | -135.4 | series-stack segment |
-| ff_85 | 2.2 | MSNA_6 | bottom_sink | 38.43 | 0.521 | 0.009 | 0.150 | -140.8 | series-stack segment |
-| ff_85 | 2.2 | MSNA_7 | bottom_sink | 38.43 | 0.529 | 0.008 | 0.154 | -145.6 | series-stack segment |
-| ff_85 | 2.2 | MSNA_8 | bottom_sink | 38.43 | 0.536 | 0.008 | 0.157 | -149.9 | series-stack segment |
-| ff_85 | 2.2 | MSNA_9 | bottom_sink | 38.43 | 0.543 | 0.007 | 0.161 | -153.8 | series-stack segment |
-| ff_85 | 2.2 | MSNA_10 | bottom_sink | 38.43 | 0.550 | 0.006 | 0.164 | -157.5 | series-stack segment |
-| ff_85 | 2.2 | MSNB_1 | bottom_sink | 38.43 | 0.443 | 0.216 | 0.127 | 88.2 | saturated |
-| ff_85 | 2.2 | MSNB_2 | bottom_sink | 38.43 | 0.470 | 0.026 | 0.133 | -106.3 | series-stack segment |
-| ff_85 | 2.2 | MSNB_3 | bottom_sink | 38.43 | 0.487 | 0.017 | 0.138 | -120.5 | series-stack segment |
-| ff_85 | 2.2 | MSNB_4 | bottom_sink | 38.43 | 0.500 | 0.013 | 0.142 | -129.0 | series-stack segment |
-| ff_85 | 2.2 | MSNB_5 | bottom_sink | 38.43 | 0.511 | 0.011 | 0.146 | -135.4 | series-stack segment |
-| ff_85 | 2.2 | MSNB_6 | bottom_sink | 38.43 | 0.521 | 0.009 | 0.150 | -140.8 | series-stack segment |
-| ff_85 | 2.2 | MSNB_7 | bottom_sink | 38.43 | 0.529 | 0.008 | 0.154 | -145.6 | series-stack segment |
-| ff_85 | 2.2 | MSNB_8 | bottom_sink | 38.43 | 0.536 | 0.008 | 0.157 | -149.9 | series-stack segment |
-| ff_85 | 2.2 | MSNB_9 | bottom_sink | 38.43 | 0.543 | 0.007 | 0.161 | -153.8 | series-stack segment |
-| ff_85 | 2.2 | MSNB_10 | bottom_sink | 38.43 | 0.550 | 0.006 | 0.164 | -157.5 | series-stack segment |
-| ff_85 | 2.2 | MDP1 | ab_diode_p | 22.81 | 0.558 | 0.558 | 0.138 | 419.6 | saturated |
-| ff_85 | 2.2 | MDP2 | ab_diode_p | 22.81 | 0.813 | 0.813 | 0.141 | 671.6 | saturated |
-| ff_85 | 2.2 | MABS | class_ab_source | 22.8 | 0.457 | 1.929 | 0.132 | 1796.7 | saturated |
-| ff_85 | 2.2 | MDN1 | ab_diode_n | 22.26 | 0.485 | 0.485 | 0.134 | 350.4 | saturated |
-| ff_85 | 2.2 | MDN2 | ab_diode_n | 22.26 | 0.620 | 0.620 | 0.135 | 485.4 | saturated |
-| ff_85 | 2.2 | MABNS | ab_source_n | 22.26 | 0.649 | 2.195 | 0.163 | 2032.0 | saturated |
-| ff_85 | 2.2 | MOP | output_p | 678 | 0.616 | 1.100 | 0.153 | 946.7 | saturated |
-| ff_85 | 2.2 | MON | output_n | 677.8 | 0.545 | 2.200 | 0.151 | 2048.7 | saturated |
-| ff_85 | 2.2 | MCCP | miller_cap | 0 | -0.800 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ff_85 | 2.2 | MCCN | miller_cap | 0 | -1.878 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| ff_85 | 2.2 | MCB | balance_cap | 0 | -3.000 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 2.2 | MCPA | cascode_p | 45.58 | 0.660 | 0.227 | 0.131 | 95.6 | saturated |
+| ff_85 | 2.2 | MCPB | cascode_p | 45.58 | 0.660 | 0.244 | 0.131 | 112.4 | saturated |
+| ff_85 | 2.2 | MFP | class_ab_p | 43.68 | 0.747 | 2.216 | 0.131 | 2084.6 | saturated |
+| ff_85 | 2.2 | MFNC | class_ab_cascode | 1.898 | 0.795 | 0.790 | 0.121 | 668.6 | saturated |
+| ff_85 | 2.2 | MFN | class_ab_n | 1.898 | 0.487 | 1.426 | 0.121 | 1304.5 | saturated |
+| ff_85 | 2.2 | MABP | class_ab_p | 28.24 | 0.730 | 2.270 | 0.128 | 2142.0 | saturated |
+| ff_85 | 2.2 | MABNC | class_ab_cascode | 17.34 | 0.866 | 0.844 | 0.125 | 719.3 | saturated |
+| ff_85 | 2.2 | MABN | class_ab_n | 17.34 | 0.558 | 1.425 | 0.124 | 1301.0 | saturated |
+| ff_85 | 2.2 | MCNA | cascode_n | 45.58 | 0.526 | 0.257 | 0.126 | 130.8 | saturated |
+| ff_85 | 2.2 | MCNB | cascode_n | 45.58 | 0.527 | 0.186 | 0.126 | 60.3 | saturated |
+| ff_85 | 2.2 | MSNA_1 | bottom_sink | 45.59 | 0.453 | 0.197 | 0.128 | 68.1 | saturated |
+| ff_85 | 2.2 | MSNA_2 | bottom_sink | 45.59 | 0.481 | 0.027 | 0.135 | -107.5 | series-stack segment |
+| ff_85 | 2.2 | MSNA_3 | bottom_sink | 45.59 | 0.498 | 0.018 | 0.140 | -122.5 | series-stack segment |
+| ff_85 | 2.2 | MSNA_4 | bottom_sink | 45.59 | 0.512 | 0.014 | 0.145 | -131.6 | series-stack segment |
+| ff_85 | 2.2 | MSNA_5 | bottom_sink | 45.59 | 0.524 | 0.011 | 0.150 | -138.6 | series-stack segment |
+| ff_85 | 2.2 | MSNA_6 | bottom_sink | 45.59 | 0.533 | 0.010 | 0.154 | -144.5 | series-stack segment |
+| ff_85 | 2.2 | MSNA_7 | bottom_sink | 45.59 | 0.542 | 0.009 | 0.158 | -149.7 | series-stack segment |
+| ff_85 | 2.2 | MSNA_8 | bottom_sink | 45.59 | 0.550 | 0.008 | 0.162 | -154.4 | series-stack segment |
+| ff_85 | 2.2 | MSNA_9 | bottom_sink | 45.59 | 0.557 | 0.007 | 0.166 | -158.8 | series-stack segment |
+| ff_85 | 2.2 | MSNA_10 | bottom_sink | 45.59 | 0.564 | 0.007 | 0.170 | -162.8 | series-stack segment |
+| ff_85 | 2.2 | MSNB_1 | bottom_sink | 45.59 | 0.453 | 0.196 | 0.128 | 67.8 | saturated |
+| ff_85 | 2.2 | MSNB_2 | bottom_sink | 45.59 | 0.481 | 0.027 | 0.135 | -107.5 | series-stack segment |
+| ff_85 | 2.2 | MSNB_3 | bottom_sink | 45.59 | 0.498 | 0.018 | 0.140 | -122.5 | series-stack segment |
+| ff_85 | 2.2 | MSNB_4 | bottom_sink | 45.59 | 0.512 | 0.014 | 0.145 | -131.6 | series-stack segment |
+| ff_85 | 2.2 | MSNB_5 | bottom_sink | 45.59 | 0.524 | 0.011 | 0.150 | -138.6 | series-stack segment |
+| ff_85 | 2.2 | MSNB_6 | bottom_sink | 45.59 | 0.533 | 0.010 | 0.154 | -144.5 | series-stack segment |
+| ff_85 | 2.2 | MSNB_7 | bottom_sink | 45.59 | 0.542 | 0.009 | 0.158 | -149.7 | series-stack segment |
+| ff_85 | 2.2 | MSNB_8 | bottom_sink | 45.59 | 0.550 | 0.008 | 0.162 | -154.4 | series-stack segment |
+| ff_85 | 2.2 | MSNB_9 | bottom_sink | 45.59 | 0.557 | 0.007 | 0.166 | -158.8 | series-stack segment |
+| ff_85 | 2.2 | MSNB_10 | bottom_sink | 45.59 | 0.564 | 0.007 | 0.170 | -162.8 | series-stack segment |
+| ff_85 | 2.2 | MDP1 | ab_diode_p | 22.87 | 0.515 | 0.515 | 0.130 | 385.4 | saturated |
+| ff_85 | 2.2 | MDP2 | ab_diode_p | 22.87 | 0.752 | 0.752 | 0.132 | 620.5 | saturated |
+| ff_85 | 2.2 | MABS | class_ab_source | 22.86 | 0.457 | 2.033 | 0.132 | 1900.1 | saturated |
+| ff_85 | 2.2 | MDN1 | ab_diode_n | 22.27 | 0.458 | 0.458 | 0.131 | 327.3 | saturated |
+| ff_85 | 2.2 | MDN2 | ab_diode_n | 22.27 | 0.593 | 0.593 | 0.131 | 461.8 | saturated |
+| ff_85 | 2.2 | MABNS | ab_source_n | 22.27 | 0.649 | 2.249 | 0.163 | 2085.8 | saturated |
+| ff_85 | 2.2 | MOP | output_p | 697.1 | 0.537 | 1.100 | 0.134 | 966.0 | saturated |
+| ff_85 | 2.2 | MON | output_n | 696.8 | 0.493 | 2.200 | 0.137 | 2063.2 | saturated |
+| ff_85 | 2.2 | MCCP | miller_cap | 0 | -0.807 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 2.2 | MCCN | miller_cap | 0 | -1.893 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 2.2 | MCMP | direct_miller_p | 0 | -0.563 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| ff_85 | 2.2 | MCMN | direct_miller_n | 0 | 1.707 | 0.000 | 0.735 | -734.6 | MOS capacitor |
+| ff_85 | 2.2 | MCB | balance_cap | 0 | -3.007 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | sf_m40 | 1.1 | MRP1 | ref_mirror | 65.11 | 0.872 | 0.872 | 0.150 | 721.9 | saturated |
 | sf_m40 | 1.1 | MRP2 | ref_mirror | 65.21 | 0.872 | 1.722 | 0.150 | 1571.1 | saturated |
 | sf_m40 | 1.1 | MRN1 | ref_diode | 65.21 | 0.697 | 0.697 | 0.106 | 590.6 | saturated |
@@ -1321,22 +1382,22 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | sf_m40 | 1.1 | MCPD_2 | casp_diode | 46.07 | 1.088 | 0.076 | 0.255 | -179.4 | series-stack segment |
 | sf_m40 | 1.1 | MCPD_3 | casp_diode | 46.07 | 1.145 | 0.057 | 0.301 | -244.0 | series-stack segment |
 | sf_m40 | 1.1 | MCPD_4 | casp_diode | 46.07 | 1.192 | 0.047 | 0.339 | -291.8 | series-stack segment |
-| sf_m40 | 1.1 | MCNS | casn_source | 65.23 | 0.872 | 2.139 | 0.150 | 1988.4 | saturated |
-| sf_m40 | 1.1 | MCND_1 | casn_diode | 65.23 | 0.939 | 0.939 | 0.191 | 747.9 | saturated |
-| sf_m40 | 1.1 | MCND_2 | casn_diode | 65.23 | 1.008 | 0.069 | 0.244 | -175.0 | series-stack segment |
-| sf_m40 | 1.1 | MCND_3 | casn_diode | 65.23 | 1.057 | 0.049 | 0.283 | -233.5 | series-stack segment |
-| sf_m40 | 1.1 | MCND_4 | casn_diode | 65.23 | 1.097 | 0.040 | 0.315 | -275.0 | series-stack segment |
-| sf_m40 | 1.1 | MCND_5 | casn_diode | 65.23 | 1.131 | 0.034 | 0.343 | -308.5 | series-stack segment |
-| sf_m40 | 1.1 | MCND_6 | casn_diode | 65.23 | 1.161 | 0.030 | 0.367 | -337.1 | series-stack segment |
-| sf_m40 | 1.1 | MTP | tail_source | 65.19 | 0.872 | 1.543 | 0.150 | 1392.4 | saturated |
-| sf_m40 | 1.1 | MIPA | input_p | 32.6 | 0.657 | 1.370 | 0.081 | 1289.0 | saturated |
-| sf_m40 | 1.1 | MIPB | input_p | 32.6 | 0.657 | 1.371 | 0.081 | 1289.4 | saturated |
-| sf_m40 | 1.1 | MSW | tail_switch | 2.54e-07 | 0.179 | 1.757 | 0.079 | 1678.7 | tail switch open |
-| sf_m40 | 1.1 | MTN1 | tail_mirror | 7.254e-16 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
-| sf_m40 | 1.1 | MTB | tail_bleed | 2.045e-06 | 0.697 | 0.000 | 0.098 | -98.3 | bleed in triode |
+| sf_m40 | 1.1 | MCNS | casn_source | 65.24 | 0.872 | 2.154 | 0.150 | 2003.6 | saturated |
+| sf_m40 | 1.1 | MCND_1 | casn_diode | 65.24 | 0.929 | 0.929 | 0.186 | 743.4 | saturated |
+| sf_m40 | 1.1 | MCND_2 | casn_diode | 65.24 | 0.996 | 0.067 | 0.237 | -169.9 | series-stack segment |
+| sf_m40 | 1.1 | MCND_3 | casn_diode | 65.24 | 1.044 | 0.048 | 0.275 | -226.9 | series-stack segment |
+| sf_m40 | 1.1 | MCND_4 | casn_diode | 65.24 | 1.083 | 0.039 | 0.306 | -267.3 | series-stack segment |
+| sf_m40 | 1.1 | MCND_5 | casn_diode | 65.24 | 1.117 | 0.033 | 0.333 | -299.8 | series-stack segment |
+| sf_m40 | 1.1 | MCND_6 | casn_diode | 65.24 | 1.146 | 0.029 | 0.357 | -327.6 | series-stack segment |
+| sf_m40 | 1.1 | MTP | tail_source | 33.73 | 0.872 | 1.564 | 0.158 | 1406.0 | saturated |
+| sf_m40 | 1.1 | MIPA | input_p | 16.86 | 0.636 | 1.361 | 0.080 | 1281.0 | saturated |
+| sf_m40 | 1.1 | MIPB | input_p | 16.86 | 0.636 | 1.362 | 0.080 | 1281.5 | saturated |
+| sf_m40 | 1.1 | MSW | tail_switch | 1.297e-07 | 0.157 | 1.736 | 0.079 | 1657.3 | tail switch open |
+| sf_m40 | 1.1 | MTN1 | tail_mirror | 6.735e-16 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
+| sf_m40 | 1.1 | MTB | tail_bleed | 1.899e-06 | 0.697 | 0.000 | 0.098 | -98.3 | bleed in triode |
 | sf_m40 | 1.1 | MTN2 | tail_mirror | 9.441e-10 | 0.000 | 1.491 | 0.079 | 1412.6 | tail switch open |
-| sf_m40 | 1.1 | MINA | input_n | 9.747e-23 | -0.391 | 1.501 | 0.079 | 1422.7 | input pair off |
-| sf_m40 | 1.1 | MINB | input_n | 9.747e-23 | -0.391 | 1.501 | 0.079 | 1422.7 | input pair off |
+| sf_m40 | 1.1 | MINA | input_n | 9.743e-23 | -0.391 | 1.501 | 0.079 | 1422.7 | input pair off |
+| sf_m40 | 1.1 | MINB | input_n | 9.743e-23 | -0.391 | 1.501 | 0.079 | 1422.7 | input pair off |
 | sf_m40 | 1.1 | MTSA_1 | top_source | 116.6 | 0.800 | 0.236 | 0.105 | 130.6 | saturated |
 | sf_m40 | 1.1 | MTSA_2 | top_source | 116.6 | 0.832 | 0.031 | 0.122 | -91.2 | series-stack segment |
 | sf_m40 | 1.1 | MTSA_3 | top_source | 116.6 | 0.854 | 0.022 | 0.136 | -114.0 | series-stack segment |
@@ -1345,44 +1406,48 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | sf_m40 | 1.1 | MTSB_2 | top_source | 116.6 | 0.832 | 0.031 | 0.122 | -91.2 | series-stack segment |
 | sf_m40 | 1.1 | MTSB_3 | top_source | 116.6 | 0.854 | 0.022 | 0.136 | -114.0 | series-stack segment |
 | sf_m40 | 1.1 | MTSB_4 | top_source | 116.6 | 0.872 | 0.018 | 0.149 | -130.4 | series-stack segment |
-| sf_m40 | 1.1 | MCPA | cascode_p | 116.6 | 0.884 | 0.497 | 0.101 | 395.9 | saturated |
-| sf_m40 | 1.1 | MCPB | cascode_p | 116.6 | 0.884 | 0.510 | 0.101 | 408.3 | saturated |
-| sf_m40 | 1.1 | MFP | class_ab_p | 115.9 | 1.066 | 1.650 | 0.102 | 1547.8 | saturated |
-| sf_m40 | 1.1 | MFN | class_ab_n | 0.6722 | 0.753 | 1.650 | 0.079 | 1571.3 | class-AB copy off |
-| sf_m40 | 1.1 | MABP | class_ab_p | 82.86 | 1.053 | 1.721 | 0.097 | 1624.3 | saturated |
-| sf_m40 | 1.1 | MABN | class_ab_n | 33.75 | 0.837 | 1.721 | 0.086 | 1635.3 | saturated |
-| sf_m40 | 1.1 | MCNA | cascode_n | 116.6 | 0.774 | 0.458 | 0.093 | 365.5 | saturated |
-| sf_m40 | 1.1 | MCNB | cascode_n | 116.6 | 0.775 | 0.375 | 0.093 | 282.5 | saturated |
-| sf_m40 | 1.1 | MSNA_1 | bottom_sink | 149.2 | 0.714 | 0.256 | 0.104 | 151.8 | saturated |
-| sf_m40 | 1.1 | MSNA_2 | bottom_sink | 149.2 | 0.743 | 0.029 | 0.120 | -90.7 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_3 | bottom_sink | 149.2 | 0.764 | 0.021 | 0.133 | -112.1 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_4 | bottom_sink | 149.2 | 0.780 | 0.016 | 0.143 | -127.0 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_5 | bottom_sink | 149.2 | 0.794 | 0.014 | 0.153 | -138.9 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_6 | bottom_sink | 149.2 | 0.806 | 0.012 | 0.161 | -149.2 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_7 | bottom_sink | 149.2 | 0.817 | 0.011 | 0.169 | -158.2 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_8 | bottom_sink | 149.2 | 0.827 | 0.010 | 0.176 | -166.5 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_9 | bottom_sink | 149.2 | 0.836 | 0.009 | 0.183 | -174.0 | series-stack segment |
-| sf_m40 | 1.1 | MSNA_10 | bottom_sink | 149.2 | 0.845 | 0.009 | 0.190 | -181.0 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_1 | bottom_sink | 149.2 | 0.714 | 0.255 | 0.104 | 151.4 | saturated |
-| sf_m40 | 1.1 | MSNB_2 | bottom_sink | 149.2 | 0.743 | 0.029 | 0.120 | -90.7 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_3 | bottom_sink | 149.2 | 0.764 | 0.021 | 0.133 | -112.1 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_4 | bottom_sink | 149.2 | 0.780 | 0.016 | 0.143 | -127.0 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_5 | bottom_sink | 149.2 | 0.794 | 0.014 | 0.153 | -138.9 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_6 | bottom_sink | 149.2 | 0.806 | 0.012 | 0.161 | -149.2 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_7 | bottom_sink | 149.2 | 0.817 | 0.011 | 0.169 | -158.2 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_8 | bottom_sink | 149.2 | 0.827 | 0.010 | 0.176 | -166.5 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_9 | bottom_sink | 149.2 | 0.836 | 0.009 | 0.183 | -174.0 | series-stack segment |
-| sf_m40 | 1.1 | MSNB_10 | bottom_sink | 149.2 | 0.845 | 0.009 | 0.190 | -181.0 | series-stack segment |
-| sf_m40 | 1.1 | MDP1 | ab_diode_p | 55.68 | 0.776 | 0.776 | 0.112 | 663.7 | saturated |
-| sf_m40 | 1.1 | MDP2 | ab_diode_p | 55.68 | 1.095 | 1.095 | 0.118 | 977.1 | saturated |
-| sf_m40 | 1.1 | MABS | class_ab_source | 55.68 | 0.697 | 1.429 | 0.106 | 1323.8 | saturated |
-| sf_m40 | 1.1 | MDN1 | ab_diode_n | 55.95 | 0.711 | 0.711 | 0.101 | 609.9 | saturated |
-| sf_m40 | 1.1 | MDN2 | ab_diode_n | 55.95 | 0.888 | 0.888 | 0.101 | 786.4 | saturated |
-| sf_m40 | 1.1 | MABNS | ab_source_n | 55.95 | 0.872 | 1.702 | 0.151 | 1550.4 | saturated |
-| sf_m40 | 1.1 | MOP | output_p | 1274 | 0.817 | 2.200 | 0.127 | 2072.9 | saturated |
-| sf_m40 | 1.1 | MON | output_n | 1274 | 0.762 | 1.100 | 0.131 | 968.5 | saturated |
+| sf_m40 | 1.1 | MCPA | cascode_p | 116.6 | 0.884 | 0.435 | 0.101 | 333.9 | saturated |
+| sf_m40 | 1.1 | MCPB | cascode_p | 116.6 | 0.884 | 0.453 | 0.101 | 351.6 | saturated |
+| sf_m40 | 1.1 | MFP | class_ab_p | 116.3 | 1.043 | 1.724 | 0.102 | 1621.9 | saturated |
+| sf_m40 | 1.1 | MFNC | class_ab_cascode | 0.3228 | 0.907 | 0.905 | 0.079 | 826.3 | saturated |
+| sf_m40 | 1.1 | MFN | class_ab_n | 0.3228 | 0.735 | 0.819 | 0.079 | 740.4 | class-AB copy off |
+| sf_m40 | 1.1 | MABP | class_ab_p | 70.84 | 1.026 | 1.813 | 0.094 | 1719.0 | saturated |
+| sf_m40 | 1.1 | MABNC | class_ab_cascode | 45.77 | 1.013 | 0.994 | 0.088 | 905.8 | saturated |
+| sf_m40 | 1.1 | MABN | class_ab_n | 45.77 | 0.842 | 0.819 | 0.088 | 731.3 | saturated |
+| sf_m40 | 1.1 | MCNA | cascode_n | 116.6 | 0.771 | 0.458 | 0.093 | 365.7 | saturated |
+| sf_m40 | 1.1 | MCNB | cascode_n | 116.6 | 0.772 | 0.352 | 0.093 | 258.9 | saturated |
+| sf_m40 | 1.1 | MSNA_1 | bottom_sink | 133.5 | 0.707 | 0.249 | 0.102 | 146.7 | saturated |
+| sf_m40 | 1.1 | MSNA_2 | bottom_sink | 133.5 | 0.735 | 0.028 | 0.117 | -88.6 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_3 | bottom_sink | 133.5 | 0.755 | 0.020 | 0.129 | -109.0 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_4 | bottom_sink | 133.5 | 0.771 | 0.016 | 0.139 | -123.2 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_5 | bottom_sink | 133.5 | 0.784 | 0.013 | 0.148 | -134.5 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_6 | bottom_sink | 133.5 | 0.796 | 0.012 | 0.156 | -144.3 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_7 | bottom_sink | 133.5 | 0.806 | 0.011 | 0.163 | -152.9 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_8 | bottom_sink | 133.5 | 0.816 | 0.010 | 0.170 | -160.7 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_9 | bottom_sink | 133.5 | 0.825 | 0.009 | 0.177 | -167.8 | series-stack segment |
+| sf_m40 | 1.1 | MSNA_10 | bottom_sink | 133.5 | 0.833 | 0.008 | 0.183 | -174.5 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_1 | bottom_sink | 133.5 | 0.707 | 0.248 | 0.102 | 146.2 | saturated |
+| sf_m40 | 1.1 | MSNB_2 | bottom_sink | 133.5 | 0.735 | 0.028 | 0.117 | -88.6 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_3 | bottom_sink | 133.5 | 0.755 | 0.020 | 0.129 | -109.0 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_4 | bottom_sink | 133.5 | 0.771 | 0.016 | 0.139 | -123.2 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_5 | bottom_sink | 133.5 | 0.784 | 0.013 | 0.148 | -134.5 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_6 | bottom_sink | 133.5 | 0.796 | 0.012 | 0.156 | -144.3 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_7 | bottom_sink | 133.5 | 0.806 | 0.011 | 0.163 | -152.9 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_8 | bottom_sink | 133.5 | 0.816 | 0.010 | 0.170 | -160.7 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_9 | bottom_sink | 133.5 | 0.825 | 0.009 | 0.177 | -167.8 | series-stack segment |
+| sf_m40 | 1.1 | MSNB_10 | bottom_sink | 133.5 | 0.833 | 0.008 | 0.183 | -174.5 | series-stack segment |
+| sf_m40 | 1.1 | MDP1 | ab_diode_p | 55.89 | 0.741 | 0.741 | 0.098 | 643.2 | saturated |
+| sf_m40 | 1.1 | MDP2 | ab_diode_p | 55.89 | 1.045 | 1.045 | 0.102 | 943.3 | saturated |
+| sf_m40 | 1.1 | MABS | class_ab_source | 55.89 | 0.697 | 1.514 | 0.106 | 1408.2 | saturated |
+| sf_m40 | 1.1 | MDN1 | ab_diode_n | 55.95 | 0.694 | 0.694 | 0.101 | 592.8 | saturated |
+| sf_m40 | 1.1 | MDN2 | ab_diode_n | 55.95 | 0.874 | 0.874 | 0.101 | 772.5 | saturated |
+| sf_m40 | 1.1 | MABNS | ab_source_n | 55.95 | 0.872 | 1.732 | 0.151 | 1581.0 | saturated |
+| sf_m40 | 1.1 | MOP | output_p | 1675 | 0.761 | 2.200 | 0.105 | 2095.0 | saturated |
+| sf_m40 | 1.1 | MON | output_n | 1675 | 0.726 | 1.100 | 0.115 | 984.7 | saturated |
 | sf_m40 | 1.1 | MCCP | miller_cap | 0 | -1.892 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| sf_m40 | 1.1 | MCCN | miller_cap | 0 | -0.713 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 1.1 | MCCN | miller_cap | 0 | -0.726 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 1.1 | MCMP | direct_miller_p | 0 | -1.439 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 1.1 | MCMN | direct_miller_n | 0 | 0.374 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | sf_m40 | 1.1 | MCB | balance_cap | 0 | -2.992 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | sf_m40 | 1.65 | MRP1 | ref_mirror | 65.11 | 0.872 | 0.872 | 0.150 | 721.9 | saturated |
 | sf_m40 | 1.65 | MRP2 | ref_mirror | 65.21 | 0.872 | 1.722 | 0.150 | 1571.1 | saturated |
@@ -1404,68 +1469,72 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | sf_m40 | 1.65 | MCPD_2 | casp_diode | 46.07 | 1.088 | 0.076 | 0.255 | -179.4 | series-stack segment |
 | sf_m40 | 1.65 | MCPD_3 | casp_diode | 46.07 | 1.145 | 0.057 | 0.301 | -244.0 | series-stack segment |
 | sf_m40 | 1.65 | MCPD_4 | casp_diode | 46.07 | 1.192 | 0.047 | 0.339 | -291.8 | series-stack segment |
-| sf_m40 | 1.65 | MCNS | casn_source | 65.23 | 0.872 | 2.139 | 0.150 | 1988.4 | saturated |
-| sf_m40 | 1.65 | MCND_1 | casn_diode | 65.23 | 0.939 | 0.939 | 0.191 | 747.9 | saturated |
-| sf_m40 | 1.65 | MCND_2 | casn_diode | 65.23 | 1.008 | 0.069 | 0.244 | -175.0 | series-stack segment |
-| sf_m40 | 1.65 | MCND_3 | casn_diode | 65.23 | 1.057 | 0.049 | 0.283 | -233.5 | series-stack segment |
-| sf_m40 | 1.65 | MCND_4 | casn_diode | 65.23 | 1.097 | 0.040 | 0.315 | -275.0 | series-stack segment |
-| sf_m40 | 1.65 | MCND_5 | casn_diode | 65.23 | 1.131 | 0.034 | 0.343 | -308.5 | series-stack segment |
-| sf_m40 | 1.65 | MCND_6 | casn_diode | 65.23 | 1.161 | 0.030 | 0.367 | -337.1 | series-stack segment |
-| sf_m40 | 1.65 | MTP | tail_source | 65.13 | 0.872 | 0.997 | 0.150 | 846.5 | saturated |
-| sf_m40 | 1.65 | MIPA | input_p | 28.77 | 0.653 | 1.916 | 0.081 | 1834.8 | saturated |
-| sf_m40 | 1.65 | MIPB | input_p | 28.77 | 0.653 | 1.916 | 0.081 | 1835.2 | saturated |
-| sf_m40 | 1.65 | MSW | tail_switch | 7.594 | 0.725 | 1.699 | 0.093 | 1605.6 | saturated |
-| sf_m40 | 1.65 | MTN1 | tail_mirror | 2.77 | 0.604 | 0.604 | 0.084 | 520.8 | saturated |
-| sf_m40 | 1.65 | MTB | tail_bleed | 4.824 | 0.697 | 0.604 | 0.098 | 506.2 | bleed in triode |
-| sf_m40 | 1.65 | MTN2 | tail_mirror | 2.788 | 0.604 | 0.903 | 0.084 | 819.3 | saturated |
-| sf_m40 | 1.65 | MINA | input_n | 1.394 | 0.747 | 2.089 | 0.079 | 2010.3 | saturated |
-| sf_m40 | 1.65 | MINB | input_n | 1.394 | 0.747 | 2.089 | 0.079 | 2010.2 | saturated |
-| sf_m40 | 1.65 | MTSA_1 | top_source | 116.6 | 0.800 | 0.236 | 0.105 | 131.0 | saturated |
+| sf_m40 | 1.65 | MCNS | casn_source | 65.24 | 0.872 | 2.154 | 0.150 | 2003.6 | saturated |
+| sf_m40 | 1.65 | MCND_1 | casn_diode | 65.24 | 0.929 | 0.929 | 0.186 | 743.4 | saturated |
+| sf_m40 | 1.65 | MCND_2 | casn_diode | 65.24 | 0.996 | 0.067 | 0.237 | -169.9 | series-stack segment |
+| sf_m40 | 1.65 | MCND_3 | casn_diode | 65.24 | 1.044 | 0.048 | 0.275 | -226.9 | series-stack segment |
+| sf_m40 | 1.65 | MCND_4 | casn_diode | 65.24 | 1.083 | 0.039 | 0.306 | -267.3 | series-stack segment |
+| sf_m40 | 1.65 | MCND_5 | casn_diode | 65.24 | 1.117 | 0.033 | 0.333 | -299.8 | series-stack segment |
+| sf_m40 | 1.65 | MCND_6 | casn_diode | 65.24 | 1.146 | 0.029 | 0.357 | -327.6 | series-stack segment |
+| sf_m40 | 1.65 | MTP | tail_source | 33.7 | 0.872 | 1.019 | 0.158 | 860.7 | saturated |
+| sf_m40 | 1.65 | MIPA | input_p | 14.54 | 0.631 | 1.906 | 0.080 | 1826.5 | saturated |
+| sf_m40 | 1.65 | MIPB | input_p | 14.54 | 0.631 | 1.907 | 0.080 | 1827.0 | saturated |
+| sf_m40 | 1.65 | MSW | tail_switch | 4.629 | 0.703 | 2.077 | 0.088 | 1989.3 | saturated |
+| sf_m40 | 1.65 | MTN1 | tail_mirror | 1.275e-06 | 0.204 | 0.204 | 0.079 | 125.3 | tail switch open |
+| sf_m40 | 1.65 | MTB | tail_bleed | 4.629 | 0.697 | 0.204 | 0.098 | 105.6 | bleed in triode |
+| sf_m40 | 1.65 | MTN2 | tail_mirror | 1.287e-06 | 0.204 | 1.225 | 0.079 | 1146.3 | tail switch open |
+| sf_m40 | 1.65 | MINA | input_n | 1.562e-07 | 0.425 | 1.768 | 0.079 | 1689.0 | input pair off |
+| sf_m40 | 1.65 | MINB | input_n | 1.562e-07 | 0.425 | 1.768 | 0.079 | 1689.0 | input pair off |
+| sf_m40 | 1.65 | MTSA_1 | top_source | 116.6 | 0.800 | 0.236 | 0.105 | 130.6 | saturated |
 | sf_m40 | 1.65 | MTSA_2 | top_source | 116.6 | 0.832 | 0.031 | 0.122 | -91.2 | series-stack segment |
 | sf_m40 | 1.65 | MTSA_3 | top_source | 116.6 | 0.854 | 0.022 | 0.136 | -114.0 | series-stack segment |
 | sf_m40 | 1.65 | MTSA_4 | top_source | 116.6 | 0.872 | 0.018 | 0.149 | -130.4 | series-stack segment |
-| sf_m40 | 1.65 | MTSB_1 | top_source | 116.6 | 0.800 | 0.236 | 0.105 | 131.0 | saturated |
+| sf_m40 | 1.65 | MTSB_1 | top_source | 116.6 | 0.800 | 0.236 | 0.105 | 130.6 | saturated |
 | sf_m40 | 1.65 | MTSB_2 | top_source | 116.6 | 0.832 | 0.031 | 0.122 | -91.2 | series-stack segment |
 | sf_m40 | 1.65 | MTSB_3 | top_source | 116.6 | 0.854 | 0.022 | 0.136 | -114.0 | series-stack segment |
 | sf_m40 | 1.65 | MTSB_4 | top_source | 116.6 | 0.872 | 0.018 | 0.149 | -130.4 | series-stack segment |
-| sf_m40 | 1.65 | MCPA | cascode_p | 115.2 | 0.884 | 0.497 | 0.101 | 396.2 | saturated |
-| sf_m40 | 1.65 | MCPB | cascode_p | 115.2 | 0.884 | 0.511 | 0.101 | 409.4 | saturated |
-| sf_m40 | 1.65 | MFP | class_ab_p | 114.4 | 1.065 | 1.653 | 0.102 | 1551.4 | saturated |
-| sf_m40 | 1.65 | MFN | class_ab_n | 0.8142 | 0.757 | 1.653 | 0.079 | 1574.6 | class-AB copy off |
-| sf_m40 | 1.65 | MABP | class_ab_p | 79.69 | 1.052 | 1.721 | 0.096 | 1624.8 | saturated |
-| sf_m40 | 1.65 | MABN | class_ab_n | 35.53 | 0.838 | 1.721 | 0.086 | 1634.9 | saturated |
-| sf_m40 | 1.65 | MCNA | cascode_n | 115.2 | 0.774 | 0.454 | 0.092 | 361.4 | saturated |
-| sf_m40 | 1.65 | MCNB | cascode_n | 115.2 | 0.774 | 0.373 | 0.092 | 281.0 | saturated |
-| sf_m40 | 1.65 | MSNA_1 | bottom_sink | 144 | 0.712 | 0.258 | 0.103 | 154.4 | saturated |
-| sf_m40 | 1.65 | MSNA_2 | bottom_sink | 144 | 0.741 | 0.029 | 0.119 | -90.0 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_3 | bottom_sink | 144 | 0.761 | 0.020 | 0.131 | -111.1 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_4 | bottom_sink | 144 | 0.777 | 0.016 | 0.142 | -125.7 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_5 | bottom_sink | 144 | 0.791 | 0.014 | 0.151 | -137.5 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_6 | bottom_sink | 144 | 0.803 | 0.012 | 0.160 | -147.6 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_7 | bottom_sink | 144 | 0.814 | 0.011 | 0.167 | -156.5 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_8 | bottom_sink | 144 | 0.824 | 0.010 | 0.174 | -164.6 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_9 | bottom_sink | 144 | 0.833 | 0.009 | 0.181 | -172.0 | series-stack segment |
-| sf_m40 | 1.65 | MSNA_10 | bottom_sink | 144 | 0.841 | 0.008 | 0.187 | -178.9 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_1 | bottom_sink | 144 | 0.712 | 0.257 | 0.103 | 154.0 | saturated |
-| sf_m40 | 1.65 | MSNB_2 | bottom_sink | 144 | 0.741 | 0.029 | 0.119 | -90.0 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_3 | bottom_sink | 144 | 0.761 | 0.020 | 0.131 | -111.1 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_4 | bottom_sink | 144 | 0.777 | 0.016 | 0.142 | -125.7 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_5 | bottom_sink | 144 | 0.791 | 0.014 | 0.151 | -137.5 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_6 | bottom_sink | 144 | 0.803 | 0.012 | 0.160 | -147.6 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_7 | bottom_sink | 144 | 0.814 | 0.011 | 0.167 | -156.5 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_8 | bottom_sink | 144 | 0.824 | 0.010 | 0.174 | -164.6 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_9 | bottom_sink | 144 | 0.833 | 0.009 | 0.181 | -172.0 | series-stack segment |
-| sf_m40 | 1.65 | MSNB_10 | bottom_sink | 144 | 0.841 | 0.008 | 0.187 | -178.9 | series-stack segment |
-| sf_m40 | 1.65 | MDP1 | ab_diode_p | 55.68 | 0.776 | 0.776 | 0.112 | 663.7 | saturated |
-| sf_m40 | 1.65 | MDP2 | ab_diode_p | 55.68 | 1.095 | 1.095 | 0.118 | 977.1 | saturated |
-| sf_m40 | 1.65 | MABS | class_ab_source | 55.68 | 0.697 | 1.429 | 0.106 | 1323.8 | saturated |
-| sf_m40 | 1.65 | MDN1 | ab_diode_n | 55.95 | 0.711 | 0.711 | 0.101 | 609.9 | saturated |
-| sf_m40 | 1.65 | MDN2 | ab_diode_n | 55.95 | 0.888 | 0.888 | 0.101 | 786.4 | saturated |
-| sf_m40 | 1.65 | MABNS | ab_source_n | 55.95 | 0.872 | 1.702 | 0.151 | 1550.4 | saturated |
-| sf_m40 | 1.65 | MOP | output_p | 1293 | 0.819 | 1.650 | 0.128 | 1522.3 | saturated |
-| sf_m40 | 1.65 | MON | output_n | 1293 | 0.760 | 1.650 | 0.131 | 1518.6 | saturated |
+| sf_m40 | 1.65 | MCPA | cascode_p | 116.6 | 0.884 | 0.435 | 0.101 | 333.9 | saturated |
+| sf_m40 | 1.65 | MCPB | cascode_p | 116.6 | 0.884 | 0.454 | 0.101 | 352.6 | saturated |
+| sf_m40 | 1.65 | MFP | class_ab_p | 116.3 | 1.043 | 1.726 | 0.102 | 1623.7 | saturated |
+| sf_m40 | 1.65 | MFNC | class_ab_cascode | 0.3537 | 0.908 | 0.907 | 0.079 | 828.1 | saturated |
+| sf_m40 | 1.65 | MFN | class_ab_n | 0.3537 | 0.737 | 0.819 | 0.079 | 740.4 | class-AB copy off |
+| sf_m40 | 1.65 | MABP | class_ab_p | 68.72 | 1.025 | 1.814 | 0.094 | 1719.7 | saturated |
+| sf_m40 | 1.65 | MABNC | class_ab_cascode | 47.89 | 1.015 | 0.994 | 0.089 | 905.6 | saturated |
+| sf_m40 | 1.65 | MABN | class_ab_n | 47.89 | 0.843 | 0.819 | 0.089 | 730.9 | saturated |
+| sf_m40 | 1.65 | MCNA | cascode_n | 116.6 | 0.771 | 0.456 | 0.093 | 363.8 | saturated |
+| sf_m40 | 1.65 | MCNB | cascode_n | 116.6 | 0.772 | 0.350 | 0.093 | 257.7 | saturated |
+| sf_m40 | 1.65 | MSNA_1 | bottom_sink | 131.1 | 0.706 | 0.250 | 0.102 | 147.8 | saturated |
+| sf_m40 | 1.65 | MSNA_2 | bottom_sink | 131.1 | 0.734 | 0.028 | 0.116 | -88.3 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_3 | bottom_sink | 131.1 | 0.754 | 0.020 | 0.128 | -108.6 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_4 | bottom_sink | 131.1 | 0.769 | 0.016 | 0.138 | -122.6 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_5 | bottom_sink | 131.1 | 0.783 | 0.013 | 0.147 | -133.9 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_6 | bottom_sink | 131.1 | 0.794 | 0.012 | 0.155 | -143.5 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_7 | bottom_sink | 131.1 | 0.805 | 0.010 | 0.162 | -152.0 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_8 | bottom_sink | 131.1 | 0.814 | 0.010 | 0.169 | -159.8 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_9 | bottom_sink | 131.1 | 0.823 | 0.009 | 0.176 | -166.9 | series-stack segment |
+| sf_m40 | 1.65 | MSNA_10 | bottom_sink | 131.1 | 0.831 | 0.008 | 0.182 | -173.5 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_1 | bottom_sink | 131.1 | 0.706 | 0.249 | 0.102 | 147.3 | saturated |
+| sf_m40 | 1.65 | MSNB_2 | bottom_sink | 131.1 | 0.734 | 0.028 | 0.116 | -88.3 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_3 | bottom_sink | 131.1 | 0.754 | 0.020 | 0.128 | -108.6 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_4 | bottom_sink | 131.1 | 0.769 | 0.016 | 0.138 | -122.6 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_5 | bottom_sink | 131.1 | 0.783 | 0.013 | 0.147 | -133.9 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_6 | bottom_sink | 131.1 | 0.794 | 0.012 | 0.155 | -143.5 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_7 | bottom_sink | 131.1 | 0.805 | 0.010 | 0.162 | -152.0 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_8 | bottom_sink | 131.1 | 0.814 | 0.010 | 0.169 | -159.8 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_9 | bottom_sink | 131.1 | 0.823 | 0.009 | 0.176 | -166.9 | series-stack segment |
+| sf_m40 | 1.65 | MSNB_10 | bottom_sink | 131.1 | 0.831 | 0.008 | 0.182 | -173.5 | series-stack segment |
+| sf_m40 | 1.65 | MDP1 | ab_diode_p | 55.89 | 0.741 | 0.741 | 0.098 | 643.2 | saturated |
+| sf_m40 | 1.65 | MDP2 | ab_diode_p | 55.89 | 1.045 | 1.045 | 0.102 | 943.3 | saturated |
+| sf_m40 | 1.65 | MABS | class_ab_source | 55.89 | 0.697 | 1.514 | 0.106 | 1408.2 | saturated |
+| sf_m40 | 1.65 | MDN1 | ab_diode_n | 55.95 | 0.694 | 0.694 | 0.101 | 592.8 | saturated |
+| sf_m40 | 1.65 | MDN2 | ab_diode_n | 55.95 | 0.874 | 0.874 | 0.101 | 772.5 | saturated |
+| sf_m40 | 1.65 | MABNS | ab_source_n | 55.95 | 0.872 | 1.732 | 0.151 | 1581.0 | saturated |
+| sf_m40 | 1.65 | MOP | output_p | 1700 | 0.762 | 1.650 | 0.105 | 1544.7 | saturated |
+| sf_m40 | 1.65 | MON | output_n | 1700 | 0.725 | 1.650 | 0.115 | 1534.7 | saturated |
 | sf_m40 | 1.65 | MCCP | miller_cap | 0 | -1.342 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| sf_m40 | 1.65 | MCCN | miller_cap | 0 | -1.263 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 1.65 | MCCN | miller_cap | 0 | -1.276 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 1.65 | MCMP | direct_miller_p | 0 | -0.888 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 1.65 | MCMN | direct_miller_n | 0 | 0.925 | 0.000 | 0.175 | -175.5 | MOS capacitor |
 | sf_m40 | 1.65 | MCB | balance_cap | 0 | -2.992 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | sf_m40 | 2.2 | MRP1 | ref_mirror | 65.11 | 0.872 | 0.872 | 0.150 | 721.9 | saturated |
 | sf_m40 | 2.2 | MRP2 | ref_mirror | 65.21 | 0.872 | 1.722 | 0.150 | 1571.1 | saturated |
@@ -1487,69 +1556,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | sf_m40 | 2.2 | MCPD_2 | casp_diode | 46.07 | 1.088 | 0.076 | 0.255 | -179.4 | series-stack segment |
 | sf_m40 | 2.2 | MCPD_3 | casp_diode | 46.07 | 1.145 | 0.057 | 0.301 | -244.0 | series-stack segment |
 | sf_m40 | 2.2 | MCPD_4 | casp_diode | 46.07 | 1.192 | 0.047 | 0.339 | -291.8 | series-stack segment |
-| sf_m40 | 2.2 | MCNS | casn_source | 65.23 | 0.872 | 2.139 | 0.150 | 1988.4 | saturated |
-| sf_m40 | 2.2 | MCND_1 | casn_diode | 65.23 | 0.939 | 0.939 | 0.191 | 747.9 | saturated |
-| sf_m40 | 2.2 | MCND_2 | casn_diode | 65.23 | 1.008 | 0.069 | 0.244 | -175.0 | series-stack segment |
-| sf_m40 | 2.2 | MCND_3 | casn_diode | 65.23 | 1.057 | 0.049 | 0.283 | -233.5 | series-stack segment |
-| sf_m40 | 2.2 | MCND_4 | casn_diode | 65.23 | 1.097 | 0.040 | 0.315 | -275.0 | series-stack segment |
-| sf_m40 | 2.2 | MCND_5 | casn_diode | 65.23 | 1.131 | 0.034 | 0.343 | -308.5 | series-stack segment |
-| sf_m40 | 2.2 | MCND_6 | casn_diode | 65.23 | 1.161 | 0.030 | 0.367 | -337.1 | series-stack segment |
-| sf_m40 | 2.2 | MTP | tail_source | 65.11 | 0.872 | 0.849 | 0.150 | 699.0 | saturated |
-| sf_m40 | 2.2 | MIPA | input_p | 5.435e-05 | 0.251 | 2.055 | 0.079 | 1976.4 | input pair off |
-| sf_m40 | 2.2 | MIPB | input_p | 5.435e-05 | 0.251 | 2.055 | 0.079 | 1976.5 | input pair off |
-| sf_m40 | 2.2 | MSW | tail_switch | 65.11 | 0.872 | 1.701 | 0.150 | 1550.4 | saturated |
-| sf_m40 | 2.2 | MTN1 | tail_mirror | 60.24 | 0.750 | 0.750 | 0.134 | 615.6 | saturated |
-| sf_m40 | 2.2 | MTB | tail_bleed | 4.868 | 0.697 | 0.750 | 0.098 | 651.6 | bleed in triode |
-| sf_m40 | 2.2 | MTN2 | tail_mirror | 60.9 | 0.750 | 1.286 | 0.134 | 1151.2 | saturated |
-| sf_m40 | 2.2 | MINA | input_n | 30.45 | 0.914 | 1.696 | 0.082 | 1613.9 | saturated |
-| sf_m40 | 2.2 | MINB | input_n | 30.45 | 0.914 | 1.696 | 0.082 | 1613.9 | saturated |
-| sf_m40 | 2.2 | MTSA_1 | top_source | 116.6 | 0.800 | 0.247 | 0.105 | 141.6 | saturated |
+| sf_m40 | 2.2 | MCNS | casn_source | 65.24 | 0.872 | 2.154 | 0.150 | 2003.6 | saturated |
+| sf_m40 | 2.2 | MCND_1 | casn_diode | 65.24 | 0.929 | 0.929 | 0.186 | 743.4 | saturated |
+| sf_m40 | 2.2 | MCND_2 | casn_diode | 65.24 | 0.996 | 0.067 | 0.237 | -169.9 | series-stack segment |
+| sf_m40 | 2.2 | MCND_3 | casn_diode | 65.24 | 1.044 | 0.048 | 0.275 | -226.9 | series-stack segment |
+| sf_m40 | 2.2 | MCND_4 | casn_diode | 65.24 | 1.083 | 0.039 | 0.306 | -267.3 | series-stack segment |
+| sf_m40 | 2.2 | MCND_5 | casn_diode | 65.24 | 1.117 | 0.033 | 0.333 | -299.8 | series-stack segment |
+| sf_m40 | 2.2 | MCND_6 | casn_diode | 65.24 | 1.146 | 0.029 | 0.357 | -327.6 | series-stack segment |
+| sf_m40 | 2.2 | MTP | tail_source | 33.69 | 0.872 | 0.907 | 0.158 | 749.3 | saturated |
+| sf_m40 | 2.2 | MIPA | input_p | 8.495e-06 | 0.193 | 2.014 | 0.079 | 1935.2 | input pair off |
+| sf_m40 | 2.2 | MIPB | input_p | 8.495e-06 | 0.193 | 2.014 | 0.079 | 1935.5 | input pair off |
+| sf_m40 | 2.2 | MSW | tail_switch | 33.69 | 0.814 | 1.690 | 0.124 | 1566.2 | saturated |
+| sf_m40 | 2.2 | MTN1 | tail_mirror | 28.84 | 0.702 | 0.702 | 0.112 | 590.0 | saturated |
+| sf_m40 | 2.2 | MTB | tail_bleed | 4.854 | 0.697 | 0.702 | 0.098 | 604.0 | bleed in triode |
+| sf_m40 | 2.2 | MTN2 | tail_mirror | 29.24 | 0.702 | 1.302 | 0.112 | 1189.5 | saturated |
+| sf_m40 | 2.2 | MINA | input_n | 14.62 | 0.898 | 1.686 | 0.080 | 1605.3 | saturated |
+| sf_m40 | 2.2 | MINB | input_n | 14.62 | 0.898 | 1.686 | 0.080 | 1605.3 | saturated |
+| sf_m40 | 2.2 | MTSA_1 | top_source | 116.6 | 0.800 | 0.241 | 0.105 | 135.6 | saturated |
 | sf_m40 | 2.2 | MTSA_2 | top_source | 116.6 | 0.832 | 0.031 | 0.122 | -91.2 | series-stack segment |
 | sf_m40 | 2.2 | MTSA_3 | top_source | 116.6 | 0.854 | 0.022 | 0.136 | -114.0 | series-stack segment |
 | sf_m40 | 2.2 | MTSA_4 | top_source | 116.6 | 0.872 | 0.018 | 0.149 | -130.4 | series-stack segment |
-| sf_m40 | 2.2 | MTSB_1 | top_source | 116.6 | 0.800 | 0.247 | 0.105 | 141.6 | saturated |
+| sf_m40 | 2.2 | MTSB_1 | top_source | 116.6 | 0.800 | 0.241 | 0.105 | 135.6 | saturated |
 | sf_m40 | 2.2 | MTSB_2 | top_source | 116.6 | 0.832 | 0.031 | 0.122 | -91.2 | series-stack segment |
 | sf_m40 | 2.2 | MTSB_3 | top_source | 116.6 | 0.854 | 0.022 | 0.136 | -114.0 | series-stack segment |
 | sf_m40 | 2.2 | MTSB_4 | top_source | 116.6 | 0.872 | 0.018 | 0.149 | -130.4 | series-stack segment |
-| sf_m40 | 2.2 | MCPA | cascode_p | 86.16 | 0.873 | 0.501 | 0.097 | 404.8 | saturated |
-| sf_m40 | 2.2 | MCPB | cascode_p | 86.16 | 0.873 | 0.510 | 0.097 | 413.4 | saturated |
-| sf_m40 | 2.2 | MFP | class_ab_p | 76.67 | 1.051 | 1.689 | 0.096 | 1593.7 | saturated |
-| sf_m40 | 2.2 | MFN | class_ab_n | 9.49 | 0.808 | 1.689 | 0.081 | 1608.4 | saturated |
-| sf_m40 | 2.2 | MABP | class_ab_p | 59.02 | 1.042 | 1.705 | 0.092 | 1612.1 | saturated |
-| sf_m40 | 2.2 | MABN | class_ab_n | 27.14 | 0.831 | 1.705 | 0.085 | 1619.9 | saturated |
-| sf_m40 | 2.2 | MCNA | cascode_n | 86.16 | 0.766 | 0.395 | 0.090 | 305.5 | saturated |
-| sf_m40 | 2.2 | MCNB | cascode_n | 86.16 | 0.766 | 0.371 | 0.090 | 281.9 | saturated |
-| sf_m40 | 2.2 | MSNA_1 | bottom_sink | 86.16 | 0.682 | 0.287 | 0.095 | 191.4 | saturated |
-| sf_m40 | 2.2 | MSNA_2 | bottom_sink | 86.16 | 0.707 | 0.025 | 0.107 | -81.8 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_3 | bottom_sink | 86.16 | 0.724 | 0.017 | 0.116 | -98.8 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_4 | bottom_sink | 86.16 | 0.737 | 0.014 | 0.124 | -110.3 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_5 | bottom_sink | 86.16 | 0.749 | 0.011 | 0.131 | -119.5 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_6 | bottom_sink | 86.16 | 0.759 | 0.010 | 0.137 | -127.4 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_7 | bottom_sink | 86.16 | 0.768 | 0.009 | 0.143 | -134.4 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_8 | bottom_sink | 86.16 | 0.776 | 0.008 | 0.149 | -140.8 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_9 | bottom_sink | 86.16 | 0.784 | 0.008 | 0.154 | -146.6 | series-stack segment |
-| sf_m40 | 2.2 | MSNA_10 | bottom_sink | 86.16 | 0.791 | 0.007 | 0.159 | -152.1 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_1 | bottom_sink | 86.16 | 0.682 | 0.287 | 0.095 | 191.3 | saturated |
-| sf_m40 | 2.2 | MSNB_2 | bottom_sink | 86.16 | 0.707 | 0.025 | 0.107 | -81.8 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_3 | bottom_sink | 86.16 | 0.724 | 0.017 | 0.116 | -98.8 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_4 | bottom_sink | 86.16 | 0.737 | 0.014 | 0.124 | -110.3 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_5 | bottom_sink | 86.16 | 0.749 | 0.011 | 0.131 | -119.5 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_6 | bottom_sink | 86.16 | 0.759 | 0.010 | 0.137 | -127.4 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_7 | bottom_sink | 86.16 | 0.768 | 0.009 | 0.143 | -134.4 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_8 | bottom_sink | 86.16 | 0.776 | 0.008 | 0.149 | -140.8 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_9 | bottom_sink | 86.16 | 0.784 | 0.008 | 0.154 | -146.6 | series-stack segment |
-| sf_m40 | 2.2 | MSNB_10 | bottom_sink | 86.16 | 0.791 | 0.007 | 0.159 | -152.1 | series-stack segment |
-| sf_m40 | 2.2 | MDP1 | ab_diode_p | 55.68 | 0.776 | 0.776 | 0.112 | 663.7 | saturated |
-| sf_m40 | 2.2 | MDP2 | ab_diode_p | 55.68 | 1.095 | 1.095 | 0.118 | 977.1 | saturated |
-| sf_m40 | 2.2 | MABS | class_ab_source | 55.68 | 0.697 | 1.429 | 0.106 | 1323.8 | saturated |
-| sf_m40 | 2.2 | MDN1 | ab_diode_n | 55.95 | 0.711 | 0.711 | 0.101 | 609.9 | saturated |
-| sf_m40 | 2.2 | MDN2 | ab_diode_n | 55.95 | 0.888 | 0.888 | 0.101 | 786.4 | saturated |
-| sf_m40 | 2.2 | MABNS | ab_source_n | 55.95 | 0.872 | 1.702 | 0.151 | 1550.4 | saturated |
-| sf_m40 | 2.2 | MOP | output_p | 1455 | 0.829 | 1.100 | 0.132 | 968.0 | saturated |
-| sf_m40 | 2.2 | MON | output_n | 1455 | 0.767 | 2.200 | 0.135 | 2064.7 | saturated |
-| sf_m40 | 2.2 | MCCP | miller_cap | 0 | -0.781 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| sf_m40 | 2.2 | MCCN | miller_cap | 0 | -1.804 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| sf_m40 | 2.2 | MCB | balance_cap | 0 | -2.981 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 2.2 | MCPA | cascode_p | 102 | 0.879 | 0.436 | 0.099 | 336.6 | saturated |
+| sf_m40 | 2.2 | MCPB | cascode_p | 102 | 0.879 | 0.454 | 0.099 | 354.9 | saturated |
+| sf_m40 | 2.2 | MFP | class_ab_p | 100.8 | 1.038 | 1.745 | 0.100 | 1645.8 | saturated |
+| sf_m40 | 2.2 | MFNC | class_ab_cascode | 1.219 | 0.933 | 0.926 | 0.079 | 847.4 | saturated |
+| sf_m40 | 2.2 | MFN | class_ab_n | 1.219 | 0.762 | 0.819 | 0.079 | 740.2 | saturated |
+| sf_m40 | 2.2 | MABP | class_ab_p | 58.92 | 1.020 | 1.806 | 0.092 | 1713.7 | saturated |
+| sf_m40 | 2.2 | MABNC | class_ab_cascode | 43.07 | 1.012 | 0.986 | 0.088 | 898.7 | saturated |
+| sf_m40 | 2.2 | MABN | class_ab_n | 43.07 | 0.840 | 0.819 | 0.088 | 731.7 | saturated |
+| sf_m40 | 2.2 | MCNA | cascode_n | 102 | 0.767 | 0.427 | 0.091 | 336.3 | saturated |
+| sf_m40 | 2.2 | MCNB | cascode_n | 102 | 0.768 | 0.349 | 0.091 | 257.9 | saturated |
+| sf_m40 | 2.2 | MSNA_1 | bottom_sink | 102 | 0.691 | 0.264 | 0.098 | 166.0 | saturated |
+| sf_m40 | 2.2 | MSNA_2 | bottom_sink | 102 | 0.717 | 0.026 | 0.110 | -84.2 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_3 | bottom_sink | 102 | 0.735 | 0.018 | 0.120 | -102.4 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_4 | bottom_sink | 102 | 0.750 | 0.014 | 0.129 | -114.9 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_5 | bottom_sink | 102 | 0.762 | 0.012 | 0.137 | -124.9 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_6 | bottom_sink | 102 | 0.772 | 0.011 | 0.144 | -133.5 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_7 | bottom_sink | 102 | 0.782 | 0.010 | 0.151 | -141.1 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_8 | bottom_sink | 102 | 0.791 | 0.009 | 0.157 | -147.9 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_9 | bottom_sink | 102 | 0.799 | 0.008 | 0.162 | -154.3 | series-stack segment |
+| sf_m40 | 2.2 | MSNA_10 | bottom_sink | 102 | 0.806 | 0.007 | 0.168 | -160.2 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_1 | bottom_sink | 102 | 0.691 | 0.263 | 0.098 | 165.6 | saturated |
+| sf_m40 | 2.2 | MSNB_2 | bottom_sink | 102 | 0.717 | 0.026 | 0.110 | -84.2 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_3 | bottom_sink | 102 | 0.735 | 0.018 | 0.120 | -102.4 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_4 | bottom_sink | 102 | 0.750 | 0.014 | 0.129 | -114.9 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_5 | bottom_sink | 102 | 0.762 | 0.012 | 0.137 | -124.9 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_6 | bottom_sink | 102 | 0.772 | 0.011 | 0.144 | -133.5 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_7 | bottom_sink | 102 | 0.782 | 0.010 | 0.151 | -141.1 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_8 | bottom_sink | 102 | 0.791 | 0.009 | 0.157 | -147.9 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_9 | bottom_sink | 102 | 0.799 | 0.008 | 0.162 | -154.3 | series-stack segment |
+| sf_m40 | 2.2 | MSNB_10 | bottom_sink | 102 | 0.806 | 0.007 | 0.168 | -160.2 | series-stack segment |
+| sf_m40 | 2.2 | MDP1 | ab_diode_p | 55.89 | 0.741 | 0.741 | 0.098 | 643.2 | saturated |
+| sf_m40 | 2.2 | MDP2 | ab_diode_p | 55.89 | 1.045 | 1.045 | 0.102 | 943.3 | saturated |
+| sf_m40 | 2.2 | MABS | class_ab_source | 55.89 | 0.697 | 1.514 | 0.106 | 1408.2 | saturated |
+| sf_m40 | 2.2 | MDN1 | ab_diode_n | 55.95 | 0.694 | 0.694 | 0.101 | 592.8 | saturated |
+| sf_m40 | 2.2 | MDN2 | ab_diode_n | 55.95 | 0.874 | 0.874 | 0.101 | 772.5 | saturated |
+| sf_m40 | 2.2 | MABNS | ab_source_n | 55.95 | 0.872 | 1.732 | 0.151 | 1581.0 | saturated |
+| sf_m40 | 2.2 | MOP | output_p | 1840 | 0.767 | 1.100 | 0.107 | 993.0 | saturated |
+| sf_m40 | 2.2 | MON | output_n | 1839 | 0.728 | 2.200 | 0.117 | 2083.0 | saturated |
+| sf_m40 | 2.2 | MCCP | miller_cap | 0 | -0.787 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 2.2 | MCCN | miller_cap | 0 | -1.822 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 2.2 | MCMP | direct_miller_p | 0 | -0.333 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| sf_m40 | 2.2 | MCMN | direct_miller_n | 0 | 1.472 | 0.000 | 0.492 | -491.6 | MOS capacitor |
+| sf_m40 | 2.2 | MCB | balance_cap | 0 | -2.987 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | sf_85 | 1.1 | MRP1 | ref_mirror | 31.08 | 0.692 | 0.692 | 0.169 | 522.7 | saturated |
 | sf_85 | 1.1 | MRP2 | ref_mirror | 31.15 | 0.692 | 2.067 | 0.169 | 1897.9 | saturated |
 | sf_85 | 1.1 | MRN1 | ref_diode | 31.15 | 0.535 | 0.535 | 0.135 | 399.9 | saturated |
@@ -1570,68 +1643,72 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | sf_85 | 1.1 | MCPD_2 | casp_diode | 22.01 | 0.925 | 0.072 | 0.258 | -185.2 | series-stack segment |
 | sf_85 | 1.1 | MCPD_3 | casp_diode | 22.01 | 0.978 | 0.053 | 0.296 | -243.0 | series-stack segment |
 | sf_85 | 1.1 | MCPD_4 | casp_diode | 22.01 | 1.022 | 0.044 | 0.329 | -285.2 | series-stack segment |
-| sf_85 | 1.1 | MCNS | casn_source | 31.16 | 0.692 | 2.342 | 0.169 | 2173.3 | saturated |
-| sf_85 | 1.1 | MCND_1 | casn_diode | 31.16 | 0.754 | 0.754 | 0.191 | 563.2 | saturated |
-| sf_85 | 1.1 | MCND_2 | casn_diode | 31.16 | 0.817 | 0.063 | 0.232 | -168.8 | series-stack segment |
-| sf_85 | 1.1 | MCND_3 | casn_diode | 31.16 | 0.862 | 0.045 | 0.263 | -218.1 | series-stack segment |
-| sf_85 | 1.1 | MCND_4 | casn_diode | 31.16 | 0.899 | 0.037 | 0.290 | -253.2 | series-stack segment |
-| sf_85 | 1.1 | MCND_5 | casn_diode | 31.16 | 0.930 | 0.031 | 0.313 | -281.7 | series-stack segment |
-| sf_85 | 1.1 | MCND_6 | casn_diode | 31.16 | 0.958 | 0.028 | 0.334 | -306.3 | series-stack segment |
-| sf_85 | 1.1 | MTP | tail_source | 31.14 | 0.692 | 1.769 | 0.169 | 1600.6 | saturated |
-| sf_85 | 1.1 | MIPA | input_p | 15.55 | 0.431 | 1.192 | 0.122 | 1069.6 | saturated |
-| sf_85 | 1.1 | MIPB | input_p | 15.55 | 0.431 | 1.192 | 0.122 | 1069.8 | saturated |
-| sf_85 | 1.1 | MSW | tail_switch | 0.03748 | 0.297 | 1.530 | 0.121 | 1409.2 | tail switch open |
-| sf_85 | 1.1 | MTN1 | tail_mirror | 1.628e-06 | 0.000 | 0.000 | 0.121 | -120.3 | tail switch open |
-| sf_85 | 1.1 | MTB | tail_bleed | 0.03764 | 0.535 | 0.000 | 0.134 | -133.7 | bleed in triode |
-| sf_85 | 1.1 | MTN2 | tail_mirror | 0.0001125 | 0.000 | 0.900 | 0.121 | 778.8 | tail switch open |
-| sf_85 | 1.1 | MINA | input_n | 0.0001056 | 0.201 | 2.089 | 0.121 | 1968.5 | input pair off |
-| sf_85 | 1.1 | MINB | input_n | 0.0001056 | 0.200 | 2.089 | 0.121 | 1968.5 | input pair off |
-| sf_85 | 1.1 | MTSA_1 | top_source | 59.45 | 0.617 | 0.236 | 0.137 | 99.4 | saturated |
+| sf_85 | 1.1 | MCNS | casn_source | 31.16 | 0.692 | 2.355 | 0.169 | 2185.6 | saturated |
+| sf_85 | 1.1 | MCND_1 | casn_diode | 31.16 | 0.747 | 0.747 | 0.188 | 558.8 | saturated |
+| sf_85 | 1.1 | MCND_2 | casn_diode | 31.16 | 0.808 | 0.061 | 0.227 | -165.6 | series-stack segment |
+| sf_85 | 1.1 | MCND_3 | casn_diode | 31.16 | 0.852 | 0.044 | 0.258 | -213.6 | series-stack segment |
+| sf_85 | 1.1 | MCND_4 | casn_diode | 31.16 | 0.888 | 0.036 | 0.283 | -247.7 | series-stack segment |
+| sf_85 | 1.1 | MCND_5 | casn_diode | 31.16 | 0.918 | 0.031 | 0.306 | -275.4 | series-stack segment |
+| sf_85 | 1.1 | MCND_6 | casn_diode | 31.16 | 0.945 | 0.027 | 0.327 | -299.3 | series-stack segment |
+| sf_85 | 1.1 | MTP | tail_source | 14.42 | 0.692 | 1.807 | 0.172 | 1635.4 | saturated |
+| sf_85 | 1.1 | MIPA | input_p | 7.196 | 0.393 | 1.163 | 0.121 | 1041.9 | saturated |
+| sf_85 | 1.1 | MIPB | input_p | 7.196 | 0.393 | 1.164 | 0.121 | 1042.3 | saturated |
+| sf_85 | 1.1 | MSW | tail_switch | 0.01738 | 0.259 | 1.492 | 0.121 | 1371.6 | tail switch open |
+| sf_85 | 1.1 | MTN1 | tail_mirror | 7.558e-07 | 0.000 | 0.000 | 0.121 | -120.5 | tail switch open |
+| sf_85 | 1.1 | MTB | tail_bleed | 0.01754 | 0.535 | 0.000 | 0.134 | -134.0 | bleed in triode |
+| sf_85 | 1.1 | MTN2 | tail_mirror | 0.0001119 | 0.000 | 0.900 | 0.121 | 778.8 | tail switch open |
+| sf_85 | 1.1 | MINA | input_n | 0.0001054 | 0.200 | 2.089 | 0.121 | 1968.5 | input pair off |
+| sf_85 | 1.1 | MINB | input_n | 0.0001054 | 0.200 | 2.089 | 0.121 | 1968.5 | input pair off |
+| sf_85 | 1.1 | MTSA_1 | top_source | 59.45 | 0.617 | 0.236 | 0.137 | 99.3 | saturated |
 | sf_85 | 1.1 | MTSA_2 | top_source | 59.45 | 0.650 | 0.034 | 0.149 | -115.7 | series-stack segment |
 | sf_85 | 1.1 | MTSA_3 | top_source | 59.45 | 0.673 | 0.023 | 0.160 | -136.7 | series-stack segment |
 | sf_85 | 1.1 | MTSA_4 | top_source | 59.45 | 0.692 | 0.018 | 0.169 | -150.7 | series-stack segment |
-| sf_85 | 1.1 | MTSB_1 | top_source | 59.45 | 0.617 | 0.236 | 0.137 | 99.4 | saturated |
+| sf_85 | 1.1 | MTSB_1 | top_source | 59.45 | 0.617 | 0.236 | 0.137 | 99.3 | saturated |
 | sf_85 | 1.1 | MTSB_2 | top_source | 59.45 | 0.650 | 0.034 | 0.149 | -115.7 | series-stack segment |
 | sf_85 | 1.1 | MTSB_3 | top_source | 59.45 | 0.673 | 0.023 | 0.160 | -136.7 | series-stack segment |
 | sf_85 | 1.1 | MTSB_4 | top_source | 59.45 | 0.692 | 0.018 | 0.169 | -150.7 | series-stack segment |
-| sf_85 | 1.1 | MCPA | cascode_p | 59.45 | 0.711 | 0.317 | 0.134 | 182.7 | saturated |
-| sf_85 | 1.1 | MCPB | cascode_p | 59.45 | 0.711 | 0.331 | 0.134 | 196.6 | saturated |
-| sf_85 | 1.1 | MFP | class_ab_p | 57.06 | 0.835 | 1.986 | 0.134 | 1852.2 | saturated |
-| sf_85 | 1.1 | MFN | class_ab_n | 2.394 | 0.600 | 1.986 | 0.121 | 1864.9 | saturated |
-| sf_85 | 1.1 | MABP | class_ab_p | 40.75 | 0.821 | 2.038 | 0.131 | 1907.9 | saturated |
-| sf_85 | 1.1 | MABN | class_ab_n | 18.7 | 0.666 | 2.038 | 0.125 | 1913.5 | saturated |
-| sf_85 | 1.1 | MCNA | cascode_n | 59.45 | 0.619 | 0.346 | 0.128 | 218.7 | saturated |
-| sf_85 | 1.1 | MCNB | cascode_n | 59.45 | 0.619 | 0.281 | 0.128 | 152.8 | saturated |
-| sf_85 | 1.1 | MSNA_1 | bottom_sink | 75 | 0.556 | 0.210 | 0.133 | 76.5 | saturated |
-| sf_85 | 1.1 | MSNA_2 | bottom_sink | 75 | 0.587 | 0.031 | 0.143 | -112.4 | series-stack segment |
-| sf_85 | 1.1 | MSNA_3 | bottom_sink | 75 | 0.607 | 0.021 | 0.151 | -130.8 | series-stack segment |
-| sf_85 | 1.1 | MSNA_4 | bottom_sink | 75 | 0.623 | 0.016 | 0.159 | -142.6 | series-stack segment |
-| sf_85 | 1.1 | MSNA_5 | bottom_sink | 75 | 0.637 | 0.013 | 0.165 | -151.9 | series-stack segment |
-| sf_85 | 1.1 | MSNA_6 | bottom_sink | 75 | 0.649 | 0.012 | 0.172 | -159.8 | series-stack segment |
-| sf_85 | 1.1 | MSNA_7 | bottom_sink | 75 | 0.659 | 0.010 | 0.177 | -166.8 | series-stack segment |
-| sf_85 | 1.1 | MSNA_8 | bottom_sink | 75 | 0.668 | 0.009 | 0.183 | -173.2 | series-stack segment |
-| sf_85 | 1.1 | MSNA_9 | bottom_sink | 75 | 0.677 | 0.009 | 0.188 | -179.1 | series-stack segment |
-| sf_85 | 1.1 | MSNA_10 | bottom_sink | 75 | 0.685 | 0.008 | 0.193 | -184.6 | series-stack segment |
-| sf_85 | 1.1 | MSNB_1 | bottom_sink | 75 | 0.556 | 0.210 | 0.133 | 76.2 | saturated |
-| sf_85 | 1.1 | MSNB_2 | bottom_sink | 75 | 0.587 | 0.031 | 0.143 | -112.4 | series-stack segment |
-| sf_85 | 1.1 | MSNB_3 | bottom_sink | 75 | 0.607 | 0.021 | 0.151 | -130.8 | series-stack segment |
-| sf_85 | 1.1 | MSNB_4 | bottom_sink | 75 | 0.623 | 0.016 | 0.159 | -142.6 | series-stack segment |
-| sf_85 | 1.1 | MSNB_5 | bottom_sink | 75 | 0.637 | 0.013 | 0.165 | -151.9 | series-stack segment |
-| sf_85 | 1.1 | MSNB_6 | bottom_sink | 75 | 0.649 | 0.012 | 0.172 | -159.8 | series-stack segment |
-| sf_85 | 1.1 | MSNB_7 | bottom_sink | 75 | 0.659 | 0.010 | 0.177 | -166.8 | series-stack segment |
-| sf_85 | 1.1 | MSNB_8 | bottom_sink | 75 | 0.668 | 0.009 | 0.183 | -173.2 | series-stack segment |
-| sf_85 | 1.1 | MSNB_9 | bottom_sink | 75 | 0.677 | 0.009 | 0.188 | -179.1 | series-stack segment |
-| sf_85 | 1.1 | MSNB_10 | bottom_sink | 75 | 0.685 | 0.008 | 0.193 | -184.6 | series-stack segment |
-| sf_85 | 1.1 | MDP1 | ab_diode_p | 26.88 | 0.595 | 0.595 | 0.141 | 453.9 | saturated |
-| sf_85 | 1.1 | MDP2 | ab_diode_p | 26.88 | 0.869 | 0.869 | 0.145 | 724.0 | saturated |
-| sf_85 | 1.1 | MABS | class_ab_source | 26.88 | 0.535 | 1.836 | 0.135 | 1701.4 | saturated |
-| sf_85 | 1.1 | MDN1 | ab_diode_n | 26.32 | 0.563 | 0.563 | 0.137 | 425.4 | saturated |
-| sf_85 | 1.1 | MDN2 | ab_diode_n | 26.32 | 0.723 | 0.723 | 0.138 | 585.0 | saturated |
-| sf_85 | 1.1 | MABNS | ab_source_n | 26.32 | 0.692 | 2.015 | 0.169 | 1845.4 | saturated |
-| sf_85 | 1.1 | MOP | output_p | 683.8 | 0.642 | 2.200 | 0.154 | 2046.1 | saturated |
-| sf_85 | 1.1 | MON | output_n | 683.8 | 0.619 | 1.100 | 0.153 | 946.6 | saturated |
+| sf_85 | 1.1 | MCPA | cascode_p | 59.45 | 0.711 | 0.239 | 0.134 | 104.1 | saturated |
+| sf_85 | 1.1 | MCPB | cascode_p | 59.45 | 0.711 | 0.256 | 0.134 | 121.5 | saturated |
+| sf_85 | 1.1 | MFP | class_ab_p | 58.61 | 0.805 | 2.077 | 0.134 | 1943.0 | saturated |
+| sf_85 | 1.1 | MFNC | class_ab_cascode | 0.8469 | 0.837 | 0.838 | 0.121 | 716.8 | saturated |
+| sf_85 | 1.1 | MFN | class_ab_n | 0.8469 | 0.558 | 1.239 | 0.121 | 1118.5 | class-AB copy off |
+| sf_85 | 1.1 | MABP | class_ab_p | 38.36 | 0.788 | 2.163 | 0.130 | 2032.8 | saturated |
+| sf_85 | 1.1 | MABNC | class_ab_cascode | 21.09 | 0.940 | 0.923 | 0.126 | 797.6 | saturated |
+| sf_85 | 1.1 | MABN | class_ab_n | 21.09 | 0.661 | 1.239 | 0.125 | 1113.8 | saturated |
+| sf_85 | 1.1 | MCNA | cascode_n | 59.45 | 0.616 | 0.344 | 0.128 | 215.9 | saturated |
+| sf_85 | 1.1 | MCNB | cascode_n | 59.45 | 0.616 | 0.241 | 0.128 | 113.3 | saturated |
+| sf_85 | 1.1 | MSNA_1 | bottom_sink | 66.65 | 0.548 | 0.205 | 0.132 | 72.5 | saturated |
+| sf_85 | 1.1 | MSNA_2 | bottom_sink | 66.65 | 0.578 | 0.030 | 0.141 | -111.2 | series-stack segment |
+| sf_85 | 1.1 | MSNA_3 | bottom_sink | 66.65 | 0.598 | 0.020 | 0.149 | -128.7 | series-stack segment |
+| sf_85 | 1.1 | MSNA_4 | bottom_sink | 66.65 | 0.613 | 0.016 | 0.155 | -139.9 | series-stack segment |
+| sf_85 | 1.1 | MSNA_5 | bottom_sink | 66.65 | 0.626 | 0.013 | 0.162 | -148.7 | series-stack segment |
+| sf_85 | 1.1 | MSNA_6 | bottom_sink | 66.65 | 0.638 | 0.011 | 0.167 | -156.1 | series-stack segment |
+| sf_85 | 1.1 | MSNA_7 | bottom_sink | 66.65 | 0.648 | 0.010 | 0.173 | -162.7 | series-stack segment |
+| sf_85 | 1.1 | MSNA_8 | bottom_sink | 66.65 | 0.657 | 0.009 | 0.178 | -168.7 | series-stack segment |
+| sf_85 | 1.1 | MSNA_9 | bottom_sink | 66.65 | 0.665 | 0.008 | 0.183 | -174.2 | series-stack segment |
+| sf_85 | 1.1 | MSNA_10 | bottom_sink | 66.65 | 0.673 | 0.008 | 0.187 | -179.4 | series-stack segment |
+| sf_85 | 1.1 | MSNB_1 | bottom_sink | 66.65 | 0.548 | 0.204 | 0.132 | 72.1 | saturated |
+| sf_85 | 1.1 | MSNB_2 | bottom_sink | 66.65 | 0.578 | 0.030 | 0.141 | -111.2 | series-stack segment |
+| sf_85 | 1.1 | MSNB_3 | bottom_sink | 66.65 | 0.598 | 0.020 | 0.149 | -128.7 | series-stack segment |
+| sf_85 | 1.1 | MSNB_4 | bottom_sink | 66.65 | 0.613 | 0.016 | 0.155 | -139.9 | series-stack segment |
+| sf_85 | 1.1 | MSNB_5 | bottom_sink | 66.65 | 0.626 | 0.013 | 0.162 | -148.7 | series-stack segment |
+| sf_85 | 1.1 | MSNB_6 | bottom_sink | 66.65 | 0.638 | 0.011 | 0.167 | -156.1 | series-stack segment |
+| sf_85 | 1.1 | MSNB_7 | bottom_sink | 66.65 | 0.648 | 0.010 | 0.173 | -162.7 | series-stack segment |
+| sf_85 | 1.1 | MSNB_8 | bottom_sink | 66.65 | 0.657 | 0.009 | 0.178 | -168.7 | series-stack segment |
+| sf_85 | 1.1 | MSNB_9 | bottom_sink | 66.65 | 0.665 | 0.008 | 0.183 | -174.2 | series-stack segment |
+| sf_85 | 1.1 | MSNB_10 | bottom_sink | 66.65 | 0.673 | 0.008 | 0.187 | -179.4 | series-stack segment |
+| sf_85 | 1.1 | MDP1 | ab_diode_p | 26.96 | 0.550 | 0.550 | 0.132 | 418.6 | saturated |
+| sf_85 | 1.1 | MDP2 | ab_diode_p | 26.96 | 0.804 | 0.804 | 0.133 | 671.0 | saturated |
+| sf_85 | 1.1 | MABS | class_ab_source | 26.95 | 0.535 | 1.945 | 0.135 | 1810.3 | saturated |
+| sf_85 | 1.1 | MDN1 | ab_diode_n | 26.32 | 0.535 | 0.535 | 0.133 | 402.2 | saturated |
+| sf_85 | 1.1 | MDN2 | ab_diode_n | 26.32 | 0.696 | 0.696 | 0.134 | 562.2 | saturated |
+| sf_85 | 1.1 | MABNS | ab_source_n | 26.32 | 0.692 | 2.069 | 0.169 | 1899.9 | saturated |
+| sf_85 | 1.1 | MOP | output_p | 754.5 | 0.567 | 2.200 | 0.135 | 2064.9 | saturated |
+| sf_85 | 1.1 | MON | output_n | 754.5 | 0.570 | 1.100 | 0.139 | 961.0 | saturated |
 | sf_85 | 1.1 | MCCP | miller_cap | 0 | -1.889 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| sf_85 | 1.1 | MCCN | miller_cap | 0 | -0.761 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 1.1 | MCCN | miller_cap | 0 | -0.771 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 1.1 | MCMP | direct_miller_p | 0 | -1.633 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 1.1 | MCMN | direct_miller_n | 0 | 0.530 | 0.000 | 0.129 | -128.6 | MOS capacitor |
 | sf_85 | 1.1 | MCB | balance_cap | 0 | -2.989 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | sf_85 | 1.65 | MRP1 | ref_mirror | 31.08 | 0.692 | 0.692 | 0.169 | 522.7 | saturated |
 | sf_85 | 1.65 | MRP2 | ref_mirror | 31.15 | 0.692 | 2.067 | 0.169 | 1897.9 | saturated |
@@ -1653,69 +1730,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | sf_85 | 1.65 | MCPD_2 | casp_diode | 22.01 | 0.925 | 0.072 | 0.258 | -185.2 | series-stack segment |
 | sf_85 | 1.65 | MCPD_3 | casp_diode | 22.01 | 0.978 | 0.053 | 0.296 | -243.0 | series-stack segment |
 | sf_85 | 1.65 | MCPD_4 | casp_diode | 22.01 | 1.022 | 0.044 | 0.329 | -285.2 | series-stack segment |
-| sf_85 | 1.65 | MCNS | casn_source | 31.16 | 0.692 | 2.342 | 0.169 | 2173.3 | saturated |
-| sf_85 | 1.65 | MCND_1 | casn_diode | 31.16 | 0.754 | 0.754 | 0.191 | 563.2 | saturated |
-| sf_85 | 1.65 | MCND_2 | casn_diode | 31.16 | 0.817 | 0.063 | 0.232 | -168.8 | series-stack segment |
-| sf_85 | 1.65 | MCND_3 | casn_diode | 31.16 | 0.862 | 0.045 | 0.263 | -218.1 | series-stack segment |
-| sf_85 | 1.65 | MCND_4 | casn_diode | 31.16 | 0.899 | 0.037 | 0.290 | -253.2 | series-stack segment |
-| sf_85 | 1.65 | MCND_5 | casn_diode | 31.16 | 0.930 | 0.031 | 0.313 | -281.7 | series-stack segment |
-| sf_85 | 1.65 | MCND_6 | casn_diode | 31.16 | 0.958 | 0.028 | 0.334 | -306.3 | series-stack segment |
-| sf_85 | 1.65 | MTP | tail_source | 31.12 | 0.692 | 1.379 | 0.169 | 1210.3 | saturated |
-| sf_85 | 1.65 | MIPA | input_p | 0.5925 | 0.271 | 1.573 | 0.121 | 1452.1 | input pair off |
-| sf_85 | 1.65 | MIPB | input_p | 0.5925 | 0.271 | 1.573 | 0.121 | 1452.2 | input pair off |
-| sf_85 | 1.65 | MSW | tail_switch | 29.93 | 0.688 | 1.345 | 0.167 | 1177.2 | saturated |
-| sf_85 | 1.65 | MTN1 | tail_mirror | 26.31 | 0.576 | 0.576 | 0.149 | 427.1 | saturated |
-| sf_85 | 1.65 | MTB | tail_bleed | 3.621 | 0.535 | 0.576 | 0.134 | 441.9 | bleed in triode |
-| sf_85 | 1.65 | MTN2 | tail_mirror | 26.5 | 0.576 | 0.969 | 0.149 | 819.5 | saturated |
-| sf_85 | 1.65 | MINA | input_n | 13.25 | 0.681 | 2.010 | 0.122 | 1887.8 | saturated |
-| sf_85 | 1.65 | MINB | input_n | 13.25 | 0.681 | 2.010 | 0.122 | 1887.8 | saturated |
-| sf_85 | 1.65 | MTSA_1 | top_source | 59.45 | 0.617 | 0.247 | 0.137 | 109.9 | saturated |
+| sf_85 | 1.65 | MCNS | casn_source | 31.16 | 0.692 | 2.355 | 0.169 | 2185.6 | saturated |
+| sf_85 | 1.65 | MCND_1 | casn_diode | 31.16 | 0.747 | 0.747 | 0.188 | 558.8 | saturated |
+| sf_85 | 1.65 | MCND_2 | casn_diode | 31.16 | 0.808 | 0.061 | 0.227 | -165.6 | series-stack segment |
+| sf_85 | 1.65 | MCND_3 | casn_diode | 31.16 | 0.852 | 0.044 | 0.258 | -213.6 | series-stack segment |
+| sf_85 | 1.65 | MCND_4 | casn_diode | 31.16 | 0.888 | 0.036 | 0.283 | -247.7 | series-stack segment |
+| sf_85 | 1.65 | MCND_5 | casn_diode | 31.16 | 0.918 | 0.031 | 0.306 | -275.4 | series-stack segment |
+| sf_85 | 1.65 | MCND_6 | casn_diode | 31.16 | 0.945 | 0.027 | 0.327 | -299.3 | series-stack segment |
+| sf_85 | 1.65 | MTP | tail_source | 14.41 | 0.692 | 1.446 | 0.172 | 1274.2 | saturated |
+| sf_85 | 1.65 | MIPA | input_p | 0.1525 | 0.204 | 1.521 | 0.121 | 1400.4 | input pair off |
+| sf_85 | 1.65 | MIPB | input_p | 0.1525 | 0.204 | 1.521 | 0.121 | 1400.7 | input pair off |
+| sf_85 | 1.65 | MSW | tail_switch | 14.1 | 0.621 | 1.336 | 0.147 | 1189.3 | saturated |
+| sf_85 | 1.65 | MTN1 | tail_mirror | 10.48 | 0.518 | 0.518 | 0.134 | 384.0 | saturated |
+| sf_85 | 1.65 | MTB | tail_bleed | 3.613 | 0.535 | 0.518 | 0.134 | 383.8 | bleed in triode |
+| sf_85 | 1.65 | MTN2 | tail_mirror | 10.57 | 0.518 | 0.998 | 0.134 | 863.6 | saturated |
+| sf_85 | 1.65 | MINA | input_n | 5.283 | 0.652 | 1.987 | 0.121 | 1866.0 | saturated |
+| sf_85 | 1.65 | MINB | input_n | 5.283 | 0.652 | 1.987 | 0.121 | 1866.0 | saturated |
+| sf_85 | 1.65 | MTSA_1 | top_source | 59.45 | 0.617 | 0.240 | 0.137 | 103.3 | saturated |
 | sf_85 | 1.65 | MTSA_2 | top_source | 59.45 | 0.650 | 0.034 | 0.149 | -115.7 | series-stack segment |
 | sf_85 | 1.65 | MTSA_3 | top_source | 59.45 | 0.673 | 0.023 | 0.160 | -136.7 | series-stack segment |
 | sf_85 | 1.65 | MTSA_4 | top_source | 59.45 | 0.692 | 0.018 | 0.169 | -150.7 | series-stack segment |
-| sf_85 | 1.65 | MTSB_1 | top_source | 59.45 | 0.617 | 0.247 | 0.137 | 109.9 | saturated |
+| sf_85 | 1.65 | MTSB_1 | top_source | 59.45 | 0.617 | 0.240 | 0.137 | 103.3 | saturated |
 | sf_85 | 1.65 | MTSB_2 | top_source | 59.45 | 0.650 | 0.034 | 0.149 | -115.7 | series-stack segment |
 | sf_85 | 1.65 | MTSB_3 | top_source | 59.45 | 0.673 | 0.023 | 0.160 | -136.7 | series-stack segment |
 | sf_85 | 1.65 | MTSB_4 | top_source | 59.45 | 0.692 | 0.018 | 0.169 | -150.7 | series-stack segment |
-| sf_85 | 1.65 | MCPA | cascode_p | 46.2 | 0.700 | 0.326 | 0.132 | 193.8 | saturated |
-| sf_85 | 1.65 | MCPB | cascode_p | 46.2 | 0.700 | 0.331 | 0.132 | 199.4 | saturated |
-| sf_85 | 1.65 | MFP | class_ab_p | 35.91 | 0.816 | 2.014 | 0.130 | 1884.1 | saturated |
-| sf_85 | 1.65 | MFN | class_ab_n | 10.3 | 0.646 | 2.014 | 0.123 | 1890.5 | saturated |
-| sf_85 | 1.65 | MABP | class_ab_p | 31 | 0.811 | 2.021 | 0.128 | 1892.4 | saturated |
-| sf_85 | 1.65 | MABN | class_ab_n | 15.2 | 0.659 | 2.021 | 0.124 | 1896.7 | saturated |
-| sf_85 | 1.65 | MCNA | cascode_n | 46.2 | 0.610 | 0.291 | 0.126 | 164.8 | saturated |
-| sf_85 | 1.65 | MCNB | cascode_n | 46.2 | 0.610 | 0.278 | 0.126 | 152.0 | saturated |
-| sf_85 | 1.65 | MSNA_1 | bottom_sink | 46.8 | 0.526 | 0.235 | 0.129 | 105.5 | saturated |
-| sf_85 | 1.65 | MSNA_2 | bottom_sink | 46.8 | 0.553 | 0.028 | 0.136 | -108.0 | series-stack segment |
-| sf_85 | 1.65 | MSNA_3 | bottom_sink | 46.8 | 0.572 | 0.018 | 0.142 | -123.5 | series-stack segment |
-| sf_85 | 1.65 | MSNA_4 | bottom_sink | 46.8 | 0.586 | 0.014 | 0.147 | -133.0 | series-stack segment |
-| sf_85 | 1.65 | MSNA_5 | bottom_sink | 46.8 | 0.597 | 0.012 | 0.152 | -140.3 | series-stack segment |
-| sf_85 | 1.65 | MSNA_6 | bottom_sink | 46.8 | 0.607 | 0.010 | 0.157 | -146.5 | series-stack segment |
-| sf_85 | 1.65 | MSNA_7 | bottom_sink | 46.8 | 0.616 | 0.009 | 0.161 | -152.0 | series-stack segment |
-| sf_85 | 1.65 | MSNA_8 | bottom_sink | 46.8 | 0.625 | 0.008 | 0.165 | -156.9 | series-stack segment |
-| sf_85 | 1.65 | MSNA_9 | bottom_sink | 46.8 | 0.632 | 0.007 | 0.169 | -161.5 | series-stack segment |
-| sf_85 | 1.65 | MSNA_10 | bottom_sink | 46.8 | 0.639 | 0.007 | 0.173 | -165.7 | series-stack segment |
-| sf_85 | 1.65 | MSNB_1 | bottom_sink | 46.8 | 0.526 | 0.234 | 0.129 | 105.5 | saturated |
-| sf_85 | 1.65 | MSNB_2 | bottom_sink | 46.8 | 0.553 | 0.028 | 0.136 | -108.0 | series-stack segment |
-| sf_85 | 1.65 | MSNB_3 | bottom_sink | 46.8 | 0.572 | 0.018 | 0.142 | -123.5 | series-stack segment |
-| sf_85 | 1.65 | MSNB_4 | bottom_sink | 46.8 | 0.586 | 0.014 | 0.147 | -133.0 | series-stack segment |
-| sf_85 | 1.65 | MSNB_5 | bottom_sink | 46.8 | 0.597 | 0.012 | 0.152 | -140.3 | series-stack segment |
-| sf_85 | 1.65 | MSNB_6 | bottom_sink | 46.8 | 0.607 | 0.010 | 0.157 | -146.5 | series-stack segment |
-| sf_85 | 1.65 | MSNB_7 | bottom_sink | 46.8 | 0.616 | 0.009 | 0.161 | -152.0 | series-stack segment |
-| sf_85 | 1.65 | MSNB_8 | bottom_sink | 46.8 | 0.625 | 0.008 | 0.165 | -156.9 | series-stack segment |
-| sf_85 | 1.65 | MSNB_9 | bottom_sink | 46.8 | 0.632 | 0.007 | 0.169 | -161.5 | series-stack segment |
-| sf_85 | 1.65 | MSNB_10 | bottom_sink | 46.8 | 0.639 | 0.007 | 0.173 | -165.7 | series-stack segment |
-| sf_85 | 1.65 | MDP1 | ab_diode_p | 26.88 | 0.595 | 0.595 | 0.141 | 453.9 | saturated |
-| sf_85 | 1.65 | MDP2 | ab_diode_p | 26.88 | 0.869 | 0.869 | 0.145 | 724.0 | saturated |
-| sf_85 | 1.65 | MABS | class_ab_source | 26.88 | 0.535 | 1.836 | 0.135 | 1701.4 | saturated |
-| sf_85 | 1.65 | MDN1 | ab_diode_n | 26.32 | 0.563 | 0.563 | 0.137 | 425.4 | saturated |
-| sf_85 | 1.65 | MDN2 | ab_diode_n | 26.32 | 0.723 | 0.723 | 0.138 | 585.0 | saturated |
-| sf_85 | 1.65 | MABNS | ab_source_n | 26.32 | 0.692 | 2.015 | 0.169 | 1845.4 | saturated |
-| sf_85 | 1.65 | MOP | output_p | 770 | 0.653 | 1.650 | 0.157 | 1492.8 | saturated |
-| sf_85 | 1.65 | MON | output_n | 770 | 0.626 | 1.650 | 0.156 | 1493.8 | saturated |
-| sf_85 | 1.65 | MCCP | miller_cap | 0 | -1.328 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| sf_85 | 1.65 | MCCN | miller_cap | 0 | -1.302 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| sf_85 | 1.65 | MCB | balance_cap | 0 | -2.978 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 1.65 | MCPA | cascode_p | 54.17 | 0.707 | 0.239 | 0.133 | 105.8 | saturated |
+| sf_85 | 1.65 | MCPB | cascode_p | 54.17 | 0.707 | 0.256 | 0.133 | 122.9 | saturated |
+| sf_85 | 1.65 | MFP | class_ab_p | 52.55 | 0.800 | 2.093 | 0.133 | 1959.8 | saturated |
+| sf_85 | 1.65 | MFNC | class_ab_cascode | 1.619 | 0.857 | 0.853 | 0.121 | 732.1 | saturated |
+| sf_85 | 1.65 | MFN | class_ab_n | 1.619 | 0.578 | 1.239 | 0.121 | 1118.3 | saturated |
+| sf_85 | 1.65 | MABP | class_ab_p | 34.34 | 0.783 | 2.156 | 0.129 | 2027.3 | saturated |
+| sf_85 | 1.65 | MABNC | class_ab_cascode | 19.83 | 0.938 | 0.917 | 0.126 | 791.5 | saturated |
+| sf_85 | 1.65 | MABN | class_ab_n | 19.83 | 0.659 | 1.239 | 0.125 | 1114.1 | saturated |
+| sf_85 | 1.65 | MCNA | cascode_n | 54.17 | 0.613 | 0.320 | 0.127 | 193.0 | saturated |
+| sf_85 | 1.65 | MCNB | cascode_n | 54.17 | 0.613 | 0.240 | 0.127 | 112.6 | saturated |
+| sf_85 | 1.65 | MSNA_1 | bottom_sink | 54.33 | 0.535 | 0.215 | 0.130 | 84.6 | saturated |
+| sf_85 | 1.65 | MSNA_2 | bottom_sink | 54.33 | 0.564 | 0.029 | 0.138 | -109.3 | series-stack segment |
+| sf_85 | 1.65 | MSNA_3 | bottom_sink | 54.33 | 0.582 | 0.019 | 0.144 | -125.5 | series-stack segment |
+| sf_85 | 1.65 | MSNA_4 | bottom_sink | 54.33 | 0.597 | 0.015 | 0.150 | -135.7 | series-stack segment |
+| sf_85 | 1.65 | MSNA_5 | bottom_sink | 54.33 | 0.609 | 0.012 | 0.156 | -143.6 | series-stack segment |
+| sf_85 | 1.65 | MSNA_6 | bottom_sink | 54.33 | 0.620 | 0.011 | 0.161 | -150.3 | series-stack segment |
+| sf_85 | 1.65 | MSNA_7 | bottom_sink | 54.33 | 0.629 | 0.009 | 0.166 | -156.2 | series-stack segment |
+| sf_85 | 1.65 | MSNA_8 | bottom_sink | 54.33 | 0.638 | 0.009 | 0.170 | -161.6 | series-stack segment |
+| sf_85 | 1.65 | MSNA_9 | bottom_sink | 54.33 | 0.646 | 0.008 | 0.174 | -166.5 | series-stack segment |
+| sf_85 | 1.65 | MSNA_10 | bottom_sink | 54.33 | 0.653 | 0.007 | 0.178 | -171.2 | series-stack segment |
+| sf_85 | 1.65 | MSNB_1 | bottom_sink | 54.33 | 0.535 | 0.215 | 0.130 | 84.3 | saturated |
+| sf_85 | 1.65 | MSNB_2 | bottom_sink | 54.33 | 0.564 | 0.029 | 0.138 | -109.3 | series-stack segment |
+| sf_85 | 1.65 | MSNB_3 | bottom_sink | 54.33 | 0.582 | 0.019 | 0.144 | -125.5 | series-stack segment |
+| sf_85 | 1.65 | MSNB_4 | bottom_sink | 54.33 | 0.597 | 0.015 | 0.150 | -135.7 | series-stack segment |
+| sf_85 | 1.65 | MSNB_5 | bottom_sink | 54.33 | 0.609 | 0.012 | 0.156 | -143.6 | series-stack segment |
+| sf_85 | 1.65 | MSNB_6 | bottom_sink | 54.33 | 0.620 | 0.011 | 0.161 | -150.3 | series-stack segment |
+| sf_85 | 1.65 | MSNB_7 | bottom_sink | 54.33 | 0.629 | 0.009 | 0.166 | -156.2 | series-stack segment |
+| sf_85 | 1.65 | MSNB_8 | bottom_sink | 54.33 | 0.638 | 0.009 | 0.170 | -161.6 | series-stack segment |
+| sf_85 | 1.65 | MSNB_9 | bottom_sink | 54.33 | 0.646 | 0.008 | 0.174 | -166.5 | series-stack segment |
+| sf_85 | 1.65 | MSNB_10 | bottom_sink | 54.33 | 0.653 | 0.007 | 0.178 | -171.2 | series-stack segment |
+| sf_85 | 1.65 | MDP1 | ab_diode_p | 26.96 | 0.550 | 0.550 | 0.132 | 418.6 | saturated |
+| sf_85 | 1.65 | MDP2 | ab_diode_p | 26.96 | 0.804 | 0.804 | 0.133 | 671.0 | saturated |
+| sf_85 | 1.65 | MABS | class_ab_source | 26.95 | 0.535 | 1.945 | 0.135 | 1810.3 | saturated |
+| sf_85 | 1.65 | MDN1 | ab_diode_n | 26.32 | 0.535 | 0.535 | 0.133 | 402.2 | saturated |
+| sf_85 | 1.65 | MDN2 | ab_diode_n | 26.32 | 0.696 | 0.696 | 0.134 | 562.2 | saturated |
+| sf_85 | 1.65 | MABNS | ab_source_n | 26.32 | 0.692 | 2.069 | 0.169 | 1899.9 | saturated |
+| sf_85 | 1.65 | MOP | output_p | 803.2 | 0.571 | 1.650 | 0.136 | 1514.1 | saturated |
+| sf_85 | 1.65 | MON | output_n | 803.2 | 0.572 | 1.650 | 0.140 | 1510.2 | saturated |
+| sf_85 | 1.65 | MCCP | miller_cap | 0 | -1.335 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 1.65 | MCCN | miller_cap | 0 | -1.318 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 1.65 | MCMP | direct_miller_p | 0 | -1.079 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 1.65 | MCMN | direct_miller_n | 0 | 1.078 | 0.000 | 0.354 | -353.9 | MOS capacitor |
+| sf_85 | 1.65 | MCB | balance_cap | 0 | -2.985 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | sf_85 | 2.2 | MRP1 | ref_mirror | 31.08 | 0.692 | 0.692 | 0.169 | 522.7 | saturated |
 | sf_85 | 2.2 | MRP2 | ref_mirror | 31.15 | 0.692 | 2.067 | 0.169 | 1897.9 | saturated |
 | sf_85 | 2.2 | MRN1 | ref_diode | 31.15 | 0.535 | 0.535 | 0.135 | 399.9 | saturated |
@@ -1736,69 +1817,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | sf_85 | 2.2 | MCPD_2 | casp_diode | 22.01 | 0.925 | 0.072 | 0.258 | -185.2 | series-stack segment |
 | sf_85 | 2.2 | MCPD_3 | casp_diode | 22.01 | 0.978 | 0.053 | 0.296 | -243.0 | series-stack segment |
 | sf_85 | 2.2 | MCPD_4 | casp_diode | 22.01 | 1.022 | 0.044 | 0.329 | -285.2 | series-stack segment |
-| sf_85 | 2.2 | MCNS | casn_source | 31.16 | 0.692 | 2.342 | 0.169 | 2173.3 | saturated |
-| sf_85 | 2.2 | MCND_1 | casn_diode | 31.16 | 0.754 | 0.754 | 0.191 | 563.2 | saturated |
-| sf_85 | 2.2 | MCND_2 | casn_diode | 31.16 | 0.817 | 0.063 | 0.232 | -168.8 | series-stack segment |
-| sf_85 | 2.2 | MCND_3 | casn_diode | 31.16 | 0.862 | 0.045 | 0.263 | -218.1 | series-stack segment |
-| sf_85 | 2.2 | MCND_4 | casn_diode | 31.16 | 0.899 | 0.037 | 0.290 | -253.2 | series-stack segment |
-| sf_85 | 2.2 | MCND_5 | casn_diode | 31.16 | 0.930 | 0.031 | 0.313 | -281.7 | series-stack segment |
-| sf_85 | 2.2 | MCND_6 | casn_diode | 31.16 | 0.958 | 0.028 | 0.334 | -306.3 | series-stack segment |
-| sf_85 | 2.2 | MTP | tail_source | 31.12 | 0.692 | 1.375 | 0.169 | 1206.4 | saturated |
-| sf_85 | 2.2 | MIPA | input_p | 1.802e-05 | -0.275 | 1.576 | 0.121 | 1455.6 | input pair off |
-| sf_85 | 2.2 | MIPB | input_p | 1.802e-05 | -0.275 | 1.576 | 0.121 | 1455.6 | input pair off |
-| sf_85 | 2.2 | MSW | tail_switch | 31.11 | 0.692 | 1.345 | 0.169 | 1176.6 | saturated |
-| sf_85 | 2.2 | MTN1 | tail_mirror | 27.49 | 0.579 | 0.579 | 0.150 | 429.3 | saturated |
-| sf_85 | 2.2 | MTB | tail_bleed | 3.621 | 0.535 | 0.579 | 0.134 | 445.0 | bleed in triode |
-| sf_85 | 2.2 | MTN2 | tail_mirror | 27.85 | 0.579 | 1.411 | 0.150 | 1260.6 | saturated |
-| sf_85 | 2.2 | MINA | input_n | 13.93 | 0.789 | 1.567 | 0.122 | 1445.0 | saturated |
-| sf_85 | 2.2 | MINB | input_n | 13.92 | 0.789 | 1.567 | 0.122 | 1445.0 | saturated |
-| sf_85 | 2.2 | MTSA_1 | top_source | 59.45 | 0.617 | 0.247 | 0.137 | 110.5 | saturated |
+| sf_85 | 2.2 | MCNS | casn_source | 31.16 | 0.692 | 2.355 | 0.169 | 2185.6 | saturated |
+| sf_85 | 2.2 | MCND_1 | casn_diode | 31.16 | 0.747 | 0.747 | 0.188 | 558.8 | saturated |
+| sf_85 | 2.2 | MCND_2 | casn_diode | 31.16 | 0.808 | 0.061 | 0.227 | -165.6 | series-stack segment |
+| sf_85 | 2.2 | MCND_3 | casn_diode | 31.16 | 0.852 | 0.044 | 0.258 | -213.6 | series-stack segment |
+| sf_85 | 2.2 | MCND_4 | casn_diode | 31.16 | 0.888 | 0.036 | 0.283 | -247.7 | series-stack segment |
+| sf_85 | 2.2 | MCND_5 | casn_diode | 31.16 | 0.918 | 0.031 | 0.306 | -275.4 | series-stack segment |
+| sf_85 | 2.2 | MCND_6 | casn_diode | 31.16 | 0.945 | 0.027 | 0.327 | -299.3 | series-stack segment |
+| sf_85 | 2.2 | MTP | tail_source | 14.41 | 0.692 | 1.444 | 0.172 | 1272.5 | saturated |
+| sf_85 | 2.2 | MIPA | input_p | 5.606e-06 | -0.344 | 1.523 | 0.121 | 1402.0 | input pair off |
+| sf_85 | 2.2 | MIPB | input_p | 5.606e-06 | -0.344 | 1.523 | 0.121 | 1402.3 | input pair off |
+| sf_85 | 2.2 | MSW | tail_switch | 14.4 | 0.622 | 1.336 | 0.147 | 1188.9 | saturated |
+| sf_85 | 2.2 | MTN1 | tail_mirror | 10.79 | 0.520 | 0.520 | 0.134 | 385.3 | saturated |
+| sf_85 | 2.2 | MTB | tail_bleed | 3.613 | 0.535 | 0.520 | 0.134 | 385.4 | bleed in triode |
+| sf_85 | 2.2 | MTN2 | tail_mirror | 10.93 | 0.520 | 1.440 | 0.134 | 1305.9 | saturated |
+| sf_85 | 2.2 | MINA | input_n | 5.464 | 0.760 | 1.544 | 0.121 | 1423.2 | saturated |
+| sf_85 | 2.2 | MINB | input_n | 5.465 | 0.760 | 1.544 | 0.121 | 1423.2 | saturated |
+| sf_85 | 2.2 | MTSA_1 | top_source | 59.45 | 0.617 | 0.240 | 0.137 | 103.4 | saturated |
 | sf_85 | 2.2 | MTSA_2 | top_source | 59.45 | 0.650 | 0.034 | 0.149 | -115.7 | series-stack segment |
 | sf_85 | 2.2 | MTSA_3 | top_source | 59.45 | 0.673 | 0.023 | 0.160 | -136.7 | series-stack segment |
 | sf_85 | 2.2 | MTSA_4 | top_source | 59.45 | 0.692 | 0.018 | 0.169 | -150.7 | series-stack segment |
-| sf_85 | 2.2 | MTSB_1 | top_source | 59.45 | 0.617 | 0.247 | 0.137 | 110.5 | saturated |
+| sf_85 | 2.2 | MTSB_1 | top_source | 59.45 | 0.617 | 0.240 | 0.137 | 103.4 | saturated |
 | sf_85 | 2.2 | MTSB_2 | top_source | 59.45 | 0.650 | 0.034 | 0.149 | -115.7 | series-stack segment |
 | sf_85 | 2.2 | MTSB_3 | top_source | 59.45 | 0.673 | 0.023 | 0.160 | -136.7 | series-stack segment |
 | sf_85 | 2.2 | MTSB_4 | top_source | 59.45 | 0.692 | 0.018 | 0.169 | -150.7 | series-stack segment |
-| sf_85 | 2.2 | MCPA | cascode_p | 45.53 | 0.699 | 0.327 | 0.132 | 195.0 | saturated |
-| sf_85 | 2.2 | MCPB | cascode_p | 45.53 | 0.699 | 0.332 | 0.132 | 200.3 | saturated |
-| sf_85 | 2.2 | MFP | class_ab_p | 34.42 | 0.815 | 2.015 | 0.129 | 1885.3 | saturated |
-| sf_85 | 2.2 | MFN | class_ab_n | 11.11 | 0.649 | 2.015 | 0.123 | 1891.2 | saturated |
-| sf_85 | 2.2 | MABP | class_ab_p | 29.93 | 0.809 | 2.020 | 0.128 | 1892.2 | saturated |
-| sf_85 | 2.2 | MABN | class_ab_n | 15.6 | 0.660 | 2.020 | 0.124 | 1896.1 | saturated |
-| sf_85 | 2.2 | MCNA | cascode_n | 45.53 | 0.609 | 0.288 | 0.126 | 161.9 | saturated |
-| sf_85 | 2.2 | MCNB | cascode_n | 45.53 | 0.609 | 0.277 | 0.126 | 150.7 | saturated |
-| sf_85 | 2.2 | MSNA_1 | bottom_sink | 45.53 | 0.524 | 0.236 | 0.129 | 107.0 | saturated |
-| sf_85 | 2.2 | MSNA_2 | bottom_sink | 45.53 | 0.552 | 0.028 | 0.135 | -107.8 | series-stack segment |
-| sf_85 | 2.2 | MSNA_3 | bottom_sink | 45.53 | 0.570 | 0.018 | 0.141 | -123.1 | series-stack segment |
-| sf_85 | 2.2 | MSNA_4 | bottom_sink | 45.53 | 0.584 | 0.014 | 0.147 | -132.5 | series-stack segment |
-| sf_85 | 2.2 | MSNA_5 | bottom_sink | 45.53 | 0.595 | 0.012 | 0.151 | -139.8 | series-stack segment |
-| sf_85 | 2.2 | MSNA_6 | bottom_sink | 45.53 | 0.605 | 0.010 | 0.156 | -145.8 | series-stack segment |
-| sf_85 | 2.2 | MSNA_7 | bottom_sink | 45.53 | 0.614 | 0.009 | 0.160 | -151.2 | series-stack segment |
-| sf_85 | 2.2 | MSNA_8 | bottom_sink | 45.53 | 0.622 | 0.008 | 0.164 | -156.1 | series-stack segment |
-| sf_85 | 2.2 | MSNA_9 | bottom_sink | 45.53 | 0.630 | 0.007 | 0.168 | -160.6 | series-stack segment |
-| sf_85 | 2.2 | MSNA_10 | bottom_sink | 45.53 | 0.637 | 0.007 | 0.172 | -164.8 | series-stack segment |
-| sf_85 | 2.2 | MSNB_1 | bottom_sink | 45.53 | 0.524 | 0.236 | 0.129 | 107.0 | saturated |
-| sf_85 | 2.2 | MSNB_2 | bottom_sink | 45.53 | 0.552 | 0.028 | 0.135 | -107.8 | series-stack segment |
-| sf_85 | 2.2 | MSNB_3 | bottom_sink | 45.53 | 0.570 | 0.018 | 0.141 | -123.1 | series-stack segment |
-| sf_85 | 2.2 | MSNB_4 | bottom_sink | 45.53 | 0.584 | 0.014 | 0.147 | -132.5 | series-stack segment |
-| sf_85 | 2.2 | MSNB_5 | bottom_sink | 45.53 | 0.595 | 0.012 | 0.151 | -139.8 | series-stack segment |
-| sf_85 | 2.2 | MSNB_6 | bottom_sink | 45.53 | 0.605 | 0.010 | 0.156 | -145.8 | series-stack segment |
-| sf_85 | 2.2 | MSNB_7 | bottom_sink | 45.53 | 0.614 | 0.009 | 0.160 | -151.2 | series-stack segment |
-| sf_85 | 2.2 | MSNB_8 | bottom_sink | 45.53 | 0.622 | 0.008 | 0.164 | -156.1 | series-stack segment |
-| sf_85 | 2.2 | MSNB_9 | bottom_sink | 45.53 | 0.630 | 0.007 | 0.168 | -160.6 | series-stack segment |
-| sf_85 | 2.2 | MSNB_10 | bottom_sink | 45.53 | 0.637 | 0.007 | 0.172 | -164.8 | series-stack segment |
-| sf_85 | 2.2 | MDP1 | ab_diode_p | 26.88 | 0.595 | 0.595 | 0.141 | 453.9 | saturated |
-| sf_85 | 2.2 | MDP2 | ab_diode_p | 26.88 | 0.869 | 0.869 | 0.145 | 724.0 | saturated |
-| sf_85 | 2.2 | MABS | class_ab_source | 26.88 | 0.535 | 1.836 | 0.135 | 1701.4 | saturated |
-| sf_85 | 2.2 | MDN1 | ab_diode_n | 26.32 | 0.563 | 0.563 | 0.137 | 425.4 | saturated |
-| sf_85 | 2.2 | MDN2 | ab_diode_n | 26.32 | 0.723 | 0.723 | 0.138 | 585.0 | saturated |
-| sf_85 | 2.2 | MABNS | ab_source_n | 26.32 | 0.692 | 2.015 | 0.169 | 1845.4 | saturated |
-| sf_85 | 2.2 | MOP | output_p | 779.5 | 0.654 | 1.100 | 0.158 | 942.4 | saturated |
-| sf_85 | 2.2 | MON | output_n | 779.2 | 0.625 | 2.200 | 0.156 | 2043.7 | saturated |
-| sf_85 | 2.2 | MCCP | miller_cap | 0 | -0.778 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| sf_85 | 2.2 | MCCN | miller_cap | 0 | -1.852 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| sf_85 | 2.2 | MCB | balance_cap | 0 | -2.978 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 2.2 | MCPA | cascode_p | 53.99 | 0.707 | 0.239 | 0.133 | 105.9 | saturated |
+| sf_85 | 2.2 | MCPB | cascode_p | 53.99 | 0.707 | 0.257 | 0.133 | 123.6 | saturated |
+| sf_85 | 2.2 | MFP | class_ab_p | 52.34 | 0.800 | 2.093 | 0.133 | 1960.3 | saturated |
+| sf_85 | 2.2 | MFNC | class_ab_cascode | 1.65 | 0.858 | 0.854 | 0.121 | 732.5 | saturated |
+| sf_85 | 2.2 | MFN | class_ab_n | 1.65 | 0.579 | 1.239 | 0.121 | 1118.3 | saturated |
+| sf_85 | 2.2 | MABP | class_ab_p | 33.59 | 0.783 | 2.156 | 0.129 | 2027.5 | saturated |
+| sf_85 | 2.2 | MABNC | class_ab_cascode | 20.4 | 0.939 | 0.917 | 0.126 | 791.5 | saturated |
+| sf_85 | 2.2 | MABN | class_ab_n | 20.4 | 0.660 | 1.239 | 0.125 | 1114.0 | saturated |
+| sf_85 | 2.2 | MCNA | cascode_n | 53.99 | 0.613 | 0.319 | 0.127 | 192.3 | saturated |
+| sf_85 | 2.2 | MCNB | cascode_n | 53.99 | 0.613 | 0.239 | 0.127 | 111.5 | saturated |
+| sf_85 | 2.2 | MSNA_1 | bottom_sink | 53.99 | 0.535 | 0.215 | 0.130 | 85.0 | saturated |
+| sf_85 | 2.2 | MSNA_2 | bottom_sink | 53.99 | 0.563 | 0.028 | 0.138 | -109.2 | series-stack segment |
+| sf_85 | 2.2 | MSNA_3 | bottom_sink | 53.99 | 0.582 | 0.019 | 0.144 | -125.4 | series-stack segment |
+| sf_85 | 2.2 | MSNA_4 | bottom_sink | 53.99 | 0.597 | 0.015 | 0.150 | -135.6 | series-stack segment |
+| sf_85 | 2.2 | MSNA_5 | bottom_sink | 53.99 | 0.609 | 0.012 | 0.156 | -143.5 | series-stack segment |
+| sf_85 | 2.2 | MSNA_6 | bottom_sink | 53.99 | 0.619 | 0.011 | 0.161 | -150.1 | series-stack segment |
+| sf_85 | 2.2 | MSNA_7 | bottom_sink | 53.99 | 0.629 | 0.009 | 0.165 | -156.0 | series-stack segment |
+| sf_85 | 2.2 | MSNA_8 | bottom_sink | 53.99 | 0.637 | 0.009 | 0.170 | -161.4 | series-stack segment |
+| sf_85 | 2.2 | MSNA_9 | bottom_sink | 53.99 | 0.645 | 0.008 | 0.174 | -166.3 | series-stack segment |
+| sf_85 | 2.2 | MSNA_10 | bottom_sink | 53.99 | 0.652 | 0.007 | 0.178 | -170.9 | series-stack segment |
+| sf_85 | 2.2 | MSNB_1 | bottom_sink | 53.99 | 0.535 | 0.215 | 0.130 | 84.7 | saturated |
+| sf_85 | 2.2 | MSNB_2 | bottom_sink | 53.99 | 0.563 | 0.028 | 0.138 | -109.2 | series-stack segment |
+| sf_85 | 2.2 | MSNB_3 | bottom_sink | 53.99 | 0.582 | 0.019 | 0.144 | -125.4 | series-stack segment |
+| sf_85 | 2.2 | MSNB_4 | bottom_sink | 53.99 | 0.597 | 0.015 | 0.150 | -135.6 | series-stack segment |
+| sf_85 | 2.2 | MSNB_5 | bottom_sink | 53.99 | 0.609 | 0.012 | 0.156 | -143.5 | series-stack segment |
+| sf_85 | 2.2 | MSNB_6 | bottom_sink | 53.99 | 0.619 | 0.011 | 0.161 | -150.1 | series-stack segment |
+| sf_85 | 2.2 | MSNB_7 | bottom_sink | 53.99 | 0.629 | 0.009 | 0.165 | -156.0 | series-stack segment |
+| sf_85 | 2.2 | MSNB_8 | bottom_sink | 53.99 | 0.637 | 0.009 | 0.170 | -161.4 | series-stack segment |
+| sf_85 | 2.2 | MSNB_9 | bottom_sink | 53.99 | 0.645 | 0.008 | 0.174 | -166.3 | series-stack segment |
+| sf_85 | 2.2 | MSNB_10 | bottom_sink | 53.99 | 0.652 | 0.007 | 0.178 | -170.9 | series-stack segment |
+| sf_85 | 2.2 | MDP1 | ab_diode_p | 26.96 | 0.550 | 0.550 | 0.132 | 418.6 | saturated |
+| sf_85 | 2.2 | MDP2 | ab_diode_p | 26.96 | 0.804 | 0.804 | 0.133 | 671.0 | saturated |
+| sf_85 | 2.2 | MABS | class_ab_source | 26.95 | 0.535 | 1.945 | 0.135 | 1810.3 | saturated |
+| sf_85 | 2.2 | MDN1 | ab_diode_n | 26.32 | 0.535 | 0.535 | 0.133 | 402.2 | saturated |
+| sf_85 | 2.2 | MDN2 | ab_diode_n | 26.32 | 0.696 | 0.696 | 0.134 | 562.2 | saturated |
+| sf_85 | 2.2 | MABNS | ab_source_n | 26.32 | 0.692 | 2.069 | 0.169 | 1899.9 | saturated |
+| sf_85 | 2.2 | MOP | output_p | 811.2 | 0.572 | 1.100 | 0.136 | 964.0 | saturated |
+| sf_85 | 2.2 | MON | output_n | 810.9 | 0.571 | 2.200 | 0.140 | 2060.1 | saturated |
+| sf_85 | 2.2 | MCCP | miller_cap | 0 | -0.785 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 2.2 | MCCN | miller_cap | 0 | -1.867 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 2.2 | MCMP | direct_miller_p | 0 | -0.528 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| sf_85 | 2.2 | MCMN | direct_miller_n | 0 | 1.629 | 0.000 | 0.671 | -670.5 | MOS capacitor |
+| sf_85 | 2.2 | MCB | balance_cap | 0 | -2.985 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | fs_m40 | 1.1 | MRP1 | ref_mirror | 61.14 | 0.921 | 0.921 | 0.149 | 771.7 | saturated |
 | fs_m40 | 1.1 | MRP2 | ref_mirror | 61.23 | 0.921 | 1.839 | 0.149 | 1689.9 | saturated |
 | fs_m40 | 1.1 | MRN1 | ref_diode | 61.23 | 0.647 | 0.647 | 0.104 | 542.4 | saturated |
@@ -1819,19 +1904,19 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | fs_m40 | 1.1 | MCPD_2 | casp_diode | 43.11 | 1.135 | 0.075 | 0.251 | -176.8 | series-stack segment |
 | fs_m40 | 1.1 | MCPD_3 | casp_diode | 43.11 | 1.190 | 0.056 | 0.296 | -240.2 | series-stack segment |
 | fs_m40 | 1.1 | MCPD_4 | casp_diode | 43.11 | 1.237 | 0.046 | 0.333 | -287.1 | series-stack segment |
-| fs_m40 | 1.1 | MCNS | casn_source | 61.25 | 0.921 | 2.209 | 0.149 | 2060.6 | saturated |
-| fs_m40 | 1.1 | MCND_1 | casn_diode | 61.25 | 0.878 | 0.878 | 0.184 | 694.1 | saturated |
-| fs_m40 | 1.1 | MCND_2 | casn_diode | 61.25 | 0.944 | 0.066 | 0.234 | -168.5 | series-stack segment |
-| fs_m40 | 1.1 | MCND_3 | casn_diode | 61.25 | 0.991 | 0.047 | 0.271 | -224.4 | series-stack segment |
-| fs_m40 | 1.1 | MCND_4 | casn_diode | 61.25 | 1.029 | 0.038 | 0.302 | -263.9 | series-stack segment |
-| fs_m40 | 1.1 | MCND_5 | casn_diode | 61.25 | 1.062 | 0.033 | 0.328 | -295.7 | series-stack segment |
-| fs_m40 | 1.1 | MCND_6 | casn_diode | 61.25 | 1.091 | 0.029 | 0.352 | -322.9 | series-stack segment |
-| fs_m40 | 1.1 | MTP | tail_source | 61.2 | 0.921 | 1.494 | 0.149 | 1345.6 | saturated |
-| fs_m40 | 1.1 | MIPA | input_p | 30.6 | 0.706 | 1.434 | 0.081 | 1352.7 | saturated |
-| fs_m40 | 1.1 | MIPB | input_p | 30.6 | 0.706 | 1.434 | 0.081 | 1353.1 | saturated |
-| fs_m40 | 1.1 | MSW | tail_switch | 1.11e-05 | 0.344 | 1.806 | 0.079 | 1727.0 | tail switch open |
-| fs_m40 | 1.1 | MTN1 | tail_mirror | 2.146e-14 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
-| fs_m40 | 1.1 | MTB | tail_bleed | 1.291e-05 | 0.647 | 0.000 | 0.096 | -96.3 | bleed in triode |
+| fs_m40 | 1.1 | MCNS | casn_source | 61.25 | 0.921 | 2.224 | 0.149 | 2074.9 | saturated |
+| fs_m40 | 1.1 | MCND_1 | casn_diode | 61.25 | 0.869 | 0.869 | 0.179 | 689.9 | saturated |
+| fs_m40 | 1.1 | MCND_2 | casn_diode | 61.25 | 0.933 | 0.064 | 0.228 | -163.7 | series-stack segment |
+| fs_m40 | 1.1 | MCND_3 | casn_diode | 61.25 | 0.979 | 0.046 | 0.264 | -218.1 | series-stack segment |
+| fs_m40 | 1.1 | MCND_4 | casn_diode | 61.25 | 1.016 | 0.037 | 0.294 | -256.5 | series-stack segment |
+| fs_m40 | 1.1 | MCND_5 | casn_diode | 61.25 | 1.048 | 0.032 | 0.319 | -287.5 | series-stack segment |
+| fs_m40 | 1.1 | MCND_6 | casn_diode | 61.25 | 1.076 | 0.028 | 0.342 | -313.9 | series-stack segment |
+| fs_m40 | 1.1 | MTP | tail_source | 31.78 | 0.921 | 1.516 | 0.157 | 1359.2 | saturated |
+| fs_m40 | 1.1 | MIPA | input_p | 15.89 | 0.684 | 1.424 | 0.080 | 1344.1 | saturated |
+| fs_m40 | 1.1 | MIPB | input_p | 15.89 | 0.684 | 1.425 | 0.080 | 1344.6 | saturated |
+| fs_m40 | 1.1 | MSW | tail_switch | 5.621e-06 | 0.323 | 1.784 | 0.079 | 1705.6 | tail switch open |
+| fs_m40 | 1.1 | MTN1 | tail_mirror | 1.231e-14 | 0.000 | 0.000 | 0.079 | -78.6 | tail switch open |
+| fs_m40 | 1.1 | MTB | tail_bleed | 7.406e-06 | 0.647 | 0.000 | 0.096 | -96.3 | bleed in triode |
 | fs_m40 | 1.1 | MTN2 | tail_mirror | 4.166e-09 | 0.000 | 1.476 | 0.079 | 1397.9 | tail switch open |
 | fs_m40 | 1.1 | MINA | input_n | 1.414e-21 | -0.376 | 1.522 | 0.079 | 1443.3 | input pair off |
 | fs_m40 | 1.1 | MINB | input_n | 1.414e-21 | -0.376 | 1.522 | 0.079 | 1443.3 | input pair off |
@@ -1843,44 +1928,48 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | fs_m40 | 1.1 | MTSB_2 | top_source | 109.5 | 0.880 | 0.031 | 0.121 | -90.5 | series-stack segment |
 | fs_m40 | 1.1 | MTSB_3 | top_source | 109.5 | 0.903 | 0.022 | 0.135 | -113.0 | series-stack segment |
 | fs_m40 | 1.1 | MTSB_4 | top_source | 109.5 | 0.921 | 0.018 | 0.147 | -129.1 | series-stack segment |
-| fs_m40 | 1.1 | MCPA | cascode_p | 109.5 | 0.935 | 0.552 | 0.101 | 451.6 | saturated |
-| fs_m40 | 1.1 | MCPB | cascode_p | 109.5 | 0.935 | 0.566 | 0.101 | 465.0 | saturated |
-| fs_m40 | 1.1 | MFP | class_ab_p | 108.6 | 1.144 | 1.659 | 0.102 | 1557.1 | saturated |
-| fs_m40 | 1.1 | MFN | class_ab_n | 0.9318 | 0.697 | 1.659 | 0.079 | 1580.1 | class-AB copy off |
-| fs_m40 | 1.1 | MABP | class_ab_p | 75.06 | 1.131 | 1.723 | 0.096 | 1626.7 | saturated |
-| fs_m40 | 1.1 | MABN | class_ab_n | 34.43 | 0.774 | 1.723 | 0.086 | 1636.9 | saturated |
-| fs_m40 | 1.1 | MCNA | cascode_n | 109.5 | 0.719 | 0.415 | 0.091 | 323.8 | saturated |
-| fs_m40 | 1.1 | MCNB | cascode_n | 109.5 | 0.719 | 0.339 | 0.092 | 247.0 | saturated |
-| fs_m40 | 1.1 | MSNA_1 | bottom_sink | 140.1 | 0.661 | 0.246 | 0.102 | 143.3 | saturated |
-| fs_m40 | 1.1 | MSNA_2 | bottom_sink | 140.1 | 0.689 | 0.028 | 0.117 | -88.8 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_3 | bottom_sink | 140.1 | 0.709 | 0.020 | 0.129 | -109.3 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_4 | bottom_sink | 140.1 | 0.725 | 0.016 | 0.139 | -123.5 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_5 | bottom_sink | 140.1 | 0.738 | 0.013 | 0.148 | -134.9 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_6 | bottom_sink | 140.1 | 0.750 | 0.012 | 0.156 | -144.6 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_7 | bottom_sink | 140.1 | 0.760 | 0.011 | 0.164 | -153.2 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_8 | bottom_sink | 140.1 | 0.770 | 0.010 | 0.171 | -161.0 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_9 | bottom_sink | 140.1 | 0.779 | 0.009 | 0.177 | -168.2 | series-stack segment |
-| fs_m40 | 1.1 | MSNA_10 | bottom_sink | 140.1 | 0.787 | 0.008 | 0.183 | -174.9 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_1 | bottom_sink | 140.1 | 0.661 | 0.245 | 0.102 | 142.9 | saturated |
-| fs_m40 | 1.1 | MSNB_2 | bottom_sink | 140.1 | 0.689 | 0.028 | 0.117 | -88.8 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_3 | bottom_sink | 140.1 | 0.709 | 0.020 | 0.129 | -109.3 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_4 | bottom_sink | 140.1 | 0.725 | 0.016 | 0.139 | -123.5 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_5 | bottom_sink | 140.1 | 0.738 | 0.013 | 0.148 | -134.9 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_6 | bottom_sink | 140.1 | 0.750 | 0.012 | 0.156 | -144.6 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_7 | bottom_sink | 140.1 | 0.760 | 0.011 | 0.164 | -153.2 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_8 | bottom_sink | 140.1 | 0.770 | 0.010 | 0.171 | -161.0 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_9 | bottom_sink | 140.1 | 0.779 | 0.009 | 0.177 | -168.2 | series-stack segment |
-| fs_m40 | 1.1 | MSNB_10 | bottom_sink | 140.1 | 0.787 | 0.008 | 0.183 | -174.9 | series-stack segment |
-| fs_m40 | 1.1 | MDP1 | ab_diode_p | 52.05 | 0.825 | 0.825 | 0.111 | 713.9 | saturated |
-| fs_m40 | 1.1 | MDP2 | ab_diode_p | 52.05 | 1.173 | 1.173 | 0.117 | 1056.0 | saturated |
-| fs_m40 | 1.1 | MABS | class_ab_source | 52.05 | 0.647 | 1.302 | 0.104 | 1198.3 | saturated |
-| fs_m40 | 1.1 | MDN1 | ab_diode_n | 52.56 | 0.661 | 0.661 | 0.099 | 562.2 | saturated |
-| fs_m40 | 1.1 | MDN2 | ab_diode_n | 52.56 | 0.823 | 0.823 | 0.100 | 723.1 | saturated |
-| fs_m40 | 1.1 | MABNS | ab_source_n | 52.56 | 0.921 | 1.816 | 0.150 | 1666.3 | saturated |
-| fs_m40 | 1.1 | MOP | output_p | 1212 | 0.868 | 2.200 | 0.126 | 2073.5 | saturated |
-| fs_m40 | 1.1 | MON | output_n | 1212 | 0.710 | 1.100 | 0.128 | 971.6 | saturated |
+| fs_m40 | 1.1 | MCPA | cascode_p | 109.5 | 0.935 | 0.490 | 0.101 | 389.2 | saturated |
+| fs_m40 | 1.1 | MCPB | cascode_p | 109.5 | 0.935 | 0.508 | 0.101 | 407.6 | saturated |
+| fs_m40 | 1.1 | MFP | class_ab_p | 109.1 | 1.121 | 1.733 | 0.102 | 1631.0 | saturated |
+| fs_m40 | 1.1 | MFNC | class_ab_cascode | 0.4203 | 0.857 | 0.855 | 0.079 | 776.6 | saturated |
+| fs_m40 | 1.1 | MFN | class_ab_n | 0.4203 | 0.677 | 0.877 | 0.079 | 798.7 | class-AB copy off |
+| fs_m40 | 1.1 | MABP | class_ab_p | 64.84 | 1.103 | 1.815 | 0.094 | 1721.3 | saturated |
+| fs_m40 | 1.1 | MABNC | class_ab_cascode | 44.65 | 0.957 | 0.937 | 0.088 | 849.7 | saturated |
+| fs_m40 | 1.1 | MABN | class_ab_n | 44.65 | 0.778 | 0.878 | 0.088 | 790.0 | saturated |
+| fs_m40 | 1.1 | MCNA | cascode_n | 109.5 | 0.716 | 0.415 | 0.091 | 324.0 | saturated |
+| fs_m40 | 1.1 | MCNB | cascode_n | 109.5 | 0.717 | 0.315 | 0.092 | 223.6 | saturated |
+| fs_m40 | 1.1 | MSNA_1 | bottom_sink | 125.4 | 0.654 | 0.239 | 0.100 | 138.4 | saturated |
+| fs_m40 | 1.1 | MSNA_2 | bottom_sink | 125.4 | 0.682 | 0.027 | 0.114 | -86.9 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_3 | bottom_sink | 125.4 | 0.701 | 0.019 | 0.126 | -106.5 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_4 | bottom_sink | 125.4 | 0.716 | 0.015 | 0.135 | -119.9 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_5 | bottom_sink | 125.4 | 0.729 | 0.013 | 0.144 | -130.7 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_6 | bottom_sink | 125.4 | 0.740 | 0.011 | 0.151 | -140.0 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_7 | bottom_sink | 125.4 | 0.750 | 0.010 | 0.158 | -148.2 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_8 | bottom_sink | 125.4 | 0.759 | 0.009 | 0.165 | -155.6 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_9 | bottom_sink | 125.4 | 0.768 | 0.008 | 0.171 | -162.4 | series-stack segment |
+| fs_m40 | 1.1 | MSNA_10 | bottom_sink | 125.4 | 0.776 | 0.008 | 0.177 | -168.7 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_1 | bottom_sink | 125.4 | 0.654 | 0.238 | 0.100 | 137.8 | saturated |
+| fs_m40 | 1.1 | MSNB_2 | bottom_sink | 125.4 | 0.682 | 0.027 | 0.114 | -86.9 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_3 | bottom_sink | 125.4 | 0.701 | 0.019 | 0.126 | -106.5 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_4 | bottom_sink | 125.4 | 0.716 | 0.015 | 0.135 | -119.9 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_5 | bottom_sink | 125.4 | 0.729 | 0.013 | 0.144 | -130.7 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_6 | bottom_sink | 125.4 | 0.740 | 0.011 | 0.151 | -140.0 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_7 | bottom_sink | 125.4 | 0.750 | 0.010 | 0.158 | -148.2 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_8 | bottom_sink | 125.4 | 0.759 | 0.009 | 0.165 | -155.6 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_9 | bottom_sink | 125.4 | 0.768 | 0.008 | 0.171 | -162.4 | series-stack segment |
+| fs_m40 | 1.1 | MSNB_10 | bottom_sink | 125.4 | 0.776 | 0.008 | 0.177 | -168.7 | series-stack segment |
+| fs_m40 | 1.1 | MDP1 | ab_diode_p | 52.27 | 0.790 | 0.790 | 0.097 | 692.9 | saturated |
+| fs_m40 | 1.1 | MDP2 | ab_diode_p | 52.27 | 1.122 | 1.122 | 0.101 | 1021.1 | saturated |
+| fs_m40 | 1.1 | MABS | class_ab_source | 52.27 | 0.647 | 1.387 | 0.104 | 1283.6 | saturated |
+| fs_m40 | 1.1 | MDN1 | ab_diode_n | 52.56 | 0.644 | 0.644 | 0.099 | 545.0 | saturated |
+| fs_m40 | 1.1 | MDN2 | ab_diode_n | 52.56 | 0.808 | 0.808 | 0.100 | 708.4 | saturated |
+| fs_m40 | 1.1 | MABNS | ab_source_n | 52.56 | 0.921 | 1.847 | 0.150 | 1697.7 | saturated |
+| fs_m40 | 1.1 | MOP | output_p | 1575 | 0.810 | 2.200 | 0.104 | 2095.7 | saturated |
+| fs_m40 | 1.1 | MON | output_n | 1575 | 0.675 | 1.100 | 0.113 | 987.2 | saturated |
 | fs_m40 | 1.1 | MCCP | miller_cap | 0 | -1.898 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| fs_m40 | 1.1 | MCCN | miller_cap | 0 | -0.729 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 1.1 | MCCN | miller_cap | 0 | -0.740 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 1.1 | MCMP | direct_miller_p | 0 | -1.390 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 1.1 | MCMN | direct_miller_n | 0 | 0.425 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | fs_m40 | 1.1 | MCB | balance_cap | 0 | -2.998 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | fs_m40 | 1.65 | MRP1 | ref_mirror | 61.14 | 0.921 | 0.921 | 0.149 | 771.7 | saturated |
 | fs_m40 | 1.65 | MRP2 | ref_mirror | 61.23 | 0.921 | 1.839 | 0.149 | 1689.9 | saturated |
@@ -1902,69 +1991,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | fs_m40 | 1.65 | MCPD_2 | casp_diode | 43.11 | 1.135 | 0.075 | 0.251 | -176.8 | series-stack segment |
 | fs_m40 | 1.65 | MCPD_3 | casp_diode | 43.11 | 1.190 | 0.056 | 0.296 | -240.2 | series-stack segment |
 | fs_m40 | 1.65 | MCPD_4 | casp_diode | 43.11 | 1.237 | 0.046 | 0.333 | -287.1 | series-stack segment |
-| fs_m40 | 1.65 | MCNS | casn_source | 61.25 | 0.921 | 2.209 | 0.149 | 2060.6 | saturated |
-| fs_m40 | 1.65 | MCND_1 | casn_diode | 61.25 | 0.878 | 0.878 | 0.184 | 694.1 | saturated |
-| fs_m40 | 1.65 | MCND_2 | casn_diode | 61.25 | 0.944 | 0.066 | 0.234 | -168.5 | series-stack segment |
-| fs_m40 | 1.65 | MCND_3 | casn_diode | 61.25 | 0.991 | 0.047 | 0.271 | -224.4 | series-stack segment |
-| fs_m40 | 1.65 | MCND_4 | casn_diode | 61.25 | 1.029 | 0.038 | 0.302 | -263.9 | series-stack segment |
-| fs_m40 | 1.65 | MCND_5 | casn_diode | 61.25 | 1.062 | 0.033 | 0.328 | -295.7 | series-stack segment |
-| fs_m40 | 1.65 | MCND_6 | casn_diode | 61.25 | 1.091 | 0.029 | 0.352 | -322.9 | series-stack segment |
-| fs_m40 | 1.65 | MTP | tail_source | 61.15 | 0.921 | 0.971 | 0.149 | 821.9 | saturated |
-| fs_m40 | 1.65 | MIPA | input_p | 13.62 | 0.679 | 1.953 | 0.080 | 1873.7 | saturated |
-| fs_m40 | 1.65 | MIPB | input_p | 13.62 | 0.679 | 1.954 | 0.080 | 1873.9 | saturated |
-| fs_m40 | 1.65 | MSW | tail_switch | 33.91 | 0.868 | 1.673 | 0.125 | 1548.0 | saturated |
-| fs_m40 | 1.65 | MTN1 | tail_mirror | 29.52 | 0.656 | 0.656 | 0.112 | 544.1 | saturated |
-| fs_m40 | 1.65 | MTB | tail_bleed | 4.388 | 0.647 | 0.656 | 0.096 | 559.7 | bleed in triode |
-| fs_m40 | 1.65 | MTN2 | tail_mirror | 29.72 | 0.656 | 0.897 | 0.112 | 785.0 | saturated |
-| fs_m40 | 1.65 | MINA | input_n | 14.86 | 0.753 | 2.096 | 0.080 | 2015.8 | saturated |
-| fs_m40 | 1.65 | MINB | input_n | 14.86 | 0.753 | 2.096 | 0.080 | 2015.8 | saturated |
-| fs_m40 | 1.65 | MTSA_1 | top_source | 109.5 | 0.850 | 0.236 | 0.104 | 131.6 | saturated |
+| fs_m40 | 1.65 | MCNS | casn_source | 61.25 | 0.921 | 2.224 | 0.149 | 2074.9 | saturated |
+| fs_m40 | 1.65 | MCND_1 | casn_diode | 61.25 | 0.869 | 0.869 | 0.179 | 689.9 | saturated |
+| fs_m40 | 1.65 | MCND_2 | casn_diode | 61.25 | 0.933 | 0.064 | 0.228 | -163.7 | series-stack segment |
+| fs_m40 | 1.65 | MCND_3 | casn_diode | 61.25 | 0.979 | 0.046 | 0.264 | -218.1 | series-stack segment |
+| fs_m40 | 1.65 | MCND_4 | casn_diode | 61.25 | 1.016 | 0.037 | 0.294 | -256.5 | series-stack segment |
+| fs_m40 | 1.65 | MCND_5 | casn_diode | 61.25 | 1.048 | 0.032 | 0.319 | -287.5 | series-stack segment |
+| fs_m40 | 1.65 | MCND_6 | casn_diode | 61.25 | 1.076 | 0.028 | 0.342 | -313.9 | series-stack segment |
+| fs_m40 | 1.65 | MTP | tail_source | 31.76 | 0.921 | 1.002 | 0.157 | 845.8 | saturated |
+| fs_m40 | 1.65 | MIPA | input_p | 4.906 | 0.648 | 1.935 | 0.079 | 1856.0 | saturated |
+| fs_m40 | 1.65 | MIPB | input_p | 4.906 | 0.648 | 1.935 | 0.079 | 1856.4 | saturated |
+| fs_m40 | 1.65 | MSW | tail_switch | 21.95 | 0.836 | 1.668 | 0.113 | 1555.9 | saturated |
+| fs_m40 | 1.65 | MTN1 | tail_mirror | 17.57 | 0.629 | 0.629 | 0.101 | 527.7 | saturated |
+| fs_m40 | 1.65 | MTB | tail_bleed | 4.38 | 0.647 | 0.629 | 0.096 | 532.8 | bleed in triode |
+| fs_m40 | 1.65 | MTN2 | tail_mirror | 17.71 | 0.629 | 0.908 | 0.101 | 806.5 | saturated |
+| fs_m40 | 1.65 | MINA | input_n | 8.853 | 0.742 | 2.087 | 0.080 | 2007.7 | saturated |
+| fs_m40 | 1.65 | MINB | input_n | 8.853 | 0.742 | 2.087 | 0.080 | 2007.7 | saturated |
+| fs_m40 | 1.65 | MTSA_1 | top_source | 109.5 | 0.850 | 0.234 | 0.104 | 129.4 | saturated |
 | fs_m40 | 1.65 | MTSA_2 | top_source | 109.5 | 0.880 | 0.031 | 0.121 | -90.5 | series-stack segment |
 | fs_m40 | 1.65 | MTSA_3 | top_source | 109.5 | 0.903 | 0.022 | 0.135 | -113.0 | series-stack segment |
 | fs_m40 | 1.65 | MTSA_4 | top_source | 109.5 | 0.921 | 0.018 | 0.147 | -129.1 | series-stack segment |
-| fs_m40 | 1.65 | MTSB_1 | top_source | 109.5 | 0.850 | 0.236 | 0.104 | 131.6 | saturated |
+| fs_m40 | 1.65 | MTSB_1 | top_source | 109.5 | 0.850 | 0.234 | 0.104 | 129.4 | saturated |
 | fs_m40 | 1.65 | MTSB_2 | top_source | 109.5 | 0.880 | 0.031 | 0.121 | -90.5 | series-stack segment |
 | fs_m40 | 1.65 | MTSB_3 | top_source | 109.5 | 0.903 | 0.022 | 0.135 | -113.0 | series-stack segment |
 | fs_m40 | 1.65 | MTSB_4 | top_source | 109.5 | 0.921 | 0.018 | 0.147 | -129.1 | series-stack segment |
-| fs_m40 | 1.65 | MCPA | cascode_p | 94.63 | 0.930 | 0.554 | 0.098 | 455.1 | saturated |
-| fs_m40 | 1.65 | MCPB | cascode_p | 94.63 | 0.930 | 0.566 | 0.098 | 467.7 | saturated |
-| fs_m40 | 1.65 | MFP | class_ab_p | 91.34 | 1.137 | 1.678 | 0.099 | 1579.2 | saturated |
-| fs_m40 | 1.65 | MFN | class_ab_n | 3.29 | 0.723 | 1.678 | 0.079 | 1598.7 | saturated |
-| fs_m40 | 1.65 | MABP | class_ab_p | 63.38 | 1.125 | 1.715 | 0.094 | 1620.9 | saturated |
-| fs_m40 | 1.65 | MABN | class_ab_n | 31.25 | 0.772 | 1.715 | 0.085 | 1629.5 | saturated |
-| fs_m40 | 1.65 | MCNA | cascode_n | 94.63 | 0.715 | 0.385 | 0.090 | 295.4 | saturated |
-| fs_m40 | 1.65 | MCNB | cascode_n | 94.63 | 0.715 | 0.337 | 0.090 | 246.6 | saturated |
-| fs_m40 | 1.65 | MSNA_1 | bottom_sink | 108.2 | 0.646 | 0.260 | 0.098 | 162.2 | saturated |
-| fs_m40 | 1.65 | MSNA_2 | bottom_sink | 108.2 | 0.672 | 0.026 | 0.111 | -84.6 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_3 | bottom_sink | 108.2 | 0.690 | 0.018 | 0.121 | -102.9 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_4 | bottom_sink | 108.2 | 0.705 | 0.014 | 0.130 | -115.5 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_5 | bottom_sink | 108.2 | 0.717 | 0.012 | 0.138 | -125.6 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_6 | bottom_sink | 108.2 | 0.727 | 0.011 | 0.145 | -134.2 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_7 | bottom_sink | 108.2 | 0.737 | 0.010 | 0.151 | -141.9 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_8 | bottom_sink | 108.2 | 0.746 | 0.009 | 0.158 | -148.8 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_9 | bottom_sink | 108.2 | 0.754 | 0.008 | 0.163 | -155.1 | series-stack segment |
-| fs_m40 | 1.65 | MSNA_10 | bottom_sink | 108.2 | 0.761 | 0.007 | 0.169 | -161.1 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_1 | bottom_sink | 108.2 | 0.646 | 0.260 | 0.098 | 161.9 | saturated |
-| fs_m40 | 1.65 | MSNB_2 | bottom_sink | 108.2 | 0.672 | 0.026 | 0.111 | -84.6 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_3 | bottom_sink | 108.2 | 0.690 | 0.018 | 0.121 | -102.9 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_4 | bottom_sink | 108.2 | 0.705 | 0.014 | 0.130 | -115.5 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_5 | bottom_sink | 108.2 | 0.717 | 0.012 | 0.138 | -125.6 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_6 | bottom_sink | 108.2 | 0.727 | 0.011 | 0.145 | -134.2 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_7 | bottom_sink | 108.2 | 0.737 | 0.010 | 0.151 | -141.9 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_8 | bottom_sink | 108.2 | 0.746 | 0.009 | 0.158 | -148.8 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_9 | bottom_sink | 108.2 | 0.754 | 0.008 | 0.163 | -155.1 | series-stack segment |
-| fs_m40 | 1.65 | MSNB_10 | bottom_sink | 108.2 | 0.761 | 0.007 | 0.169 | -161.1 | series-stack segment |
-| fs_m40 | 1.65 | MDP1 | ab_diode_p | 52.05 | 0.825 | 0.825 | 0.111 | 713.9 | saturated |
-| fs_m40 | 1.65 | MDP2 | ab_diode_p | 52.05 | 1.173 | 1.173 | 0.117 | 1056.0 | saturated |
-| fs_m40 | 1.65 | MABS | class_ab_source | 52.05 | 0.647 | 1.302 | 0.104 | 1198.3 | saturated |
-| fs_m40 | 1.65 | MDN1 | ab_diode_n | 52.56 | 0.661 | 0.661 | 0.099 | 562.2 | saturated |
-| fs_m40 | 1.65 | MDN2 | ab_diode_n | 52.56 | 0.823 | 0.823 | 0.100 | 723.1 | saturated |
-| fs_m40 | 1.65 | MABNS | ab_source_n | 52.56 | 0.921 | 1.816 | 0.150 | 1666.3 | saturated |
-| fs_m40 | 1.65 | MOP | output_p | 1297 | 0.873 | 1.650 | 0.129 | 1521.1 | saturated |
-| fs_m40 | 1.65 | MON | output_n | 1297 | 0.712 | 1.650 | 0.130 | 1519.9 | saturated |
-| fs_m40 | 1.65 | MCCP | miller_cap | 0 | -1.343 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| fs_m40 | 1.65 | MCCN | miller_cap | 0 | -1.274 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| fs_m40 | 1.65 | MCB | balance_cap | 0 | -2.993 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 1.65 | MCPA | cascode_p | 100.6 | 0.932 | 0.490 | 0.099 | 390.9 | saturated |
+| fs_m40 | 1.65 | MCPB | cascode_p | 100.6 | 0.932 | 0.509 | 0.099 | 409.5 | saturated |
+| fs_m40 | 1.65 | MFP | class_ab_p | 99.68 | 1.118 | 1.746 | 0.100 | 1645.9 | saturated |
+| fs_m40 | 1.65 | MFNC | class_ab_cascode | 0.9598 | 0.873 | 0.869 | 0.079 | 789.7 | saturated |
+| fs_m40 | 1.65 | MFN | class_ab_n | 0.9598 | 0.694 | 0.877 | 0.079 | 798.6 | class-AB copy off |
+| fs_m40 | 1.65 | MABP | class_ab_p | 57.99 | 1.099 | 1.810 | 0.093 | 1717.8 | saturated |
+| fs_m40 | 1.65 | MABNC | class_ab_cascode | 42.64 | 0.956 | 0.933 | 0.087 | 845.3 | saturated |
+| fs_m40 | 1.65 | MABN | class_ab_n | 42.64 | 0.777 | 0.878 | 0.087 | 790.3 | saturated |
+| fs_m40 | 1.65 | MCNA | cascode_n | 100.6 | 0.714 | 0.396 | 0.091 | 305.7 | saturated |
+| fs_m40 | 1.65 | MCNB | cascode_n | 100.6 | 0.714 | 0.314 | 0.091 | 223.2 | saturated |
+| fs_m40 | 1.65 | MSNA_1 | bottom_sink | 105.5 | 0.644 | 0.248 | 0.098 | 150.3 | saturated |
+| fs_m40 | 1.65 | MSNA_2 | bottom_sink | 105.5 | 0.670 | 0.026 | 0.110 | -84.2 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_3 | bottom_sink | 105.5 | 0.688 | 0.018 | 0.120 | -102.3 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_4 | bottom_sink | 105.5 | 0.703 | 0.014 | 0.129 | -114.8 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_5 | bottom_sink | 105.5 | 0.715 | 0.012 | 0.137 | -124.7 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_6 | bottom_sink | 105.5 | 0.725 | 0.011 | 0.144 | -133.3 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_7 | bottom_sink | 105.5 | 0.735 | 0.010 | 0.150 | -140.8 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_8 | bottom_sink | 105.5 | 0.744 | 0.009 | 0.156 | -147.7 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_9 | bottom_sink | 105.5 | 0.752 | 0.008 | 0.162 | -154.0 | series-stack segment |
+| fs_m40 | 1.65 | MSNA_10 | bottom_sink | 105.5 | 0.759 | 0.007 | 0.167 | -159.8 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_1 | bottom_sink | 105.5 | 0.644 | 0.248 | 0.098 | 149.9 | saturated |
+| fs_m40 | 1.65 | MSNB_2 | bottom_sink | 105.5 | 0.670 | 0.026 | 0.110 | -84.2 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_3 | bottom_sink | 105.5 | 0.688 | 0.018 | 0.120 | -102.3 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_4 | bottom_sink | 105.5 | 0.703 | 0.014 | 0.129 | -114.8 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_5 | bottom_sink | 105.5 | 0.715 | 0.012 | 0.137 | -124.7 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_6 | bottom_sink | 105.5 | 0.725 | 0.011 | 0.144 | -133.3 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_7 | bottom_sink | 105.5 | 0.735 | 0.010 | 0.150 | -140.8 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_8 | bottom_sink | 105.5 | 0.744 | 0.009 | 0.156 | -147.7 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_9 | bottom_sink | 105.5 | 0.752 | 0.008 | 0.162 | -154.0 | series-stack segment |
+| fs_m40 | 1.65 | MSNB_10 | bottom_sink | 105.5 | 0.759 | 0.007 | 0.167 | -159.8 | series-stack segment |
+| fs_m40 | 1.65 | MDP1 | ab_diode_p | 52.27 | 0.790 | 0.790 | 0.097 | 692.9 | saturated |
+| fs_m40 | 1.65 | MDP2 | ab_diode_p | 52.27 | 1.122 | 1.122 | 0.101 | 1021.1 | saturated |
+| fs_m40 | 1.65 | MABS | class_ab_source | 52.27 | 0.647 | 1.387 | 0.104 | 1283.6 | saturated |
+| fs_m40 | 1.65 | MDN1 | ab_diode_n | 52.56 | 0.644 | 0.644 | 0.099 | 545.0 | saturated |
+| fs_m40 | 1.65 | MDN2 | ab_diode_n | 52.56 | 0.808 | 0.808 | 0.100 | 708.4 | saturated |
+| fs_m40 | 1.65 | MABNS | ab_source_n | 52.56 | 0.921 | 1.847 | 0.150 | 1697.7 | saturated |
+| fs_m40 | 1.65 | MOP | output_p | 1668 | 0.814 | 1.650 | 0.106 | 1544.5 | saturated |
+| fs_m40 | 1.65 | MON | output_n | 1668 | 0.676 | 1.650 | 0.114 | 1536.2 | saturated |
+| fs_m40 | 1.65 | MCCP | miller_cap | 0 | -1.345 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 1.65 | MCCN | miller_cap | 0 | -1.288 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 1.65 | MCMP | direct_miller_p | 0 | -0.836 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 1.65 | MCMN | direct_miller_n | 0 | 0.974 | 0.000 | 0.174 | -173.7 | MOS capacitor |
+| fs_m40 | 1.65 | MCB | balance_cap | 0 | -2.995 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | fs_m40 | 2.2 | MRP1 | ref_mirror | 61.14 | 0.921 | 0.921 | 0.149 | 771.7 | saturated |
 | fs_m40 | 2.2 | MRP2 | ref_mirror | 61.23 | 0.921 | 1.839 | 0.149 | 1689.9 | saturated |
 | fs_m40 | 2.2 | MRN1 | ref_diode | 61.23 | 0.647 | 0.647 | 0.104 | 542.4 | saturated |
@@ -1985,69 +2078,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | fs_m40 | 2.2 | MCPD_2 | casp_diode | 43.11 | 1.135 | 0.075 | 0.251 | -176.8 | series-stack segment |
 | fs_m40 | 2.2 | MCPD_3 | casp_diode | 43.11 | 1.190 | 0.056 | 0.296 | -240.2 | series-stack segment |
 | fs_m40 | 2.2 | MCPD_4 | casp_diode | 43.11 | 1.237 | 0.046 | 0.333 | -287.1 | series-stack segment |
-| fs_m40 | 2.2 | MCNS | casn_source | 61.25 | 0.921 | 2.209 | 0.149 | 2060.6 | saturated |
-| fs_m40 | 2.2 | MCND_1 | casn_diode | 61.25 | 0.878 | 0.878 | 0.184 | 694.1 | saturated |
-| fs_m40 | 2.2 | MCND_2 | casn_diode | 61.25 | 0.944 | 0.066 | 0.234 | -168.5 | series-stack segment |
-| fs_m40 | 2.2 | MCND_3 | casn_diode | 61.25 | 0.991 | 0.047 | 0.271 | -224.4 | series-stack segment |
-| fs_m40 | 2.2 | MCND_4 | casn_diode | 61.25 | 1.029 | 0.038 | 0.302 | -263.9 | series-stack segment |
-| fs_m40 | 2.2 | MCND_5 | casn_diode | 61.25 | 1.062 | 0.033 | 0.328 | -295.7 | series-stack segment |
-| fs_m40 | 2.2 | MCND_6 | casn_diode | 61.25 | 1.091 | 0.029 | 0.352 | -322.9 | series-stack segment |
-| fs_m40 | 2.2 | MTP | tail_source | 61.14 | 0.921 | 0.918 | 0.149 | 769.4 | saturated |
-| fs_m40 | 2.2 | MIPA | input_p | 1.436e-06 | 0.182 | 2.002 | 0.079 | 1923.0 | input pair off |
-| fs_m40 | 2.2 | MIPB | input_p | 1.436e-06 | 0.182 | 2.002 | 0.079 | 1923.1 | input pair off |
-| fs_m40 | 2.2 | MSW | tail_switch | 61.14 | 0.920 | 1.685 | 0.149 | 1535.9 | saturated |
-| fs_m40 | 2.2 | MTN1 | tail_mirror | 56.74 | 0.697 | 0.697 | 0.131 | 566.3 | saturated |
-| fs_m40 | 2.2 | MTB | tail_bleed | 4.399 | 0.647 | 0.697 | 0.096 | 600.8 | bleed in triode |
-| fs_m40 | 2.2 | MTN2 | tail_mirror | 57.5 | 0.697 | 1.333 | 0.131 | 1202.5 | saturated |
-| fs_m40 | 2.2 | MINA | input_n | 28.75 | 0.867 | 1.654 | 0.082 | 1572.4 | saturated |
-| fs_m40 | 2.2 | MINB | input_n | 28.75 | 0.867 | 1.654 | 0.082 | 1572.4 | saturated |
-| fs_m40 | 2.2 | MTSA_1 | top_source | 109.5 | 0.850 | 0.242 | 0.104 | 137.2 | saturated |
+| fs_m40 | 2.2 | MCNS | casn_source | 61.25 | 0.921 | 2.224 | 0.149 | 2074.9 | saturated |
+| fs_m40 | 2.2 | MCND_1 | casn_diode | 61.25 | 0.869 | 0.869 | 0.179 | 689.9 | saturated |
+| fs_m40 | 2.2 | MCND_2 | casn_diode | 61.25 | 0.933 | 0.064 | 0.228 | -163.7 | series-stack segment |
+| fs_m40 | 2.2 | MCND_3 | casn_diode | 61.25 | 0.979 | 0.046 | 0.264 | -218.1 | series-stack segment |
+| fs_m40 | 2.2 | MCND_4 | casn_diode | 61.25 | 1.016 | 0.037 | 0.294 | -256.5 | series-stack segment |
+| fs_m40 | 2.2 | MCND_5 | casn_diode | 61.25 | 1.048 | 0.032 | 0.319 | -287.5 | series-stack segment |
+| fs_m40 | 2.2 | MCND_6 | casn_diode | 61.25 | 1.076 | 0.028 | 0.342 | -313.9 | series-stack segment |
+| fs_m40 | 2.2 | MTP | tail_source | 31.76 | 0.921 | 0.976 | 0.157 | 819.3 | saturated |
+| fs_m40 | 2.2 | MIPA | input_p | 2.409e-07 | 0.124 | 1.960 | 0.079 | 1881.5 | input pair off |
+| fs_m40 | 2.2 | MIPB | input_p | 2.409e-07 | 0.124 | 1.960 | 0.079 | 1881.9 | input pair off |
+| fs_m40 | 2.2 | MSW | tail_switch | 31.76 | 0.863 | 1.672 | 0.123 | 1549.2 | saturated |
+| fs_m40 | 2.2 | MTN1 | tail_mirror | 27.37 | 0.652 | 0.652 | 0.110 | 541.6 | saturated |
+| fs_m40 | 2.2 | MTB | tail_bleed | 4.387 | 0.647 | 0.652 | 0.096 | 555.5 | bleed in triode |
+| fs_m40 | 2.2 | MTN2 | tail_mirror | 27.82 | 0.652 | 1.349 | 0.110 | 1239.0 | saturated |
+| fs_m40 | 2.2 | MINA | input_n | 13.91 | 0.851 | 1.644 | 0.080 | 1563.9 | saturated |
+| fs_m40 | 2.2 | MINB | input_n | 13.91 | 0.851 | 1.644 | 0.080 | 1563.9 | saturated |
+| fs_m40 | 2.2 | MTSA_1 | top_source | 109.5 | 0.850 | 0.236 | 0.104 | 131.3 | saturated |
 | fs_m40 | 2.2 | MTSA_2 | top_source | 109.5 | 0.880 | 0.031 | 0.121 | -90.5 | series-stack segment |
 | fs_m40 | 2.2 | MTSA_3 | top_source | 109.5 | 0.903 | 0.022 | 0.135 | -113.0 | series-stack segment |
 | fs_m40 | 2.2 | MTSA_4 | top_source | 109.5 | 0.921 | 0.018 | 0.147 | -129.1 | series-stack segment |
-| fs_m40 | 2.2 | MTSB_1 | top_source | 109.5 | 0.850 | 0.242 | 0.104 | 137.2 | saturated |
+| fs_m40 | 2.2 | MTSB_1 | top_source | 109.5 | 0.850 | 0.236 | 0.104 | 131.3 | saturated |
 | fs_m40 | 2.2 | MTSB_2 | top_source | 109.5 | 0.880 | 0.031 | 0.121 | -90.5 | series-stack segment |
 | fs_m40 | 2.2 | MTSB_3 | top_source | 109.5 | 0.903 | 0.022 | 0.135 | -113.0 | series-stack segment |
 | fs_m40 | 2.2 | MTSB_4 | top_source | 109.5 | 0.921 | 0.018 | 0.147 | -129.1 | series-stack segment |
-| fs_m40 | 2.2 | MCPA | cascode_p | 80.74 | 0.924 | 0.558 | 0.096 | 461.6 | saturated |
-| fs_m40 | 2.2 | MCPB | cascode_p | 80.74 | 0.924 | 0.566 | 0.096 | 470.3 | saturated |
-| fs_m40 | 2.2 | MFP | class_ab_p | 69.16 | 1.128 | 1.695 | 0.095 | 1599.9 | saturated |
-| fs_m40 | 2.2 | MFN | class_ab_n | 11.58 | 0.749 | 1.695 | 0.081 | 1613.4 | saturated |
-| fs_m40 | 2.2 | MABP | class_ab_p | 52.84 | 1.119 | 1.706 | 0.092 | 1614.5 | saturated |
-| fs_m40 | 2.2 | MABN | class_ab_n | 27.9 | 0.769 | 1.706 | 0.085 | 1621.5 | saturated |
-| fs_m40 | 2.2 | MCNA | cascode_n | 80.74 | 0.710 | 0.355 | 0.089 | 266.1 | saturated |
-| fs_m40 | 2.2 | MCNB | cascode_n | 80.74 | 0.711 | 0.335 | 0.089 | 246.2 | saturated |
-| fs_m40 | 2.2 | MSNA_1 | bottom_sink | 80.74 | 0.630 | 0.275 | 0.094 | 181.2 | saturated |
-| fs_m40 | 2.2 | MSNA_2 | bottom_sink | 80.74 | 0.654 | 0.024 | 0.105 | -80.5 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_3 | bottom_sink | 80.74 | 0.671 | 0.017 | 0.113 | -96.7 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_4 | bottom_sink | 80.74 | 0.684 | 0.013 | 0.121 | -107.7 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_5 | bottom_sink | 80.74 | 0.695 | 0.011 | 0.128 | -116.5 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_6 | bottom_sink | 80.74 | 0.704 | 0.010 | 0.134 | -124.0 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_7 | bottom_sink | 80.74 | 0.713 | 0.009 | 0.139 | -130.6 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_8 | bottom_sink | 80.74 | 0.721 | 0.008 | 0.145 | -136.6 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_9 | bottom_sink | 80.74 | 0.728 | 0.007 | 0.149 | -142.2 | series-stack segment |
-| fs_m40 | 2.2 | MSNA_10 | bottom_sink | 80.74 | 0.735 | 0.007 | 0.154 | -147.4 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_1 | bottom_sink | 80.74 | 0.630 | 0.275 | 0.094 | 181.1 | saturated |
-| fs_m40 | 2.2 | MSNB_2 | bottom_sink | 80.74 | 0.654 | 0.024 | 0.105 | -80.5 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_3 | bottom_sink | 80.74 | 0.671 | 0.017 | 0.113 | -96.7 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_4 | bottom_sink | 80.74 | 0.684 | 0.013 | 0.121 | -107.7 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_5 | bottom_sink | 80.74 | 0.695 | 0.011 | 0.128 | -116.5 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_6 | bottom_sink | 80.74 | 0.704 | 0.010 | 0.134 | -124.0 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_7 | bottom_sink | 80.74 | 0.713 | 0.009 | 0.139 | -130.6 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_8 | bottom_sink | 80.74 | 0.721 | 0.008 | 0.145 | -136.6 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_9 | bottom_sink | 80.74 | 0.728 | 0.007 | 0.149 | -142.2 | series-stack segment |
-| fs_m40 | 2.2 | MSNB_10 | bottom_sink | 80.74 | 0.735 | 0.007 | 0.154 | -147.4 | series-stack segment |
-| fs_m40 | 2.2 | MDP1 | ab_diode_p | 52.05 | 0.825 | 0.825 | 0.111 | 713.9 | saturated |
-| fs_m40 | 2.2 | MDP2 | ab_diode_p | 52.05 | 1.173 | 1.173 | 0.117 | 1056.0 | saturated |
-| fs_m40 | 2.2 | MABS | class_ab_source | 52.05 | 0.647 | 1.302 | 0.104 | 1198.3 | saturated |
-| fs_m40 | 2.2 | MDN1 | ab_diode_n | 52.56 | 0.661 | 0.661 | 0.099 | 562.2 | saturated |
-| fs_m40 | 2.2 | MDN2 | ab_diode_n | 52.56 | 0.823 | 0.823 | 0.100 | 723.1 | saturated |
-| fs_m40 | 2.2 | MABNS | ab_source_n | 52.56 | 0.921 | 1.816 | 0.150 | 1666.3 | saturated |
-| fs_m40 | 2.2 | MOP | output_p | 1386 | 0.879 | 1.100 | 0.131 | 968.7 | saturated |
-| fs_m40 | 2.2 | MON | output_n | 1386 | 0.715 | 2.200 | 0.132 | 2068.0 | saturated |
-| fs_m40 | 2.2 | MCCP | miller_cap | 0 | -0.787 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| fs_m40 | 2.2 | MCCN | miller_cap | 0 | -1.820 | 0.000 | 0.079 | -78.6 | MOS capacitor |
-| fs_m40 | 2.2 | MCB | balance_cap | 0 | -2.987 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 2.2 | MCPA | cascode_p | 95.58 | 0.930 | 0.491 | 0.099 | 392.0 | saturated |
+| fs_m40 | 2.2 | MCPB | cascode_p | 95.58 | 0.930 | 0.510 | 0.099 | 410.9 | saturated |
+| fs_m40 | 2.2 | MFP | class_ab_p | 94.07 | 1.115 | 1.753 | 0.099 | 1653.9 | saturated |
+| fs_m40 | 2.2 | MFNC | class_ab_cascode | 1.506 | 0.882 | 0.876 | 0.079 | 796.5 | saturated |
+| fs_m40 | 2.2 | MFN | class_ab_n | 1.506 | 0.703 | 0.877 | 0.079 | 798.5 | saturated |
+| fs_m40 | 2.2 | MABP | class_ab_p | 53.54 | 1.097 | 1.807 | 0.092 | 1715.8 | saturated |
+| fs_m40 | 2.2 | MABNC | class_ab_cascode | 42.04 | 0.956 | 0.930 | 0.087 | 842.5 | saturated |
+| fs_m40 | 2.2 | MABN | class_ab_n | 42.04 | 0.776 | 0.878 | 0.087 | 790.4 | saturated |
+| fs_m40 | 2.2 | MCNA | cascode_n | 95.58 | 0.712 | 0.386 | 0.090 | 295.6 | saturated |
+| fs_m40 | 2.2 | MCNB | cascode_n | 95.58 | 0.713 | 0.313 | 0.090 | 222.5 | saturated |
+| fs_m40 | 2.2 | MSNA_1 | bottom_sink | 95.58 | 0.639 | 0.253 | 0.096 | 156.9 | saturated |
+| fs_m40 | 2.2 | MSNA_2 | bottom_sink | 95.58 | 0.664 | 0.025 | 0.108 | -82.7 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_3 | bottom_sink | 95.58 | 0.682 | 0.017 | 0.118 | -100.2 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_4 | bottom_sink | 95.58 | 0.695 | 0.014 | 0.126 | -112.0 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_5 | bottom_sink | 95.58 | 0.707 | 0.012 | 0.133 | -121.5 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_6 | bottom_sink | 95.58 | 0.717 | 0.010 | 0.140 | -129.7 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_7 | bottom_sink | 95.58 | 0.727 | 0.009 | 0.146 | -136.9 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_8 | bottom_sink | 95.58 | 0.735 | 0.008 | 0.152 | -143.4 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_9 | bottom_sink | 95.58 | 0.743 | 0.008 | 0.157 | -149.4 | series-stack segment |
+| fs_m40 | 2.2 | MSNA_10 | bottom_sink | 95.58 | 0.750 | 0.007 | 0.162 | -155.0 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_1 | bottom_sink | 95.58 | 0.639 | 0.253 | 0.096 | 156.5 | saturated |
+| fs_m40 | 2.2 | MSNB_2 | bottom_sink | 95.58 | 0.664 | 0.025 | 0.108 | -82.7 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_3 | bottom_sink | 95.58 | 0.682 | 0.017 | 0.118 | -100.2 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_4 | bottom_sink | 95.58 | 0.695 | 0.014 | 0.126 | -112.0 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_5 | bottom_sink | 95.58 | 0.707 | 0.012 | 0.133 | -121.5 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_6 | bottom_sink | 95.58 | 0.717 | 0.010 | 0.140 | -129.7 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_7 | bottom_sink | 95.58 | 0.727 | 0.009 | 0.146 | -136.9 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_8 | bottom_sink | 95.58 | 0.735 | 0.008 | 0.152 | -143.4 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_9 | bottom_sink | 95.58 | 0.743 | 0.008 | 0.157 | -149.4 | series-stack segment |
+| fs_m40 | 2.2 | MSNB_10 | bottom_sink | 95.58 | 0.750 | 0.007 | 0.162 | -155.0 | series-stack segment |
+| fs_m40 | 2.2 | MDP1 | ab_diode_p | 52.27 | 0.790 | 0.790 | 0.097 | 692.9 | saturated |
+| fs_m40 | 2.2 | MDP2 | ab_diode_p | 52.27 | 1.122 | 1.122 | 0.101 | 1021.1 | saturated |
+| fs_m40 | 2.2 | MABS | class_ab_source | 52.27 | 0.647 | 1.387 | 0.104 | 1283.6 | saturated |
+| fs_m40 | 2.2 | MDN1 | ab_diode_n | 52.56 | 0.644 | 0.644 | 0.099 | 545.0 | saturated |
+| fs_m40 | 2.2 | MDN2 | ab_diode_n | 52.56 | 0.808 | 0.808 | 0.100 | 708.4 | saturated |
+| fs_m40 | 2.2 | MABNS | ab_source_n | 52.56 | 0.921 | 1.847 | 0.150 | 1697.7 | saturated |
+| fs_m40 | 2.2 | MOP | output_p | 1734 | 0.816 | 1.100 | 0.106 | 993.6 | saturated |
+| fs_m40 | 2.2 | MON | output_n | 1733 | 0.676 | 2.200 | 0.114 | 2085.5 | saturated |
+| fs_m40 | 2.2 | MCCP | miller_cap | 0 | -0.793 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 2.2 | MCCN | miller_cap | 0 | -1.836 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 2.2 | MCMP | direct_miller_p | 0 | -0.284 | 0.000 | 0.079 | -78.6 | MOS capacitor |
+| fs_m40 | 2.2 | MCMN | direct_miller_n | 0 | 1.524 | 0.000 | 0.488 | -487.9 | MOS capacitor |
+| fs_m40 | 2.2 | MCB | balance_cap | 0 | -2.993 | 0.000 | 0.079 | -78.6 | MOS capacitor |
 | fs_85 | 1.1 | MRP1 | ref_mirror | 27.96 | 0.733 | 0.733 | 0.166 | 566.4 | saturated |
 | fs_85 | 1.1 | MRP2 | ref_mirror | 28.02 | 0.733 | 2.187 | 0.166 | 2020.7 | saturated |
 | fs_85 | 1.1 | MRN1 | ref_diode | 28.02 | 0.483 | 0.483 | 0.133 | 350.3 | saturated |
@@ -2068,68 +2165,72 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | fs_85 | 1.1 | MCPD_2 | casp_diode | 19.75 | 0.960 | 0.070 | 0.250 | -180.6 | series-stack segment |
 | fs_85 | 1.1 | MCPD_3 | casp_diode | 19.75 | 1.012 | 0.051 | 0.287 | -236.2 | series-stack segment |
 | fs_85 | 1.1 | MCPD_4 | casp_diode | 19.75 | 1.054 | 0.042 | 0.319 | -276.7 | series-stack segment |
-| fs_85 | 1.1 | MCNS | casn_source | 28.02 | 0.733 | 2.417 | 0.166 | 2250.5 | saturated |
-| fs_85 | 1.1 | MCND_1 | casn_diode | 28.02 | 0.692 | 0.692 | 0.184 | 507.5 | saturated |
-| fs_85 | 1.1 | MCND_2 | casn_diode | 28.02 | 0.751 | 0.059 | 0.222 | -162.2 | series-stack segment |
-| fs_85 | 1.1 | MCND_3 | casn_diode | 28.02 | 0.793 | 0.042 | 0.251 | -208.3 | series-stack segment |
-| fs_85 | 1.1 | MCND_4 | casn_diode | 28.02 | 0.828 | 0.034 | 0.275 | -240.9 | series-stack segment |
-| fs_85 | 1.1 | MCND_5 | casn_diode | 28.02 | 0.857 | 0.029 | 0.297 | -267.5 | series-stack segment |
-| fs_85 | 1.1 | MCND_6 | casn_diode | 28.02 | 0.883 | 0.026 | 0.316 | -290.3 | series-stack segment |
-| fs_85 | 1.1 | MTP | tail_source | 28.01 | 0.733 | 1.728 | 0.166 | 1561.5 | saturated |
-| fs_85 | 1.1 | MIPA | input_p | 13.81 | 0.472 | 1.251 | 0.122 | 1128.8 | saturated |
-| fs_85 | 1.1 | MIPB | input_p | 13.81 | 0.472 | 1.251 | 0.122 | 1129.0 | saturated |
-| fs_85 | 1.1 | MSW | tail_switch | 0.3848 | 0.459 | 1.567 | 0.122 | 1445.5 | tail switch open |
-| fs_85 | 1.1 | MTN1 | tail_mirror | 4.967e-05 | 0.005 | 0.005 | 0.121 | -115.5 | tail switch open |
-| fs_85 | 1.1 | MTB | tail_bleed | 0.3849 | 0.483 | 0.005 | 0.132 | -127.3 | bleed in triode |
-| fs_85 | 1.1 | MTN2 | tail_mirror | 0.0003159 | 0.005 | 0.917 | 0.121 | 795.9 | tail switch open |
-| fs_85 | 1.1 | MINA | input_n | 0.0002087 | 0.183 | 2.083 | 0.121 | 1961.9 | input pair off |
-| fs_85 | 1.1 | MINB | input_n | 0.0002087 | 0.183 | 2.083 | 0.121 | 1961.9 | input pair off |
-| fs_85 | 1.1 | MTSA_1 | top_source | 53.45 | 0.659 | 0.228 | 0.136 | 91.6 | saturated |
+| fs_85 | 1.1 | MCNS | casn_source | 28.02 | 0.733 | 2.428 | 0.166 | 2262.0 | saturated |
+| fs_85 | 1.1 | MCND_1 | casn_diode | 28.02 | 0.685 | 0.685 | 0.181 | 503.3 | saturated |
+| fs_85 | 1.1 | MCND_2 | casn_diode | 28.02 | 0.743 | 0.058 | 0.217 | -159.3 | series-stack segment |
+| fs_85 | 1.1 | MCND_3 | casn_diode | 28.02 | 0.784 | 0.041 | 0.246 | -204.1 | series-stack segment |
+| fs_85 | 1.1 | MCND_4 | casn_diode | 28.02 | 0.818 | 0.034 | 0.269 | -235.9 | series-stack segment |
+| fs_85 | 1.1 | MCND_5 | casn_diode | 28.02 | 0.846 | 0.029 | 0.290 | -261.7 | series-stack segment |
+| fs_85 | 1.1 | MCND_6 | casn_diode | 28.02 | 0.872 | 0.026 | 0.309 | -283.9 | series-stack segment |
+| fs_85 | 1.1 | MTP | tail_source | 13.04 | 0.733 | 1.766 | 0.169 | 1596.3 | saturated |
+| fs_85 | 1.1 | MIPA | input_p | 6.425 | 0.434 | 1.222 | 0.121 | 1100.4 | saturated |
+| fs_85 | 1.1 | MIPB | input_p | 6.425 | 0.434 | 1.222 | 0.121 | 1100.8 | saturated |
+| fs_85 | 1.1 | MSW | tail_switch | 0.1794 | 0.421 | 1.532 | 0.121 | 1410.9 | tail switch open |
+| fs_85 | 1.1 | MTN1 | tail_mirror | 2.214e-05 | 0.002 | 0.002 | 0.121 | -118.4 | tail switch open |
+| fs_85 | 1.1 | MTB | tail_bleed | 0.1795 | 0.483 | 0.002 | 0.132 | -130.1 | bleed in triode |
+| fs_85 | 1.1 | MTN2 | tail_mirror | 0.0002968 | 0.002 | 0.918 | 0.121 | 797.4 | tail switch open |
+| fs_85 | 1.1 | MINA | input_n | 0.0001992 | 0.182 | 2.081 | 0.121 | 1960.5 | input pair off |
+| fs_85 | 1.1 | MINB | input_n | 0.0001993 | 0.182 | 2.081 | 0.121 | 1960.5 | input pair off |
+| fs_85 | 1.1 | MTSA_1 | top_source | 53.45 | 0.659 | 0.227 | 0.136 | 91.6 | saturated |
 | fs_85 | 1.1 | MTSA_2 | top_source | 53.45 | 0.692 | 0.033 | 0.148 | -114.7 | series-stack segment |
 | fs_85 | 1.1 | MTSA_3 | top_source | 53.45 | 0.715 | 0.022 | 0.157 | -135.0 | series-stack segment |
 | fs_85 | 1.1 | MTSA_4 | top_source | 53.45 | 0.733 | 0.018 | 0.166 | -148.5 | series-stack segment |
-| fs_85 | 1.1 | MTSB_1 | top_source | 53.45 | 0.659 | 0.228 | 0.136 | 91.6 | saturated |
+| fs_85 | 1.1 | MTSB_1 | top_source | 53.45 | 0.659 | 0.227 | 0.136 | 91.6 | saturated |
 | fs_85 | 1.1 | MTSB_2 | top_source | 53.45 | 0.692 | 0.033 | 0.148 | -114.7 | series-stack segment |
 | fs_85 | 1.1 | MTSB_3 | top_source | 53.45 | 0.715 | 0.022 | 0.157 | -135.0 | series-stack segment |
 | fs_85 | 1.1 | MTSB_4 | top_source | 53.45 | 0.733 | 0.018 | 0.166 | -148.5 | series-stack segment |
-| fs_85 | 1.1 | MCPA | cascode_p | 53.45 | 0.753 | 0.371 | 0.134 | 237.4 | saturated |
-| fs_85 | 1.1 | MCPB | cascode_p | 53.45 | 0.753 | 0.385 | 0.134 | 251.4 | saturated |
-| fs_85 | 1.1 | MFP | class_ab_p | 50.68 | 0.905 | 2.003 | 0.133 | 1870.1 | saturated |
-| fs_85 | 1.1 | MFN | class_ab_n | 2.768 | 0.541 | 2.003 | 0.121 | 1881.9 | saturated |
-| fs_85 | 1.1 | MABP | class_ab_p | 35.86 | 0.891 | 2.049 | 0.130 | 1918.7 | saturated |
-| fs_85 | 1.1 | MABN | class_ab_n | 17.59 | 0.601 | 2.049 | 0.125 | 1924.0 | saturated |
-| fs_85 | 1.1 | MCNA | cascode_n | 53.45 | 0.562 | 0.304 | 0.127 | 176.6 | saturated |
-| fs_85 | 1.1 | MCNB | cascode_n | 53.45 | 0.562 | 0.244 | 0.127 | 117.4 | saturated |
-| fs_85 | 1.1 | MSNA_1 | bottom_sink | 67.26 | 0.502 | 0.198 | 0.132 | 66.3 | saturated |
-| fs_85 | 1.1 | MSNA_2 | bottom_sink | 67.26 | 0.531 | 0.030 | 0.140 | -110.9 | series-stack segment |
-| fs_85 | 1.1 | MSNA_3 | bottom_sink | 67.26 | 0.551 | 0.020 | 0.148 | -128.2 | series-stack segment |
-| fs_85 | 1.1 | MSNA_4 | bottom_sink | 67.26 | 0.566 | 0.015 | 0.155 | -139.3 | series-stack segment |
-| fs_85 | 1.1 | MSNA_5 | bottom_sink | 67.26 | 0.579 | 0.013 | 0.161 | -147.9 | series-stack segment |
-| fs_85 | 1.1 | MSNA_6 | bottom_sink | 67.26 | 0.590 | 0.011 | 0.166 | -155.2 | series-stack segment |
-| fs_85 | 1.1 | MSNA_7 | bottom_sink | 67.26 | 0.600 | 0.010 | 0.172 | -161.7 | series-stack segment |
-| fs_85 | 1.1 | MSNA_8 | bottom_sink | 67.26 | 0.609 | 0.009 | 0.177 | -167.6 | series-stack segment |
-| fs_85 | 1.1 | MSNA_9 | bottom_sink | 67.26 | 0.617 | 0.008 | 0.181 | -173.0 | series-stack segment |
-| fs_85 | 1.1 | MSNA_10 | bottom_sink | 67.26 | 0.625 | 0.008 | 0.186 | -178.1 | series-stack segment |
-| fs_85 | 1.1 | MSNB_1 | bottom_sink | 67.26 | 0.502 | 0.198 | 0.132 | 66.0 | saturated |
-| fs_85 | 1.1 | MSNB_2 | bottom_sink | 67.26 | 0.531 | 0.030 | 0.140 | -110.9 | series-stack segment |
-| fs_85 | 1.1 | MSNB_3 | bottom_sink | 67.26 | 0.551 | 0.020 | 0.148 | -128.2 | series-stack segment |
-| fs_85 | 1.1 | MSNB_4 | bottom_sink | 67.26 | 0.566 | 0.015 | 0.155 | -139.3 | series-stack segment |
-| fs_85 | 1.1 | MSNB_5 | bottom_sink | 67.26 | 0.579 | 0.013 | 0.161 | -147.9 | series-stack segment |
-| fs_85 | 1.1 | MSNB_6 | bottom_sink | 67.26 | 0.590 | 0.011 | 0.166 | -155.2 | series-stack segment |
-| fs_85 | 1.1 | MSNB_7 | bottom_sink | 67.26 | 0.600 | 0.010 | 0.172 | -161.7 | series-stack segment |
-| fs_85 | 1.1 | MSNB_8 | bottom_sink | 67.26 | 0.609 | 0.009 | 0.177 | -167.6 | series-stack segment |
-| fs_85 | 1.1 | MSNB_9 | bottom_sink | 67.26 | 0.617 | 0.008 | 0.181 | -173.0 | series-stack segment |
-| fs_85 | 1.1 | MSNB_10 | bottom_sink | 67.26 | 0.625 | 0.008 | 0.186 | -178.1 | series-stack segment |
-| fs_85 | 1.1 | MDP1 | ab_diode_p | 24.12 | 0.638 | 0.638 | 0.140 | 498.3 | saturated |
-| fs_85 | 1.1 | MDP2 | ab_diode_p | 24.12 | 0.938 | 0.938 | 0.143 | 795.0 | saturated |
-| fs_85 | 1.1 | MABS | class_ab_source | 24.12 | 0.483 | 1.723 | 0.133 | 1590.2 | saturated |
-| fs_85 | 1.1 | MDN1 | ab_diode_n | 23.69 | 0.511 | 0.511 | 0.135 | 376.0 | saturated |
-| fs_85 | 1.1 | MDN2 | ab_diode_n | 23.69 | 0.655 | 0.655 | 0.136 | 519.2 | saturated |
-| fs_85 | 1.1 | MABNS | ab_source_n | 23.69 | 0.733 | 2.134 | 0.166 | 1967.1 | saturated |
-| fs_85 | 1.1 | MOP | output_p | 620.8 | 0.686 | 2.200 | 0.152 | 2047.8 | saturated |
-| fs_85 | 1.1 | MON | output_n | 620.8 | 0.566 | 1.100 | 0.150 | 949.9 | saturated |
+| fs_85 | 1.1 | MCPA | cascode_p | 53.45 | 0.753 | 0.292 | 0.134 | 158.6 | saturated |
+| fs_85 | 1.1 | MCPB | cascode_p | 53.45 | 0.753 | 0.310 | 0.134 | 176.1 | saturated |
+| fs_85 | 1.1 | MFP | class_ab_p | 52.48 | 0.875 | 2.093 | 0.133 | 1960.1 | saturated |
+| fs_85 | 1.1 | MFNC | class_ab_cascode | 0.9659 | 0.786 | 0.787 | 0.121 | 666.0 | saturated |
+| fs_85 | 1.1 | MFN | class_ab_n | 0.9658 | 0.499 | 1.306 | 0.121 | 1185.5 | class-AB copy off |
+| fs_85 | 1.1 | MABP | class_ab_p | 34.08 | 0.857 | 2.172 | 0.129 | 2042.4 | saturated |
+| fs_85 | 1.1 | MABNC | class_ab_cascode | 19.37 | 0.882 | 0.865 | 0.125 | 740.2 | saturated |
+| fs_85 | 1.1 | MABN | class_ab_n | 19.37 | 0.594 | 1.306 | 0.125 | 1181.3 | saturated |
+| fs_85 | 1.1 | MCNA | cascode_n | 53.45 | 0.559 | 0.301 | 0.127 | 174.1 | saturated |
+| fs_85 | 1.1 | MCNB | cascode_n | 53.45 | 0.559 | 0.206 | 0.127 | 78.7 | saturated |
+| fs_85 | 1.1 | MSNA_1 | bottom_sink | 59.88 | 0.494 | 0.193 | 0.131 | 62.4 | saturated |
+| fs_85 | 1.1 | MSNA_2 | bottom_sink | 59.88 | 0.523 | 0.029 | 0.139 | -109.8 | series-stack segment |
+| fs_85 | 1.1 | MSNA_3 | bottom_sink | 59.88 | 0.542 | 0.019 | 0.146 | -126.4 | series-stack segment |
+| fs_85 | 1.1 | MSNA_4 | bottom_sink | 59.88 | 0.557 | 0.015 | 0.152 | -136.9 | series-stack segment |
+| fs_85 | 1.1 | MSNA_5 | bottom_sink | 59.88 | 0.569 | 0.012 | 0.157 | -145.0 | series-stack segment |
+| fs_85 | 1.1 | MSNA_6 | bottom_sink | 59.88 | 0.580 | 0.011 | 0.163 | -151.9 | series-stack segment |
+| fs_85 | 1.1 | MSNA_7 | bottom_sink | 59.88 | 0.590 | 0.010 | 0.168 | -158.0 | series-stack segment |
+| fs_85 | 1.1 | MSNA_8 | bottom_sink | 59.88 | 0.598 | 0.009 | 0.172 | -163.5 | series-stack segment |
+| fs_85 | 1.1 | MSNA_9 | bottom_sink | 59.88 | 0.606 | 0.008 | 0.177 | -168.6 | series-stack segment |
+| fs_85 | 1.1 | MSNA_10 | bottom_sink | 59.88 | 0.614 | 0.007 | 0.181 | -173.4 | series-stack segment |
+| fs_85 | 1.1 | MSNB_1 | bottom_sink | 59.88 | 0.494 | 0.193 | 0.131 | 62.0 | saturated |
+| fs_85 | 1.1 | MSNB_2 | bottom_sink | 59.88 | 0.523 | 0.029 | 0.139 | -109.8 | series-stack segment |
+| fs_85 | 1.1 | MSNB_3 | bottom_sink | 59.88 | 0.542 | 0.019 | 0.146 | -126.4 | series-stack segment |
+| fs_85 | 1.1 | MSNB_4 | bottom_sink | 59.88 | 0.557 | 0.015 | 0.152 | -136.9 | series-stack segment |
+| fs_85 | 1.1 | MSNB_5 | bottom_sink | 59.88 | 0.569 | 0.012 | 0.157 | -145.0 | series-stack segment |
+| fs_85 | 1.1 | MSNB_6 | bottom_sink | 59.88 | 0.580 | 0.011 | 0.163 | -151.9 | series-stack segment |
+| fs_85 | 1.1 | MSNB_7 | bottom_sink | 59.88 | 0.590 | 0.010 | 0.168 | -158.0 | series-stack segment |
+| fs_85 | 1.1 | MSNB_8 | bottom_sink | 59.88 | 0.598 | 0.009 | 0.172 | -163.5 | series-stack segment |
+| fs_85 | 1.1 | MSNB_9 | bottom_sink | 59.88 | 0.606 | 0.008 | 0.177 | -168.6 | series-stack segment |
+| fs_85 | 1.1 | MSNB_10 | bottom_sink | 59.88 | 0.614 | 0.007 | 0.181 | -173.4 | series-stack segment |
+| fs_85 | 1.1 | MDP1 | ab_diode_p | 24.19 | 0.594 | 0.594 | 0.131 | 462.6 | saturated |
+| fs_85 | 1.1 | MDP2 | ab_diode_p | 24.19 | 0.874 | 0.874 | 0.133 | 741.0 | saturated |
+| fs_85 | 1.1 | MABS | class_ab_source | 24.19 | 0.483 | 1.833 | 0.133 | 1699.4 | saturated |
+| fs_85 | 1.1 | MDN1 | ab_diode_n | 23.69 | 0.484 | 0.484 | 0.132 | 352.8 | saturated |
+| fs_85 | 1.1 | MDN2 | ab_diode_n | 23.69 | 0.628 | 0.628 | 0.132 | 495.9 | saturated |
+| fs_85 | 1.1 | MABNS | ab_source_n | 23.69 | 0.733 | 2.188 | 0.166 | 2021.1 | saturated |
+| fs_85 | 1.1 | MOP | output_p | 676.6 | 0.610 | 2.200 | 0.134 | 2065.9 | saturated |
+| fs_85 | 1.1 | MON | output_n | 676.6 | 0.518 | 1.100 | 0.137 | 963.1 | saturated |
 | fs_85 | 1.1 | MCCP | miller_cap | 0 | -1.899 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| fs_85 | 1.1 | MCCN | miller_cap | 0 | -0.779 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 1.1 | MCCN | miller_cap | 0 | -0.788 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 1.1 | MCMP | direct_miller_p | 0 | -1.590 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 1.1 | MCMN | direct_miller_n | 0 | 0.582 | 0.000 | 0.129 | -129.2 | MOS capacitor |
 | fs_85 | 1.1 | MCB | balance_cap | 0 | -2.999 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | fs_85 | 1.65 | MRP1 | ref_mirror | 27.96 | 0.733 | 0.733 | 0.166 | 566.4 | saturated |
 | fs_85 | 1.65 | MRP2 | ref_mirror | 28.02 | 0.733 | 2.187 | 0.166 | 2020.7 | saturated |
@@ -2151,69 +2252,73 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | fs_85 | 1.65 | MCPD_2 | casp_diode | 19.75 | 0.960 | 0.070 | 0.250 | -180.6 | series-stack segment |
 | fs_85 | 1.65 | MCPD_3 | casp_diode | 19.75 | 1.012 | 0.051 | 0.287 | -236.2 | series-stack segment |
 | fs_85 | 1.65 | MCPD_4 | casp_diode | 19.75 | 1.054 | 0.042 | 0.319 | -276.7 | series-stack segment |
-| fs_85 | 1.65 | MCNS | casn_source | 28.02 | 0.733 | 2.417 | 0.166 | 2250.5 | saturated |
-| fs_85 | 1.65 | MCND_1 | casn_diode | 28.02 | 0.692 | 0.692 | 0.184 | 507.5 | saturated |
-| fs_85 | 1.65 | MCND_2 | casn_diode | 28.02 | 0.751 | 0.059 | 0.222 | -162.2 | series-stack segment |
-| fs_85 | 1.65 | MCND_3 | casn_diode | 28.02 | 0.793 | 0.042 | 0.251 | -208.3 | series-stack segment |
-| fs_85 | 1.65 | MCND_4 | casn_diode | 28.02 | 0.828 | 0.034 | 0.275 | -240.9 | series-stack segment |
-| fs_85 | 1.65 | MCND_5 | casn_diode | 28.02 | 0.857 | 0.029 | 0.297 | -267.5 | series-stack segment |
-| fs_85 | 1.65 | MCND_6 | casn_diode | 28.02 | 0.883 | 0.026 | 0.316 | -290.3 | series-stack segment |
-| fs_85 | 1.65 | MTP | tail_source | 28 | 0.733 | 1.455 | 0.166 | 1288.5 | saturated |
-| fs_85 | 1.65 | MIPA | input_p | 0.05199 | 0.195 | 1.514 | 0.121 | 1393.6 | input pair off |
-| fs_85 | 1.65 | MIPB | input_p | 0.05199 | 0.195 | 1.514 | 0.121 | 1393.7 | input pair off |
-| fs_85 | 1.65 | MSW | tail_switch | 27.88 | 0.732 | 1.320 | 0.166 | 1153.9 | saturated |
-| fs_85 | 1.65 | MTN1 | tail_mirror | 24.69 | 0.525 | 0.525 | 0.147 | 378.5 | saturated |
-| fs_85 | 1.65 | MTB | tail_bleed | 3.198 | 0.483 | 0.525 | 0.132 | 392.9 | bleed in triode |
-| fs_85 | 1.65 | MTN2 | tail_mirror | 24.91 | 0.525 | 1.013 | 0.147 | 865.8 | saturated |
-| fs_85 | 1.65 | MINA | input_n | 12.45 | 0.637 | 1.976 | 0.122 | 1853.9 | saturated |
-| fs_85 | 1.65 | MINB | input_n | 12.45 | 0.637 | 1.976 | 0.122 | 1853.9 | saturated |
-| fs_85 | 1.65 | MTSA_1 | top_source | 53.45 | 0.659 | 0.238 | 0.136 | 102.5 | saturated |
+| fs_85 | 1.65 | MCNS | casn_source | 28.02 | 0.733 | 2.428 | 0.166 | 2262.0 | saturated |
+| fs_85 | 1.65 | MCND_1 | casn_diode | 28.02 | 0.685 | 0.685 | 0.181 | 503.3 | saturated |
+| fs_85 | 1.65 | MCND_2 | casn_diode | 28.02 | 0.743 | 0.058 | 0.217 | -159.3 | series-stack segment |
+| fs_85 | 1.65 | MCND_3 | casn_diode | 28.02 | 0.784 | 0.041 | 0.246 | -204.1 | series-stack segment |
+| fs_85 | 1.65 | MCND_4 | casn_diode | 28.02 | 0.818 | 0.034 | 0.269 | -235.9 | series-stack segment |
+| fs_85 | 1.65 | MCND_5 | casn_diode | 28.02 | 0.846 | 0.029 | 0.290 | -261.7 | series-stack segment |
+| fs_85 | 1.65 | MCND_6 | casn_diode | 28.02 | 0.872 | 0.026 | 0.309 | -283.9 | series-stack segment |
+| fs_85 | 1.65 | MTP | tail_source | 13.03 | 0.733 | 1.522 | 0.169 | 1353.0 | saturated |
+| fs_85 | 1.65 | MIPA | input_p | 0.01384 | 0.128 | 1.462 | 0.121 | 1340.9 | input pair off |
+| fs_85 | 1.65 | MIPB | input_p | 0.01384 | 0.128 | 1.462 | 0.121 | 1341.2 | input pair off |
+| fs_85 | 1.65 | MSW | tail_switch | 13 | 0.665 | 1.309 | 0.145 | 1163.5 | saturated |
+| fs_85 | 1.65 | MTN1 | tail_mirror | 9.806 | 0.469 | 0.469 | 0.133 | 336.0 | saturated |
+| fs_85 | 1.65 | MTB | tail_bleed | 3.191 | 0.483 | 0.469 | 0.132 | 336.4 | bleed in triode |
+| fs_85 | 1.65 | MTN2 | tail_mirror | 9.898 | 0.469 | 1.042 | 0.133 | 908.9 | saturated |
+| fs_85 | 1.65 | MINA | input_n | 4.949 | 0.608 | 1.954 | 0.121 | 1832.3 | saturated |
+| fs_85 | 1.65 | MINB | input_n | 4.949 | 0.608 | 1.954 | 0.121 | 1832.3 | saturated |
+| fs_85 | 1.65 | MTSA_1 | top_source | 53.45 | 0.659 | 0.232 | 0.136 | 95.6 | saturated |
 | fs_85 | 1.65 | MTSA_2 | top_source | 53.45 | 0.692 | 0.033 | 0.148 | -114.7 | series-stack segment |
 | fs_85 | 1.65 | MTSA_3 | top_source | 53.45 | 0.715 | 0.022 | 0.157 | -135.0 | series-stack segment |
 | fs_85 | 1.65 | MTSA_4 | top_source | 53.45 | 0.733 | 0.018 | 0.166 | -148.5 | series-stack segment |
-| fs_85 | 1.65 | MTSB_1 | top_source | 53.45 | 0.659 | 0.238 | 0.136 | 102.5 | saturated |
+| fs_85 | 1.65 | MTSB_1 | top_source | 53.45 | 0.659 | 0.232 | 0.136 | 95.6 | saturated |
 | fs_85 | 1.65 | MTSB_2 | top_source | 53.45 | 0.692 | 0.033 | 0.148 | -114.7 | series-stack segment |
 | fs_85 | 1.65 | MTSB_3 | top_source | 53.45 | 0.715 | 0.022 | 0.157 | -135.0 | series-stack segment |
 | fs_85 | 1.65 | MTSB_4 | top_source | 53.45 | 0.733 | 0.018 | 0.166 | -148.5 | series-stack segment |
-| fs_85 | 1.65 | MCPA | cascode_p | 40.99 | 0.742 | 0.382 | 0.131 | 250.8 | saturated |
-| fs_85 | 1.65 | MCPB | cascode_p | 40.99 | 0.742 | 0.385 | 0.131 | 254.3 | saturated |
-| fs_85 | 1.65 | MFP | class_ab_p | 29.39 | 0.883 | 2.027 | 0.128 | 1898.8 | saturated |
-| fs_85 | 1.65 | MFN | class_ab_n | 11.6 | 0.587 | 2.027 | 0.123 | 1903.8 | saturated |
-| fs_85 | 1.65 | MABP | class_ab_p | 26.79 | 0.880 | 2.030 | 0.128 | 1902.6 | saturated |
-| fs_85 | 1.65 | MABN | class_ab_n | 14.2 | 0.594 | 2.030 | 0.124 | 1906.5 | saturated |
-| fs_85 | 1.65 | MCNA | cascode_n | 40.99 | 0.552 | 0.249 | 0.126 | 123.0 | saturated |
-| fs_85 | 1.65 | MCNB | cascode_n | 40.99 | 0.552 | 0.242 | 0.126 | 116.4 | saturated |
-| fs_85 | 1.65 | MSNA_1 | bottom_sink | 41.05 | 0.471 | 0.222 | 0.128 | 94.6 | saturated |
-| fs_85 | 1.65 | MSNA_2 | bottom_sink | 41.05 | 0.498 | 0.027 | 0.134 | -106.9 | series-stack segment |
-| fs_85 | 1.65 | MSNA_3 | bottom_sink | 41.05 | 0.515 | 0.018 | 0.139 | -121.4 | series-stack segment |
-| fs_85 | 1.65 | MSNA_4 | bottom_sink | 41.05 | 0.529 | 0.013 | 0.144 | -130.3 | series-stack segment |
-| fs_85 | 1.65 | MSNA_5 | bottom_sink | 41.05 | 0.540 | 0.011 | 0.148 | -137.0 | series-stack segment |
-| fs_85 | 1.65 | MSNA_6 | bottom_sink | 41.05 | 0.550 | 0.010 | 0.152 | -142.6 | series-stack segment |
-| fs_85 | 1.65 | MSNA_7 | bottom_sink | 41.05 | 0.558 | 0.009 | 0.156 | -147.6 | series-stack segment |
-| fs_85 | 1.65 | MSNA_8 | bottom_sink | 41.05 | 0.566 | 0.008 | 0.160 | -152.1 | series-stack segment |
-| fs_85 | 1.65 | MSNA_9 | bottom_sink | 41.05 | 0.573 | 0.007 | 0.163 | -156.2 | series-stack segment |
-| fs_85 | 1.65 | MSNA_10 | bottom_sink | 41.05 | 0.580 | 0.007 | 0.167 | -160.1 | series-stack segment |
-| fs_85 | 1.65 | MSNB_1 | bottom_sink | 41.05 | 0.471 | 0.222 | 0.128 | 94.5 | saturated |
-| fs_85 | 1.65 | MSNB_2 | bottom_sink | 41.05 | 0.498 | 0.027 | 0.134 | -106.9 | series-stack segment |
-| fs_85 | 1.65 | MSNB_3 | bottom_sink | 41.05 | 0.515 | 0.018 | 0.139 | -121.4 | series-stack segment |
-| fs_85 | 1.65 | MSNB_4 | bottom_sink | 41.05 | 0.529 | 0.013 | 0.144 | -130.3 | series-stack segment |
-| fs_85 | 1.65 | MSNB_5 | bottom_sink | 41.05 | 0.540 | 0.011 | 0.148 | -137.0 | series-stack segment |
-| fs_85 | 1.65 | MSNB_6 | bottom_sink | 41.05 | 0.550 | 0.010 | 0.152 | -142.6 | series-stack segment |
-| fs_85 | 1.65 | MSNB_7 | bottom_sink | 41.05 | 0.558 | 0.009 | 0.156 | -147.6 | series-stack segment |
-| fs_85 | 1.65 | MSNB_8 | bottom_sink | 41.05 | 0.566 | 0.008 | 0.160 | -152.1 | series-stack segment |
-| fs_85 | 1.65 | MSNB_9 | bottom_sink | 41.05 | 0.573 | 0.007 | 0.163 | -156.2 | series-stack segment |
-| fs_85 | 1.65 | MSNB_10 | bottom_sink | 41.05 | 0.580 | 0.007 | 0.167 | -160.1 | series-stack segment |
-| fs_85 | 1.65 | MDP1 | ab_diode_p | 24.12 | 0.638 | 0.638 | 0.140 | 498.3 | saturated |
-| fs_85 | 1.65 | MDP2 | ab_diode_p | 24.12 | 0.938 | 0.938 | 0.143 | 795.0 | saturated |
-| fs_85 | 1.65 | MABS | class_ab_source | 24.12 | 0.483 | 1.723 | 0.133 | 1590.2 | saturated |
-| fs_85 | 1.65 | MDN1 | ab_diode_n | 23.69 | 0.511 | 0.511 | 0.135 | 376.0 | saturated |
-| fs_85 | 1.65 | MDN2 | ab_diode_n | 23.69 | 0.655 | 0.655 | 0.136 | 519.2 | saturated |
-| fs_85 | 1.65 | MABNS | ab_source_n | 23.69 | 0.733 | 2.134 | 0.166 | 1967.1 | saturated |
-| fs_85 | 1.65 | MOP | output_p | 704.1 | 0.697 | 1.650 | 0.155 | 1494.5 | saturated |
-| fs_85 | 1.65 | MON | output_n | 704.1 | 0.573 | 1.650 | 0.153 | 1497.1 | saturated |
-| fs_85 | 1.65 | MCCP | miller_cap | 0 | -1.338 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| fs_85 | 1.65 | MCCN | miller_cap | 0 | -1.319 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| fs_85 | 1.65 | MCB | balance_cap | 0 | -2.988 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 1.65 | MCPA | cascode_p | 48.5 | 0.749 | 0.293 | 0.133 | 160.5 | saturated |
+| fs_85 | 1.65 | MCPB | cascode_p | 48.5 | 0.749 | 0.310 | 0.133 | 177.5 | saturated |
+| fs_85 | 1.65 | MFP | class_ab_p | 46.69 | 0.870 | 2.108 | 0.132 | 1976.0 | saturated |
+| fs_85 | 1.65 | MFNC | class_ab_cascode | 1.812 | 0.806 | 0.802 | 0.121 | 680.5 | saturated |
+| fs_85 | 1.65 | MFN | class_ab_n | 1.812 | 0.518 | 1.306 | 0.121 | 1185.3 | saturated |
+| fs_85 | 1.65 | MABP | class_ab_p | 30.33 | 0.853 | 2.165 | 0.128 | 2036.6 | saturated |
+| fs_85 | 1.65 | MABNC | class_ab_cascode | 18.17 | 0.880 | 0.859 | 0.125 | 733.8 | saturated |
+| fs_85 | 1.65 | MABN | class_ab_n | 18.17 | 0.592 | 1.306 | 0.125 | 1181.6 | saturated |
+| fs_85 | 1.65 | MCNA | cascode_n | 48.5 | 0.556 | 0.278 | 0.126 | 151.7 | saturated |
+| fs_85 | 1.65 | MCNB | cascode_n | 48.5 | 0.556 | 0.204 | 0.126 | 77.9 | saturated |
+| fs_85 | 1.65 | MSNA_1 | bottom_sink | 48.52 | 0.481 | 0.203 | 0.129 | 74.0 | saturated |
+| fs_85 | 1.65 | MSNA_2 | bottom_sink | 48.52 | 0.509 | 0.028 | 0.136 | -108.1 | series-stack segment |
+| fs_85 | 1.65 | MSNA_3 | bottom_sink | 48.52 | 0.527 | 0.018 | 0.142 | -123.5 | series-stack segment |
+| fs_85 | 1.65 | MSNA_4 | bottom_sink | 48.52 | 0.541 | 0.014 | 0.147 | -133.0 | series-stack segment |
+| fs_85 | 1.65 | MSNA_5 | bottom_sink | 48.52 | 0.553 | 0.012 | 0.152 | -140.3 | series-stack segment |
+| fs_85 | 1.65 | MSNA_6 | bottom_sink | 48.52 | 0.563 | 0.010 | 0.157 | -146.4 | series-stack segment |
+| fs_85 | 1.65 | MSNA_7 | bottom_sink | 48.52 | 0.572 | 0.009 | 0.161 | -151.9 | series-stack segment |
+| fs_85 | 1.65 | MSNA_8 | bottom_sink | 48.52 | 0.580 | 0.008 | 0.165 | -156.8 | series-stack segment |
+| fs_85 | 1.65 | MSNA_9 | bottom_sink | 48.52 | 0.587 | 0.007 | 0.169 | -161.4 | series-stack segment |
+| fs_85 | 1.65 | MSNA_10 | bottom_sink | 48.52 | 0.594 | 0.007 | 0.173 | -165.6 | series-stack segment |
+| fs_85 | 1.65 | MSNB_1 | bottom_sink | 48.52 | 0.481 | 0.203 | 0.129 | 73.7 | saturated |
+| fs_85 | 1.65 | MSNB_2 | bottom_sink | 48.52 | 0.509 | 0.028 | 0.136 | -108.1 | series-stack segment |
+| fs_85 | 1.65 | MSNB_3 | bottom_sink | 48.52 | 0.527 | 0.018 | 0.142 | -123.5 | series-stack segment |
+| fs_85 | 1.65 | MSNB_4 | bottom_sink | 48.52 | 0.541 | 0.014 | 0.147 | -133.0 | series-stack segment |
+| fs_85 | 1.65 | MSNB_5 | bottom_sink | 48.52 | 0.553 | 0.012 | 0.152 | -140.3 | series-stack segment |
+| fs_85 | 1.65 | MSNB_6 | bottom_sink | 48.52 | 0.563 | 0.010 | 0.157 | -146.4 | series-stack segment |
+| fs_85 | 1.65 | MSNB_7 | bottom_sink | 48.52 | 0.572 | 0.009 | 0.161 | -151.9 | series-stack segment |
+| fs_85 | 1.65 | MSNB_8 | bottom_sink | 48.52 | 0.580 | 0.008 | 0.165 | -156.8 | series-stack segment |
+| fs_85 | 1.65 | MSNB_9 | bottom_sink | 48.52 | 0.587 | 0.007 | 0.169 | -161.4 | series-stack segment |
+| fs_85 | 1.65 | MSNB_10 | bottom_sink | 48.52 | 0.594 | 0.007 | 0.173 | -165.6 | series-stack segment |
+| fs_85 | 1.65 | MDP1 | ab_diode_p | 24.19 | 0.594 | 0.594 | 0.131 | 462.6 | saturated |
+| fs_85 | 1.65 | MDP2 | ab_diode_p | 24.19 | 0.874 | 0.874 | 0.133 | 741.0 | saturated |
+| fs_85 | 1.65 | MABS | class_ab_source | 24.19 | 0.483 | 1.833 | 0.133 | 1699.4 | saturated |
+| fs_85 | 1.65 | MDN1 | ab_diode_n | 23.69 | 0.484 | 0.484 | 0.132 | 352.8 | saturated |
+| fs_85 | 1.65 | MDN2 | ab_diode_n | 23.69 | 0.628 | 0.628 | 0.132 | 495.9 | saturated |
+| fs_85 | 1.65 | MABNS | ab_source_n | 23.69 | 0.733 | 2.188 | 0.166 | 2021.1 | saturated |
+| fs_85 | 1.65 | MOP | output_p | 722.4 | 0.615 | 1.650 | 0.135 | 1515.1 | saturated |
+| fs_85 | 1.65 | MON | output_n | 722.4 | 0.520 | 1.650 | 0.138 | 1512.3 | saturated |
+| fs_85 | 1.65 | MCCP | miller_cap | 0 | -1.345 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 1.65 | MCCN | miller_cap | 0 | -1.334 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 1.65 | MCMP | direct_miller_p | 0 | -1.035 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 1.65 | MCMN | direct_miller_n | 0 | 1.130 | 0.000 | 0.354 | -353.6 | MOS capacitor |
+| fs_85 | 1.65 | MCB | balance_cap | 0 | -2.995 | 0.000 | 0.121 | -120.7 | MOS capacitor |
 | fs_85 | 2.2 | MRP1 | ref_mirror | 27.96 | 0.733 | 0.733 | 0.166 | 566.4 | saturated |
 | fs_85 | 2.2 | MRP2 | ref_mirror | 28.02 | 0.733 | 2.187 | 0.166 | 2020.7 | saturated |
 | fs_85 | 2.2 | MRN1 | ref_diode | 28.02 | 0.483 | 0.483 | 0.133 | 350.3 | saturated |
@@ -2234,66 +2339,70 @@ These devices are not meant to saturate, and specs/lcdbuf.oppoint.toml lists the
 | fs_85 | 2.2 | MCPD_2 | casp_diode | 19.75 | 0.960 | 0.070 | 0.250 | -180.6 | series-stack segment |
 | fs_85 | 2.2 | MCPD_3 | casp_diode | 19.75 | 1.012 | 0.051 | 0.287 | -236.2 | series-stack segment |
 | fs_85 | 2.2 | MCPD_4 | casp_diode | 19.75 | 1.054 | 0.042 | 0.319 | -276.7 | series-stack segment |
-| fs_85 | 2.2 | MCNS | casn_source | 28.02 | 0.733 | 2.417 | 0.166 | 2250.5 | saturated |
-| fs_85 | 2.2 | MCND_1 | casn_diode | 28.02 | 0.692 | 0.692 | 0.184 | 507.5 | saturated |
-| fs_85 | 2.2 | MCND_2 | casn_diode | 28.02 | 0.751 | 0.059 | 0.222 | -162.2 | series-stack segment |
-| fs_85 | 2.2 | MCND_3 | casn_diode | 28.02 | 0.793 | 0.042 | 0.251 | -208.3 | series-stack segment |
-| fs_85 | 2.2 | MCND_4 | casn_diode | 28.02 | 0.828 | 0.034 | 0.275 | -240.9 | series-stack segment |
-| fs_85 | 2.2 | MCND_5 | casn_diode | 28.02 | 0.857 | 0.029 | 0.297 | -267.5 | series-stack segment |
-| fs_85 | 2.2 | MCND_6 | casn_diode | 28.02 | 0.883 | 0.026 | 0.316 | -290.3 | series-stack segment |
-| fs_85 | 2.2 | MTP | tail_source | 28 | 0.733 | 1.454 | 0.166 | 1288.1 | saturated |
-| fs_85 | 2.2 | MIPA | input_p | 2.401e-06 | -0.354 | 1.515 | 0.121 | 1393.9 | input pair off |
-| fs_85 | 2.2 | MIPB | input_p | 2.401e-06 | -0.354 | 1.515 | 0.121 | 1393.9 | input pair off |
-| fs_85 | 2.2 | MSW | tail_switch | 27.99 | 0.733 | 1.320 | 0.166 | 1153.8 | saturated |
-| fs_85 | 2.2 | MTN1 | tail_mirror | 24.79 | 0.526 | 0.526 | 0.147 | 378.7 | saturated |
-| fs_85 | 2.2 | MTB | tail_bleed | 3.198 | 0.483 | 0.526 | 0.132 | 393.2 | bleed in triode |
-| fs_85 | 2.2 | MTN2 | tail_mirror | 25.16 | 0.526 | 1.460 | 0.147 | 1312.7 | saturated |
-| fs_85 | 2.2 | MINA | input_n | 12.58 | 0.740 | 1.529 | 0.122 | 1406.8 | saturated |
-| fs_85 | 2.2 | MINB | input_n | 12.58 | 0.740 | 1.529 | 0.122 | 1406.8 | saturated |
-| fs_85 | 2.2 | MTSA_1 | top_source | 53.45 | 0.659 | 0.239 | 0.136 | 102.6 | saturated |
+| fs_85 | 2.2 | MCNS | casn_source | 28.02 | 0.733 | 2.428 | 0.166 | 2262.0 | saturated |
+| fs_85 | 2.2 | MCND_1 | casn_diode | 28.02 | 0.685 | 0.685 | 0.181 | 503.3 | saturated |
+| fs_85 | 2.2 | MCND_2 | casn_diode | 28.02 | 0.743 | 0.058 | 0.217 | -159.3 | series-stack segment |
+| fs_85 | 2.2 | MCND_3 | casn_diode | 28.02 | 0.784 | 0.041 | 0.246 | -204.1 | series-stack segment |
+| fs_85 | 2.2 | MCND_4 | casn_diode | 28.02 | 0.818 | 0.034 | 0.269 | -235.9 | series-stack segment |
+| fs_85 | 2.2 | MCND_5 | casn_diode | 28.02 | 0.846 | 0.029 | 0.290 | -261.7 | series-stack segment |
+| fs_85 | 2.2 | MCND_6 | casn_diode | 28.02 | 0.872 | 0.026 | 0.309 | -283.9 | series-stack segment |
+| fs_85 | 2.2 | MTP | tail_source | 13.03 | 0.733 | 1.522 | 0.169 | 1352.8 | saturated |
+| fs_85 | 2.2 | MIPA | input_p | 8.332e-07 | -0.422 | 1.462 | 0.121 | 1341.0 | input pair off |
+| fs_85 | 2.2 | MIPB | input_p | 8.332e-07 | -0.422 | 1.462 | 0.121 | 1341.4 | input pair off |
+| fs_85 | 2.2 | MSW | tail_switch | 13.02 | 0.665 | 1.309 | 0.145 | 1163.5 | saturated |
+| fs_85 | 2.2 | MTN1 | tail_mirror | 9.834 | 0.469 | 0.469 | 0.133 | 336.1 | saturated |
+| fs_85 | 2.2 | MTB | tail_bleed | 3.191 | 0.483 | 0.469 | 0.132 | 336.5 | bleed in triode |
+| fs_85 | 2.2 | MTN2 | tail_mirror | 9.976 | 0.469 | 1.489 | 0.133 | 1355.9 | saturated |
+| fs_85 | 2.2 | MINA | input_n | 4.988 | 0.711 | 1.506 | 0.121 | 1385.3 | saturated |
+| fs_85 | 2.2 | MINB | input_n | 4.988 | 0.711 | 1.506 | 0.121 | 1385.2 | saturated |
+| fs_85 | 2.2 | MTSA_1 | top_source | 53.45 | 0.659 | 0.232 | 0.136 | 95.6 | saturated |
 | fs_85 | 2.2 | MTSA_2 | top_source | 53.45 | 0.692 | 0.033 | 0.148 | -114.7 | series-stack segment |
 | fs_85 | 2.2 | MTSA_3 | top_source | 53.45 | 0.715 | 0.022 | 0.157 | -135.0 | series-stack segment |
 | fs_85 | 2.2 | MTSA_4 | top_source | 53.45 | 0.733 | 0.018 | 0.166 | -148.5 | series-stack segment |
-| fs_85 | 2.2 | MTSB_1 | top_source | 53.45 | 0.659 | 0.239 | 0.136 | 102.6 | saturated |
+| fs_85 | 2.2 | MTSB_1 | top_source | 53.45 | 0.659 | 0.232 | 0.136 | 95.7 | saturated |
 | fs_85 | 2.2 | MTSB_2 | top_source | 53.45 | 0.692 | 0.033 | 0.148 | -114.7 | series-stack segment |
 | fs_85 | 2.2 | MTSB_3 | top_source | 53.45 | 0.715 | 0.022 | 0.157 | -135.0 | series-stack segment |
 | fs_85 | 2.2 | MTSB_4 | top_source | 53.45 | 0.733 | 0.018 | 0.166 | -148.5 | series-stack segment |
-| fs_85 | 2.2 | MCPA | cascode_p | 40.87 | 0.742 | 0.382 | 0.131 | 251.1 | saturated |
-| fs_85 | 2.2 | MCPB | cascode_p | 40.87 | 0.742 | 0.386 | 0.131 | 255.1 | saturated |
-| fs_85 | 2.2 | MFP | class_ab_p | 29.14 | 0.883 | 2.027 | 0.128 | 1898.9 | saturated |
-| fs_85 | 2.2 | MFN | class_ab_n | 11.73 | 0.587 | 2.027 | 0.123 | 1903.8 | saturated |
-| fs_85 | 2.2 | MABP | class_ab_p | 26.14 | 0.879 | 2.031 | 0.128 | 1903.1 | saturated |
-| fs_85 | 2.2 | MABN | class_ab_n | 14.73 | 0.595 | 2.031 | 0.124 | 1906.6 | saturated |
-| fs_85 | 2.2 | MCNA | cascode_n | 40.87 | 0.552 | 0.248 | 0.126 | 122.6 | saturated |
-| fs_85 | 2.2 | MCNB | cascode_n | 40.87 | 0.552 | 0.241 | 0.126 | 115.1 | saturated |
-| fs_85 | 2.2 | MSNA_1 | bottom_sink | 40.88 | 0.471 | 0.223 | 0.128 | 94.8 | saturated |
-| fs_85 | 2.2 | MSNA_2 | bottom_sink | 40.88 | 0.498 | 0.027 | 0.134 | -106.8 | series-stack segment |
-| fs_85 | 2.2 | MSNA_3 | bottom_sink | 40.88 | 0.515 | 0.018 | 0.139 | -121.4 | series-stack segment |
-| fs_85 | 2.2 | MSNA_4 | bottom_sink | 40.88 | 0.529 | 0.013 | 0.144 | -130.2 | series-stack segment |
-| fs_85 | 2.2 | MSNA_5 | bottom_sink | 40.88 | 0.540 | 0.011 | 0.148 | -136.9 | series-stack segment |
-| fs_85 | 2.2 | MSNA_6 | bottom_sink | 40.88 | 0.549 | 0.010 | 0.152 | -142.5 | series-stack segment |
-| fs_85 | 2.2 | MSNA_7 | bottom_sink | 40.88 | 0.558 | 0.009 | 0.156 | -147.5 | series-stack segment |
-| fs_85 | 2.2 | MSNA_8 | bottom_sink | 40.88 | 0.566 | 0.008 | 0.160 | -152.0 | series-stack segment |
-| fs_85 | 2.2 | MSNA_9 | bottom_sink | 40.88 | 0.573 | 0.007 | 0.163 | -156.1 | series-stack segment |
-| fs_85 | 2.2 | MSNA_10 | bottom_sink | 40.88 | 0.579 | 0.007 | 0.167 | -160.0 | series-stack segment |
-| fs_85 | 2.2 | MSNB_1 | bottom_sink | 40.88 | 0.471 | 0.223 | 0.128 | 94.8 | saturated |
-| fs_85 | 2.2 | MSNB_2 | bottom_sink | 40.88 | 0.498 | 0.027 | 0.134 | -106.8 | series-stack segment |
-| fs_85 | 2.2 | MSNB_3 | bottom_sink | 40.88 | 0.515 | 0.018 | 0.139 | -121.4 | series-stack segment |
-| fs_85 | 2.2 | MSNB_4 | bottom_sink | 40.88 | 0.529 | 0.013 | 0.144 | -130.2 | series-stack segment |
-| fs_85 | 2.2 | MSNB_5 | bottom_sink | 40.88 | 0.540 | 0.011 | 0.148 | -136.9 | series-stack segment |
-| fs_85 | 2.2 | MSNB_6 | bottom_sink | 40.88 | 0.549 | 0.010 | 0.152 | -142.5 | series-stack segment |
-| fs_85 | 2.2 | MSNB_7 | bottom_sink | 40.88 | 0.558 | 0.009 | 0.156 | -147.5 | series-stack segment |
-| fs_85 | 2.2 | MSNB_8 | bottom_sink | 40.88 | 0.566 | 0.008 | 0.160 | -152.0 | series-stack segment |
-| fs_85 | 2.2 | MSNB_9 | bottom_sink | 40.88 | 0.573 | 0.007 | 0.163 | -156.1 | series-stack segment |
-| fs_85 | 2.2 | MSNB_10 | bottom_sink | 40.88 | 0.579 | 0.007 | 0.167 | -160.0 | series-stack segment |
-| fs_85 | 2.2 | MDP1 | ab_diode_p | 24.12 | 0.638 | 0.638 | 0.140 | 498.3 | saturated |
-| fs_85 | 2.2 | MDP2 | ab_diode_p | 24.12 | 0.938 | 0.938 | 0.143 | 795.0 | saturated |
-| fs_85 | 2.2 | MABS | class_ab_source | 24.12 | 0.483 | 1.723 | 0.133 | 1590.2 | saturated |
-| fs_85 | 2.2 | MDN1 | ab_diode_n | 23.69 | 0.511 | 0.511 | 0.135 | 376.0 | saturated |
-| fs_85 | 2.2 | MDN2 | ab_diode_n | 23.69 | 0.655 | 0.655 | 0.136 | 519.2 | saturated |
-| fs_85 | 2.2 | MABNS | ab_source_n | 23.69 | 0.733 | 2.134 | 0.166 | 1967.1 | saturated |
-| fs_85 | 2.2 | MOP | output_p | 709.6 | 0.698 | 1.100 | 0.156 | 944.2 | saturated |
-| fs_85 | 2.2 | MON | output_n | 709.3 | 0.572 | 2.200 | 0.153 | 2047.2 | saturated |
-| fs_85 | 2.2 | MCCP | miller_cap | 0 | -0.788 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| fs_85 | 2.2 | MCCN | miller_cap | 0 | -1.869 | 0.000 | 0.121 | -120.7 | MOS capacitor |
-| fs_85 | 2.2 | MCB | balance_cap | 0 | -2.988 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 2.2 | MCPA | cascode_p | 48.46 | 0.749 | 0.293 | 0.133 | 160.5 | saturated |
+| fs_85 | 2.2 | MCPB | cascode_p | 48.46 | 0.749 | 0.311 | 0.132 | 178.3 | saturated |
+| fs_85 | 2.2 | MFP | class_ab_p | 46.64 | 0.870 | 2.108 | 0.132 | 1976.1 | saturated |
+| fs_85 | 2.2 | MFNC | class_ab_cascode | 1.818 | 0.806 | 0.802 | 0.121 | 680.5 | saturated |
+| fs_85 | 2.2 | MFN | class_ab_n | 1.818 | 0.518 | 1.306 | 0.121 | 1185.3 | saturated |
+| fs_85 | 2.2 | MABP | class_ab_p | 29.73 | 0.852 | 2.165 | 0.128 | 2037.0 | saturated |
+| fs_85 | 2.2 | MABNC | class_ab_cascode | 18.73 | 0.881 | 0.859 | 0.125 | 734.0 | saturated |
+| fs_85 | 2.2 | MABN | class_ab_n | 18.73 | 0.593 | 1.306 | 0.125 | 1181.5 | saturated |
+| fs_85 | 2.2 | MCNA | cascode_n | 48.46 | 0.556 | 0.278 | 0.126 | 151.5 | saturated |
+| fs_85 | 2.2 | MCNB | cascode_n | 48.46 | 0.556 | 0.203 | 0.126 | 76.9 | saturated |
+| fs_85 | 2.2 | MSNA_1 | bottom_sink | 48.47 | 0.481 | 0.203 | 0.129 | 74.1 | saturated |
+| fs_85 | 2.2 | MSNA_2 | bottom_sink | 48.47 | 0.509 | 0.028 | 0.136 | -108.1 | series-stack segment |
+| fs_85 | 2.2 | MSNA_3 | bottom_sink | 48.47 | 0.527 | 0.018 | 0.142 | -123.5 | series-stack segment |
+| fs_85 | 2.2 | MSNA_4 | bottom_sink | 48.47 | 0.541 | 0.014 | 0.147 | -133.0 | series-stack segment |
+| fs_85 | 2.2 | MSNA_5 | bottom_sink | 48.47 | 0.553 | 0.012 | 0.152 | -140.3 | series-stack segment |
+| fs_85 | 2.2 | MSNA_6 | bottom_sink | 48.47 | 0.563 | 0.010 | 0.157 | -146.4 | series-stack segment |
+| fs_85 | 2.2 | MSNA_7 | bottom_sink | 48.47 | 0.572 | 0.009 | 0.161 | -151.9 | series-stack segment |
+| fs_85 | 2.2 | MSNA_8 | bottom_sink | 48.47 | 0.580 | 0.008 | 0.165 | -156.8 | series-stack segment |
+| fs_85 | 2.2 | MSNA_9 | bottom_sink | 48.47 | 0.587 | 0.007 | 0.169 | -161.3 | series-stack segment |
+| fs_85 | 2.2 | MSNA_10 | bottom_sink | 48.47 | 0.594 | 0.007 | 0.172 | -165.6 | series-stack segment |
+| fs_85 | 2.2 | MSNB_1 | bottom_sink | 48.47 | 0.481 | 0.203 | 0.129 | 73.7 | saturated |
+| fs_85 | 2.2 | MSNB_2 | bottom_sink | 48.47 | 0.509 | 0.028 | 0.136 | -108.1 | series-stack segment |
+| fs_85 | 2.2 | MSNB_3 | bottom_sink | 48.47 | 0.527 | 0.018 | 0.142 | -123.5 | series-stack segment |
+| fs_85 | 2.2 | MSNB_4 | bottom_sink | 48.47 | 0.541 | 0.014 | 0.147 | -133.0 | series-stack segment |
+| fs_85 | 2.2 | MSNB_5 | bottom_sink | 48.47 | 0.553 | 0.012 | 0.152 | -140.3 | series-stack segment |
+| fs_85 | 2.2 | MSNB_6 | bottom_sink | 48.47 | 0.563 | 0.010 | 0.157 | -146.4 | series-stack segment |
+| fs_85 | 2.2 | MSNB_7 | bottom_sink | 48.47 | 0.572 | 0.009 | 0.161 | -151.9 | series-stack segment |
+| fs_85 | 2.2 | MSNB_8 | bottom_sink | 48.47 | 0.580 | 0.008 | 0.165 | -156.8 | series-stack segment |
+| fs_85 | 2.2 | MSNB_9 | bottom_sink | 48.47 | 0.587 | 0.007 | 0.169 | -161.3 | series-stack segment |
+| fs_85 | 2.2 | MSNB_10 | bottom_sink | 48.47 | 0.594 | 0.007 | 0.172 | -165.6 | series-stack segment |
+| fs_85 | 2.2 | MDP1 | ab_diode_p | 24.19 | 0.594 | 0.594 | 0.131 | 462.6 | saturated |
+| fs_85 | 2.2 | MDP2 | ab_diode_p | 24.19 | 0.874 | 0.874 | 0.133 | 741.0 | saturated |
+| fs_85 | 2.2 | MABS | class_ab_source | 24.19 | 0.483 | 1.833 | 0.133 | 1699.4 | saturated |
+| fs_85 | 2.2 | MDN1 | ab_diode_n | 23.69 | 0.484 | 0.484 | 0.132 | 352.8 | saturated |
+| fs_85 | 2.2 | MDN2 | ab_diode_n | 23.69 | 0.628 | 0.628 | 0.132 | 495.9 | saturated |
+| fs_85 | 2.2 | MABNS | ab_source_n | 23.69 | 0.733 | 2.188 | 0.166 | 2021.1 | saturated |
+| fs_85 | 2.2 | MOP | output_p | 728.7 | 0.616 | 1.100 | 0.135 | 964.9 | saturated |
+| fs_85 | 2.2 | MON | output_n | 728.5 | 0.519 | 2.200 | 0.138 | 2062.3 | saturated |
+| fs_85 | 2.2 | MCCP | miller_cap | 0 | -0.795 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 2.2 | MCCN | miller_cap | 0 | -1.884 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 2.2 | MCMP | direct_miller_p | 0 | -0.484 | 0.000 | 0.121 | -120.7 | MOS capacitor |
+| fs_85 | 2.2 | MCMN | direct_miller_n | 0 | 1.681 | 0.000 | 0.667 | -667.2 | MOS capacitor |
+| fs_85 | 2.2 | MCB | balance_cap | 0 | -2.995 | 0.000 | 0.121 | -120.7 | MOS capacitor |
