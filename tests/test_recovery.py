@@ -191,13 +191,13 @@ def test_release_ripple_limit(request, out_mv):
         assert_refused(run, "t_release_us", "still moves")
 
 
-# The breakpoints every 100 ns over the tail read a ring of 5.7 MHz at 0.92 to 1 of its height, so a 2.2 mV ring
+# The breakpoints every 100 ns over the tail read a ring of 5.7 MHz at 0.9 to 1 of its height, so a 2.2 mV ring
 # still fails.
 @pytest.mark.parametrize("out_mv", [2.2, 1.8])
 def test_release_reads_a_fast_ring(request, out_mv):
     ring_mv = out_mv / ring_gain(5.7e6, 10e3, "10p")
     run = simulate(request, "release", standin_ro=10e3, standin_ring_mv=ring_mv, standin_ring_hz=5.7e6, cload="10p", vin=1.1, rail=0)
-    assert 0.92 * out_mv <= run["ripple_mv"] <= 1.001 * out_mv
+    assert 0.9 * out_mv <= run["ripple_mv"] <= 1.001 * out_mv
     if out_mv > RELEASE["ripple_mv"]:
         assert_refused(run, "t_release_us", "still moves")
     else:

@@ -7,8 +7,9 @@
 .param vdd={{ vdd }} vin={{ vin }} cload={{ cload }} rail={{ rail }}
 {% include "setup.j2" %}
 * The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
-* transient stop with a timestep too small.
-.options reltol=1e-4
+* transient stop with a timestep too small. The pull edge at fs_85, 2 pF, to VLCD still stopped one, which a
+* tighter truncation tolerance (trtol = 1) and a current tolerance below those nodes' currents let through.
+.options reltol=1e-4 abstol=1e-15 trtol=1
 
 vsupply vlcd 0 {vdd}
 vinp inp 0 {vin}
