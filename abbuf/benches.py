@@ -67,8 +67,13 @@ STEP = {
 
 # open-loop transfer, owned by the openloop bench
 OPENLOOP = {
-    # OUT of the open-loop cell may lie this far from the closed-loop output, at 1e8 V/V a few nanovolts at the input
-    "gap_mv": 100,
+    # The dominant pole lies near 0.1 mHz at a gain of 1e8 V/V, so the gain is read a decade and more below it and
+    # must be flat to 0.5 dB up to 10 nHz, with its phase within 1 deg of the real axis (tan 1 deg = 0.0175).
+    "f_gain": "1n",
+    "f_check": "10n",
+    "points_per_decade": 10,
+    "flat_db": 0.5,
+    "off_axis": 0.0175,
 }
 
 # recovery after a release from a rail, and after a panel edge

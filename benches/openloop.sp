@@ -1,4 +1,4 @@
-* lcdbuf signed open-loop DC gain, INN held at the closed-loop output
+* lcdbuf signed open-loop DC gain, read from the loop gain far below its dominant pole
 * generated from templates/bench/openloop.sp.j2 by abbuf.benches
 .param vdd=3.3 vin=1.65
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -6,43 +6,52 @@
 .include ../cells/lcdbuf.spice
 
 vsupply vlcd 0 {vdd}
-vlevel level 0 {vin}
-
-* closed-loop reference
-xref vlcd 0 level inn_ref out_ref lcdbuf
-vloop out_ref inn_ref 0
-
-* open loop, INN copied from the reference output
-vdiff inp level 0
-einn inn 0 out_ref 0 1
+vinp inp 0 {vin}
 xdut vlcd 0 inp inn out lcdbuf
+* Tian probe, a 0 V source from OUT to INN with current injection at OUT
+vprobe out inn dc 0 ac 1
+iprobe 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-* When gmin and source stepping fail, ngspice runs a 10 us transient and keeps its end as the operating point, which
-* is no DC solution on nodes that carry nanoamps. A step of 0 switches that fallback off.
-optran 1 1 1 0 10u 0
+* voltage injection
+ac dec 10 1n 10n
+let v_voltage = v(out)
+let i_voltage = i(vprobe)
+set voltage_plot = $curplot
 
-* The gain is the DC small-signal transfer at the operating point. A DC sweep cannot resolve it near 1e8 V/V,
-* because the solution at OUT wanders by about a millivolt between points.
-op
-set op_plot = $curplot
-tf v(out) vdiff
-set tf_plot = $curplot
-setplot $op_plot
-let out_open = v(out)
-let out_closed = v(out_ref)
-let gap = abs(out_open - out_closed)
-let gain_open = {$tf_plot}.transfer_function
+* current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 10 1n 10n
+let v_current = v(out)
+let i_current = i(vprobe)
+let v_voltage = {$voltage_plot}.v_voltage
+let i_voltage = {$voltage_plot}.i_voltage
 
-* The open-loop cell may have more than one DC state, so OUT must sit near the closed-loop output. A .nodeset on OUT
-* would help ngspice find that state, but ngspice 45 crashes in this operating point with one.
-if gap le 0.1
-  let gain_vv = gain_open
-  print out_open out_closed
-  print gain_vv
+* Tian's formula, positive and real at DC for negative feedback
+let loop = -1/(1 - 1/(2*(i_voltage*v_current - v_voltage*i_current) + v_voltage + i_current))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+* The loop is broken at INN with its DC bias kept, so at the closed-loop operating point, where INN sits at the
+* closed-loop output, the loop gain of the follower is the open-loop gain from INP to OUT. Far below every pole
+* Tian's loop gain is real, positive for a rising transfer and negative for a falling one.
+let gain_low = real(loop[0])
+let phase_low = loop_deg[0]
+let db_low = loop_db[0]
+let db_check = loop_db[length(loop_db) - 1]
+let flatness = abs(db_low - db_check)
+let off_axis = abs(imag(loop[0])/real(loop[0]))
+if flatness gt 0.5
+  echo "Error: gain_vv not measured, the loop gain falls by $&flatness dB from 1nHz to 10nHz"
 else
-  echo "Error: gain_vv not measured, OUT lies $&gap V from the closed-loop output"
+  if off_axis gt 0.0175
+    echo "Error: gain_vv not measured, the loop gain at 1nHz has a phase of $&phase_low deg, off the real axis"
+  else
+    let gain_vv = gain_low
+    print gain_vv
+  end
 end
 .endc
 .end

@@ -5,8 +5,10 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/lcdbuf.spice
 * The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
-* transient stop with a timestep too small.
-.options reltol=1e-4
+* transient stop with a timestep too small. After extraction some still stopped on the repaired cell (tt, sf_85 and
+* fs_m40), which a tighter truncation tolerance (trtol = 1) and a current tolerance below those nodes' currents let
+* through.
+.options reltol=1e-4 abstol=1e-15 trtol=1
 
 vsupply vlcd 0 pwl(0 0 100u {vdd})
 rtop vlcd inp 200000

@@ -1,5 +1,6 @@
-"""The openloop bench, run on stand-ins whose open-loop DC gain is known by hand."""
+"""The openloop bench, run on stand-ins whose open-loop DC gain and dominant pole are known by hand."""
 
+import math
 import os
 import re
 import shutil
@@ -10,32 +11,20 @@ import pytest
 
 from abbuf import benches
 
+import test_benches as bench_tests
+
 ROOT = benches.ROOT
 CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "runs" / "openloop" / "tests"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 OPENLOOP = benches.OPENLOOP
 VDD = benches.COMMON["vdd"]
-GAP_V = OPENLOOP["gap_mv"] * 1e-3
-STANDIN_OHM = 1e6
 
 
 # running the deck on a stand-in
 
-class Run:
-    def __init__(self, log):
-        self.log = log
-        self.figures = {}
-        for line in log.split("\n"):
-            if match := FIGURE.match(line):
-                self.figures[match[1].lower()] = float(match[2])
-        self.errors = [line for line in log.split("\n") if re.match(r"\s*Error\b", line)]
-
-    def __getitem__(self, name):
-        assert name in self.figures, f"{name} not printed; errors: {self.errors}"
-        return self.figures[name]
+Run = bench_tests.Run
 
 
 def run_deck(request, text):
@@ -100,7 +89,7 @@ def test_missing_setting_fails_to_render(monkeypatch, setting):
 
 
 def test_garbled_setting_fails_to_render(monkeypatch):
-    monkeypatch.setitem(benches.SETTINGS, "openloop", OPENLOOP | {"gap_mv": "ten"})
+    monkeypatch.setitem(benches.SETTINGS, "openloop", OPENLOOP | {"off_axis": "ten"})
     with pytest.raises(TypeError):
         benches.render("openloop")
 
@@ -124,29 +113,40 @@ def test_gain_next_to_the_row_limit(request, gain):
     assert simulate(request, "openloop", **follower(gain))["gain_vv"] == pytest.approx(gain, rel=1e-3)
 
 
-# band
-
-# The gain is the small-signal transfer at the operating point, so it holds far beyond what a DC sweep resolves.
+# The gain is the small-signal loop gain at the operating point, so it holds far beyond what a DC sweep resolves.
 @pytest.mark.parametrize("gain", [1e9, -1e9])
 def test_very_high_gain_of_either_sign(request, gain):
     assert simulate(request, "openloop", **follower(gain, 2.2))["gain_vv"] == pytest.approx(gain, rel=1e-3)
 
 
-# distance from the closed-loop output at vdiff = 0
+# a reading above the dominant pole
 
-@pytest.mark.parametrize("gap_v, measured", [(GAP_V - 0.2e-3, True), (GAP_V + 0.2e-3, False), (-GAP_V - 0.2e-3, False)])
-def test_gap_limit(request, gap_v, measured):
-    run = simulate(request, "openloop", **follower(2e5, standin_inn_na=gap_v / STANDIN_OHM * 1e9, standin_ro=STANDIN_OHM))
-    if measured:
-        assert run["gain_vv"] == pytest.approx(2e5, rel=0.01)
+def pole_magnitude_db(frequency_hz, pole_hz):
+    return -10 * math.log10(1 + (frequency_hz / pole_hz) ** 2)
+
+
+# The two-pole stand-in's first pole, placed so that the loop gain falls by just under and just over 0.5 dB from 1 nHz
+# to 10 nHz (with the phase check set aside), or so that its phase at 1 nHz lies just inside and just past 1 deg.
+@pytest.mark.parametrize("pole_hz, refusal, off_axis", [(29e-9, None, 1.0), (28e-9, "falls by", 1.0),
+                                                        (58e-9, None, None), (56e-9, "off the real axis", None)])
+def test_reading_near_the_dominant_pole(request, monkeypatch, pole_hz, refusal, off_axis):
+    if off_axis is not None:
+        monkeypatch.setitem(benches.SETTINGS, "openloop", OPENLOOP | {"off_axis": off_axis})
+    drop_db = pole_magnitude_db(1e-9, pole_hz) - pole_magnitude_db(10e-9, pole_hz)
+    tangent = 1e-9 / pole_hz
+    run = simulate(request, "twopole", standin_a0=1e4, standin_p1_hz=pole_hz)
+    if refusal is None:
+        assert drop_db <= OPENLOOP["flat_db"] and (off_axis is not None or tangent <= OPENLOOP["off_axis"])
+        assert run["gain_vv"] == pytest.approx(1e4 / (1 + tangent ** 2), rel=2e-3)
     else:
-        assert_refused(run, f"OUT sits {gap_v * 1e3:g} mV from the closed-loop output")
-        assert any("from the closed-loop output" in line for line in run.errors)
+        assert drop_db > OPENLOOP["flat_db"] or tangent > OPENLOOP["off_axis"]
+        assert_refused(run, refusal)
+        assert any(refusal in line for line in run.errors), run.errors
 
 
 # runs that cannot finish
 
-# Without an operating point ngspice stops in the transfer analysis, with an error and no figure.
+# Without an operating point ngspice stops in the AC analysis, with an error and no figure.
 def test_no_operating_point_is_refused(request):
     lines = benches.render("openloop", cell_include=str(CASES / "standin_openloop.spice")).rstrip("\n").split("\n")
     lines[-1:] = [f".param {name}={value}" for name, value in follower(1e5, standin_stop_above_nv=-1).items()] + [".end"]

@@ -1,10 +1,7 @@
 """The release and panel_switch benches, run on a single-pole follower stand-in whose recovery is known by hand."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import jinja2
 import numpy as np
@@ -14,11 +11,8 @@ from scipy.optimize import brentq
 
 from abbuf import benches
 
-ROOT = benches.ROOT
-CASES = ROOT / "tests" / "cases"
-RUNS = ROOT / "build" / "runs" / "recovery" / "tests"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+import test_benches as bench_tests
+
 
 RELEASE = benches.RELEASE
 PANEL = benches.PANEL_SWITCH
@@ -31,42 +25,9 @@ FARADS = {"2p": 2e-12, "10p": 10e-12, "100p": 100e-12, "1n": 1e-9}
 
 # running a deck on the stand-in
 
-class Run:
-    def __init__(self, log):
-        self.log = log
-        self.figures = {}
-        for line in log.split("\n"):
-            if match := FIGURE.match(line):
-                self.figures[match[1].lower()] = float(match[2])
-        self.errors = [line for line in log.split("\n") if re.match(r"\s*Error\b", line)]
-
-    def __getitem__(self, name):
-        assert name in self.figures, f"{name} not printed; errors: {self.errors}"
-        return self.figures[name]
-
-
 def simulate(request, bench, tag="", before_tran=(), standin="recovery", **params):
-    """Render BENCH with a stand-in as its cell, append .param lines (the last one wins) and run ngspice in a folder of its own."""
-    folder = RUNS / re.sub(r"[^\w.-]", "_", request.node.name + tag)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-
-    lines = benches.render(bench, cell_include=str(CASES / f"standin_{standin}.spice")).rstrip("\n").split("\n")
-    assert lines[-1] == ".end"
-    lines[-1:] = [f".param {name}={value}" for name, value in params.items()] + [".end"]
-    if before_tran:
-        first_tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
-        lines[first_tran:first_tran] = list(before_tran)
-    (folder / f"{bench}.sp").write_text("\n".join(lines) + "\n")
-
-    # The time-out only turns a hung ngspice into a failure, and bounds no work.
-    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": PDK_ROOT, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
-    return Run(log)
+    """The bench tests' runner, with the single-pole follower as the default stand-in."""
+    return bench_tests.simulate(request, bench, standin, tag, before_tran, **params)
 
 
 def assert_refused(run, name, words):

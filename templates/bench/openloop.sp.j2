@@ -1,46 +1,35 @@
-* lcdbuf signed open-loop DC gain, INN held at the closed-loop output
-{% set gap = "%g" | format(gap_mv / 1000) %}
+* lcdbuf signed open-loop DC gain, read from the loop gain far below its dominant pole
+{% from "tian.j2" import probe, loop_gain %}
 .param vdd={{ vdd }} vin={{ vin }}
 {% include "setup.j2" %}
 
 vsupply vlcd 0 {vdd}
-vlevel level 0 {vin}
-
-* closed-loop reference
-xref vlcd 0 level inn_ref out_ref {{ cell }}
-vloop out_ref inn_ref 0
-
-* open loop, INN copied from the reference output
-vdiff inp level 0
-einn inn 0 out_ref 0 1
+vinp inp 0 {vin}
 xdut vlcd 0 inp inn out {{ cell }}
+{{ probe() }}
 
 .control
 set num_threads=1
-* When gmin and source stepping fail, ngspice runs a 10 us transient and keeps its end as the operating point, which
-* is no DC solution on nodes that carry nanoamps. A step of 0 switches that fallback off.
-optran 1 1 1 0 10u 0
+{{ loop_gain("ac dec %d %s %s" | format(points_per_decade, f_gain, f_check)) }}
 
-* The gain is the DC small-signal transfer at the operating point. A DC sweep cannot resolve it near 1e8 V/V,
-* because the solution at OUT wanders by about a millivolt between points.
-op
-set op_plot = $curplot
-tf v(out) vdiff
-set tf_plot = $curplot
-setplot $op_plot
-let out_open = v(out)
-let out_closed = v(out_ref)
-let gap = abs(out_open - out_closed)
-let gain_open = {$tf_plot}.transfer_function
-
-* The open-loop cell may have more than one DC state, so OUT must sit near the closed-loop output. A .nodeset on OUT
-* would help ngspice find that state, but ngspice 45 crashes in this operating point with one.
-if gap le {{ gap }}
-  let gain_vv = gain_open
-  print out_open out_closed
-  print gain_vv
+* The loop is broken at INN with its DC bias kept, so at the closed-loop operating point, where INN sits at the
+* closed-loop output, the loop gain of the follower is the open-loop gain from INP to OUT. Far below every pole
+* Tian's loop gain is real, positive for a rising transfer and negative for a falling one.
+let gain_low = real(loop[0])
+let phase_low = loop_deg[0]
+let db_low = loop_db[0]
+let db_check = loop_db[length(loop_db) - 1]
+let flatness = abs(db_low - db_check)
+let off_axis = abs(imag(loop[0])/real(loop[0]))
+if flatness gt {{ flat_db }}
+  echo "Error: gain_vv not measured, the loop gain falls by $&flatness dB from {{ f_gain }}Hz to {{ f_check }}Hz"
 else
-  echo "Error: gain_vv not measured, OUT lies $&gap V from the closed-loop output"
+  if off_axis gt {{ "%g" | format(off_axis) }}
+    echo "Error: gain_vv not measured, the loop gain at {{ f_gain }}Hz has a phase of $&phase_low deg, off the real axis"
+  else
+    let gain_vv = gain_low
+    print gain_vv
+  end
 end
 .endc
 .end

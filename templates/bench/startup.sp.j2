@@ -4,8 +4,10 @@
 .param vdd={{ vdd }} cload={{ cload }}
 {% include "setup.j2" %}
 * The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
-* transient stop with a timestep too small.
-.options reltol=1e-4
+* transient stop with a timestep too small. After extraction some still stopped on the repaired cell (tt, sf_85 and
+* fs_m40), which a tighter truncation tolerance (trtol = 1) and a current tolerance below those nodes' currents let
+* through.
+.options reltol=1e-4 abstol=1e-15 trtol=1
 
 vsupply vlcd 0 pwl(0 0 {{ ramp_us }}u {vdd})
 rtop vlcd inp {{ "%g" | format(2 * divider_ohm) }}
