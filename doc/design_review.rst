@@ -22,7 +22,7 @@ Design review of the plan
      - The first plan gave lcdbuf the ports VLCD, VSS, IN and OUT with the feedback inside. signoff ties ports that share a net in the extracted cell, so a Tian probe had nowhere to go, and the pm and dcgain rows and the Miller fault could not be measured.
      - high
      - The cell has the ports VLCD, VSS, INP, INN and OUT in that order. Every bench closes the loop outside the cell, and the loopgain and dcgain benches place the probe between OUT and INN.
-     - tests/test_netlist.py (port order), tests/test_benches.py (both benches against two-pole stand-ins of known margin and gain), tests/test_dcgain_transfer.py (the dcgain figure at tt against an open-loop DC transfer, 134.1 dB and 134.4 dB, with the sign left to DR16)
+     - tests/test_netlist.py (port order), tests/test_benches.py (both benches against two-pole stand-ins of known margin and gain), tests/test_dcgain_transfer.py (the dcgain figure at tt against the openloop bench's small-signal gain, 159.83 dB and 159.82 dB, and the sign of the open-loop DC transfer)
      - covered
    * - DR2 Both input pairs conduct at 1.1 V
      - With 0.15 V on its tail the NMOS pair is on from about 1.0 V, so both pairs conduct at 1.1 V and 1.65 V. gm doubles and the margin at 1 nF falls to 42° to 55°. At 2.2 V the PMOS tail keeps only 40 mV at ss_m40 and that pair turns off.
@@ -33,19 +33,19 @@ Design review of the plan
    * - DR3 The MOS Miller capacitors shrink when cold
      - The plan sized the capacitors from tt figures (3.8 fF/µm² at 0.8 V). At ss_m40 the same device gives 3.0 fF/µm² at 0.8 V and 1.5 fF/µm² at 0.6 V, which raises ω_u by up to 1.4 times where the margin is tightest.
      - medium
-     - Both capacitors are PMOS devices in accumulation, chosen from a C-V sweep at the node voltages that the offset sizing gives, and sized for their smallest total at ss_m40 (6.4 pF).
-     - tests/test_characterise.py (the C-V table from ``python -m abbuf.characterise --moscap`` against the plan's figures at tt and ss_m40), tests/test_miller_cv.py (the total Cc at ss_m40 held to 6.4 pF)
+     - Both capacitors are PMOS devices in accumulation, chosen from a C-V sweep at the node voltages that the offset sizing gives, and sized for their smallest total at ss_m40 (6.4 pF in the first release, 3.2 pF since the stability repair halved them).
+     - tests/test_characterise.py (the C-V table from ``python -m abbuf.characterise --moscap`` against the plan's figures at tt and ss_m40), tests/test_miller_cv.py (the total Cc at ss_m40 held to 3.2 pF)
      - covered
    * - DR4 The class-AB fault named no device
      - Doubling one floating class-AB transistor raises the output current only 1.5 times, to near 2.2 µA, and doubling a stack diode lowers it, which a max-only row never catches.
      - medium
-     - The fault doubles MABS (group class_ab_source), the current source of the PMOS-side diode stack. From I_q = k (I_sp² + I_sn²)/I_F the budget predicts 2.7 µA to 3.0 µA for the present cell, and the sign-off run of 2026-12-20 01:32 UTC gave 2.61 µA to 2.81 µA.
+     - The fault doubles MABS (group class_ab_source), the current source of the PMOS-side diode stack. From I_q = k (I_sp² + I_sn²)/I_F the budget predicts 3.1 µA to 3.3 µA for the present cell, and the fault run of the clean-clone pass of commit 591d83c on 2026-12-20 gave 3.00 µA to 3.13 µA.
      - the fault class_ab_doubled, which must fail spec:iq_typ in the sign-off run
      - covered
    * - DR5 Halving the Miller capacitor may not fail phase margin
      - With cascoded Miller compensation a three-node model gave 85° to 90° at 100 pF and 1 nF, and halving one of the two capacitors moved the margin by 4° at most.
      - medium
-     - Both capacitors are in the group miller_cap, which the fault halves, and the sizing aims at about 60° at the worst point. The budget predicts 45° at the present worst point with the fault, and the sign-off run of 2026-12-20 01:32 UTC gave 42.3°.
+     - Both cascoded capacitors are in the group miller_cap, which the fault halves, leaving the small direct pair. The budget predicts 32.8° at the present worst point with the fault, and its fault run had not ended when this was written.
      - the fault miller_halved, which must fail spec:pm in the sign-off run
      - covered
    * - DR6 CI ran past 60 minutes
@@ -69,7 +69,7 @@ Design review of the plan
    * - DR8 Offset, not stability, binds at nanoamp currents
      - A prototype on about 1 µA held 64° to 89° at 1 nF, but 30 mismatch samples gave σ = 7.8 mV (3σ = 23 mV against 11 mV). Its 40 nA folding sinks had 3.4 times the gm of the input pair, so their mismatch dominated.
      - high
-     - The input pairs run in weak inversion with 160 µm² and 300 µm² of gate, and the sinks and top sources run as long stacks of 700 µm² and 320 µm² (gm/ID near 10 as whole stacks, for the headroom of DR17). The budget sums each device's share of σ (0.95 mV at 1.1 V, 0.97 mV at 1.65 V).
+     - The input pairs run in weak inversion with 160 µm² and 300 µm² of gate, and the sinks and top sources run as long stacks of 700 µm² and 320 µm² (gm/ID near 10 as whole stacks, for the headroom of DR17). The budget sums each device's share of σ (0.95 mV at 1.1 V and 0.97 mV at 1.65 V before the stability repair, 1.65 mV and 1.75 mV with its 0.4 times smaller input gm).
      - the offset row (40 samples after extraction), compared with the hand sum in the lcdbuf budget (Offset)
      - covered
 
@@ -121,21 +121,21 @@ Review of the revised plan and of the signed-off cell
    * - DR9 The released buffer oscillates
      - With 2 pF on OUT the schematic oscillates from rail to rail after a 20 mV step at tt. At fs_m40 the extracted cell keeps oscillating after OUT is pulled for 20 µs, from 0 V to 3.24 V at 10 pF and 1.4 V peak to peak at 100 pF. pm_light and ring_light pass, because they take a small step from the quiescent point.
      - high
-     - The oscillating loop is repaired at its cause. A release row pulls OUT to each rail through 10 kΩ for 20 µs and releases it at 2 pF, 10 pF and 100 pF at every corner, and its worst points join the refinement's binding points.
-     - issue 7 (the release row), issue 9 (the binding points)
-     - open
+     - The oscillating loop is repaired at its cause (DR10). The project row release pulls OUT to each rail through 10 kΩ for 20 µs and releases it at 2 pF, 10 pF and 100 pF, and asks for the 1% band within 2 ms and at most 2 mV peak to peak over the last 200 µs of 3 ms. On the first cell the bench refused the point fs_m40, 10 pF, pulled to VSS, with 2420 mV peak to peak at the end (schematic). The refinement's binding points follow in issue 9.
+     - the release row at every corner after extraction, on the grid that the envelope study chose, and tests/test_recovery.py (the bench on stand-ins against hand calculations, a ring of 1.8 mV and 2.2 mV either side of the limit); issue 9 (the binding points)
+     - fixed (issue 7)
    * - DR10 The buffer oscillates while it carries output current
      - Every stability row is taken at zero output current, while each panel transition drives up to about 330 µA. On the extracted cell at tt with 100 pF, 5 µA or 20 µA sunk by OUT lets an oscillation grow to 1.6 V peak to peak, and 50 µA to 300 µA oscillate at tt and fs_m40 in either direction. A 1 nF capacitor at 3.3 V joined through 10 kΩ to OUT at 1.1 V makes it ring at 0.7 MHz to 0.8 MHz for 40 µs, down to 0.23 V.
      - high
-     - The project rows pm_load (loop gain at steady currents up to 330 µA each way and loads of 2 pF to 1 nF, at least 45°) and panel_switch (1 nF at a rail through 10 kΩ, back within 1% in 100 µs) run at every corner, on a grid chosen from a full sweep of the schematic.
-     - issue 7
-     - open
+     - The loop that oscillated is the cascoded Miller loop around each output device (OUT, Miller capacitor, cascode source, cascode, output gate). A load current raises the output device's gm by up to 60 times, and the loop's pole pair turns into a resonance whose peak in the outer loop gain grows with gm_out and falls with the load. The repair halves the cascoded capacitors and the input gm, adds a small direct Miller capacitor from OUT to each output gate, which holds the gate with a one-pole loop of its own at high current, and enlarges the output devices so that they carry 330 µA at every level and corner. The project rows pm_load (at least 45°), gain_margin (at most −10 dB) and panel_switch (1 nF at a rail through 10 kΩ, back within 1% in 100 µs) run at every corner after extraction, on grids chosen from a full sweep of the schematic (studies/lcdbuf/envelope.py, 1620 loop-gain points).
+     - the rows pm_load, gain_margin and panel_switch, studies/lcdbuf/results/envelope_loopgain_openloop.txt and envelope_release_panel_switch.txt, tests/test_envelope.py
+     - fixed (issue 7)
    * - DR11 The phase-margin bench passes an unstable loop
      - At tt with 2 pF the loop gain rises again to +6.1 dB at 1.41 MHz after its first crossing. The bench reads the last crossing and prints 197.7°, which passes.
      - high
-     - The loopgain bench reports the margin at every crossing and refuses a margin outside 0° to 180° or a loop gain that returns above 0 dB. A gain_margin row (at most −10 dB) is added, and the refinement counts a refused reading as infeasible.
-     - issue 7 (a stand-in with a resonant peak above 0 dB, which must be refused), issue 9 (the refinement)
-     - open
+     - The loopgain bench reports the margin at every crossing and refuses a margin outside 0° to 180°, a loop gain that returns above 0 dB (also between two sweep points, found by a second sweep around the highest point) and a reading whose operating point has OUT away from INP. A gain_margin row (at most −10 dB) is added, and the refinement counts a refused reading as infeasible.
+     - tests/test_benches.py (a resonant stand-in whose peak of +0.5 dB lies on a sweep point or between two is refused, and one of −0.5 dB passes; margins of −2° and 182° are refused; the shelf stand-in that rises through 0 dB again is refused in either order; a reading with OUT more than 20 mV from INP is refused). On the first cell the bench refuses the DR11 point and prints gain_margin_db = +5.3 dB. Issue 9 (the refinement).
+     - fixed (issue 7)
    * - DR12 The ratio passes while the levels oscillate
      - A reduced system bench at 1/3 duty and 1/2 bias gave a ratio error of −0.63% at tt while both levels swung from −0.13 V to 2.58 V in every released half-slot. At 1/4 duty a COM edge pulled V1 to −0.44 V with the ratio still passing.
      - high
@@ -163,9 +163,9 @@ Review of the revised plan and of the signed-off cell
    * - DR16 The open-loop gain is negative
      - MABN has about 2 V across it, and its impact-ionisation current to the substrate closes a local positive loop at xb and yb with a loop gain of 1.58 at tt and 1.93 at ff_m40. The open-loop DC gain is negative at tt and several cold corners, so the amplifier has more than one DC state.
      - high
-     - The voltage across the floating pair is limited (a cascode on MABN's drain or another arrangement), and the project row open_loop_gain holds the signed DC gain to at least 3162 V/V at every corner and level.
-     - issue 7. Until then tests/test_dcgain_transfer.py lists the sign as a miss, and abbuf:check:open_loop_sign stands in signoff/pending.
-     - open
+     - A cascode (MABNC, and MFNC in the mirror branch) stands on MABN's drain, with its gate on abp, one PMOS diode drop below VLCD, so that the two devices share the voltage at every corner. With impact ionisation switched off in a copy of the models, the local loop gain T = 1 − A0/A falls from 16 to 37 on the first cell to −0.006 to 0.105 on the repaired one. A first try that took the cascode gate from a third NMOS diode left MABNC with 1.67 V at ff_85, where the gain stayed negative. The project row open_loop_gain (openloop bench, the small-signal DC gain at the open-loop operating point, at least 3162 V/V) runs at every corner and level.
+     - the row open_loop_gain, tests/test_dcgain_transfer.py (the DC transfer now rises at tt, and the dcgain figure agrees with gain_vv within 0.01 dB), tests/test_openloop.py, studies/lcdbuf/results/local_loop.txt
+     - fixed (issue 7)
    * - DR17 Cascodes near triode
      - The NMOS cascodes MCNA and MCNB behind the Miller capacitors had 0.15 V to 0.18 V across them at gm/ID near 6, so the node that the Miller current returns to was a weaker virtual ground than the budget assumes. The first report also found MCNB 80 mV inside triode at every point, the PMOS cascodes up to 48 mV inside triode at the 85 °C corners, and the bottom sinks short of 50 mV at five corners.
      - medium
@@ -198,3 +198,27 @@ Findings made while building
      - The reference family (MRP1, MRP2, MTP, MABNS, MCNS) is drawn with one 10 µm gate, and diodes replace the long stacks wherever matching does not matter, which leaves 43 stacked segments. The settling and start-up benches run at reltol = 1e-4, at which all eight transients complete. An operating point that lands elsewhere than the follower's own is refused by abbuf.oppoint.
      - the signoff run of every row, abbuf.oppoint (OUT within 20 mV of INP at all 27 points)
      - fixed (issue 6)
+   * - The output devices could not carry a panel edge's current
+     - The first cell's MOP (7/2) and MON (3.5/2) could not hold OUT with 330 µA drawn or sunk. With 330 µA drawn at tt the operating point put OUT at −0.87 V, and 92 of the 108 sourcing points at 330 µA of the envelope sweep failed the same way.
+     - high
+     - MOP is 21/2 in three fingers and MON 8/2, with the class-AB diodes widened (1.5/3 and 0.65/3) so that the quiescent current stays near 1.1 µA in each output device at tt. At ss_85 and ss_m40 OUT holds with 330 µA either way, with xb down to 0.86 V and yb up to 2.08 V.
+     - the row pm_load at ±330 µA (a reading with OUT away from INP is refused), the envelope study
+     - fixed (issue 7)
+   * - A loop-gain reading at the wrong operating point
+     - With a steady current source on OUT, ngspice settled at ss_m40, 1.1 V, 100 µA and 330 µA drawn, on a state with OUT at −0.16 V to −0.34 V, and the bench printed a phase margin for it.
+     - medium
+     - The loopgain bench starts OUT at INP with a .nodeset, and refuses a reading whose OUT lies more than 20 mV from INP.
+     - tests/test_benches.py (19 µA passes and 21 µA fails, either way, on a stand-in whose OUT moves by about 1 kΩ times the load current)
+     - fixed (issue 7)
+   * - The open-loop gain beyond what a DC sweep resolves
+     - At 1e8 V/V the ngspice solution at OUT wanders by about a millivolt between the points of a DC sweep, so sweeps in 20 pV steps gave slopes from 1.1e8 to 1.4e8 V/V and halves that disagreed, and the openloop bench as first written refused every point of the repaired cell.
+     - medium
+     - The openloop bench reads gain_vv with ngspice's small-signal transfer at the open-loop operating point and refuses a point whose OUT lies more than 100 mV from the closed-loop output. On the first cell at tt, 1.65 V it gave −7.09e6 V/V against −7.107e6 V/V from the DC sweep.
+     - tests/test_openloop.py (stand-ins of ±3100 V/V to ±1e9 V/V, a local loop that turns the sign, the 100 mV limit either way), tests/test_dcgain_transfer.py
+     - fixed (issue 7)
+   * - Metal1 area of a 0.4 µm finger
+     - With the tail source at 0.4/10 the generator's contact columns carried 0.26 µm of Metal1, 0.078 µm² against the 0.09 µm² of M1.d, and DRC failed twice.
+     - low
+     - abbuf.layout takes the column as 140 nm shorter than the finger (measured on the generated device), so fingers up to 0.43 µm get the pads.
+     - tests/test_layout.py (0.43 µm gets pads, 0.44 µm none), the drc check
+     - fixed (issue 7)

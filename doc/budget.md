@@ -48,3 +48,18 @@ The faults re-run only the checks they must fail, each on a rebuilt copy:
 - the picker's unit test.
 
 A pass on 8 cores of the same cell, at commit 2a01938 on a fresh clone, took 1020 s, with 482 s for the spec check and 435 s for the faults.
+
+## The cell with the stability rows
+
+The record above is of the cell before the stability repair of issue 7, which added the rows open_loop_gain, pm_load,
+gain_margin, gain_margin_1n, release and panel_switch (243 more extracted runs, 216 of them on the loopgain bench at
+a sweep that now also finds every crossing) and made the openloop, release and start-up benches slower. A pass of
+commit 591d83c on 2 cores (`taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone) was
+started on 2026-12-20 at 08:25 UTC beside a pass on the other six cores and had not finished when this record was
+written: after 51 minutes its spec check had run the loopgain, openloop and start-up benches and was in the release
+bench, with the faults still to come. So the renewed 2-core time is not known, and by the sums of that pass it will
+lie above the 50 minutes of the plan. It stands in signoff/pending as abbuf:step:ci_time. A pass on the other six
+cores (cores 2 to 7, the same commit, started at 08:51 UTC) had passed drc, lvs, pex, lef, lock, rebuilt and all 19
+items of its spec check, and had failed the planted faults class_ab_doubled, startup_kick_removed and
+pair_finger_offset as they must, when this record was written at 09:29 UTC, with the miller_halved fault and the
+verdict still to come.
