@@ -45,7 +45,7 @@ Design review of the plan
    * - DR5 Halving the Miller capacitor may not fail phase margin
      - With cascoded Miller compensation a three-node model gave 85° to 90° at 100 pF and 1 nF, and halving one of the two capacitors moved the margin by 4° at most.
      - medium
-     - Both cascoded capacitors are in the group miller_cap, which the fault halves, leaving the small direct pair. The budget predicts 32.8° at the present worst point with the fault, and its fault run had not ended when this was written.
+     - Both cascoded capacitors are in the group miller_cap, which the fault halves, leaving the small direct pair. The budget predicts 32.8° at the present worst point with the fault, and the fault run of the clean-clone pass of commit 591d83c gave 22.5°.
      - the fault miller_halved, which must fail spec:pm in the sign-off run
      - covered
    * - DR6 CI ran past 60 minutes

@@ -61,5 +61,5 @@ bench, with the faults still to come. So the renewed 2-core time is not known, a
 lie above the 50 minutes of the plan. It stands in signoff/pending as abbuf:step:ci_time. A pass on the other six
 cores (cores 2 to 7, the same commit, started at 08:51 UTC) had passed drc, lvs, pex, lef, lock, rebuilt and all 19
 items of its spec check, and had failed the planted faults class_ab_doubled, startup_kick_removed and
-pair_finger_offset as they must, when this record was written at 09:29 UTC, with the miller_halved fault and the
-verdict still to come.
+pair_finger_offset as they must, and it ended with SIGNOFF PASS in 2267 s (37.8 minutes) on six cores, with 1108 s
+of spec check in the working-tree run of 08:26 UTC on the same six cores.

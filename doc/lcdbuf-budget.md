@@ -288,7 +288,7 @@ the 2.0 µA iq_typ row. The fault run of the clean-clone pass on six cores (comm
 The fault halves the cascoded pair (group miller_cap) and leaves the direct pair, so f_u doubles. The worst point after
 extraction has 52.2° at f_u = 22.0 kHz (ss_m40, 2.2 V, 1 nF), and one equivalent non-dominant pole at f_u/tan(90° − PM) accounts for it. At twice
 f_u the margin becomes 90° − atan(44.0/28.4) = 32.8° (the pole at 22.0 kHz/tan(37.8°) = 28.4 kHz) (calculation), under the 50° row, and the cascode zero gm_c/Cc, which moves up
-as Cc falls, takes it lower still. The fault run had not ended when this was written (clean-clone pass of commit 591d83c on six cores).
+as Cc falls, takes it lower still. The fault run of the clean-clone pass of commit 591d83c on six cores gave 22.5° at ss_m40, 2.2 V, 1 nF, with 32 of the 81 points of the pm row under 50°.
 
 ## Start-up
 
