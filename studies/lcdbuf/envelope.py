@@ -95,12 +95,8 @@ def read_back(bench, corner, params):
     if not log_path.is_file():
         raise EnvelopeError(f"{log_path} is missing")
     log = log_path.read_text()
-    values = {}
-    for line in log.splitlines():
-        match = spice.VALUE_LINE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return {"bench": bench, "corner": corner, "params": params, "figures": values, "errors": ERROR.findall(log)}
+    return {"bench": bench, "corner": corner, "params": params, "figures": spice.figures(log),
+            "errors": ERROR.findall(log)}
 
 
 # worst points and the CI grid

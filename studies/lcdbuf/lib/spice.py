@@ -33,15 +33,20 @@ def run(folder, deck, check=True):
     (folder / "log").write_text(log)
     if check and proc.returncode != 0:
         raise RuntimeError(f"ngspice exited with {proc.returncode}, see {folder / 'log'}")
+    return figures(proc.stdout), log
+
+
+def figures(text):
+    """The 'name = value' lines of an ngspice output, by lower-case name."""
     values = {}
-    for line in proc.stdout.splitlines():
+    for line in text.splitlines():
         match = VALUE_LINE.match(line)
         if match:
             try:
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 pass
-    return values, log
+    return values
 
 
 def table(path):
