@@ -7,11 +7,34 @@ export PDK = ihp-sg13g2
 
 SIZES = sizing/lcdbuf.sizes.toml
 
-.PHONY: all netlist benches layout oppoint ringcheck signoff datasheet mc-full unit test clean
+.PHONY: all characterise sizing compare-sizes netlist benches layout oppoint ringcheck signoff datasheet mc-full unit test clean
 
 all: signoff
 
 layout: build/gds/lcdbuf.gds build/lef/lcdbuf.lef
+
+# gm/ID tables at every corner and finger width, and the MOS capacitor C-V
+characterise:
+	$(PYTHON) -m abbuf.characterise
+	$(PYTHON) -m abbuf.characterise --moscap
+
+# equation sizes and their log; the signed-off sizes in $(SIZES) are not touched
+sizing:
+	$(PYTHON) -m abbuf.sizing specs/lcdbuf.toml
+
+# every bench on the schematic of the equation sizes and of the signed-off sizes, each in a copy under build/
+COMPARE_BENCHES = iq loopgain dcgain settle offset startup psrr noise startup_slow startup_zero step openloop release panel_switch
+compare-sizes:
+	@for variant in equation signed; do \
+		copy=build/compare/$$variant; rm -rf $$copy; mkdir -p $$copy; \
+		git ls-files | grep -v '^data/gmid/' | rsync -a --files-from=- . $$copy/; cp -r data $$copy/; \
+		if [ $$variant = equation ]; then cp sizing/lcdbuf.equation.sizes.toml $$copy/$(SIZES); fi; \
+		$(MAKE) -C $$copy netlist benches >/dev/null || exit 1; \
+		for bench in $(COMPARE_BENCHES); do \
+			(cd $$copy && signoff sim -j $(JOBS) signoff/lcdbuf.toml $$bench --schematic) > build/compare/$$variant-$$bench.txt 2>&1; \
+		done; \
+		grep -h '^row ' build/compare/$$variant-*.txt > build/compare/$$variant-rows.txt; \
+	done
 
 # the committed netlist and decks are always written again, so a stale copy can't reach sign-off
 netlist:

@@ -9,49 +9,35 @@ quantities, read at every point of a DC sweep, so no numeric derivative and no s
 import argparse
 import datetime
 import math
-import os
-import shutil
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import jinja2
+from abbuf import kit, ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = kit.ROOT
 TEMPLATE_DIR = ROOT / "templates" / "char"
-RUN_ROOT = ROOT / "build" / "runs" / "char"
+RUN_ROOT = ngspice.RUN_ROOT / "char"
 GMID_DIR = ROOT / "data" / "gmid"
 MOSCAP_CSV = ROOT / "data" / "moscap_cv.csv"
 
-KIT = "ihp-sg13g2"
-
-# model library and temperature of each corner
-CORNERS = {
-    "tt": ("mos_tt", 27.0),
-    "ss_m40": ("mos_ss", -40.0),
-    "ff_85": ("mos_ff", 85.0),
-    "sf_m40": ("mos_sf", -40.0),
-    "fs_m40": ("mos_fs", -40.0),
-}
-
-# polarity and the PSP instance inside the kit's subcircuit
-DEVICES = {
-    "sg13_hv_nmos": ("n", "nsg13_hv_nmos"),
-    "sg13_hv_pmos": ("p", "nsg13_hv_pmos"),
-}
+# every corner that sign-off judges
+CORNERS = {corner.name: corner for corner in kit.corners()}
+DEVICES = kit.PRIMITIVES
 
 # the kit fits the hv models from L = 0.45 um (NMOS) or 0.40 um (PMOS) to 10 um, so no longer length is swept
-LENGTHS_UM = (0.45, 1, 2, 5, 10)
+LENGTHS_UM = (0.45, 0.7, 1, 1.5, 2, 3, 5, 7, 10)
 WIDTH_UM = 1.0
+# ID/W of the kit's PSP model depends on the finger width, so each width that sizing draws has a table of its own
+FINGER_WIDTHS_UM = (0.3, 0.5, 1.0, 2.0, 5.0, 10.0)
 VDS_V = 1.0
 VGS_START_V = 0.2
 VGS_STOP_V = 2.0
 VGS_STEP_V = 0.01
 VLCD_V = 3.3
 
-MOSCAP_CORNERS = ("tt", "ss_m40")
+# sizing reads the Miller capacitance at tt, at its smallest corner and at the settling corner
+MOSCAP_CORNERS = ("tt", "ss_m40", "ff_85")
 MOSCAP_WIDTH_UM = 10.0
 MOSCAP_LENGTH_UM = 10.0
 MOSCAP_STEP_V = 0.05
@@ -84,73 +70,35 @@ def check_corner(corner):
         raise CharacterisationError(f"unknown corner {corner!r}; known corners: {', '.join(CORNERS)}")
 
 
-def kit_environment():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharacterisationError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CharacterisationError(f"kit {KIT} not found under PDK_ROOT={pdk_root} (no {spiceinit})")
-    if shutil.which("ngspice") is None:
-        raise CharacterisationError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK=KIT)
-    environment.pop("SPICE_USERINIT_DIR", None)
-    return environment, spiceinit
-
-
 def new_run_dir(kind, run_root=None):
-    run_root = Path(run_root) if run_root else RUN_ROOT
-    run_root.mkdir(parents=True, exist_ok=True)
-    stamp = datetime.datetime.now().strftime("%Y%m%d-%H%M%S")
-    return Path(tempfile.mkdtemp(prefix=f"{kind}-{stamp}-", dir=run_root))
+    return ngspice.run_folder(kind, run_root or RUN_ROOT)
 
 
 def render(template_name, destination, **values):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATE_DIR),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    destination.write_text(environment.get_template(template_name).render(**values))
+    """Writes the rendered deck to destination, whose folder then belongs to that one run."""
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    destination.write_text(ngspice.render(TEMPLATE_DIR / template_name, **values))
     return destination
 
 
 def run_ngspice(deck):
-    """Runs one deck in its own folder and returns the log text."""
-    environment, spiceinit = kit_environment()
-    shutil.copy(spiceinit, deck.parent / ".spiceinit")
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name],
-        cwd=deck.parent,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
-    log = result.stdout + result.stderr
-    (deck.parent / (deck.stem + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise CharacterisationError(f"ngspice exited with {result.returncode} on {deck}")
-
-    # ngspice exits 0 after many errors, so the log is searched as well
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "cannot find" in lowered:
-            raise CharacterisationError(f"ngspice reported {line.strip()!r} on {deck}")
-    return log
+    """Runs one written deck in its folder through abbuf.ngspice and returns the log text."""
+    try:
+        return ngspice.run(deck.read_text(), name=deck.stem, folder=deck.parent).log
+    except (ngspice.SimulationError, kit.KitError) as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def corner_values(device, corner):
     check_device(device)
     check_corner(corner)
     polarity, primitive = DEVICES[device]
-    model_lib, temp_c = CORNERS[corner]
     return {
         "device": device,
         "corner": corner,
         "polarity": polarity,
         "primitive": primitive,
-        "model_lib": model_lib,
-        "temp_c": temp_c,
+        "models": kit.model_lines(CORNERS[corner]),
         "rail_v": 0.0 if polarity == "n" else VLCD_V,
     }
 
@@ -162,25 +110,30 @@ def vgs_points():
 
 # gm/ID sweep
 
-def sweep_device(device, corner, run_dir):
+def table_name(device, corner, w_um=WIDTH_UM):
+    return f"{device}_{corner}" + ("" if w_um == WIDTH_UM else f"_w{w_um:g}")
+
+
+def sweep_device(device, corner, run_dir, w_um=WIDTH_UM):
     """Sweeps VGS on every length and returns the table rows."""
+    name = table_name(device, corner, w_um)
     deck = render(
         "gmid_sweep.sp.j2",
-        run_dir / f"gmid_{device}_{corner}.sp",
+        run_dir / f"gmid_{name}" / f"gmid_{name}.sp",
         lengths_um=LENGTHS_UM,
-        w_um=WIDTH_UM,
+        w_um=w_um,
         vds_v=VDS_V,
         vgs_start_v=VGS_START_V,
         vgs_stop_v=VGS_STOP_V,
         vgs_step_v=VGS_STEP_V,
-        output=f"gmid_{device}_{corner}.dat",
+        output=f"gmid_{name}.dat",
         **corner_values(device, corner),
     )
     run_ngspice(deck)
-    return reduce_sweep(run_dir / f"gmid_{device}_{corner}.dat", device, corner)
+    return reduce_sweep(deck.parent / f"gmid_{name}.dat", device, corner, w_um)
 
 
-def reduce_sweep(data_path, device, corner):
+def reduce_sweep(data_path, device, corner, w_um=WIDTH_UM):
     if not data_path.is_file():
         raise CharacterisationError(f"ngspice wrote no sweep data {data_path}")
     lines = data_path.read_text().split("\n")
@@ -205,7 +158,7 @@ def reduce_sweep(data_path, device, corner):
                 {
                     "l_um": length,
                     "vgs_v": vgs,
-                    "id_a_per_um": values["ids"] / WIDTH_UM,
+                    "id_a_per_um": values["ids"] / w_um,
                     "gm_id": values["gm"] / values["ids"],
                     "ft_hz": values["gm"] / (2 * math.pi * values["cgg"]),
                     "gds_id": values["gds"] / values["ids"],
@@ -214,11 +167,12 @@ def reduce_sweep(data_path, device, corner):
     return rows
 
 
-def write_gmid_csv(rows, device, corner, out_dir, command):
+def write_gmid_csv(rows, device, corner, out_dir, command, w_um=WIDTH_UM):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"{device}_{corner}.csv"
-    lines = [f"# generated by {command} on {datetime.date.today()}; drawn W = {WIDTH_UM:g} um, |VDS| = {VDS_V:g} V", ",".join(GMID_COLUMNS)]
+    path = out_dir / f"{table_name(device, corner, w_um)}.csv"
+    lines = [f"# generated by {command} on {datetime.date.today()}; drawn W = {w_um:g} um in one finger, "
+             f"|VDS| = {VDS_V:g} V", ",".join(GMID_COLUMNS)]
     for row in rows:
         lines.append(
             ",".join(
@@ -230,17 +184,19 @@ def write_gmid_csv(rows, device, corner, out_dir, command):
     return path
 
 
-def characterise(devices, corners, out_dir=GMID_DIR, run_root=None, command="python -m abbuf.characterise"):
-    run_dir = new_run_dir("gmid", run_root)
-    jobs = [(device, corner) for corner in corners for device in devices]
-    for device, corner in jobs:
+def characterise(devices, corners, out_dir=GMID_DIR, run_root=None, command="python -m abbuf.characterise",
+                 widths=FINGER_WIDTHS_UM):
+    for device in devices:
         check_device(device)
+    for corner in corners:
         check_corner(corner)
+    run_dir = new_run_dir("gmid", run_root)
+    jobs = [(device, corner, w_um) for corner in corners for device in devices for w_um in widths]
 
-    def job(pair):
-        device, corner = pair
-        rows = sweep_device(device, corner, run_dir)
-        return write_gmid_csv(rows, device, corner, out_dir, command)
+    def job(item):
+        device, corner, w_um = item
+        rows = sweep_device(device, corner, run_dir, w_um)
+        return write_gmid_csv(rows, device, corner, out_dir, command, w_um)
 
     with ThreadPoolExecutor(max_workers=MAX_PROCESSES) as pool:
         paths = list(pool.map(job, jobs))
@@ -249,11 +205,10 @@ def characterise(devices, corners, out_dir=GMID_DIR, run_root=None, command="pyt
 
 def operating_point(device, corner, l_um, vgs_v, run_dir, w_um=WIDTH_UM, vds_v=VDS_V):
     """Drain current and fT (from the AC current gain) of one device, for checking the tables."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    name = f"op_{device}_{corner}_l{l_um:g}_vgs{vgs_v:g}"
     deck = render(
         "operating_point.sp.j2",
-        run_dir / f"op_{device}_{corner}_l{l_um:g}_vgs{vgs_v:g}.sp",
+        Path(run_dir) / name / f"{name}.sp",
         l_um=l_um,
         w_um=w_um,
         vgs_v=vgs_v,
@@ -272,9 +227,13 @@ def operating_point(device, corner, l_um, vgs_v, run_dir, w_um=WIDTH_UM, vds_v=V
 
 # MOS capacitor C-V
 
-def moscap_points():
+def moscap_points(device="sg13_hv_nmos"):
+    """Inversion biases of a C-V sweep; the PMOS, which the cell uses in accumulation too, runs both ways."""
     count = round(MOSCAP_STOP_V / MOSCAP_STEP_V) + 1
-    return [round(index * MOSCAP_STEP_V, 4) for index in range(count)]
+    points = [round(index * MOSCAP_STEP_V, 4) for index in range(count)]
+    if DEVICES[device][0] == "p":
+        points = [-point for point in reversed(points[1:])] + points
+    return points
 
 
 def moscap_sweep(device, corner, run_dir, v_channel_v=0.0):
@@ -282,11 +241,11 @@ def moscap_sweep(device, corner, run_dir, v_channel_v=0.0):
     name = f"moscap_{device}_{corner}_ch{v_channel_v:g}"
     deck = render(
         "moscap_cv.sp.j2",
-        run_dir / f"{name}.sp",
+        run_dir / name / f"{name}.sp",
         w_um=MOSCAP_WIDTH_UM,
         l_um=MOSCAP_LENGTH_UM,
         v_channel_v=v_channel_v,
-        v_inv_list=moscap_points(),
+        v_inv_list=moscap_points(device),
         f_hz=MOSCAP_FREQUENCY_HZ,
         **values,
     )
@@ -318,9 +277,10 @@ def parse_cv(log, device, corner, v_channel_v, source):
                 "c_gate_ff_per_um2": gate_f * 1e15 / area_um2,
             }
         )
-    expected = moscap_points()
+    expected = moscap_points(device)
     if [row["v_inv_v"] for row in rows] != expected:
-        raise CharacterisationError(f"{source}: {len(rows)} C-V points, expected {len(expected)} from 0 V to {expected[-1]:g} V")
+        raise CharacterisationError(f"{source}: {len(rows)} C-V points, expected {len(expected)} from "
+                                    f"{expected[0]:g} V to {expected[-1]:g} V")
     return rows
 
 

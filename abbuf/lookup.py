@@ -17,7 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from abbuf.characterise import CORNERS, DEVICES, GMID_COLUMNS, GMID_DIR, MOSCAP_COLUMNS, MOSCAP_CSV
+from abbuf.characterise import (CORNERS, DEVICES, FINGER_WIDTHS_UM, GMID_COLUMNS, GMID_DIR, MOSCAP_COLUMNS, MOSCAP_CSV,
+                                WIDTH_UM, table_name)
 from abbuf.netlist import MAX_GATE_LENGTH_UM, MIN_GATE_LENGTH_UM
 
 FITTED_LENGTH_UM = {device: (MIN_GATE_LENGTH_UM[device], MAX_GATE_LENGTH_UM) for device in DEVICES}
@@ -51,10 +52,10 @@ class DevicePoint:
     gds_id: float
 
 
-def table_path(device, corner, table_dir=GMID_DIR):
+def table_path(device, corner, table_dir=GMID_DIR, finger_um=WIDTH_UM):
     if device not in DEVICES:
         raise TableError(f"unknown device {device!r}; tables are made for {', '.join(DEVICES)}")
-    path = Path(table_dir) / f"{device}_{corner}.csv"
+    path = Path(table_dir) / f"{table_name(device, corner, finger_um)}.csv"
     if not path.is_file():
         present = sorted(p.stem[len(device) + 1 :] for p in Path(table_dir).glob(f"{device}_*.csv"))
         known = "" if corner in CORNERS else f" ({corner!r} is not a characterised corner)"
@@ -131,8 +132,8 @@ def falling_branch(path, l_um, rows):
     )
 
 
-def load_curves(device, corner, table_dir=GMID_DIR):
-    path = table_path(device, corner, table_dir)
+def load_curves(device, corner, table_dir=GMID_DIR, finger_um=WIDTH_UM):
+    path = table_path(device, corner, table_dir, finger_um)
     return path, curves_of(path, path.stat().st_mtime_ns)
 
 
@@ -177,9 +178,36 @@ def fitted_range(device):
     return f"the fitted range of the {device} model ({shortest:g} um to {longest:g} um)"
 
 
-def lookup(device, corner, l_um, gm_id, table_dir=GMID_DIR):
-    """Device figures at channel length l_um (um) and the given gm/ID (1/V), per um of drawn width."""
-    path, curves = load_curves(device, corner, Path(table_dir))
+def finger_weights(finger_um):
+    """The tabled finger widths around finger_um and their weights, linear in log W."""
+    widths = sorted(FINGER_WIDTHS_UM)
+    if not widths[0] <= finger_um <= widths[-1]:
+        raise TableError(f"finger width {finger_um:g} um is outside the tables ({widths[0]:g} um to {widths[-1]:g} um)")
+    if finger_um in widths:
+        return [(finger_um, 1.0)]
+    upper = int(np.searchsorted(widths, finger_um))
+    narrow, wide = widths[upper - 1], widths[upper]
+    weight = math.log(finger_um / narrow) / math.log(wide / narrow)
+    return [(narrow, 1 - weight), (wide, weight)]
+
+
+def lookup(device, corner, l_um, gm_id, table_dir=GMID_DIR, finger_um=WIDTH_UM):
+    """Device figures at channel length l_um (um) and the given gm/ID (1/V), per um of drawn width.
+
+    finger_um is the drawn width of one finger; between tabled widths the figures are interpolated in log W.
+    """
+    weights = finger_weights(finger_um)
+    if len(weights) == 2:
+        points = [lookup(device, corner, l_um, gm_id, table_dir, width) for width, _ in weights]
+        (_, low), (_, high) = weights
+
+        def blend(name, log=True):
+            a, b = getattr(points[0], name), getattr(points[1], name)
+            return math.exp(low * math.log(a) + high * math.log(b)) if log else low * a + high * b
+
+        return DevicePoint(device, corner, l_um, gm_id, blend("id_a_per_um"), blend("vgs_v", log=False),
+                           blend("ft_hz"), blend("gds_id"))
+    path, curves = load_curves(device, corner, Path(table_dir), finger_um)
     if not fitted(device, l_um):
         raise TableError(f"L = {l_um:g} um is outside {fitted_range(device)}")
     lengths = [curve.l_um for curve in curves]
@@ -214,6 +242,50 @@ def lookup(device, corner, l_um, gm_id, table_dir=GMID_DIR):
         ft_hz=math.exp(log_ft),
         gds_id=math.exp(log_gds_id),
     )
+
+
+def _gm_id_where(path, curve, column, value, name):
+    """The gm/ID at which a monotonic column of one length's branch takes value."""
+    values = getattr(curve, column)
+    order = np.argsort(values)
+    low, high = values[order[0]], values[order[-1]]
+    if not low <= value <= high:
+        raise TableError(f"{name} is outside {path.name} at L = {curve.l_um:g} um")
+    return float(np.interp(value, values[order], curve.gm_id[order]))
+
+
+def _by(device, corner, l_um, column, value, name, table_dir, finger_um=WIDTH_UM):
+    weights = finger_weights(finger_um)
+    if len(weights) == 2:
+        gm_id = sum(weight * _by(device, corner, l_um, column, value, name, table_dir, width).gm_id
+                    for width, weight in weights)
+        return lookup(device, corner, l_um, gm_id, table_dir, finger_um)
+    path, curves = load_curves(device, corner, Path(table_dir), finger_um)
+    lengths = [curve.l_um for curve in curves]
+    if not lengths[0] <= l_um <= lengths[-1]:
+        raise TableError(f"L = {l_um:g} um is outside {path.name} ({lengths[0]:g} um to {lengths[-1]:g} um)")
+    upper = int(np.searchsorted(lengths, l_um))
+    if lengths[upper] == l_um:
+        gm_id = _gm_id_where(path, curves[upper], column, value, name)
+    else:
+        short, long = curves[upper - 1], curves[upper]
+        weight = math.log(l_um / short.l_um) / math.log(long.l_um / short.l_um)
+        gm_id = ((1 - weight) * _gm_id_where(path, short, column, value, name)
+                 + weight * _gm_id_where(path, long, column, value, name))
+    return lookup(device, corner, l_um, gm_id, table_dir, finger_um)
+
+
+def lookup_density(device, corner, l_um, id_a_per_um, table_dir=GMID_DIR, finger_um=WIDTH_UM):
+    """Device figures at channel length l_um and the drain current per um of width."""
+    if id_a_per_um <= 0:
+        raise TableError(f"ID/W = {id_a_per_um:g} A/um must be positive")
+    return _by(device, corner, l_um, "log_id", math.log(id_a_per_um), f"ID/W = {id_a_per_um:.4g} A/um", table_dir,
+               finger_um)
+
+
+def lookup_vgs(device, corner, l_um, vgs_v, table_dir=GMID_DIR, finger_um=WIDTH_UM):
+    """Device figures at channel length l_um and gate-source voltage vgs_v (magnitude)."""
+    return _by(device, corner, l_um, "vgs_v", vgs_v, f"VGS = {vgs_v:.4g} V", table_dir, finger_um)
 
 
 # MOS capacitor C-V

@@ -12,12 +12,16 @@ import pathlib
 import tomllib
 from dataclasses import dataclass, field
 
+from abbuf import kit
+
 CELL = "lcdbuf"
 PORTS = ("VLCD", "VSS", "INP", "INN", "OUT")
-# fitted range of the kit's hv MOS model (sg13g2_moshv_parm.lib)
-MAX_GATE_LENGTH_UM = 10.0
-MIN_GATE_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
-FINGER_WIDTH_UM = (0.3, 10.0)
+# fitted range of the kit's hv MOS model, read from its parameter file
+_FITTED = kit.devices()
+MAX_GATE_LENGTH_UM = min(device.max_length_um for device in _FITTED.values())
+MIN_GATE_LENGTH_UM = {name: device.min_length_um for name, device in _FITTED.items()}
+FINGER_WIDTH_UM = (max(device.min_finger_um for device in _FITTED.values()),
+                   min(device.max_finger_um for device in _FITTED.values()))
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_SIZES = ROOT / "sizing" / "lcdbuf.sizes.toml"
 DEFAULT_OUT = ROOT / "cells" / "lcdbuf.spice"

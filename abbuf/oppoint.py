@@ -16,16 +16,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from abbuf import characterise, netlist, spec
+from abbuf import kit, netlist, ngspice, spec
 
-ROOT = Path(__file__).resolve().parent.parent
-RUN_ROOT = ROOT / "build" / "runs" / "oppoint"
+ROOT = kit.ROOT
+RUN_ROOT = ngspice.RUN_ROOT / "oppoint"
 DEFAULT_NETLIST = ROOT / "cells" / "lcdbuf.spice"
 DEFAULT_SIZES = ROOT / "sizing" / "lcdbuf.sizes.toml"
 DEFAULT_SPEC = ROOT / "specs" / "lcdbuf.toml"
 DEFAULT_EXCEPTIONS = ROOT / "specs" / "lcdbuf.oppoint.toml"
 DEFAULT_OUT = ROOT / "doc" / "lcdbuf-oppoint.md"
-TEMPLATE = "oppoint.sp.j2"
+TEMPLATE = "char/oppoint.sp.j2"
 
 MARGIN_MIN_V = 0.050
 # a margin of exactly 50 mV can come out a few aV short after the float subtraction, so 1 nV is allowed
@@ -252,23 +252,22 @@ def read_log(path, names):
 # runs
 
 def load_corners(spec_path, names=None):
-    """The limits file's corners as (name, process, temp, vdd), in file order."""
+    """The corners (kit.Corner) of the limits file that the specification names, in file order."""
     spec_path = Path(spec_path)
-    limits_path = (spec_path.parent / spec.read_toml(spec_path, OppointError)["limits"]).resolve()
-    corners = []
-    for table in spec.read_toml(limits_path, OppointError).get("corner", []):
-        try:
-            corners.append((table["name"], table["process"], float(table["temp"]), float(table["vdd"])))
-        except (KeyError, TypeError, ValueError) as fault:
-            raise OppointError(f"{limits_path}: corner {table.get('name', '?')} has no usable {fault}") from None
-    if not corners:
-        raise OppointError(f"{limits_path}: no [[corner]] table")
+    table = spec.read_toml(spec_path, OppointError)
+    if not isinstance(table.get("limits"), str):
+        raise OppointError(f"{spec_path}: no limits file named")
+    limits_path = (spec_path.parent / table["limits"]).resolve()
+    try:
+        corners = list(kit.corners(limits_path))
+    except kit.KitError as error:
+        raise OppointError(str(error)) from None
     if names:
-        known = {corner[0] for corner in corners}
+        known = [corner.name for corner in corners]
         unknown = [name for name in names if name not in known]
         if unknown:
-            raise OppointError(f"unknown corner {', '.join(unknown)}; {limits_path} has {', '.join(sorted(known))}")
-        corners = [corner for corner in corners if corner[0] in names]
+            raise OppointError(f"unknown corner {', '.join(unknown)}; {limits_path} has {', '.join(known)}")
+        corners = [corner for corner in corners if corner.name in names]
     return corners
 
 
@@ -284,44 +283,38 @@ def check_netlist(netlist_path, sizes):
         raise OppointError(f"{path} does not match the sizes ({', '.join(differ)} differ); run make netlist")
 
 
+def deck(corner, level, devices, netlist_path, cell=netlist.CELL):
+    probes = [(device.name, kit.PRIMITIVES[device.model][1]) for device in devices]
+    return ngspice.render(TEMPLATE, cell=cell, corner=corner.name, models=kit.model_lines(corner),
+                          vdd_v=f"{corner.vdd_v:g}", level_v=f"{level:g}", netlist=Path(netlist_path).resolve(),
+                          probes=probes)
+
+
 def simulate(corner, level, devices, netlist_path, cell, run_root):
-    name, process, temp_c, vdd_v = corner
-    run_dir = characterise.new_run_dir(f"{name}_{level:g}", run_root)
-    probes = [(device.name, characterise.DEVICES[device.model][1]) for device in devices]
-    deck = characterise.render(
-        TEMPLATE,
-        run_dir / "oppoint.sp",
-        cell=cell,
-        corner=name,
-        process=process,
-        temp_c=f"{temp_c:g}",
-        vdd_v=f"{vdd_v:g}",
-        level_v=f"{level:g}",
-        netlist=Path(netlist_path).resolve(),
-        probes=probes,
-    )
+    """One corner and level in a run folder of its own under run_root."""
     try:
-        characterise.run_ngspice(deck)
-    except characterise.CharacterisationError as error:
+        run_dir = ngspice.run_folder(f"{corner.name}_{level:g}", run_root)
+        run = ngspice.run(deck(corner, level, devices, netlist_path, cell), name="oppoint", folder=run_dir)
+    except (ngspice.SimulationError, kit.KitError) as error:
         raise OppointError(str(error)) from None
 
-    out, points = read_log(deck.with_suffix(".log"), [device.name for device in devices])
+    out, points = read_log(run.log_path, [device.name for device in devices])
     if abs(out - level) > FOLLOW_TOLERANCE_V:
-        raise OppointError(f"{deck}: OUT = {out:.4g} V at INP = {level:g} V, "
+        raise OppointError(f"{run.deck}: OUT = {out:.4g} V at INP = {level:g} V, "
                            "which is not the follower's operating point")
     return points
 
 
 def run(devices, exemptions, corners, levels, netlist_path, cell=netlist.CELL, run_root=RUN_ROOT):
     for device in devices:
-        if device.model not in characterise.DEVICES:
+        if device.model not in kit.PRIMITIVES:
             raise OppointError(f"{device.name}: no operating point for model {device.model}")
     jobs = [(corner, level) for corner in corners for level in levels]
 
     def job(pair):
         corner, level = pair
         points = simulate(corner, level, devices, netlist_path, cell, run_root)
-        return assess(devices, exemptions, corner[0], level, points)
+        return assess(devices, exemptions, corner.name, level, points)
 
     with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
         return [row for rows in pool.map(job, jobs) for row in rows]
@@ -361,7 +354,7 @@ def report(rows, exemptions, command, netlist_path, exceptions_path, corners, le
         "# lcdbuf operating points",
         "",
         f"The schematic ({shown(netlist_path)}) is run as a unity-gain follower without load at INP = "
-        f"{level_text} V, at {len(corners)} corners ({', '.join(corner[0] for corner in corners)}). For every "
+        f"{level_text} V, at {len(corners)} corners ({', '.join(corner.name for corner in corners)}). For every "
         "device we read the PSP model's own operating point. V_DSAT is the model's saturation voltage vdss, and "
         f"the margin is V_DS − V_DSAT. A device meant to saturate must keep at least {MARGIN_MIN_V * 1e3:g} mV. "
         "The quantities are given in the device's own polarity as the model prints them, so a conducting PMOS "

@@ -222,3 +222,21 @@ Findings made while building
      - abbuf.layout takes the column as 140 nm shorter than the finger (measured on the generated device), so fingers up to 0.43 µm get the pads.
      - tests/test_layout.py (0.43 µm gets pads, 0.44 µm none), the drc check
      - fixed (issue 7)
+   * - Seven ngspice runners and three corner tables
+     - The package, its tests and its studies started ngspice in seven places, each with its own .spiceinit copy and environment, and three files held their own table of corners. One runner did not scan its log for errors, so a run that printed an error line and some figures passed.
+     - medium
+     - abbuf.ngspice is the one runner: a run folder of its own, the kit's .spiceinit with one thread, PDK set to the kit, and a failure on any error line, on a missing figure and on a garbled one. abbuf.kit reads the corners from the limits file and the fitted ranges and A_VT from the kit's own files.
+     - tests/test_ngspice.py (error line, allowed error, missing and garbled figure, non-zero exit, missing ngspice, PDK forced to the kit, and a scan of abbuf/, tests/ and studies/ for any other start of ngspice), tests/test_kit.py
+     - fixed (issue 8)
+   * - ID/W depends on the finger width
+     - The gm/ID tables were swept at one finger of 1 µm. A look-up at 4 µm against a direct operating point of a device drawn 3 µm wide missed ID/W by +11.7% (NMOS, gm/ID = 25) and −15.4% (PMOS at ss_m40), because the kit's model scales ID with the finger width unevenly.
+     - medium
+     - abbuf.characterise sweeps fingers of 0.3, 0.5, 1, 2, 5 and 10 µm, and the look-up interpolates in log W between them at the drawn finger width. Three points of the NMOS at L = 0.8 µm still miss by 6% to 14%, because its ID/W changes unevenly between 1 µm and 5 µm; sizing draws no NMOS shorter than 2 µm.
+     - tests/test_lookup_against_op.py (weak, moderate and strong points of both devices at tt and ss_m40, each drawn in one and in two fingers of 3 µm, with the three misses listed)
+     - fixed (issue 8), three listed misses
+   * - The phase-margin model left out the bottom mirror
+     - The three-node model of the cascoded Miller loop predicted about 85° at ss_m40, 2.2 V, 1 nF, where the loopgain bench measures 55.1° on the schematic. The sink stacks put about 4.2 pF of gate on ya, so the mirror's pole sits near 38 kHz, under twice f_u, and the balance capacitor adds a pole on fa.
+     - medium
+     - abbuf.sizing solves the three nodes exactly, with the direct pair as a bridge from OUT to the output gates, and multiplies by the branch factor of the mirror and the folding node (studies/lcdbuf/pm_equation.py, whose removal runs attribute 13° to the mirror, 3° to MCB and 7° to the direct pair). It reads 1.8° to 3.5° high on the signed-off schematic and 7.8° high with the Miller capacitors halved, so the sizing's 60° target leaves about 5° for the rest.
+     - tests/test_sizing.py (the loop equation against the study's terms, 58.6° and 72.7°), studies/lcdbuf/results/pm_equation.txt
+     - fixed (issue 8), residual stated

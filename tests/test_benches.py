@@ -1,9 +1,7 @@
 """Benches rendered from templates/bench, run on ideal stand-ins whose figures are known by hand."""
 
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,12 +12,18 @@ import pytest
 from scipy import signal
 from scipy.optimize import brentq, minimize_scalar
 
-from abbuf import benches
+from abbuf import benches, ngspice
 
 ROOT = benches.ROOT
 CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "runs" / "benches"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# a bench refuses a figure with "Error: NAME not measured, REASON"
+REFUSAL = r"^\s*Error: \w+ not measured, "
+# ngspice's own line when a stop condition ends the transient
+INTERRUPTED = r"^\s*tran simulation interrupted\s*$"
+# and the measurements past the stop that startup_slow then fails on
+PAST_THE_STOP = (INTERRUPTED, r"^\s*Error: measure\s+\w+\s+find\(AT\) : out of interval\s*$",
+                 r'^\s*Error: RHS "100\*abs\(out_at_check - vlcd_at_check/3\)/\(vlcd_at_check/3\)" invalid\s*$')
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15 + 27
 
@@ -36,41 +40,30 @@ LEVEL_LIMIT_MV = 1e3 * SETTLE["level_fraction"] * (SETTLE["high"] - SETTLE["low"
 # running a deck on a stand-in
 
 class Run:
-    def __init__(self, log):
-        self.log = log
-        self.figures = {}
-        for line in log.split("\n"):
-            if match := FIGURE.match(line):
-                self.figures[match[1].lower()] = float(match[2])
-        self.errors = [line for line in log.split("\n") if re.match(r"\s*Error\b", line)]
+    def __init__(self, run):
+        self.log = run.log
+        self.figures = run.figures
+        self.errors = [line for line in run.log.split("\n") if re.match(r"\s*Error\b", line)]
 
     def __getitem__(self, name):
         assert name in self.figures, f"{name} not printed; errors: {self.errors}"
         return self.figures[name]
 
 
-def simulate(request, bench, standin, tag="", before_tran=(), **params):
-    """Render BENCH with the stand-in as its cell, append .param lines (the last one wins) and run ngspice in a folder of its own."""
-    folder = RUNS / re.sub(r"[^\w.-]", "_", request.node.name + tag)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+def simulate(request, bench, standin, tag="", before_tran=(), allowed_errors=(), **params):
+    """Render BENCH with the stand-in as its cell, append .param lines (the last one wins) and run ngspice in a folder of its own.
 
+    The bench's own refusals pass the runner, so the tests can read which one was given. Any other error line fails the
+    run unless it matches one of ALLOWED_ERRORS.
+    """
     lines = benches.render(bench, cell_include=str(CASES / f"standin_{standin}.spice")).rstrip("\n").split("\n")
     assert lines[-1] == ".end"
     lines[-1:] = [f".param {name}={value}" for name, value in params.items()] + [".end"]
     if before_tran:
         first_tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
         lines[first_tran:first_tran] = list(before_tran)
-    (folder / f"{bench}.sp").write_text("\n".join(lines) + "\n")
-
-    # The time-out only turns a hung ngspice into a failure, and bounds no work.
-    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
-    return Run(log)
+    folder = RUNS / re.sub(r"[^\w.-]", "_", request.node.name + tag)
+    return Run(ngspice.run("\n".join(lines) + "\n", name=bench, folder=folder, allowed_errors=(REFUSAL, *allowed_errors)))
 
 
 def assert_no_figure(run, name, reason):
@@ -612,9 +605,10 @@ def test_step_final_level_limit(request, offset_mv, ends_at_input):
     ("startup_slow", "startup", "t_start_us", "50e-3"), ("startup_zero", "startup", "t_start_us", "2e-3"),
     ("step", "twopole", "overshoot_pct", "1e-3")])
 def test_transient_stopped_early_prints_no_figure(request, bench, standin, figure, stop):
-    run = simulate(request, bench, standin, before_tran=[f"stop when time > {stop}"])
+    run = simulate(request, bench, standin, before_tran=[f"stop when time > {stop}"], allowed_errors=PAST_THE_STOP)
     assert_no_figure(run, figure, "the transient stopped early")
     assert any("transient stopped" in line for line in run.errors)
+    assert any(re.search(INTERRUPTED, line) for line in run.log.splitlines())
 
 
 @pytest.mark.parametrize("ref_n_v, ref_p_v, held", [(0.32, 3.3, True), (0.34, 3.3, False), (0, 2.98, True), (0, 2.96, False)])

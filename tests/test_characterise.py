@@ -4,19 +4,19 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from abbuf import characterise
+from abbuf import characterise, kit
 from abbuf.characterise import CharacterisationError
-from abbuf.lookup import FITTED_LENGTH_UM
 
 TEST_RUNS = characterise.RUN_ROOT / "tests"
 UT_27C_V = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
 @pytest.fixture(scope="module")
-def tt_tables(tmp_path_factory):
+def fresh_tables(tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("gmid")
     run_dir, paths = characterise.characterise(
-        ["sg13_hv_nmos", "sg13_hv_pmos"], ["tt"], out_dir, TEST_RUNS, command="pytest tests/test_characterise.py"
+        ["sg13_hv_nmos", "sg13_hv_pmos"], list(characterise.CORNERS), out_dir, TEST_RUNS,
+        command="pytest tests/test_characterise.py"
     )
     return run_dir, out_dir
 
@@ -27,22 +27,32 @@ def body(path):
 
 # sweep
 
-def test_run_folder_is_under_build_runs_char(tt_tables):
-    run_dir, _ = tt_tables
+def test_corners_are_the_limits_file_s():
+    assert list(characterise.CORNERS) == [corner.name for corner in kit.corners()]
+    assert len(characterise.CORNERS) == 9
+
+
+def test_each_run_has_a_folder_of_its_own_under_build_runs_char(fresh_tables):
+    run_dir, _ = fresh_tables
     assert run_dir.parent == TEST_RUNS
-    assert (run_dir / ".spiceinit").is_file()
-    assert (run_dir / "gmid_sg13_hv_nmos_tt.log").is_file()
+    for device in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        folder = run_dir / f"gmid_{device}_tt"
+        assert (folder / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
+        assert (folder / f"gmid_{device}_tt.log").is_file()
+        assert (folder / f"gmid_{device}_tt.dat").is_file()
+    assert not (run_dir / ".spiceinit").exists()
+
+
+@pytest.mark.parametrize("corner", list(characterise.CORNERS))
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_committed_table_matches_a_fresh_sweep(fresh_tables, device, corner):
+    _, out_dir = fresh_tables
+    assert body(out_dir / f"{device}_{corner}.csv") == body(characterise.GMID_DIR / f"{device}_{corner}.csv")
 
 
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
-def test_committed_table_matches_a_fresh_sweep(tt_tables, device):
-    _, out_dir = tt_tables
-    assert body(out_dir / f"{device}_tt.csv") == body(characterise.GMID_DIR / f"{device}_tt.csv")
-
-
-@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
-def test_table_reads_with_pandas(tt_tables, device):
-    _, out_dir = tt_tables
+def test_table_reads_with_pandas(fresh_tables, device):
+    _, out_dir = fresh_tables
     table = pd.read_csv(out_dir / f"{device}_tt.csv", comment="#")
     assert tuple(table.columns) == characterise.GMID_COLUMNS
     assert len(table) == len(characterise.LENGTHS_UM) * len(characterise.vgs_points())
@@ -51,10 +61,9 @@ def test_table_reads_with_pandas(tt_tables, device):
 
 
 def test_swept_lengths_are_inside_the_fitted_range():
-    assert characterise.LENGTHS_UM == (0.45, 1, 2, 5, 10)
+    assert characterise.LENGTHS_UM == (0.45, 0.7, 1, 1.5, 2, 3, 5, 7, 10)
     for device in characterise.DEVICES:
-        shortest, longest = FITTED_LENGTH_UM[device]
-        assert all(shortest <= length <= longest for length in characterise.LENGTHS_UM), device
+        assert all(kit.device(device).fitted_length(length) for length in characterise.LENGTHS_UM), device
 
 
 @pytest.mark.parametrize("corner", sorted(characterise.CORNERS))
@@ -70,8 +79,8 @@ def test_committed_table_stops_at_10_um(device, corner):
 # gm/ID hand checks
 
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
-def test_weak_inversion_gm_id_is_one_over_n_ut(tt_tables, device):
-    _, out_dir = tt_tables
+def test_weak_inversion_gm_id_is_one_over_n_ut(fresh_tables, device):
+    _, out_dir = fresh_tables
     table = pd.read_csv(out_dir / f"{device}_tt.csv", comment="#")
     peak = table[table.l_um == 10].gm_id.max()
     slope_factor = 1 / (peak * UT_27C_V)
@@ -105,8 +114,8 @@ def test_unknown_device_fails(tmp_path):
 
 
 def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(CharacterisationError, match="ss_85"):
-        characterise.characterise(["sg13_hv_nmos"], ["ss_85"], tmp_path, run_root=tmp_path)
+    with pytest.raises(CharacterisationError, match="unknown corner 'nokit'"):
+        characterise.characterise(["sg13_hv_nmos"], ["nokit"], tmp_path, run_root=tmp_path)
 
 
 def test_missing_kit_fails(monkeypatch, tmp_path):
@@ -142,31 +151,44 @@ def test_missing_sweep_data_fails(tmp_path):
 
 # MOS capacitor
 
-def cv_log(points):
+def cv_log(device, points=None):
+    points = characterise.moscap_points(device) if points is None else points
     return "\n".join(f"cv {v:.4f} 4.0E-13 4.1E-13" for v in points)
 
 
-def test_cv_log_parses():
-    rows = characterise.parse_cv(cv_log(characterise.moscap_points()), "sg13_hv_pmos", "tt", 0.0, "test")
+@pytest.mark.parametrize("device, first_v", [("sg13_hv_nmos", 0.0), ("sg13_hv_pmos", -characterise.MOSCAP_STOP_V)])
+def test_cv_log_parses(device, first_v):
+    rows = characterise.parse_cv(cv_log(device), device, "tt", 0.0, "test")
+    assert rows[0]["v_inv_v"] == first_v
     assert rows[-1]["v_inv_v"] == characterise.MOSCAP_STOP_V
     assert rows[0]["c_ff_per_um2"] == pytest.approx(4.0)
 
 
-def test_garbled_cv_line_fails():
-    log = cv_log(characterise.moscap_points()).replace("cv 1.0000 4.0E-13", "cv 1.0000 nan?", 1)
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_garbled_cv_line_fails(device):
+    log = cv_log(device).replace("cv 1.0000 4.0E-13", "cv 1.0000 nan?", 1)
     with pytest.raises(CharacterisationError, match="unparsed"):
-        characterise.parse_cv(log, "sg13_hv_pmos", "tt", 0.0, "test")
+        characterise.parse_cv(log, device, "tt", 0.0, "test")
 
 
-def test_missing_cv_point_fails():
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_missing_cv_point_fails(device):
+    points = characterise.moscap_points(device)
+    for shorter in (points[:-1], points[1:]):
+        with pytest.raises(CharacterisationError, match="C-V points"):
+            characterise.parse_cv(cv_log(device, shorter), device, "tt", 0.0, "test")
+
+
+def test_pmos_points_from_the_other_device_fail():
     with pytest.raises(CharacterisationError, match="C-V points"):
-        characterise.parse_cv(cv_log(characterise.moscap_points()[:-1]), "sg13_hv_pmos", "tt", 0.0, "test")
+        characterise.parse_cv(cv_log("sg13_hv_nmos"), "sg13_hv_pmos", "tt", 0.0, "test")
 
 
-def test_negative_cv_capacitance_fails():
-    log = cv_log(characterise.moscap_points()).replace("4.0E-13", "-4.0E-13", 1)
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_negative_cv_capacitance_fails(device):
+    log = cv_log(device).replace("4.0E-13", "-4.0E-13", 1)
     with pytest.raises(CharacterisationError, match="non-positive"):
-        characterise.parse_cv(log, "sg13_hv_pmos", "tt", 0.0, "test")
+        characterise.parse_cv(log, device, "tt", 0.0, "test")
 
 
 def test_committed_cv_matches_a_fresh_run():

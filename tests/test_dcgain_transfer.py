@@ -10,15 +10,12 @@ only has to lie within 6 dB of gain_vv.
 """
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from abbuf import benches
+from abbuf import benches, kit, ngspice
 
 ROOT = benches.ROOT
 RUNS = ROOT / "build" / "runs" / "dcgain_transfer"
@@ -27,7 +24,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()\-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(
 
 VDD = benches.COMMON["vdd"]
 VIN = 1.65
-CORNER = ("tt", 27)
+CORNER = kit.corner("tt")
 TOLERANCE_DB = 3.0
 SWEEP_TOLERANCE_DB = 6.0
 
@@ -41,22 +38,11 @@ BAND = (0.25 * VDD, 0.75 * VDD)
 # running ngspice
 
 def run_folder(name):
-    folder = RUNS / name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    return folder
+    return RUNS / name
 
 
 def simulate(folder, deck):
-    (folder / "run.sp").write_text(deck)
-    # The time-out only turns a hung ngspice into a failure, and bounds no work.
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
-    return log
+    return ngspice.run(deck, name="run", folder=folder).log
 
 
 def figures(log):
@@ -71,12 +57,7 @@ def figure(log, name):
 
 
 def corner_setup(corner):
-    process, temperature = corner
-    lines = [f".lib {benches.MODELS_FOLDER}/cornerMOShv.lib mos_{process}", *benches.TYPICAL_MODELS[1:],
-             f".include {CELL}"]
-    if temperature != 27:
-        lines.append(f".temp {temperature}")
-    return "\n".join(lines)
+    return "\n".join([*kit.model_lines(corner, resistors=True), f".include {CELL}"])
 
 
 # decks
@@ -88,7 +69,7 @@ def dcgain_deck(corner, vin=VIN):
     assert text.count(setup) == 1, "benches/dcgain.sp no longer loads the models and cell as expected"
     text = text.replace(setup, corner_setup(corner))
     title, rest = text.split("\n", 1)
-    text = f"{title}\n* copied from benches/dcgain.sp by tests/test_dcgain_transfer.py for mos_{corner[0]} at {corner[1]} C\n{rest}"
+    text = f"{title}\n* copied from benches/dcgain.sp by tests/test_dcgain_transfer.py for mos_{corner.process} at {corner.temp_c:g} C\n{rest}"
     text, count = re.subn(r"(?m)^\.param vdd=(\S+) vin=\S+$", rf".param vdd=\g<1> vin={vin}", text)
     assert count == 1, "benches/dcgain.sp has no .param line for vdd and vin"
     return text
@@ -209,7 +190,7 @@ def assert_agree(gain_db, transfer_db, tolerance_db=TOLERANCE_DB):
 
 @pytest.fixture(scope="module")
 def schematic():
-    label = f"{CORNER[0]}_{CORNER[1]}"
+    label = CORNER.name
     gain_db = figure(simulate(run_folder(f"{label}/dcgain"), dcgain_deck(CORNER)), "gain_db")
     gain_vv = figure(simulate(run_folder(f"{label}/openloop"), openloop_deck(CORNER)), "gain_vv")
 
@@ -328,7 +309,5 @@ def test_closed_loop_output_missing_fails():
 
 
 def test_failed_ngspice_run_fails(tmp_path):
-    folder = tmp_path / "broken"
-    folder.mkdir()
-    with pytest.raises(AssertionError):
-        simulate(folder, "* broken deck\nxdut a b nosuchcell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimulationError):
+        simulate(tmp_path / "broken", "* broken deck\nxdut a b nosuchcell\n.control\nop\n.endc\n.end\n")

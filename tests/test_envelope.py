@@ -78,7 +78,7 @@ def test_read_back_takes_figures_and_errors_from_the_log(tmp_path, monkeypatch):
     params = {"vin": 1.1, "cload": "2p", "rail": 0}
     folder = tmp_path / "envelope" / "release" / envelope.tag("tt", params)
     folder.mkdir(parents=True)
-    (folder / "log").write_text("ripple_mv = 2.4e+00\nError: t_release_us not measured, OUT still moves\n")
+    envelope.spice.log_path(folder).write_text("ripple_mv = 2.4e+00\nError: t_release_us not measured, OUT still moves\n")
     result = envelope.read_back("release", "tt", params)
     assert result["figures"] == {"ripple_mv": 2.4}
     assert result["errors"] == ["Error: t_release_us not measured, OUT still moves"]

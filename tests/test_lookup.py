@@ -1,12 +1,9 @@
 import math
-import os
 import random
-import re
-from pathlib import Path
 
 import pytest
 
-from abbuf import characterise
+from abbuf import characterise, kit
 from abbuf.characterise import GMID_COLUMNS, MOSCAP_COLUMNS
 from abbuf.lookup import FITTED_LENGTH_UM, TableError, lookup, moscap_capacitance
 
@@ -156,14 +153,10 @@ def committed_row(device, l_um, vgs_v):
     return [float(field) for field in next(line for line in lines if line.startswith(prefix)).split(",")]
 
 
-def test_fitted_range_is_the_kit_parameter_file_s():
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    text = (models / "sg13g2_moshv_parm.lib").read_text()
-    ranges = re.findall(r"L = \(([\d.]+) - ([\d.]+)\)um\s+(nmos|pmos)", text)
-    assert ranges, "no valid range for the hv models in sg13g2_moshv_parm.lib"
-    for shortest, longest, kind in ranges:
-        assert FITTED_LENGTH_UM[f"sg13_hv_{kind}"] == (float(shortest), float(longest))
-    assert {kind for _, _, kind in ranges} == {"nmos", "pmos"}
+def test_fitted_range_is_the_kit_s():
+    assert set(FITTED_LENGTH_UM) == set(kit.devices())
+    for device, (shortest, longest) in FITTED_LENGTH_UM.items():
+        assert (shortest, longest) == (kit.device(device).min_length_um, kit.device(device).max_length_um)
 
 
 @pytest.mark.parametrize(

@@ -7,23 +7,18 @@ smallest Cc, and no level at either corner may fall more than 10% below it.
 """
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from abbuf import netlist
+from abbuf import kit, netlist, ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = kit.ROOT
 CELL = ROOT / "cells" / "lcdbuf.spice"
 SIZES = ROOT / "sizing" / "lcdbuf.sizes.toml"
-RUNS = ROOT / "build" / "runs" / "circuit" / "test_miller_cv"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-CORNERS = {"tt": ("tt", 27), "ss_m40": ("ss", -40)}
+RUNS = ngspice.RUN_ROOT / "circuit" / "test_miller_cv"
+CORNERS = ("tt", "ss_m40")
 LEVELS = (1.1, 1.65, 2.2)
 CAPACITORS = ("MCCP", "MCCN")
 FREQUENCY_HZ = 1e3
@@ -78,26 +73,17 @@ def label(net):
 # ngspice
 
 def kit_lines(corner):
-    process, temp = CORNERS[corner]
-    return (f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}\n"
-            f".temp {temp}\n")
+    return "\n".join(kit.model_lines(kit.corner(corner))) + "\n"
 
 
 def run_ngspice(folder, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "log").write_text(log)
-    if run.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {run.returncode}, see {folder / 'log'}")
-    if "Transient op" in log:
-        raise MeasurementError(f"operating point did not converge, see {folder / 'log'}")
-    return log
+    try:
+        run = ngspice.run(deck, folder=folder)
+    except (ngspice.SimulationError, kit.KitError) as error:
+        raise MeasurementError(str(error)) from None
+    if "Transient op" in run.log:
+        raise MeasurementError(f"operating point did not converge, see {run.log_path}")
+    return run.log
 
 
 # operating point of the cell

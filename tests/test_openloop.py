@@ -1,22 +1,18 @@
 """The openloop bench, run on stand-ins whose open-loop DC gain and dominant pole are known by hand."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import jinja2
 import pytest
 
-from abbuf import benches
+from abbuf import benches, ngspice
 
 import test_benches as bench_tests
 
 ROOT = benches.ROOT
 CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "runs" / "openloop" / "tests"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 OPENLOOP = benches.OPENLOOP
 VDD = benches.COMMON["vdd"]
@@ -27,32 +23,21 @@ VDD = benches.COMMON["vdd"]
 Run = bench_tests.Run
 
 
+def deck_folder(request):
+    return RUNS / re.sub(r"[^\w.-]", "_", request.node.name)
+
+
 def run_deck(request, text):
-    folder = RUNS / re.sub(r"[^\w.-]", "_", request.node.name)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    (folder / "openloop.sp").write_text(text)
-
-    # The time-out only turns a hung ngspice into a failure, and bounds no work.
-    done = subprocess.run(["ngspice", "-b", "openloop.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": PDK_ROOT, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    return done.returncode, Run(log)
+    """Run the deck in a folder of its own; the bench's own refusals pass the runner, any other error fails the run."""
+    return Run(ngspice.run(text, name="openloop", folder=deck_folder(request), allowed_errors=(bench_tests.REFUSAL,)))
 
 
-def simulate(request, standin, clean=True, **params):
-    """Render the deck with the stand-in as its cell, append .param lines (the last one wins) and run it.
-
-    ngspice exits non-zero when its last analysis aborts, so CLEAN is false for runs that are meant to stop early.
-    """
+def simulate(request, standin, **params):
+    """Render the deck with the stand-in as its cell, append .param lines (the last one wins) and run it."""
     lines = benches.render("openloop", cell_include=str(CASES / f"standin_{standin}.spice")).rstrip("\n").split("\n")
     assert lines[-1] == ".end"
     lines[-1:] = [f".param {name}={value}" for name, value in params.items()] + [".end"]
-    returncode, run = run_deck(request, "\n".join(lines) + "\n")
-    assert returncode == 0 or not clean, run.log[-2000:]
-    return run
+    return run_deck(request, "\n".join(lines) + "\n")
 
 
 def assert_refused(run, reason):
@@ -150,13 +135,17 @@ def test_reading_near_the_dominant_pole(request, monkeypatch, pole_hz, refusal, 
 def test_no_operating_point_is_refused(request):
     lines = benches.render("openloop", cell_include=str(CASES / "standin_openloop.spice")).rstrip("\n").split("\n")
     lines[-1:] = [f".param {name}={value}" for name, value in follower(1e5, standin_stop_above_nv=-1).items()] + [".end"]
-    returncode, run = run_deck(request, "\n".join(lines) + "\n")
-    assert "gain_vv" not in run.figures
-    assert returncode != 0 and "operating point could not be simulated" in run.log, run.log[-2000:]
+    with pytest.raises(ngspice.SimulationError, match="exited with 1"):
+        run_deck(request, "\n".join(lines) + "\n")
+    log = (deck_folder(request) / "openloop.log").read_text()
+    assert "gain_vv" not in ngspice.read_figures(log)
+    assert "operating point could not be simulated" in log, log[-2000:]
 
 
 def test_missing_cell_prints_no_gain(request):
     text = benches.render("openloop", cell_include=str(CASES / "standin_missing.spice"))
-    returncode, run = run_deck(request, text)
-    assert "gain_vv" not in run.figures
-    assert returncode != 0 or any(line.startswith("Error: gain_vv not measured") for line in run.errors), run.log[-2000:]
+    with pytest.raises(ngspice.SimulationError, match="exited with 1"):
+        run_deck(request, text)
+    log = (deck_folder(request) / "openloop.log").read_text()
+    assert "gain_vv" not in ngspice.read_figures(log)
+    assert "Could not find include file" in log and "standin_missing.spice" in log, log[-2000:]

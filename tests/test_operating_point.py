@@ -1,16 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL = ROOT / "cells/lcdbuf.spice"
-RUNS = ROOT / "build/runs/tests/test_operating_point"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-CORNERS = {"ss_m40": ("ss", -40), "ff_85": ("ff", 85)}
+from abbuf import kit, ngspice
+
+CELL = kit.ROOT / "cells/lcdbuf.spice"
+RUNS = ngspice.RUN_ROOT / "tests/test_operating_point"
+CORNERS = ("ff_85", "ss_m40")
 LEVELS = (1.1, 1.65, 2.2)
 NAMES = ("iq", "ipa", "ipb", "ina", "inb", "tail_p", "tail_n", "out")
 
@@ -21,14 +17,13 @@ CARRIES = 0.9
 
 
 def deck(corner, vin):
-    process, temp = CORNERS[corner]
+    models = "\n".join(kit.model_lines(kit.corner(corner)))
     currents = "\n".join(
         f"let {name} = abs(@n.xdut.{device}.nsg13_hv_{kind}[ids])"
         for name, device, kind in (("ipa", "xmipa", "pmos"), ("ipb", "xmipb", "pmos"),
                                    ("ina", "xmina", "nmos"), ("inb", "xminb", "nmos")))
     return f"""* lcdbuf operating point, unity gain
-.lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}
-.temp {temp}
+{models}
 .include {CELL}
 VDD vlcd 0 3.3
 VIN inp 0 {vin}
@@ -79,22 +74,12 @@ def tail_headroom_ok(values, pair):
 
 
 def simulate(corner, vin):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = RUNS / f"{corner}_{vin}"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(corner, vin))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=120)
-    (folder / "log").write_text(run.stdout + run.stderr)
-    assert run.returncode == 0, f"ngspice failed, see {folder / 'log'}"
-    assert "Transient op" not in run.stdout + run.stderr, f"operating point did not converge, see {folder}"
-    return read_values(run.stdout)
+    run = ngspice.run(deck(corner, vin), folder=RUNS / f"{corner}_{vin}", expect=NAMES)
+    assert "Transient op" not in run.log, f"operating point did not converge, see {run.log_path}"
+    return read_values(run.log)
 
 
-@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_tail_switch_steers_the_tail_current(corner):
     seen = {}
     for vin in LEVELS:

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from abbuf import characterise, netlist, oppoint
+from abbuf import kit, netlist, ngspice, oppoint
 from abbuf.oppoint import OperatingPoint, OppointError
 
 ROOT = oppoint.ROOT
@@ -196,14 +196,61 @@ def test_missing_log_fails(tmp_path):
 
 # deck and command
 
-def test_deck_probes_each_device(tmp_path):
-    deck = characterise.render(oppoint.TEMPLATE, tmp_path / "oppoint.sp", cell="lcdbuf", corner="ff_85",
-                               process="ff", temp_c="85", vdd_v="3.3", level_v="2.2", netlist="/x/lcdbuf.spice",
-                               probes=[("MS_1", "nsg13_hv_nmos")])
-    text = deck.read_text()
-    assert "cornerMOShv.lib mos_ff\n.temp 85\n" in text
-    assert "vin inp 0 2.2\nxdut vlcd 0 inp out out lcdbuf\n" in text
+def test_deck_probes_each_device():
+    text = "\n".join(line for line in oppoint.deck(kit.corner("ff_85"), 2.2, DEVICES[3:4], "/x/lcdbuf.spice").splitlines()
+                     if line.strip()) + "\n"
+    assert text.startswith("* lcdbuf operating point at ff_85, INP = 2.2 V")
+    assert "cornerMOShv.lib mos_ff\n.temp 85\n.include /x/lcdbuf.spice\n" in text
+    assert "vdd vlcd 0 3.3\nvin inp 0 2.2\nxdut vlcd 0 inp out out lcdbuf\n" in text
     assert "let q[3] = @n.xdut.xms_1.nsg13_hv_nmos[vdss]\necho oppoint MS_1 $&q" in text
+
+
+# corners
+
+def test_corners_are_the_limits_file_s():
+    corners = oppoint.load_corners(oppoint.DEFAULT_SPEC)
+    assert corners == list(kit.corners())
+    assert [corner.name for corner in oppoint.load_corners(oppoint.DEFAULT_SPEC, ["ff_85", "tt"])] == ["tt", "ff_85"]
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(OppointError, match="unknown corner nokit; .*lcdbuf.limits.toml has tt, ss_m40"):
+        oppoint.load_corners(oppoint.DEFAULT_SPEC, ["tt", "nokit"])
+
+
+@pytest.mark.parametrize("spec_text, limits_text, message", [
+    ('kind = "analog"\n', None, "no limits file named"),
+    ('limits = "nokit.limits.toml"\n', None, "nokit.limits.toml does not exist"),
+    ('limits = "nokit.limits.toml"\n', 'kind = "analog"\n', "nokit.limits.toml: no \\[\\[corner\\]\\] table"),
+    ('limits = "nokit.limits.toml"\n', '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n',
+     "nokit.limits.toml: corner 1 lacks or garbles"),
+], ids=["no_limits_key", "no_limits_file", "no_corner", "garbled_corner"])
+def test_bad_limits_fail(tmp_path, spec_text, limits_text, message):
+    (tmp_path / "nokit.toml").write_text(spec_text)
+    if limits_text is not None:
+        (tmp_path / "nokit.limits.toml").write_text(limits_text)
+    with pytest.raises(OppointError, match=message):
+        oppoint.load_corners(tmp_path / "nokit.toml")
+
+
+# one corner and level of the cell through ngspice
+
+def test_each_run_keeps_a_folder_of_its_own(tmp_path):
+    listed = netlist.devices(netlist.load_sizes(oppoint.DEFAULT_SIZES))
+    exempt = oppoint.load_exemptions(oppoint.DEFAULT_EXCEPTIONS, listed)
+    rows = oppoint.run(listed, exempt, [kit.corner("tt")], [1.1, 2.2], oppoint.DEFAULT_NETLIST, run_root=tmp_path)
+    assert len(rows) == 2 * len(listed)
+    assert {(row.corner, row.level) for row in rows} == {("tt", 1.1), ("tt", 2.2)}
+    folders = sorted(tmp_path.iterdir())
+    assert [folder.name.split("-")[0] for folder in folders] == ["tt_1.1", "tt_2.2"]
+    for folder in folders:
+        assert {path.name for path in folder.iterdir()} == {".spiceinit", "oppoint.sp", "oppoint.log"}
+
+
+def test_failed_run_fails(tmp_path):
+    listed = netlist.devices(netlist.load_sizes(oppoint.DEFAULT_SIZES))
+    with pytest.raises(OppointError, match="oppoint.sp: ngspice exited with 1"):
+        oppoint.simulate(kit.corner("tt"), 1.65, listed, tmp_path / "nokit.spice", netlist.CELL, tmp_path)
 
 
 @pytest.fixture
@@ -224,7 +271,7 @@ def fake_run(margin_v):
         points = {item.name: point(0.3) for item in devices}
         points[output_device()] = point(margin_v)
         return [row for corner in corners for level in levels
-                for row in oppoint.assess(devices, exemptions, corner[0], level, points)]
+                for row in oppoint.assess(devices, exemptions, corner.name, level, points)]
     return run
 
 
@@ -257,8 +304,7 @@ def test_command_fails_on_a_stale_netlist_or_unknown_corner(cell_files):
 # V_DSAT against hand values
 
 SWEEP = """* vdss of one sg13_hv_nmos, W = 1 um, L = 10 um, VDS = 1 V, tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.temp 27
+{models}
 vgs g 0 0.5
 vds d 0 1
 XM1 d g 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
@@ -279,11 +325,9 @@ wrdata vdss.dat ids gm vdss
 
 
 def test_vdsat_matches_hand_values():
-    run_dir = characterise.new_run_dir("vdsat", oppoint.RUN_ROOT / "tests")
-    deck = run_dir / "vdsat.sp"
-    deck.write_text(SWEEP)
-    characterise.run_ngspice(deck)
-    lines = (run_dir / "vdss.dat").read_text().split("\n")
+    run = ngspice.run(SWEEP.format(models="\n".join(kit.model_lines(kit.corner("tt")))), name="vdsat",
+                      folder=ngspice.run_folder("vdsat", oppoint.RUN_ROOT / "tests"))
+    lines = (run.folder / "vdss.dat").read_text().split("\n")
     column = {name: index for index, name in enumerate(lines[0].split())}
     records = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
     assert len(records) == 261

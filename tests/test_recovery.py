@@ -25,9 +25,9 @@ FARADS = {"2p": 2e-12, "10p": 10e-12, "100p": 100e-12, "1n": 1e-9}
 
 # running a deck on the stand-in
 
-def simulate(request, bench, tag="", before_tran=(), standin="recovery", **params):
+def simulate(request, bench, tag="", before_tran=(), standin="recovery", allowed_errors=(), **params):
     """The bench tests' runner, with the single-pole follower as the default stand-in."""
-    return bench_tests.simulate(request, bench, standin, tag, before_tran, **params)
+    return bench_tests.simulate(request, bench, standin, tag, before_tran, allowed_errors, **params)
 
 
 def assert_refused(run, name, words):
@@ -242,6 +242,7 @@ def test_panel_line_between_the_rails_is_refused(request):
 
 @pytest.mark.parametrize("bench, figure, stop", [("release", "t_release_us", "1e-3"), ("panel_switch", "t_panel_us", "200e-6")])
 def test_transient_stopped_early_prints_no_figure(request, bench, figure, stop):
-    run = simulate(request, bench, before_tran=[f"stop when time > {stop}"], standin_ro=10e3, vin=1.1)
+    run = simulate(request, bench, before_tran=[f"stop when time > {stop}"], allowed_errors=(bench_tests.INTERRUPTED,),
+                   standin_ro=10e3, vin=1.1)
     assert_refused(run, figure, "transient stopped")
     assert "ripple_mv" not in run.figures

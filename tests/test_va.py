@@ -6,7 +6,6 @@ from tests/fixtures/lcdbuf_tt_schematic.csv, which names the signoff run that ma
 """
 
 import csv
-import os
 import re
 import shutil
 import subprocess
@@ -14,15 +13,15 @@ from pathlib import Path
 
 import pytest
 
+from abbuf import kit, ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "va" / "lcdbuf.va"
 MODEL_OSDI = ROOT / "build" / "va" / "lcdbuf.osdi"
 WRAPPER = ROOT / "tests" / "cases" / "lcdbuf_va.spice"
 TRANSISTOR = ROOT / "tests" / "fixtures" / "lcdbuf_tt_schematic.csv"
 RUNS = ROOT / "build" / "runs" / "va"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELL_INCLUDE = ".include ../cells/lcdbuf.spice"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TRANSISTOR_HEADER = ["bench", "vin", "cload", "figure", "value"]
 
 # tolerances, absolute in the figure's unit or relative to the transistor figure
@@ -122,32 +121,13 @@ def set_parameter(wrapper, name, value):
 
 def run_model(folder, bench, params, figures, wrapper=None, osdi=MODEL_OSDI):
     """Run one deck on the model in build/runs/va/FOLDER and return the figures it printed."""
-    folder = RUNS / folder
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    kit_init = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(kit_init.read_text() + f"\nosdi '{osdi}'\n")
-    (folder / "lcdbuf_va.spice").write_text(WRAPPER.read_text() if wrapper is None else wrapper)
     deck = derive_deck((ROOT / "benches" / f"{bench}.sp").read_text(), params)
-    (folder / f"{bench}.sp").write_text(deck)
-
-    # The time-out only turns a hung ngspice into a failure, and bounds no work.
-    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"PDK_ROOT": PDK_ROOT, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.match(r"\s*Error\b", line)]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"{bench} on the model failed (exit {done.returncode}) in {folder}: {errors or log[-1500:]}")
-
-    printed = {}
-    for line in log.split("\n"):
-        if match := FIGURE.match(line):
-            printed[match[1].lower()] = float(match[2])
-    missing = [name for name in figures if name not in printed]
-    if missing:
-        raise ModelError(f"{bench} on the model printed no {', '.join(missing)} ({folder / 'run.log'})")
-    return {name: printed[name] for name in figures}
+    try:
+        run = ngspice.run(deck, name=bench, folder=RUNS / folder, expect=figures, init_lines=(f"osdi '{osdi}'",),
+                          files={"lcdbuf_va.spice": WRAPPER.read_text() if wrapper is None else wrapper})
+    except (ngspice.SimulationError, kit.KitError) as error:
+        raise ModelError(f"{bench} on the model failed in {RUNS / folder}: {error}") from None
+    return {name: run[name] for name in figures}
 
 
 # comparison

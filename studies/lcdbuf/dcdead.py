@@ -16,9 +16,9 @@ INSTANCE = "XDUT vlcd 0 inp out out lcdbuf"
 
 def run(corner):
     deck = bench.op_deck(corner, 1.1).replace(
-        INSTANCE, INSTANCE + "\n.nodeset v(xdut.ref_n)=0 v(xdut.ref_p)=3.3 v(out)=0")
+        INSTANCE, INSTANCE + f"\n.nodeset v(xdut.ref_n)=0 v(xdut.ref_p)={bench.vdd(corner)} v(out)=0")
     values, log = spice.run(bench.RUNS / "dcdead" / corner, deck)
-    return corner, values.get("iq"), values.get("v(out)"), values.get("v(xdut.ref_n)"), "Transient op" in log
+    return corner, values.get("iq"), values.get("v_out"), values.get("v_ref_n"), "Transient op" in log
 
 
 def main(corners):
@@ -29,4 +29,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1].split(",") if len(sys.argv) > 1 else bench.CORNERS)
+    main(sys.argv[1].split(",") if len(sys.argv) > 1 else bench.corner_names())

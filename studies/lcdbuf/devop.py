@@ -21,7 +21,7 @@ def run(devices, corner, vin):
         for quantity in ("ids", "gm", "vgs", "vds"):
             lines.append(f"let {name}_{quantity} = @n.xdut.x{name}.nsg13_hv_{kind}[{quantity}]")
         lines.append(f"print {name}_ids {name}_gm {name}_vgs {name}_vds")
-    deck = bench.header(corner) + f"""VDD vlcd 0 3.3
+    deck = bench.header(corner) + f"""VDD vlcd 0 {bench.vdd(corner)}
 VIN inp 0 {vin}
 XDUT vlcd 0 inp out out lcdbuf
 .control

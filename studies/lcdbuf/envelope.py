@@ -17,13 +17,12 @@ from concurrent.futures import ThreadPoolExecutor
 # lets the file run as a script from the project root as well as with -m
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from abbuf import benches
+from abbuf import benches, kit, ngspice
 from studies.lcdbuf.lib import spice
-from studies.lcdbuf.lib.bench import CELL, CORNERS, LEVELS, RUNS
+from studies.lcdbuf.lib.bench import CELL, LEVELS, RUNS, corner_names
 from studies.lcdbuf.lib.results import record
 
 CONFIG = benches.ROOT / "signoff" / "lcdbuf.toml"
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"
 ERROR = re.compile(r"^\s*Error\b.*$", re.M)
 
 # the full sweep
@@ -67,13 +66,13 @@ def points(bench):
     else:
         raise EnvelopeError(f"no sweep for bench {bench}")
     grid = list(grid)
-    return [(corner, params) for corner in CORNERS for params in grid]
+    return [(corner, params) for corner in corner_names() for params in grid]
 
 
 def deck(bench, corner, params, cell=CELL):
-    process, temperature = spice.CORNERS[corner]
-    models = (f".lib {MODELS} mos_{process}", f".temp {temperature}")
-    lines = benches.render(bench, models=models, cell_include=cell).rstrip("\n").split("\n")
+    chosen = kit.corner(corner)
+    models = tuple(kit.model_lines(chosen))
+    lines = benches.render(bench, models=models, cell_include=cell, vdd=chosen.vdd_v).rstrip("\n").split("\n")
     if lines[-1] != ".end":
         raise EnvelopeError(f"{bench}: the deck does not end with .end")
     return "\n".join(lines[:-1] + [f".param {name}={value}" for name, value in params.items()] + [".end"]) + "\n"
@@ -84,6 +83,7 @@ def tag(corner, params):
 
 
 def simulate(bench, corner, params, cell=CELL):
+    # A bench that refuses a figure prints an error line, which voids the run for the runner and is a result here.
     values, log = spice.run(RUNS / "envelope" / bench / tag(corner, params), deck(bench, corner, params, cell),
                             check=False)
     return {"bench": bench, "corner": corner, "params": params, "figures": values, "errors": ERROR.findall(log)}
@@ -91,11 +91,11 @@ def simulate(bench, corner, params, cell=CELL):
 
 def read_back(bench, corner, params):
     """The result of a run made before, from its folder's log."""
-    log_path = RUNS / "envelope" / bench / tag(corner, params) / "log"
+    log_path = spice.log_path(RUNS / "envelope" / bench / tag(corner, params))
     if not log_path.is_file():
         raise EnvelopeError(f"{log_path} is missing")
     log = log_path.read_text()
-    return {"bench": bench, "corner": corner, "params": params, "figures": spice.figures(log),
+    return {"bench": bench, "corner": corner, "params": params, "figures": ngspice.read_figures(log, str(log_path)),
             "errors": ERROR.findall(log)}
 
 
@@ -176,7 +176,7 @@ def main(argv):
     """Arguments: jobs (or `read` to take every point from the logs of earlier runs), benches, corners."""
     jobs = argv[0] if argv else "2"
     chosen = argv[1].split(",") if len(argv) > 1 else ["loopgain", "openloop", "release", "panel_switch"]
-    corners = argv[2].split(",") if len(argv) > 2 else CORNERS
+    corners = argv[2].split(",") if len(argv) > 2 else corner_names()
     work = [(bench, corner, params) for bench in chosen for corner, params in points(bench) if corner in corners]
     if jobs == "read":
         results = [read_back(*job) for job in work]

@@ -16,16 +16,19 @@ from concurrent.futures import ThreadPoolExecutor
 # lets the file run as a script from the project root as well as with -m
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from abbuf import benches
+from abbuf import benches, kit
 from studies.lcdbuf.lib import spice
 from studies.lcdbuf.lib.bench import CELL, RUNS
 from studies.lcdbuf.lib.results import record
 
-KIT_MODELS = pathlib.Path(spice.PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/models"
 POINTS = [("tt", 1.1), ("tt", 1.65), ("tt", 2.2), ("ff_m40", 1.65), ("ff_m40", 2.2), ("ss_85", 1.1), ("ff_85", 1.1),
           ("ff_85", 1.65)]
 SWITCH = re.compile(r"(\bswimpact\s*=\s*)[-+0-9.eE]+")
 INCLUDE = re.compile(r"(?m)^(\s*\.include\s+)(\S+)")
+
+
+def kit_models():
+    return kit.kit_file("models", kit.MOS_LIBRARY).parent
 
 
 def models_without_impact_ionisation(folder):
@@ -35,7 +38,7 @@ def models_without_impact_ionisation(folder):
     kit's files before the copy's, so every include of the copy is made absolute."""
     folder = pathlib.Path(folder).resolve()
     shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(KIT_MODELS, folder)
+    shutil.copytree(kit_models(), folder)
     for path in folder.glob("*.lib"):
         text = path.read_text(encoding="latin-1")
         path.write_text(INCLUDE.sub(lambda match: f"{match[1]}{folder / match[2]}", text), encoding="latin-1")
@@ -48,9 +51,13 @@ def models_without_impact_ionisation(folder):
 
 
 def gain(cell, corner, vin, models, tag):
-    process, temperature = spice.CORNERS[corner]
-    lines = (f".lib {models}/cornerMOShv.lib mos_{process}", f".temp {temperature}")
-    deck = benches.render("openloop", models=lines, cell_include=cell).replace(".end\n", f".param vin={vin}\n.end\n")
+    chosen = kit.corner(corner)
+    lines = tuple(line.replace(kit.MODELS, str(models), 1) for line in kit.model_lines(chosen))
+    if str(models) not in lines[0]:
+        raise ValueError(f"the kit's model line {lines[0]!r} does not name the folder {kit.MODELS}")
+    deck = benches.render("openloop", models=lines, cell_include=cell, vdd=chosen.vdd_v)
+    deck = deck.replace(".end\n", f".param vin={vin}\n.end\n")
+    # The openloop bench refuses a gain that is not flat or real with an error line, reported as no figure below.
     values, _ = spice.run(RUNS / "local_loop" / tag / f"{corner}_{vin}", deck, check=False)
     return values.get("gain_vv")
 
@@ -62,7 +69,7 @@ def main(argv):
 
     def measure(job):
         name, cell, corner, vin = job
-        with_ii = gain(cell, corner, vin, KIT_MODELS, f"{name}_kit")
+        with_ii = gain(cell, corner, vin, kit_models(), f"{name}_kit")
         without = gain(cell, corner, vin, quiet, f"{name}_no_ii")
         return job, with_ii, without
 

@@ -12,10 +12,12 @@ from concurrent.futures import ThreadPoolExecutor
 # lets the file run as a script from the project root as well as with -m
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
+from abbuf import kit
 from studies.lcdbuf.lib import bench, spice
 from studies.lcdbuf.lib.results import record
 
-CORNERS = ["tt", "ss_m40", "ff_85"]
+# typical, and the largest and smallest reference current
+EXTREMES = ["tt", "ss_m40", "ff_85"]
 CORE = ("XMRP2", "XMRN1", "XMRD", "XMRN2", "XMRR_1", "XMRR_2")
 
 
@@ -36,11 +38,11 @@ def core_lines():
 
 def deck(corner):
     core = core_lines()
-    process, temp = spice.CORNERS[corner]
+    models = "\n".join(kit.model_lines(kit.corner(corner)))
+    vdd = bench.vdd(corner)
     return f"""* reference loop sweep: force ref_p, compare branch currents
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}
-.temp {temp}
-VDD vlcd 0 3.3
+{models}
+VDD vlcd 0 {vdd}
 VP ref_p 0 3.0
 {core['XMRP2']}
 {core['XMRN1']}
@@ -51,7 +53,7 @@ VM2 ref_p2 0 3.0
 {core['XMRR_2']}
 .control
 set num_threads=1
-dc VP 3.3 1.8 -0.02
+dc VP {vdd} 1.8 -0.02
 let i1 = -i(VDD)
 let i2 = -i(VM2)
 let ratio = i2/i1
@@ -85,4 +87,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1].split(",") if len(sys.argv) > 1 else CORNERS)
+    main(sys.argv[1].split(",") if len(sys.argv) > 1 else EXTREMES)

@@ -32,4 +32,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1].split(",") if len(sys.argv) > 1 else bench.CORNERS)
+    main(sys.argv[1].split(",") if len(sys.argv) > 1 else bench.corner_names())

@@ -16,16 +16,17 @@ from concurrent.futures import ThreadPoolExecutor
 # lets the file run as a script from the project root as well as with -m
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
+from abbuf import kit
 from studies.lcdbuf import variant
 from studies.lcdbuf.lib import bench, spice
 from studies.lcdbuf.lib.results import record
 
 BENCH = bench.ROOT / "benches" / "startup_zero.sp"
 PORTS = {"VLCD", "VSS", "INP", "INN", "OUT"}
+TYPICAL_MODELS = f".lib {kit.MODELS}/{kit.MOS_LIBRARY} mos_tt"
 
 
 def deck(corner, shunt, cell=bench.CELL, stop_us=None):
-    process, temp = spice.CORNERS[corner]
     lines = []
     for line in BENCH.read_text().splitlines():
         if re.match(r"^\.options\s+rshunt=", line):
@@ -35,11 +36,12 @@ def deck(corner, shunt, cell=bench.CELL, stop_us=None):
         lines.append(line)
     text = "\n".join(lines) + "\n"
     text, includes = re.subn(r"^\.include .*lcdbuf\.spice$", f".include {cell}", text, flags=re.M)
-    text, models = re.subn(r"(cornerMOShv\.lib) mos_tt$", rf"\1 mos_{process}", text, flags=re.M)
+    corner_lines = "\n".join(kit.model_lines(kit.corner(corner)))
+    text, models = re.subn(rf"^{re.escape(TYPICAL_MODELS)}$", lambda _: corner_lines, text, flags=re.M)
     if includes != 1 or models != 1:
         raise ValueError(f"{BENCH} has {includes} cell includes and {models} MOS model lines, expected one each")
     options = ".options reltol=1e-4" + (" rshunt=1e12" if shunt else "")
-    text = text.replace(f".include {cell}\n", f".include {cell}\n\n.temp {temp}\n{options}\n", 1)
+    text = text.replace(f".include {cell}\n", f".include {cell}\n\n{options}\n", 1)
     if stop_us is not None:
         text, stops = re.subn(r"^tran 1u 4010u 0 1u$", f"tran 1u {stop_us}u 0 1u", text, flags=re.M)
         if stops != 1:
@@ -92,4 +94,4 @@ def main(mode, corners):
 
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else "corners",
-         sys.argv[2].split(",") if len(sys.argv) > 2 else bench.CORNERS)
+         sys.argv[2].split(",") if len(sys.argv) > 2 else bench.corner_names())

@@ -9,12 +9,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from studies.lcdbuf.lib import bench
 
-KEYS = ["iq", "ipb", "inb", "iop", "iabp", "iabn", "v(xdut.tail_p)", "v(xdut.tail_n)", "v(xdut.ref_r)",
-        "v(xdut.fb)", "v(xdut.gb)", "v(xdut.xb)", "v(xdut.yb)", "v(out)"]
+KEYS = ["iq", "ipb", "inb", "iop", "iabp", "iabn", "v_tail_p", "v_tail_n", "v_ref_r", "v_fb", "v_gb", "v_xb",
+        "v_yb", "v_out"]
 
 
 def label(key):
-    return key.replace("v(xdut.", "").replace("v(", "").rstrip(")")
+    return key.removeprefix("v_")
 
 
 def main(argv):
@@ -24,7 +24,10 @@ def main(argv):
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda job: (job, bench.op(*job)[0]), jobs))
     for (corner, vin), values in results:
-        fields = " ".join(f"{label(key)}={values.get(key, float('nan')):.3g}" for key in keys)
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise SystemExit(f"{corner} {vin}: ngspice printed no {', '.join(missing)}; it printed {', '.join(values)}")
+        fields = " ".join(f"{label(key)}={values[key]:.3g}" for key in keys)
         print(f"{corner:7s} {vin:4} {fields}")
 
 

@@ -29,9 +29,9 @@ def main(corners):
     for corner, (values, fallback) in zip(corners, results):
         state = "transient fallback" if fallback else "converged"
         lines.append(f"{corner:7s} MTB removed, INP=1.1: {state}, iq={values.get('iq', float('nan'))*1e6:.3f} uA "
-                     f"out={values.get('v(out)', float('nan')):.4f} V")
+                     f"out={values.get('v_out', float('nan')):.4f} V")
     record("tail_bleed", lines)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1].split(",") if len(sys.argv) > 1 else bench.CORNERS)
+    main(sys.argv[1].split(",") if len(sys.argv) > 1 else bench.corner_names())

@@ -3,12 +3,12 @@
 import math
 import pathlib
 
+from abbuf import kit
 from studies.lcdbuf.lib import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 CELL = str(ROOT / "cells" / "lcdbuf.spice")
 RUNS = ROOT / "build" / "runs" / "circuit"
-CORNERS = ["tt", "ss_m40", "ss_85", "ff_m40", "ff_85", "sf_m40", "sf_85", "fs_m40", "fs_85"]
 LEVELS = (1.1, 1.65, 2.2)
 NODES = ["tail_p", "tail_n", "ref_p", "ref_n", "ref_r", "su", "fa", "fb", "xa", "xb", "ya", "yb", "ga", "gb",
          "vabp", "vabn", "vcasp", "out"]
@@ -17,8 +17,17 @@ CURRENTS = {"ipb": "xmipb", "ipa": "xmipa", "inb": "xminb", "ina": "xmina", "isw
 PMOS_INSTANCES = ("xmipb", "xmipa", "xmsw", "xmop", "xmabp", "xmsc3")
 
 
+def corner_names():
+    return [corner.name for corner in kit.corners()]
+
+
 def header(corner, mismatch=False, cell=CELL):
-    return f"* lcdbuf bench\n{spice.model_lines(corner, mismatch)}.include {cell}\n"
+    models = "\n".join(kit.model_lines(kit.corner(corner), mismatch))
+    return f"* lcdbuf bench\n{models}\n.include {cell}\n"
+
+
+def vdd(corner):
+    return f"{kit.corner(corner).vdd_v:g}"
 
 
 def drain_current(instance):
@@ -31,8 +40,9 @@ def drain_current(instance):
 def op_deck(corner, vin, cell=CELL, extra=""):
     lets = "\n".join(f"let {name} = abs({drain_current(instance)})" for name, instance in CURRENTS.items())
     prints = " ".join(CURRENTS)
-    nodes = " ".join(f"v(xdut.{node})" if node != "out" else "v(out)" for node in NODES)
-    return header(corner, cell=cell) + f"""VDD vlcd 0 3.3
+    voltages = "\n".join(f"let v_{node} = v({node if node == 'out' else 'xdut.' + node})" for node in NODES)
+    nodes = " ".join(f"v_{node}" for node in NODES)
+    return header(corner, cell=cell) + f"""VDD vlcd 0 {vdd(corner)}
 VIN inp 0 {vin}
 XDUT vlcd 0 inp out out lcdbuf
 {extra}
@@ -42,6 +52,7 @@ op
 let iq = -i(VDD)
 {lets}
 print iq {prints}
+{voltages}
 print {nodes}
 .endc
 .end
@@ -56,7 +67,7 @@ def op(corner, vin, tag="op", cell=CELL):
 
 def loop_deck(corner, vin, cload, cell=CELL):
     # Tian probe between OUT and INN: voltage injection, then current injection
-    return header(corner, cell=cell) + f"""VDD vlcd 0 3.3
+    return header(corner, cell=cell) + f"""VDD vlcd 0 {vdd(corner)}
 VIN inp 0 {vin}
 XDUT vlcd 0 inp inn out lcdbuf
 CL out 0 {cload}
@@ -106,7 +117,7 @@ def loop(corner, vin, cload, tag="loop", cell=CELL):
 
 def offset(seed, vin, corner="tt", tag="offset", cell=CELL):
     deck = header(corner, mismatch=True, cell=cell) + f""".option seed={seed}
-VDD vlcd 0 3.3
+VDD vlcd 0 {vdd(corner)}
 VIN inp 0 {vin}
 XDUT vlcd 0 inp out out lcdbuf
 .control
@@ -126,7 +137,7 @@ print vos_mv iq_ua
 
 def settle(corner, cload="1n", tag="settle", cell=CELL, period_us=2000):
     half = period_us
-    deck = header(corner, cell=cell) + f"""VDD vlcd 0 3.3
+    deck = header(corner, cell=cell) + f"""VDD vlcd 0 {vdd(corner)}
 VIN inp 0 pulse(1.1 2.2 100u 1u 1u {half}u {2*half}u)
 XDUT vlcd 0 inp out out lcdbuf
 CL out 0 {cload}
@@ -162,14 +173,14 @@ def startup(corner, ramp_us=100, cload="1n", tag="startup", cell=CELL, stop_us=N
     stop_us = stop_us or (ramp_us + 3000)
     if forced:
         # ref_n held at 0 V and ref_p at VLCD through switches that open at 10 us
-        supply = "VDD vlcd 0 3.3"
+        supply = f"VDD vlcd 0 {vdd(corner)}"
         hold = (".model hold sw vt=0.5 vh=0.01 ron=1 roff=1e15\n"
                 "VREL rel 0 pwl(0 1 10u 1 10.1u 0)\n"
                 "VHN hn 0 0\nSHN xdut.ref_n hn rel 0 hold\n"
-                "VHP hp 0 3.3\nSHP xdut.ref_p hp rel 0 hold")
+                f"VHP hp 0 {vdd(corner)}\nSHP xdut.ref_p hp rel 0 hold")
         t0 = 10e-6
     else:
-        supply = f"VDD vlcd 0 pwl(0 0 {ramp_us}u 3.3)"
+        supply = f"VDD vlcd 0 pwl(0 0 {ramp_us}u {vdd(corner)})"
         hold = ""
         t0 = ramp_us * 1e-6
     step = max(1, stop_us / 2000)
@@ -189,9 +200,11 @@ wrdata start.txt v(out) v(inp) v(xdut.ref_n) v(xdut.ref_p) i(VDD)
     folder = RUNS / tag / f"{corner}_{'forced' if forced else ramp_us}"
     spice.run(folder, deck)
     rows = spice.table(folder / "start.txt")
+    # INP is a third of VLCD from the divider
+    level = kit.corner(corner).vdd_v / 3
     last_bad = None
     for row in rows:
-        if row[0] >= t0 and abs(row[1] - 1.1) > 0.011:
+        if row[0] >= t0 and abs(row[1] - level) > 0.01 * level:
             last_bad = row[0]
     final = rows[-1]
     return {"t_start_us": ((last_bad or t0) - t0) * 1e6, "out_end": final[1], "ref_n_end": final[5],
@@ -202,7 +215,7 @@ wrdata start.txt v(out) v(inp) v(xdut.ref_n) v(xdut.ref_p) i(VDD)
 # supply rejection and noise
 
 def psrr_noise(corner, vin=1.1, tag="psrr_noise", cell=CELL):
-    deck = header(corner, cell=cell) + f"""VDD vlcd 0 dc 3.3 ac 1
+    deck = header(corner, cell=cell) + f"""VDD vlcd 0 dc {vdd(corner)} ac 1
 VIN inp 0 dc {vin} ac 0
 XDUT vlcd 0 inp out out lcdbuf
 CL out 0 100p

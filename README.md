@@ -11,7 +11,7 @@ Abbuf turns a specification file into a sized, simulated and laid-out micropower
 
 Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest) install with `python3 -m pip install -e ".[test]"`, which .ci/run does before `make test`.
 
-Steps of their own: `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make oppoint` (doc/lcdbuf-oppoint.md, every device at every corner and level), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
+Steps of their own: `make characterise` (gm/ID tables at every corner of the limits file and at six finger widths, and the MOS capacitor C-V), `make sizing` (the equation sizes and their log), `make compare-sizes` (every bench on the schematics of the equation sizes and of the signed-off sizes), `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make oppoint` (doc/lcdbuf-oppoint.md, every device at every corner and level), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
 
 ## Sign-off
 
@@ -24,8 +24,9 @@ The project needs the sign-off command `signoff` (see `signoff help`). It judges
 | specs/lcdbuf.toml | the design's own choices (levels, loads, targets); it names the limits file |
 | specs/lcdbuf.oppoint.toml | the devices that are not meant to saturate, each with its reason |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| abbuf/ | the Python steps: spec, characterise, lookup, netlist, oppoint, benches, layout, ringcheck, worst, views, lcd |
-| sizing/lcdbuf.sizes.toml | the committed hand sizes |
+| abbuf/ | the Python steps: kit (corners, model lines, devices and fitted ranges), ngspice (the one runner every simulation goes through), spec, characterise, lookup, sizing, netlist, oppoint, benches, layout, ringcheck, worst, views, lcd |
+| sizing/lcdbuf.sizes.toml | the signed-off sizes, still the hand sizes of the first releases |
+| sizing/lcdbuf.equation.sizes.toml, sizing/lcdbuf.log.md | the sizes that `python -m abbuf.sizing specs/lcdbuf.toml` computes from the specification and the tables, and the log of every step with its equation and inputs; doc/sizing-comparison.md sets them against the signed-off sizes |
 | cells/lcdbuf.spice | the schematic, generated from the sizes |
 | templates/bench/, benches/ | testbench templates and the decks rendered from them |
 | templates/char/, data/ | characterisation decks, gm/ID tables and the MOS capacitor C-V table |

@@ -127,7 +127,7 @@ rows iq_typ and iq). The reference current runs from about 26 nA (ff_85) to 67 n
 
 Each cascoded capacitor is an sg13_hv_pmos of W = 48 µm in six fingers at L = 10 µm (480 µm², half of the first
 release's). A device of 10 µm by 10 µm in its own well was swept from −2 V to +2 V of gate-to-channel bias in the first
-release (run `studies/lcdbuf/cv.py`, folders `cv/tt`, `cv/ss_m40`, `cv/ff_85`), and the same device is the C-V table
+release (its summary is kept as studies/lcdbuf/results/cv.txt), and the same device is the C-V table
 of data/moscap_cv.csv.
 
 | gate − channel (V) | tt (fF/µm²) | ss_m40 | ff_85 |
