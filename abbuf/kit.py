@@ -7,10 +7,11 @@ files under PDK_ROOT, and a kit, file or line that is missing stops the tool wit
 
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+
+from abbuf.spec import read_toml
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,12 +78,9 @@ def spiceinit():
 def corners(limits_path=DEFAULT_LIMITS):
     """Every [[corner]] of the limits file, in its order."""
     path = Path(limits_path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise KitError(f"limits file {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: {error}") from None
+    if not path.is_file():
+        raise KitError(f"limits file {path} does not exist")
+    limits = read_toml(path, KitError)
     listed = limits.get("corner")
     if not isinstance(listed, list) or not listed:
         raise KitError(f"{path}: no [[corner]] table")
