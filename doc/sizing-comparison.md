@@ -4,7 +4,7 @@
 
 ## How the comparison was run
 
-Both cells were simulated as schematics with `signoff sim -j 3 signoff/lcdbuf.toml BENCH --schematic` for each of the 14 benches of signoff/lcdbuf.toml, at every corner and at every point of every row, on 2026-12-20. Each cell ran in a copy of the working tree of commit 3fdecbb under /tmp, one with the signed-off sizes and one with the equation sizes copied over sizing/lcdbuf.sizes.toml, each with `make netlist benches` first. `make compare-sizes` runs the same steps in copies under build/compare/. The figures below are each row's worst value as signoff printed it. No extraction was run for the equation cell.
+Both cells were simulated as schematics with `signoff sim -j 3 signoff/lcdbuf.toml BENCH --schematic` for each of the 14 benches of signoff/lcdbuf.toml, at every corner and at every point of every row, on 2026-12-20. Each cell ran in a copy of the working tree of commit 3fdecbb under /tmp, one with the signed-off sizes and one with the equation sizes copied over sizing/lcdbuf.sizes.toml, each with `make netlist benches` first. `make compare-sizes` runs the same steps in copies under build/compare/. The figures below are each row's worst value as signoff printed it, and the printed row lines are kept as studies/lcdbuf/results/compare_equation_rows.txt and compare_signed_rows.txt. No extraction was run for the equation cell.
 
 ## Sizes
 
