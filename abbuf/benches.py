@@ -12,15 +12,13 @@ from pathlib import Path
 
 import jinja2
 
+from abbuf import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "bench"
 BENCHES = ROOT / "benches"
 
-MODELS_FOLDER = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-TYPICAL_MODELS = (
-    f".lib {MODELS_FOLDER}/cornerMOShv.lib mos_tt",
-    f".lib {MODELS_FOLDER}/cornerRES.lib res_typ",
-)
+TYPICAL_MODELS = tuple(kit.model_lines(kit.corner("tt"), resistors=True, temperature=False))
 
 # shared context
 COMMON = {

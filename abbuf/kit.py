@@ -107,13 +107,17 @@ def corner(name, limits_path=DEFAULT_LIMITS):
     raise KitError(f"unknown corner {name!r}; {limits_path} has {known}")
 
 
-def model_lines(corner_, mismatch=False, resistors=False):
-    """The .lib and .temp lines of one corner, for a deck that loads the models once."""
+def model_lines(corner_, mismatch=False, resistors=False, temperature=True):
+    """The .lib and .temp lines of one corner, for a deck that loads the models once.
+
+    A bench deck that signoff runs leaves the temperature to signoff, so it takes the lines without .temp.
+    """
     library = f"mos_{corner_.process}" + ("_mismatch" if mismatch else "")
     lines = [f".lib {MODELS}/{MOS_LIBRARY} {library}"]
     if resistors:
         lines.append(f".lib {MODELS}/{RESISTOR_LIBRARY} res_typ")
-    lines.append(f".temp {corner_.temp_c:g}")
+    if temperature:
+        lines.append(f".temp {corner_.temp_c:g}")
     return lines
 
 

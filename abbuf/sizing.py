@@ -339,14 +339,22 @@ class Sizing:
 
     # steps
 
+    # each step with the targets it reads, so that an error names them
+    STEPS = (("output_devices", ("output_current",)),
+             ("supply_split", ("iq_typ",)),
+             ("loop", ("iq_typ", "pm", "settle", "offset_3sigma")),
+             ("offset", ("offset_3sigma",)),
+             ("quiescent_check", ()),
+             ("stacks", ()),
+             ("faults", ()))
+
     def run(self):
-        self.output_devices()
-        self.supply_split()
-        self.loop()
-        self.offset()
-        self.quiescent_check()
-        self.stacks()
-        self.faults()
+        for name, keys in self.STEPS:
+            try:
+                getattr(self, name)()
+            except SizingError as error:
+                read = ", ".join(f"targets.{key}" for key in keys) or "no target"
+                raise SizingError(f"{self.spec_path}: {read}: {error}") from None
         missing = sorted({row[6] for row in netlist.TOPOLOGY} - set(self.sizes))
         if missing:
             raise SizingError(f"no step sized {', '.join(missing)}")

@@ -5,8 +5,10 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/lcdbuf.spice
 * The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
-* transient stop with a timestep too small.
-.options reltol=1e-4
+* transient stop with a timestep too small. On the cell of the equation sizes some still stopped (settling at fs_m40,
+* start-up from zero at tt and three cold corners), which a current tolerance below those nodes' currents and a
+* tighter truncation tolerance (trtol = 1) let through, as in the other start-up benches.
+.options reltol=1e-4 abstol=1e-15 trtol=1
 
 vsupply vlcd 0 {vdd}
 vinp inp 0 pulse(1.1 2.2 100u 1u 1u 3999u 12000u)

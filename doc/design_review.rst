@@ -240,3 +240,9 @@ Findings made while building
      - abbuf.sizing solves the three nodes exactly, with the direct pair as a bridge from OUT to the output gates, and multiplies by the branch factor of the mirror and the folding node (studies/lcdbuf/pm_equation.py, whose removal runs attribute 13° to the mirror, 3° to MCB and 7° to the direct pair). It reads 1.8° to 3.5° high on the signed-off schematic and 7.8° high with the Miller capacitors halved, so the sizing's 60° target leaves about 5° for the rest.
      - tests/test_sizing.py (the loop equation against the study's terms, 58.6° and 72.7°), studies/lcdbuf/results/pm_equation.txt
      - fixed (issue 8), residual stated
+   * - Two benches stop on a cell of other sizes
+     - On the cell of the equation sizes the startup_zero bench stopped with a timestep too small at tt, ff_m40, sf_m40 and fs_m40, and in an earlier run the settle bench at fs_m40, while the signed-off cell ran at every corner. Both benches ran at reltol = 1e-4 alone, where the start-up benches also take abstol = 1e-15 and trtol = 1.
+     - medium
+     - Both templates take the same three options. The equation cell then runs at all nine corners, and the signed-off cell's figures move by less than 0.1%.
+     - the settle and startup_zero rows of every sign-off run, doc/sizing-comparison.md
+     - fixed (issue 8)

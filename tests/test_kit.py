@@ -74,6 +74,11 @@ def test_model_lines_of_a_corner(mismatch, resistors, lines):
     assert kit.model_lines(kit.corner("ss_m40"), mismatch=mismatch, resistors=resistors) == expected
 
 
+def test_bench_model_lines_leave_the_temperature_to_signoff():
+    lines = kit.model_lines(kit.corner("ss_m40"), resistors=True, temperature=False)
+    assert lines == [f".lib {kit.MODELS}/cornerMOShv.lib mos_ss", f".lib {kit.MODELS}/cornerRES.lib res_typ"]
+
+
 # the kit's own files
 
 def test_fitted_ranges_and_mismatch_of_the_kit():

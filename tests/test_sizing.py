@@ -206,13 +206,13 @@ def test_device_the_kit_lacks_fails_in_sizing_too(tmp_path, monkeypatch):
 
 def test_target_the_tables_cannot_reach_fails(tmp_path):
     path = spec_copy(tmp_path, 'iq_typ = "1.2u"', 'iq_typ = "1n"')
-    with pytest.raises(SizingError, match="tables cannot reach|no operating point"):
+    with pytest.raises(SizingError, match=r"lcdbuf.toml: targets.iq_typ.*(tables cannot reach|no operating point)"):
         sizing.Sizing(path).run()
 
 
 def test_phase_margin_the_capacitors_cannot_reach_fails(tmp_path):
     path = spec_copy(tmp_path, 'pm = "60"', 'pm = "89"')
-    with pytest.raises(SizingError, match="pm target"):
+    with pytest.raises(SizingError, match=r"lcdbuf.toml: .*targets.pm.*pm target"):
         sizing.Sizing(path).run()
 
 

@@ -9,8 +9,10 @@
 .param vdd={{ vdd }} cload={{ cload }}
 {% include "setup.j2" %}
 * The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
-* transient stop with a timestep too small.
-.options reltol=1e-4
+* transient stop with a timestep too small. On the cell of the equation sizes some still stopped (settling at fs_m40,
+* start-up from zero at tt and three cold corners), which a current tolerance below those nodes' currents and a
+* tighter truncation tolerance (trtol = 1) let through, as in the other start-up benches.
+.options reltol=1e-4 abstol=1e-15 trtol=1
 
 vsupply vlcd 0 {vdd}
 vinp inp 0 pulse({{ low }} {{ high }} {{ rise_at_us }}u {{ edge_us }}u {{ edge_us }}u {{ window_us - edge_us }}u {{ 3 * window_us }}u)

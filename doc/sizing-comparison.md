@@ -4,7 +4,7 @@
 
 ## How the comparison was run
 
-Both cells were simulated as schematics with `signoff sim -j 3 signoff/lcdbuf.toml BENCH --schematic` for each of the 14 benches of signoff/lcdbuf.toml, at every corner and at every point of every row, on 2026-12-20. Each cell ran in a copy of the working tree of commit 3fdecbb under /tmp, one with the signed-off sizes and one with the equation sizes copied over sizing/lcdbuf.sizes.toml, each with `make netlist benches` first. `make compare-sizes` runs the same steps in copies under build/compare/. The figures below are each row's worst value as signoff printed it, and the printed row lines are kept as studies/lcdbuf/results/compare_equation_rows.txt and compare_signed_rows.txt. No extraction was run for the equation cell.
+Both cells were simulated as schematics with `signoff sim -j 3 signoff/lcdbuf.toml BENCH --schematic` for each of the 14 benches of signoff/lcdbuf.toml, at every corner and at every point of every row, on 2026-12-20. Each cell ran in a copy of the working tree of commit 3fdecbb under /tmp, one with the signed-off sizes and one with the equation sizes copied over sizing/lcdbuf.sizes.toml, each with `make netlist benches` first. `make compare-sizes` runs the same steps in copies under build/compare/. The figures below are each row's worst value as signoff printed it, and the printed row lines, with those of the runs below, are kept as studies/lcdbuf/results/compare_equation_rows.txt and compare_signed_rows.txt. No extraction was run for the equation cell. Its layout, drawn by `make layout` in the same copy, passed DRC and LVS (`signoff run -j 2 signoff/lcdbuf.toml --only drc,lvs`) and the project's ring check (`make ringcheck`), and the area row is taken from that run.
 
 ## Sizes
 
@@ -59,17 +59,29 @@ Sizes are W/L in µm, with the finger count where it is more than one.
 | ring_light | at most 25% | 1.64% (fs_m40, 1.65 V) | 1.12% (ss_m40, 2.2 V) | |
 | startup | at most 2000 µs | 364 µs (ff_85) | 504 µs (ff_85) | |
 | startup_slow | at most 1% | 0.0002% | 0.0069% | |
-| startup_zero | at most 2000 µs | 887 µs (ff_85) | **not measured at 4 of 9 corners**; 327 µs to 848 µs at the other five | |
+| startup_zero | at most 2000 µs | 886 µs (ff_85) | 848 µs (ff_85) | |
 | release | at most 2000 µs | 43.4 µs (ff_85, 1.1 V, 100 pF, to VSS) | 59.1 µs (ff_85, 1.1 V, 10 pF, to VSS) | |
 | panel_switch | at most 100 µs | 72.2 µs (ff_85, 1.1 V) | 92.5 µs (ff_85, 1.1 V), 7.5% under the limit | |
+| area | at most 15000 µm² | 12427 µm² (87.9 µm by 141.4 µm) | 11480 µm² (46.4 µm by 247.6 µm) | |
 | psrr (stretch) | at least 50 dB | 42.5 dB (ff_85), missed at 4 points | 34.6 dB (ff_85), missed at all 9 | |
 | noise (stretch) | at most 100 µVrms | 137.5 µVrms (ff_85), missed at 4 | 141.2 µVrms (ff_85), missed at 4 | |
 
 ## Misses of the equation cell
 
-- **startup_zero** is not measured at tt, ff_m40, sf_m40 and fs_m40. At each of them ngspice stops the transient 31 µs to 78 µs after the start with a timestep too small at node inp. The five corners that ran start in 327 µs to 848 µs, inside 2000 µs. The cause is not found. The signed-off cell runs at all nine corners on the same deck, and an earlier run of the equation cell, with a slightly different reference and Miller area, stopped the settling bench at fs_m40 in the same way. A refinement that counts a stopped run as infeasible would move away from these sizes, but the failure itself points at a fragile operating point of the stacked cell rather than at one equation, and it stays open in signoff/pending under abbuf:step:sizing.
-- **psrr** (stretch) falls 8 dB, to 34.6 dB. The sizing has no equation for supply rejection, which rests on the match of MCB and MCCP and on the bottom mirror, and the narrower, shorter casp_diode lets fb follow VLCD less closely.
-- **noise** (stretch) is missed as on the signed-off cell. Its input pairs are smaller for the same reason as above.
+- **startup_zero** was first not measured at tt, ff_m40, sf_m40 and fs_m40. At each of them ngspice stopped the transient 31 µs to 78 µs after the start with a timestep too small at node inp, and an earlier run of the equation cell, with a slightly different reference and Miller area, stopped the settling bench at fs_m40 in the same way. Both benches ran at reltol = 1e-4 only, where the other start-up benches also take abstol = 1e-15 and trtol = 1 since commit 591d83c. With those two options added to the settle and startup_zero templates, the equation cell starts from zero in 304 µs to 848 µs at all nine corners, and the signed-off cell gives the same figures as before (settle 529.1 µs against 529.0 µs, startup_zero 886.3 µs against 886.6 µs, both at ff_85). The table gives the figures with the options.
+- **psrr** (stretch) falls 8 dB, to 34.6 dB. The sizing has no equation for supply rejection, which rests on the match of MCB and MCCP and on the bottom mirror.
+- **noise** (stretch) is missed as on the signed-off cell. No equation of the sizing asks for noise, so the input pairs are sized for weak inversion and their share of the offset only.
+
+## The planted faults on the equation cell
+
+The log predicts each fault's figure, and the same patches on the equation sizes were simulated on the schematic (`signoff sim -j 2 signoff/lcdbuf.toml iq --schematic --corner tt` and `signoff sim -j 2 signoff/lcdbuf.toml loopgain --schematic --corner ss_m40 --at vin=2.2`, on copies with class_ab_source at 1.42/4 and miller_cap at 27/10 in six fingers).
+
+| fault | row | prediction | simulated | limit |
+|---|---|---|---|---|
+| class_ab_source doubled | iq_typ | 2.31 µA | 2.28 µA to 2.41 µA | at most 2.0 µA |
+| miller_cap halved | pm | 35.3° at 24.3 kHz | 31.1° at 26.0 kHz (ss_m40, 2.2 V, 1 nF) | at least 50° |
+
+Both faults fail their rows on the equation cell as well.
 
 ## What the equations predict and what they miss
 
@@ -81,4 +93,4 @@ Sizes are W/L in µm, with the finger count where it is more than one.
 
 - panel_switch comes within 7.5% of its limit at ff_85 (92.5 µs against 72.2 µs on the signed-off cell). The sizing has no equation for recovery from a panel edge, so the refinement must carry this point among its binding points.
 
-No row that gates sign-off is missed by a figure that the refinement could not plausibly recover. The only gating miss is startup_zero, and it is a simulator stop rather than a figure.
+Every row that gates sign-off is met by the equation cell on the schematic, so no equation had to be corrected for a miss. The closest are panel_switch (92.5 µs against 100 µs) and settle (667 µs against 1000 µs). Settling at ff_85 is a binding point of the refinement already, and the panel edge at ff_85 must become one.
