@@ -668,9 +668,9 @@ class Sizing:
             spent = sum(2 * (a / math.sqrt(area) * ratio) ** 2 for a, area, ratio in rest)
             scale = math.sqrt(spent / room)
             if abs(scale - 1) < 1e-4:
-                break
+                return tail_ratio
             tail_ratio *= scale
-        return tail_ratio
+        raise SizingError("the tail for the offset target did not converge in 30 steps")
 
     def capacitor(self, group, corner, v_inv):
         size = self.sizes[group]
@@ -810,12 +810,16 @@ class Sizing:
                 if abs(t_now - settle_target) < 1e-3 * settle_target:
                     break
                 tail_settle *= t_now / settle_target
+            else:
+                raise SizingError("the tail for the settling target did not converge in 40 steps")
             new_ratio = max(tail_offset, tail_settle)
             if DEBUG:
                 print(f"tail {new_ratio:.3f} (offset {tail_offset:.3f}, settle {tail_settle:.3f}) area {area:.0f}")
             if abs(new_ratio - tail_ratio) < 1e-3 * tail_ratio:
                 break
             tail_ratio = new_ratio
+        else:
+            raise SizingError("the loop of offset, phase margin and settling did not converge in 20 passes")
         self.tail_ratio = tail_ratio
         self.binding = "offset" if tail_offset >= tail_settle else "settling"
         mirror = self.sizes["ref_mirror"]

@@ -222,3 +222,10 @@ def test_main_reports_bad_input_without_writing(tmp_path, capsys):
     assert sizing.main([str(path), "--out", str(out)]) == 2
     assert "targets.settle" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_settling_that_never_converges_fails(monkeypatch):
+    run = sizing.Sizing(SPEC)
+    monkeypatch.setattr(run, "settle_at", lambda tail_ratio, corner: (1.0, 1e-12))
+    with pytest.raises(SizingError, match=r"targets.settle.*did not converge"):
+        run.run()

@@ -21,6 +21,10 @@ def corner_names():
     return [corner.name for corner in kit.corners()]
 
 
+# the options of the project's settling and start-up benches, without which these transients stop on the stacked cell
+TRANSIENT_OPTIONS = ".options reltol=1e-4 abstol=1e-15 trtol=1"
+
+
 def header(corner, mismatch=False, cell=CELL):
     models = "\n".join(kit.model_lines(kit.corner(corner), mismatch))
     return f"* lcdbuf bench\n{models}\n.include {cell}\n"
@@ -141,6 +145,7 @@ def settle(corner, cload="1n", tag="settle", cell=CELL, period_us=2000):
 VIN inp 0 pulse(1.1 2.2 100u 1u 1u {half}u {2*half}u)
 XDUT vlcd 0 inp out out lcdbuf
 CL out 0 {cload}
+{TRANSIENT_OPTIONS}
 .control
 set num_threads=1
 tran 1u {100 + 2*half}u 0 2u
@@ -190,6 +195,7 @@ RB inp 0 1meg
 XDUT vlcd 0 inp out out lcdbuf
 CL out 0 {cload}
 {hold}
+{TRANSIENT_OPTIONS}
 .control
 set num_threads=1
 tran {step}u {stop_us}u
