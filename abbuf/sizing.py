@@ -21,7 +21,6 @@ from abbuf import kit, lookup, netlist, spec
 from abbuf.characterise import MOSCAP_CSV
 
 ROOT = kit.ROOT
-DEBUG = False
 COMMAND = "python -m abbuf.sizing specs/lcdbuf.toml"
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 THERMAL_VOLTAGE_PER_K = 8.617333e-5
@@ -537,6 +536,16 @@ class Sizing:
             self.size(group, self.width(device, "tt", l_d, i_s, vgs=v_diode), l_d)
             results.append(Quantity(f"{group} W/L", f"{self.sizes[group]['w']:g}/{l_d:g}", "um"))
             results.append(Quantity(f"{group} V_GS", v_diode, "V"))
+
+        # the weak-inversion estimate of the same loops, for comparison
+        def aspect(group):
+            return self.sizes[group]["w"] / self.sizes[group]["l"]
+
+        k_p = translinear_k(aspect("output_p"), aspect("class_ab_p"), aspect("ab_diode_p"), aspect("ab_diode_p"))
+        k_n = translinear_k(aspect("output_n"), aspect("class_ab_n"), aspect("ab_diode_n"), aspect("ab_diode_n"))
+        weak = quiescent_current(k_p, k_n, i_s, i_s, i_f)
+        results.append(Quantity("k_p, k_n", f"{k_p:.1f}, {k_n:.1f}", ""))
+        results.append(Quantity("I_q by the weak-inversion loops, k (I_sp² + I_sn²)/I_F", weak * 1e9, "nA"))
         self.log("class-AB pair, sources and diode stacks",
                  "2 V_GS(diode at I_s) = V_GS(output at I_q) + V_GS(floating device at I_F/2), from the tables at tt",
                  [Quantity("I_q", self.i_q * 1e9, "nA", "earlier step"),
@@ -813,8 +822,6 @@ class Sizing:
             else:
                 raise SizingError("the tail for the settling target did not converge in 40 steps")
             new_ratio = max(tail_offset, tail_settle)
-            if DEBUG:
-                print(f"tail {new_ratio:.3f} (offset {tail_offset:.3f}, settle {tail_settle:.3f}) area {area:.0f}")
             if abs(new_ratio - tail_ratio) < 1e-3 * tail_ratio:
                 break
             tail_ratio = new_ratio
@@ -858,7 +865,7 @@ class Sizing:
                  [Quantity("tail ratio", tail_ratio, "", f"I_tail/I_ref, set by the {self.binding}"),
                   Quantity("Miller area, each", width * self.rule("miller_l_um"), "um2"),
                   Quantity("Cc (both) at the PM point", terms["cc"] * 1e12, "pF"),
-                  Quantity("gm_in/Cc", f"{(terms['gm_n'] + terms['gm_p']) / terms['cc'] / 2 / math.pi / 1e3:.1f} kHz", ""),
+                  Quantity("gm_in/(2π Cc)", f"{unity_gain_frequency(terms['gm_n'] + terms['gm_p'], terms['cc']) / 1e3:.1f} kHz", ""),
                   Quantity("f_u", f"{f_u_cold / 1e3:.1f} kHz at {cold} {level_high:g} V, {f_u_tt / 1e3:.1f} kHz at tt 1.65 V", ""),
                   Quantity("terms at the PM point", f"gm_out {terms['gm_out'] * 1e6:.1f} uS, gm_c {terms['gm_c'] * 1e6:.2f} uS, "
                            f"C_x {terms['c_x'] * 1e15:.0f} fF, C_m {terms['c_m'] * 1e15:.0f} fF, "
@@ -967,6 +974,10 @@ class Sizing:
         halved, f_u_half, _ = self.pm_at(self.tail_ratio, cold, level, self.rule("pm_load_f"))
         self.set_miller(area)
         self.predictions = {"class_ab_doubled_ua": doubled * 1e6, "miller_halved_deg": halved}
+
+        # the budget's estimate: one equivalent non-dominant pole that leaves the margin, and twice the f_u
+        pole = equivalent_pole(f_u, pm_cold)
+        single_pole = phase_margin(2 * f_u, poles=[pole])
         self.log("predicted figures of the planted faults",
                  "class_ab_source doubled: I_s doubles in the loop of gate voltages; miller_cap halved: half the area "
                  "in the PM equation",
@@ -975,7 +986,9 @@ class Sizing:
                  [Quantity("I_supply with class_ab_source doubled", doubled * 1e6, "uA",
                            f"limit iq_typ {self.limit('iq_typ', 'max'):g} uA"),
                   Quantity("PM with miller_cap halved", f"{halved:.1f} deg at {f_u_half / 1e3:.1f} kHz", "",
-                           f"limit pm {self.limit('pm', 'min'):g} deg")],
+                           f"limit pm {self.limit('pm', 'min'):g} deg"),
+                  Quantity("the same by one equivalent pole", f"{single_pole:.1f} deg at {2 * f_u / 1e3:.1f} kHz, "
+                           f"pole at {pole / 1e3:.1f} kHz", "")],
                  "The PM equation read 7.8 deg high with the Miller capacitors halved on the hand cell's schematic.")
 
 

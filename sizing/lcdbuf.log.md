@@ -167,6 +167,8 @@ Equation: 2 V_GS(diode at I_s) = V_GS(output at I_q) + V_GS(floating device at I
 | ab_diode_p V_GS | 0.6432 V |
 | ab_diode_n W/L | 0.9/3 um |
 | ab_diode_n V_GS | 0.5674 V |
+| k_p, k_n | 29.1, 51.4 |
+| I_q by the weak-inversion loops, k (I_sp² + I_sn²)/I_F | 1014 nA |
 
 The loop of gate voltages holds in moderate inversion, where the weak-inversion k overestimates I_q.
 
@@ -229,7 +231,7 @@ Equation: T = gm_in · Z3 · B, PM = 180° + ∠T at |T| = 1. Z3 solves the casc
 | tail ratio | 0.5185 |
 | Miller area, each | 540 um2 |
 | Cc (both) at the PM point | 3.781 pF |
-| gm_in/Cc | 19.8 kHz |
+| gm_in/(2π Cc) | 19.8 kHz |
 | f_u | 16.5 kHz at ss_m40 2.2 V, 7.5 kHz at tt 1.65 V |
 | terms at the PM point | gm_out 48.6 uS, gm_c 6.07 uS, C_x 219 fF, C_m 286 fF, f_m 35.0 kHz, f_fa 183 kHz |
 | PM | 60.1 deg at ss_m40 2.2 V, 71.2 deg at tt 1.65 V |
@@ -307,5 +309,6 @@ Equation: class_ab_source doubled: I_s doubles in the loop of gate voltages; mil
 |---|---|
 | I_supply with class_ab_source doubled | 2.313 uA |
 | PM with miller_cap halved | 35.3 deg at 24.3 kHz |
+| the same by one equivalent pole | 41.1 deg at 33.1 kHz, pole at 28.8 kHz |
 
 The PM equation read 7.8 deg high with the Miller capacitors halved on the hand cell's schematic.
