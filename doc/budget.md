@@ -63,3 +63,38 @@ cores (cores 2 to 7, the same commit, started at 08:51 UTC) had passed drc, lvs,
 items of its spec check, and had failed the planted faults class_ab_doubled, startup_kick_removed and
 pair_finger_offset as they must, and it ended with SIGNOFF PASS in 2267 s (37.8 minutes) on six cores, with 1108 s
 of spec check in the working-tree run of 08:26 UTC on the same six cores.
+
+## The cell with the stability rows and the sizing tool
+
+A whole CI pass of commit 6572ab7 (issue 8) was timed on 2 cores on 2026-12-20, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`. It ended with SIGNOFF PASS in 4607 s (76.8 minutes), over the plan's 50 minutes and over the 60-minute limit, so abbuf:step:ci_time stays in signoff/pending with this figure. A pass on the other six cores ran beside it for most of its spec check.
+
+| step | time on 2 cores |
+|---|---|
+| unit tests (pytest, 779 tests and three listed misses) | 204 s |
+| signoff drc | 34 s |
+| signoff spec, 534 simulations | 3751 s |
+| signoff faults, 7 planted faults | 602 s |
+| whole pass | 4607 s |
+
+The spec check's simulations, summed per bench from the same pass (each run's time from its deck to its log):
+
+| bench | runs | sum of run times | longest run |
+|---|---|---|---|
+| loopgain (pm, pm_light, pm_load, gain_margin, gain_margin_1n) | 216 | 2715 s | 18.1 s |
+| release | 27 | 1386 s | 71.0 s |
+| step (ring_light) | 27 | 1174 s | 51.5 s |
+| startup_slow | 9 | 396 s | 53.7 s |
+| offset | 120 | 386 s | 4.2 s |
+| settle | 9 | 382 s | 51.8 s |
+| panel_switch | 9 | 247 s | 32.4 s |
+| startup | 9 | 194 s | 26.7 s |
+| dcgain | 27 | 148 s | 7.4 s |
+| startup_zero | 9 | 147 s | 18.1 s |
+| openloop | 27 | 125 s | 6.7 s |
+| iq | 27 | 120 s | 14.9 s |
+| noise | 9 | 27 s | 3.5 s |
+| psrr | 9 | 26 s | 3.6 s |
+
+The loopgain bench's 216 runs and the release bench's tail sampling now take more than half of the 7472 s of simulation. A pass of commit 77fa7ce on six cores (cores 2 to 7, fresh clone, started at 15:37 UTC beside the 2-core pass) ended with SIGNOFF PASS in 2163 s (36.1 minutes), with 1274 s of spec check and 658 s of faults, and the project's CI machine passed commit 2070363 in 1998 s.
+
+A whole characterisation (`python -m abbuf.characterise` and `python -m abbuf.characterise --moscap`, 108 gm/ID tables and the C-V table) takes 13.8 s on 2 cores, and `python -m abbuf.sizing specs/lcdbuf.toml` about 30 s on one.
