@@ -85,12 +85,11 @@ Both faults fail their rows on the equation cell as well.
 
 ## What the equations predict and what they miss
 
-- The supply current at tt is predicted within 5% (1.21 µA against 1.18 µA to 1.26 µA). At the other corners the prediction is low by up to 16%, because the reference current there comes from the tables' beta multiplier and the cell's own ratio of V_DS in its mirrors is not in the equation.
+- The supply current at tt is predicted within 5% (1.21 µA against 1.18 µA to 1.26 µA). At the other corners the prediction is low by up to 16%. One part of it is the beta multiplier's triode model (g_ch = n · gm_sat at the same V_GS), which puts the reference of the signed-off sizes at ss_m40 at 61 nA against about 67 nA in the cell.
 - The phase margin at the binding point is predicted 1.8° high (60.1° against 58.3°), as the loop equation's check on the signed-off schematic found (1.8° to 3.5° high, studies/lcdbuf/results/pm_equation.txt).
 - Settling is predicted 28% short (478 µs against 667 µs at ff_85). The equation takes slewing at I_tail/Cc and then the linear tail at ω_u, and what it leaves out was not traced here. This is the largest gap. The row holds with 33% to spare, and the refinement, which simulates settling at ff_85, is where the gap is closed.
 - The offset at 1.1 V is predicted 9% low (5.0 mV against 5.44 mV for 3σ). 40 samples leave about 11% of uncertainty on σ.
 - The open-loop gain is 25 times lower than on the signed-off cell but 240 times above its limit, and the DC gain 28 dB lower. The sizing has no equation for the DC gain, and the cause was not traced.
-
 - panel_switch comes within 7.5% of its limit at ff_85 (92.5 µs against 72.2 µs on the signed-off cell). The sizing has no equation for recovery from a panel edge, so the refinement must carry this point among its binding points.
 
 Every row that gates sign-off is met by the equation cell on the schematic, so no equation had to be corrected for a miss. The closest are panel_switch (92.5 µs against 100 µs) and settle (667 µs against 1000 µs). Settling at ff_85 is a binding point of the refinement already, and the panel edge at ff_85 must become one.
