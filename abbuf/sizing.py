@@ -1012,7 +1012,7 @@ def render_log(sizing):
             lines.append("")
         if step.results:
             lines += ["| result | value |", "|---|---|"]
-            lines += [f"| {q.name} | {q.text()} |" for q in step.results]
+            lines += [f"| {q.name} | {q.text()}{f' ({q.source})' if q.source else ''} |" for q in step.results]
             lines.append("")
         if step.note:
             lines += [step.note, ""]

@@ -228,7 +228,7 @@ Equation: T = gm_in · Z3 · B, PM = 180° + ∠T at |T| = 1. Z3 solves the casc
 
 | result | value |
 |---|---|
-| tail ratio | 0.5185 |
+| tail ratio | 0.5185 (I_tail/I_ref, set by the offset) |
 | Miller area, each | 540 um2 |
 | Cc (both) at the PM point | 3.781 pF |
 | gm_in/(2π Cc) | 19.8 kHz |
@@ -236,7 +236,7 @@ Equation: T = gm_in · Z3 · B, PM = 180° + ∠T at |T| = 1. Z3 solves the casc
 | terms at the PM point | gm_out 48.6 uS, gm_c 6.07 uS, C_x 219 fF, C_m 286 fF, f_m 35.0 kHz, f_fa 183 kHz |
 | PM | 60.1 deg at ss_m40 2.2 V, 71.2 deg at tt 1.65 V |
 | PM with 330 uA sourced, sunk | 73.7 deg, 74.1 deg |
-| settling | 477.5 us |
+| settling | 477.5 us (at ff_85, Cc 4.00 pF) |
 
 The PM equation was checked against the loopgain bench on the hand cell's schematic (studies/lcdbuf/results/pm_equation.txt): it reads 1.8 deg to 3.5 deg high on the clean cell and 7.8 deg high with the Miller capacitors halved.
 
@@ -307,8 +307,8 @@ Equation: class_ab_source doubled: I_s doubles in the loop of gate voltages; mil
 
 | result | value |
 |---|---|
-| I_supply with class_ab_source doubled | 2.313 uA |
-| PM with miller_cap halved | 35.3 deg at 24.3 kHz |
+| I_supply with class_ab_source doubled | 2.313 uA (limit iq_typ 2 uA) |
+| PM with miller_cap halved | 35.3 deg at 24.3 kHz (limit pm 50 deg) |
 | the same by one equivalent pole | 41.1 deg at 33.1 kHz, pole at 28.8 kHz |
 
 The PM equation read 7.8 deg high with the Miller capacitors halved on the hand cell's schematic.
