@@ -178,17 +178,32 @@ def fitted_range(device):
     return f"the fitted range of the {device} model ({shortest:g} um to {longest:g} um)"
 
 
+def log_bracket(grid, value):
+    """Indices of the grid points around value and their weights, linear in log; one point when value is on the grid.
+
+    The caller has checked that value lies inside the grid.
+    """
+    upper = int(np.searchsorted(grid, value))
+    if grid[upper] == value:
+        return [(upper, 1.0)]
+    weight = math.log(value / grid[upper - 1]) / math.log(grid[upper] / grid[upper - 1])
+    return [(upper - 1, 1 - weight), (upper, weight)]
+
+
+def length_weights(path, curves, l_um):
+    """The curves of the tabled lengths around l_um and their weights."""
+    lengths = [curve.l_um for curve in curves]
+    if not lengths[0] <= l_um <= lengths[-1]:
+        raise TableError(f"L = {l_um:g} um is outside {path.name} ({lengths[0]:g} um to {lengths[-1]:g} um)")
+    return [(curves[index], weight) for index, weight in log_bracket(lengths, l_um)]
+
+
 def finger_weights(finger_um):
     """The tabled finger widths around finger_um and their weights, linear in log W."""
     widths = sorted(FINGER_WIDTHS_UM)
     if not widths[0] <= finger_um <= widths[-1]:
         raise TableError(f"finger width {finger_um:g} um is outside the tables ({widths[0]:g} um to {widths[-1]:g} um)")
-    if finger_um in widths:
-        return [(finger_um, 1.0)]
-    upper = int(np.searchsorted(widths, finger_um))
-    narrow, wide = widths[upper - 1], widths[upper]
-    weight = math.log(finger_um / narrow) / math.log(wide / narrow)
-    return [(narrow, 1 - weight), (wide, weight)]
+    return [(widths[index], weight) for index, weight in log_bracket(widths, finger_um)]
 
 
 def lookup(device, corner, l_um, gm_id, table_dir=GMID_DIR, finger_um=WIDTH_UM):
@@ -210,26 +225,16 @@ def lookup(device, corner, l_um, gm_id, table_dir=GMID_DIR, finger_um=WIDTH_UM):
     path, curves = load_curves(device, corner, Path(table_dir), finger_um)
     if not fitted(device, l_um):
         raise TableError(f"L = {l_um:g} um is outside {fitted_range(device)}")
-    lengths = [curve.l_um for curve in curves]
-    if not lengths[0] <= l_um <= lengths[-1]:
-        raise TableError(f"L = {l_um:g} um is outside {path.name} ({lengths[0]:g} um to {lengths[-1]:g} um)")
+    pairs = length_weights(path, curves, l_um)
 
-    upper = int(np.searchsorted(lengths, l_um))
-    if lengths[upper] == l_um:
-        values = curve_point(path, curves[upper], gm_id)
-    else:
-        short, long = curves[upper - 1], curves[upper]
-
-        # a stale table may bracket a fitted length with an unfitted one
-        for neighbour in (short, long):
-            if not fitted(device, neighbour.l_um):
-                raise TableError(
-                    f"{path.name} brackets L = {l_um:g} um with its row at L = {neighbour.l_um:g} um, "
-                    f"outside {fitted_range(device)}"
-                )
-
-        weight = math.log(l_um / short.l_um) / math.log(long.l_um / short.l_um)
-        values = (1 - weight) * curve_point(path, short, gm_id) + weight * curve_point(path, long, gm_id)
+    # a stale table may bracket a fitted length with an unfitted one
+    for neighbour, _ in pairs:
+        if len(pairs) == 2 and not fitted(device, neighbour.l_um):
+            raise TableError(
+                f"{path.name} brackets L = {l_um:g} um with its row at L = {neighbour.l_um:g} um, "
+                f"outside {fitted_range(device)}"
+            )
+    values = sum(weight * curve_point(path, curve, gm_id) for curve, weight in pairs)
 
     vgs_v, log_id, log_ft, log_gds_id = values
     return DevicePoint(
@@ -261,17 +266,8 @@ def _by(device, corner, l_um, column, value, name, table_dir, finger_um=WIDTH_UM
                     for width, weight in weights)
         return lookup(device, corner, l_um, gm_id, table_dir, finger_um)
     path, curves = load_curves(device, corner, Path(table_dir), finger_um)
-    lengths = [curve.l_um for curve in curves]
-    if not lengths[0] <= l_um <= lengths[-1]:
-        raise TableError(f"L = {l_um:g} um is outside {path.name} ({lengths[0]:g} um to {lengths[-1]:g} um)")
-    upper = int(np.searchsorted(lengths, l_um))
-    if lengths[upper] == l_um:
-        gm_id = _gm_id_where(path, curves[upper], column, value, name)
-    else:
-        short, long = curves[upper - 1], curves[upper]
-        weight = math.log(l_um / short.l_um) / math.log(long.l_um / short.l_um)
-        gm_id = ((1 - weight) * _gm_id_where(path, short, column, value, name)
-                 + weight * _gm_id_where(path, long, column, value, name))
+    gm_id = sum(weight * _gm_id_where(path, curve, column, value, name)
+                for curve, weight in length_weights(path, curves, l_um))
     return lookup(device, corner, l_um, gm_id, table_dir, finger_um)
 
 

@@ -287,11 +287,6 @@ class Sizing:
             w_um, l_um = w_um * longest / l_um, longest
         return self.table(device, corner, l_um, finger, density=current / w_um)
 
-    def device(self, group, corner, current):
-        size = self.sizes[group]
-        model = next(row[1] for row in netlist.TOPOLOGY if row[6] == group)
-        return self.device_at(model, corner, size["w"], size["l"], current, size["ng"])
-
     def gm(self, device, corner, w_um, l_um, current, ng=1):
         return self.device_at(device, corner, w_um, l_um, current, ng).gm_id * current
 
@@ -653,7 +648,7 @@ class Sizing:
                 width = self.mirror_width("ref_mirror", self.rule("top_ratio"), length)
             self.size(group, round(width, 1), length)
 
-    def offset_terms(self, tail_ratio, level="p"):
+    def offset_terms(self, tail_ratio):
         """(A_VT, area, gm_k/gm_in) of the input pair, top sources and sinks at tt with the PMOS pair conducting."""
         gm_in = self.input_pair(tail_ratio, "tt")["input_p"]
         top_current = self.rule("top_ratio") * self.i_ref
@@ -728,12 +723,6 @@ class Sizing:
         omega_fold = n_p * self.gm(PMOS, corner, cascode_p["w"], cascode_p["l"], top) / c_fold
         return dict(gm_n=gm_n, gm_p=gm_p, cc=cc, gm_c=gm_c, c_x=c_x, c_m=c_m, gm_out=gm_out, c_load=c_load,
                     omega_mirror=gm_sink / (2 * c_stack), omega_fold=omega_fold)
-
-    def direct_capacitance(self, group):
-        size = self.sizes.get(group)
-        if size is None:
-            return 0.0
-        return size["w"] * size["l"] * self.moscap_density("tt", self.rule("direct_miller_v")) * 1e-12
 
     def size_direct_miller(self):
         density = self.moscap_density("tt", self.rule("direct_miller_v"))
