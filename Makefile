@@ -7,19 +7,26 @@ export PDK = ihp-sg13g2
 
 SIZES = sizing/lcdbuf.sizes.toml
 
-.PHONY: all characterise sizing compare-sizes netlist benches layout oppoint ringcheck signoff datasheet mc-full unit test clean
+.PHONY: all python-packages characterise sizing compare-sizes netlist benches layout oppoint ringcheck signoff datasheet mc-full unit test clean
 
 all: signoff
+
+# The packages of pyproject.toml are installed into $(PYTHON) when one of them is missing, so that both commands of the
+# README work on a fresh machine; a failed install stops make with the command that does it by hand.
+python-packages:
+	@$(PYTHON) -c "import jinja2, numpy, scipy, pandas, pytest, xdist" 2>/dev/null \
+		|| $(PYTHON) -m pip install --quiet -e ".[test]" \
+		|| { echo "make: the Python packages are missing and did not install; run: $(PYTHON) -m pip install -e '.[test]'" >&2; exit 1; }
 
 layout: build/gds/lcdbuf.gds build/lef/lcdbuf.lef
 
 # gm/ID tables at every corner and finger width, and the MOS capacitor C-V
-characterise:
+characterise: | python-packages
 	$(PYTHON) -m abbuf.characterise
 	$(PYTHON) -m abbuf.characterise --moscap
 
 # equation sizes and their log; the signed-off sizes in $(SIZES) are not touched
-sizing:
+sizing: | python-packages
 	$(PYTHON) -m abbuf.sizing specs/lcdbuf.toml
 
 # every bench on the schematic of the equation sizes and of the signed-off sizes, each in a copy under build/
@@ -37,19 +44,19 @@ compare-sizes:
 	done
 
 # the committed netlist and decks are always written again, so a stale copy can't reach sign-off
-netlist:
+netlist: | python-packages
 	$(PYTHON) -m abbuf.netlist --sizes $(SIZES) --out cells/lcdbuf.spice
 
-benches:
+benches: | python-packages
 	$(PYTHON) -m abbuf.benches
 
 include layout.mk va.mk
 
-oppoint: netlist
+oppoint: netlist | python-packages
 	$(PYTHON) -m abbuf.oppoint
 
 # closed tap rings and input-pair dummies, the project's own layout check
-ringcheck: layout
+ringcheck: layout | python-packages
 	$(PYTHON) -m abbuf.ringcheck build/gds/lcdbuf.gds --cell lcdbuf --pair-rows 4
 
 # the open items first, so that sign-off's verdict stays the last line
@@ -58,7 +65,7 @@ signoff: netlist benches layout
 	signoff run -j $(JOBS) signoff/lcdbuf.toml
 
 # the datasheet names the sign-off run it is written from
-datasheet:
+datasheet: | python-packages
 	$(PYTHON) -m abbuf.views datasheet --values build/signoff/lcdbuf/spec/values.csv \
 		--report build/signoff/lcdbuf/report.json --out doc/datasheet.md
 
@@ -66,8 +73,9 @@ datasheet:
 mc-full: netlist benches layout
 	signoff sim -j $(JOBS) signoff/lcdbuf.toml offset --samples 500
 
-unit:
-	$(PYTHON) -m pytest -q
+# one pytest worker a core; each test file stays on one worker, since its runs share folders and built models
+unit: | python-packages
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 test: unit oppoint ringcheck signoff
 

@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIZES ?= sizing/lcdbuf.sizes.toml
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-build/layout/lcdbuf.tcl: $(SIZES) abbuf/layout.py abbuf/netlist.py
+build/layout/lcdbuf.tcl: $(SIZES) abbuf/layout.py abbuf/netlist.py | python-packages
 	$(PYTHON) -m abbuf.layout --sizes $(SIZES) --out $@
 
 # Magic exits 0 after most errors, so the old GDS is removed first and a missing one fails

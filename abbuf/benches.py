@@ -7,6 +7,7 @@ the decks use are kept here, where the tests read them too.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -37,7 +38,7 @@ SETTLE = {
     "rise_at_us": 100,
     "edge_us": 1,
     "window_us": 4000,
-    "max_step_us": 1,
+    "max_step_us": 4,
     "band_fraction": 0.01,
     "quiet_fraction": 0.25,
     "level_fraction": 0.05,
@@ -45,8 +46,8 @@ SETTLE = {
 STARTUP = {
     "ramp_us": 100,
     "window_us": 4000,
-    "max_step_us": 1,
-    "ramp_step_us": 1,
+    "max_step_us": 4,
+    "ramp_step_us": 4,
     "band_fraction": 0.01,
     "quiet_fraction": 0.25,
     "divider_ohm": 100e3,
@@ -57,7 +58,7 @@ STEP = {
     "rise_at_us": 50,
     "edge_us": 0.1,
     "window_us": 1000,
-    "max_step_us": 0.2,
+    "max_step_us": 1,
     "level_mv": 2,
     "motion_fraction": 0.01,
     "quiet_fraction": 0.25,
@@ -84,8 +85,8 @@ RELEASE = {
     "edge_us": 0.01,
     "window_us": 3000,
     "tail_us": 200,
-    "max_step_us": 1,
-    "tail_step_us": 0.1,
+    "max_step_us": 4,
+    "tail_pace_hz": 400e3,
     "tail_lead_us": 10,
     "band_fraction": 0.01,
     "ripple_mv": 2,
@@ -102,8 +103,8 @@ PANEL_SWITCH = {
     # the bound, well after the 40 us ring near 0.7 MHz that an older cell showed, and still hold 35 periods of it.
     "window_us": 300,
     "tail_us": 50,
-    "max_step_us": 0.2,
-    "tail_step_us": 0.04,
+    "max_step_us": 0.8,
+    "tail_pace_hz": 1e6,
     "tail_lead_us": 10,
     "band_fraction": 0.01,
     "ripple_mv": 2,
@@ -113,8 +114,8 @@ PANEL_SWITCH = {
 SETTINGS = {
     # The loop gain is read from 1 Hz, far above the dominant pole and far below the crossing, and the fine sweep
     # around the highest point beyond the crossing resolves a peak that falls between the coarse points.
-    "loopgain": {"f_start": "1", "f_stop": "100meg", "points_per_decade": 20, "zoom_points": 101, "iload": 0,
-                 "level_mv": 20},
+    "loopgain": {"f_start": "1", "f_stop": "100meg", "points_per_decade": 20, "zoom_points": 101, "zoom_rounds": 3,
+                 "zoom_flat_db": 0.05, "iload": 0, "level_mv": 20, "probe_method": "tian"},
     "openloop": OPENLOOP,
     "release": RELEASE,
     "panel_switch": PANEL_SWITCH,
@@ -125,10 +126,14 @@ SETTINGS = {
     "psrr": {"f_start": "1", "f_psrr": "1k", "f_stop": "1meg", "points_per_decade": 20},
     "noise": {"f_low": "0.1", "f_high": "10k", "points_per_decade": 50},
     "startup": STARTUP,
-    "startup_slow": STARTUP | {"ramp_us": 100000, "ramp_step_us": 10, "check_after_us": 2000},
+    "startup_slow": STARTUP | {"ramp_us": 100000, "ramp_step_us": 40, "check_after_us": 2000},
     "startup_zero": STARTUP,
     "step": STEP,
 }
+
+
+# settings that name one of a few ways of measuring
+CHOICES = {"probe_method": ("tian", "inductor")}
 
 
 def environment(folder=TEMPLATES):
@@ -149,13 +154,39 @@ def context(name, **overrides):
     return COMMON | SETTINGS.get(name, {}) | overrides
 
 
-def render(name, folder=TEMPLATES, **overrides):
-    """The deck of bench NAME as text, with the generated-by comment as its second line."""
-    text = environment(folder).get_template(f"{name}.sp.j2").render(context(name, **overrides))
+def render(name, folder=TEMPLATES, profile=False, **overrides):
+    """The deck of bench NAME as text, with the generated-by comment as its second line.
+
+    With profile, a second control block before .end prints ngspice's run statistics and writes the transient's time
+    axis to profile_time, for the cost study. A committed deck never has it.
+    """
+    values = context(name, **overrides)
+    for key, allowed in CHOICES.items():
+        if key in values and values[key] not in allowed:
+            raise ValueError(f"{key} = {values[key]!r} is none of {', '.join(allowed)}")
+    text = environment(folder).get_template(f"{name}.sp.j2").render(values)
     title, _, body = text.partition("\n")
     if not title.startswith("*"):
         raise ValueError(f"templates/bench/{name}.sp.j2: the first line must be the deck's title, a '*' comment")
+    if profile:
+        transient = re.search(r"(?m)^tran ", body) is not None
+        statistics = environment(folder).get_template("profile.j2").render(transient=transient)
+        if not body.endswith(".end\n"):
+            raise ValueError(f"templates/bench/{name}.sp.j2: the deck must end with .end")
+        body = body.removesuffix(".end\n") + statistics + ".end\n"
     return f"{title}\n* generated from templates/bench/{name}.sp.j2 by abbuf.benches\n{body}"
+
+
+def corner_deck(name, corner_name, parameters, cell_include, **settings):
+    """The deck of bench NAME with a corner's models and supply and the cell file given, for a run outside signoff.
+
+    The point's parameters are appended as .param lines before .end, where the last one wins, as signoff's own are.
+    """
+    chosen = kit.corner(corner_name)
+    text = render(name, models=tuple(kit.model_lines(chosen)), cell_include=str(cell_include), vdd=chosen.vdd_v, **settings)
+    if not text.endswith(".end\n"):
+        raise ValueError(f"templates/bench/{name}.sp.j2: the deck must end with .end")
+    return text.removesuffix(".end\n") + "".join(f".param {key}={value}\n" for key, value in parameters.items()) + ".end\n"
 
 
 def write_all(out=BENCHES, folder=TEMPLATES):

@@ -16,14 +16,11 @@ iprobe 0 out dc 0 ac 0
 * With a large steady load current ngspice can settle on a state with OUT below VSS, so OUT starts at the level.
 .nodeset v(out)={vin}
 
+* The first sweep's own operating point gives the level, so no separate op is solved.
+.options keepopinfo
+
 .control
 set num_threads=1
-op
-set op_plot = $curplot
-let out_dc_v = v(out)
-let level_error = abs(v(out) - v(inp))
-print out_dc_v
-
 * voltage injection
 ac dec 20 1 100meg
 let v_voltage = v(out)
@@ -44,10 +41,26 @@ let loop = -1/(1 - 1/(2*(i_voltage*v_current - v_voltage*i_current) + v_voltage 
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 set sweep_plot = $curplot
+let out_dc_v = op1.out
+let level_error = abs(op1.out - op1.inp)
+print out_dc_v
 let points = length(loop_db)
 let log_hz = log10(real(frequency))
 
+* Each step below works on whole vectors and loops only over the few intervals that hold a crossing, because
+* ngspice interprets a loop over the sweep's points one statement at a time.
+let position = vector(points - 1)
+let db_low = loop_db[0, points - 2]
+let db_high = loop_db[1, points - 1]
+let deg_low = loop_deg[0, points - 2]
+let deg_high = loop_deg[1, points - 1]
+let log_low = log_hz[0, points - 2]
+let log_high = log_hz[1, points - 1]
+
 * every crossing of 0 dB, interpolated on log frequency
+let is_down = (db_low ge 0) and (db_high lt 0)
+let is_crossing = is_down or ((db_low lt 0) and (db_high ge 0))
+let fraction = db_low/((db_low - db_high)*is_crossing + 1 - is_crossing)
 let crossing_count = 0
 let down_count = 0
 let first_down_position = -1
@@ -58,47 +71,43 @@ let return_hz = 0
 let least_margin = 1e30
 let outside_count = 0
 let outside_margin = 0
-let index = 0
-while index lt points - 1
-  let db_low = loop_db[index]
-  let db_high = loop_db[index + 1]
-  if (db_low ge 0 and db_high lt 0) or (db_low lt 0 and db_high ge 0)
-    let fraction = db_low/(db_low - db_high)
-    let crossing_hz = 10^(log_hz[index] + fraction*(log_hz[index + 1] - log_hz[index]))
-    let margin = 180 + loop_deg[index] + fraction*(loop_deg[index + 1] - loop_deg[index])
-    let crossing_count = crossing_count + 1
-    if db_low ge 0
-      echo "crossing $&crossing_count down at $&crossing_hz Hz, margin $&margin deg"
-      if down_count eq 0
-        let first_down_position = index + fraction
-        let first_down_index = index
-        let ugf_hz = crossing_hz
-      end
-      let down_count = down_count + 1
-      if margin lt least_margin
-        let least_margin = margin
-      end
-      if (margin lt 0 or margin gt 180) and outside_count eq 0
-        let outside_margin = margin
-      end
-      if margin lt 0 or margin gt 180
-        let outside_count = outside_count + 1
-      end
-    else
-      echo "crossing $&crossing_count up at $&crossing_hz Hz, margin $&margin deg"
-      if down_count gt 0 and return_count eq 0
-        let return_hz = crossing_hz
-      end
-      if down_count gt 0
-        let return_count = return_count + 1
-      end
+let index = vecmin(is_crossing*position + (1 - is_crossing)*1e9)
+while index lt 1e9
+  let crossing_fraction = fraction[index]
+  let crossing_hz = 10^(log_low[index] + crossing_fraction*(log_high[index] - log_low[index]))
+  let margin = 180 + deg_low[index] + crossing_fraction*(deg_high[index] - deg_low[index])
+  let crossing_count = crossing_count + 1
+  if is_down[index] gt 0
+    echo "crossing $&crossing_count down at $&crossing_hz Hz, margin $&margin deg"
+    if down_count eq 0
+      let first_down_position = index + crossing_fraction
+      let first_down_index = index
+      let ugf_hz = crossing_hz
+    end
+    let down_count = down_count + 1
+    if margin lt least_margin
+      let least_margin = margin
+    end
+    if (margin lt 0 or margin gt 180) and outside_count eq 0
+      let outside_margin = margin
+    end
+    if margin lt 0 or margin gt 180
+      let outside_count = outside_count + 1
+    end
+  else
+    echo "crossing $&crossing_count up at $&crossing_hz Hz, margin $&margin deg"
+    if down_count gt 0 and return_count eq 0
+      let return_hz = crossing_hz
+    end
+    if down_count gt 0
+      let return_count = return_count + 1
     end
   end
-  let index = index + 1
+  let later = is_crossing and (position gt index)
+  let index = vecmin(later*position + (1 - later)*1e9)
 end
 
 * a reading at any other DC state than the follower's own is no reading of this loop
-let level_error = {$op_plot}.level_error
 if level_error gt 0.02
   echo "Error: pm_deg not measured, OUT sits $&level_error V from INP at the operating point"
   echo "Error: gain_margin_db not measured, OUT sits $&level_error V from INP at the operating point"
@@ -111,95 +120,108 @@ else
   echo "least margin $&least_margin deg over $&down_count downward crossings"
 
   * phase crossings of odd multiples of -180 deg beyond the first crossing
+  let half_low = -deg_low/180
+  let half_high = -deg_high/180
+  let falls = half_high lt half_low
+  let lowest = half_low + falls*(half_high - half_low)
+  let highest = half_high + falls*(half_low - half_high)
+  let first_odd = ceil(lowest)
+  let first_odd = first_odd + (first_odd - 2*floor(first_odd/2) eq 0)
+  let has_odd = (first_odd le highest) and (highest gt lowest) and (position ge first_down_index)
   let phase_gain_db = -1e30
   let phase_gain_hz = 0
-  let index = first_down_index
-  while index lt points - 1
-    let half_turns_low = -loop_deg[index]/180
-    let half_turns_high = -loop_deg[index + 1]/180
-    let lowest = half_turns_low
-    let highest = half_turns_high
-    if half_turns_high lt half_turns_low
-      let lowest = half_turns_high
-      let highest = half_turns_low
-    end
-    let odd = ceil(lowest)
-    if odd - 2*floor(odd/2) eq 0
-      let odd = odd + 1
-    end
-    while odd le highest and highest gt lowest
-      let fraction = (odd - half_turns_low)/(half_turns_high - half_turns_low)
-      let gain_db = loop_db[index] + fraction*(loop_db[index + 1] - loop_db[index])
-      if index + fraction ge first_down_position and gain_db gt phase_gain_db
+  let index = vecmin(has_odd*position + (1 - has_odd)*1e9)
+  while index lt 1e9
+    let odd = first_odd[index]
+    while odd le highest[index]
+      let odd_fraction = (odd - half_low[index])/(half_high[index] - half_low[index])
+      let gain_db = db_low[index] + odd_fraction*(db_high[index] - db_low[index])
+      if index + odd_fraction ge first_down_position and gain_db gt phase_gain_db
         let phase_gain_db = gain_db
-        let phase_gain_hz = 10^(log_hz[index] + fraction*(log_hz[index + 1] - log_hz[index]))
+        let phase_gain_hz = 10^(log_low[index] + odd_fraction*(log_high[index] - log_low[index]))
       end
       let odd = odd + 2
     end
-    let index = index + 1
+    let later = has_odd and (position gt index)
+    let index = vecmin(later*position + (1 - later)*1e9)
   end
 
-  * first local minimum beyond the crossing, and the highest point above it
-  let minimum_index = -1
-  let index = first_down_index + 1
-  while index lt points - 1 and minimum_index lt 0
-    if loop_db[index + 1] gt loop_db[index]
-      let minimum_index = index
-    end
-    let index = index + 1
-  end
+  * first local minimum beyond the crossing, and the highest point above it, the first where it is reached twice
+  let rises = (db_high gt db_low) and (position ge first_down_index + 1)
+  let minimum_index = vecmin(rises*position + (1 - rises)*1e9)
   let peak_index = -1
   let peak_db = -1e30
   let peak_hz = 0
-  if minimum_index ge 0
-    let peak_index = minimum_index + 1
-    let index = peak_index + 1
-    while index lt points
-      if loop_db[index] gt loop_db[peak_index]
-        let peak_index = index
-      end
-      let index = index + 1
-    end
-    let peak_db = loop_db[peak_index]
+  if minimum_index lt 1e9
+    let beyond = vector(points) ge (minimum_index + 1)
+    let peak_db = vecmax(beyond*loop_db - (1 - beyond)*1e30)
+    let at_peak = beyond and (loop_db eq peak_db)
+    let peak_index = vecmin(at_peak*vector(points) + (1 - at_peak)*1e9)
     let peak_hz = 10^log_hz[peak_index]
   end
 
   * A peak of Q near 20 can read several dB low between two points of the sweep, so a second sweep finds its top.
+  * A peak that still stands more than 0.05 dB above both its neighbours there is narrower than that
+  * sweep's spacing, so up to 3 sweeps in all close in on it, each across the two intervals around
+  * the last one's highest point.
   if peak_index gt 0 and peak_index lt points - 1
     let zoom_low_hz = 10^log_hz[peak_index - 1]
     let zoom_high_hz = 10^log_hz[peak_index + 1]
-    set zoom_low_hz = $&zoom_low_hz
-    set zoom_high_hz = $&zoom_high_hz
-    alter vprobe acmag=1
-    alter iprobe acmag=0
-    * voltage injection
-    ac lin 101 $zoom_low_hz $zoom_high_hz
-    let v_voltage = v(out)
-    let i_voltage = i(vprobe)
-    set voltage_plot = $curplot
+    let zoom_round = 0
+    let zoom_sharp = 1
+    while zoom_round lt 3 and zoom_sharp gt 0
+      set zoom_low_hz = $&zoom_low_hz
+      set zoom_high_hz = $&zoom_high_hz
+      alter vprobe acmag=1
+      alter iprobe acmag=0
+      * voltage injection
+      ac lin 101 $zoom_low_hz $zoom_high_hz
+      let v_voltage = v(out)
+      let i_voltage = i(vprobe)
+      set voltage_plot = $curplot
 
-    * current injection
-    alter vprobe acmag=0
-    alter iprobe acmag=1
-    ac lin 101 $zoom_low_hz $zoom_high_hz
-    let v_current = v(out)
-    let i_current = i(vprobe)
-    let v_voltage = {$voltage_plot}.v_voltage
-    let i_voltage = {$voltage_plot}.i_voltage
+      * current injection
+      alter vprobe acmag=0
+      alter iprobe acmag=1
+      ac lin 101 $zoom_low_hz $zoom_high_hz
+      let v_current = v(out)
+      let i_current = i(vprobe)
+      let v_voltage = {$voltage_plot}.v_voltage
+      let i_voltage = {$voltage_plot}.i_voltage
 
-    * Tian's formula, positive and real at DC for negative feedback
-    let loop = -1/(1 - 1/(2*(i_voltage*v_current - v_voltage*i_current) + v_voltage + i_current))
-    let loop_db = db(loop)
-    let loop_deg = 180/pi*cph(loop)
-    set zoom_plot = $curplot
-    let zoom_peak_db = vecmax(loop_db)
-    let zoom_peak_hz = vecmax((loop_db eq zoom_peak_db)*real(frequency))
-    setplot $sweep_plot
-    let zoom_peak_db = {$zoom_plot}.zoom_peak_db
-    let zoom_peak_hz = {$zoom_plot}.zoom_peak_hz
-    if zoom_peak_db gt peak_db
-      let peak_db = zoom_peak_db
-      let peak_hz = zoom_peak_hz
+      * Tian's formula, positive and real at DC for negative feedback
+      let loop = -1/(1 - 1/(2*(i_voltage*v_current - v_voltage*i_current) + v_voltage + i_current))
+      let loop_db = db(loop)
+      let loop_deg = 180/pi*cph(loop)
+      set zoom_plot = $curplot
+      let zoom_peak_db = vecmax(loop_db)
+      let zoom_top = loop_db eq zoom_peak_db
+      let zoom_at = vecmin(zoom_top*vector(101) + (1 - zoom_top)*1e9)
+      let zoom_peak_hz = real(frequency[zoom_at])
+      let zoom_inside = zoom_at gt 0 and zoom_at lt 100
+      let zoom_sharp = 0
+      if zoom_inside
+        let zoom_below_hz = real(frequency[zoom_at - 1])
+        let zoom_above_hz = real(frequency[zoom_at + 1])
+        let zoom_step_db = zoom_peak_db - loop_db[zoom_at - 1]
+        if loop_db[zoom_at + 1] gt loop_db[zoom_at - 1]
+          let zoom_step_db = zoom_peak_db - loop_db[zoom_at + 1]
+        end
+        let zoom_sharp = zoom_step_db gt 0.05
+      end
+      setplot $sweep_plot
+      let zoom_peak_db = {$zoom_plot}.zoom_peak_db
+      let zoom_peak_hz = {$zoom_plot}.zoom_peak_hz
+      let zoom_sharp = {$zoom_plot}.zoom_sharp
+      if zoom_sharp gt 0
+        let zoom_low_hz = {$zoom_plot}.zoom_below_hz
+        let zoom_high_hz = {$zoom_plot}.zoom_above_hz
+      end
+      if zoom_peak_db gt peak_db
+        let peak_db = zoom_peak_db
+        let peak_hz = zoom_peak_hz
+      end
+      let zoom_round = zoom_round + 1
     end
   end
 

@@ -25,15 +25,21 @@ vhold_drive hold_drive 0 pulse(1 0 49.995u 0.01u 0.01u 700u 1400u)
 vjoin_drive join_drive 0 pulse(0 1 49.995u 0.01u 0.01u 700u 1400u)
 .model ideal_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* Breakpoints every 0.04 us over the tail make ngspice sample a ring there as finely as that, while the
-* rest of the window runs at a largest step of 0.2 us and its own error control. They start
-* 10 us early, so the error that the coarse steps leave in a fast ring dies out before the tail.
-vtick tick 0 pulse(0 1 290u 0.04u 0.04u 0.04u 0.16u)
-rtick tick 0 1meg
+* Up to the tail the window runs at a largest step of 0.8 us and its own error control. The fine steps
+* begin 10 us before the tail, so that the error the coarse steps leave in a fast ring dies out first.
+* Two sines in quadrature, each on 1 nF of their own, keep ngspice's truncation-error control at steps of a small
+* fraction of their 1e+06 Hz period from 290 us on, so that a ring over the tail is sampled finely.
+* Breakpoints would do it too, but ngspice cuts the step to a tenth and the order to one after every breakpoint.
+vpace_sin pace_sin 0 sin(0 1 1e+06 290u 0 0)
+rpace_sin pace_sin pace_sin_c 1
+cpace_sin pace_sin_c 0 1n
+vpace_cos pace_cos 0 sin(0 1 1e+06 290u 0 90)
+rpace_cos pace_cos pace_cos_c 1
+cpace_cos pace_cos_c 0 1n
 
 .control
 set num_threads=1
-tran 0.2u 350u 0 0.2u
+tran 0.8u 350u 0 0.8u
 
 * An aborted transient leaves a short time axis that the measures below would still read.
 let stop_us = vecmax(time)*1e6
@@ -56,8 +62,22 @@ else
 
     * last exit from the band around INP after the joining
     let band = 0.01*inp_level
-    let panel_outside = (time ge 50e-6) and (time le 350e-6) and (abs(v(out) - (inp_level)) gt band)
-    let panel_exit_us = vecmax(panel_outside * time)*1e6
+    * The exit lies between the last sample outside the band and the next one, where the distance to the band changes
+    * sign, so it is interpolated there and no longer moves with the step size.
+    let panel_beyond = abs(v(out) - (inp_level)) - (band)
+    let panel_outside = (time ge 50e-6) and (time le 350e-6) and (panel_beyond gt 0)
+    let panel_exit_us = 0
+    if vecmax(panel_outside) gt 0
+      let panel_last = vecmax(panel_outside*vector(length(time)))
+      let panel_exit_us = time[panel_last]*1e6
+      if panel_last lt length(time) - 1
+        let panel_next_us = time[panel_last + 1]*1e6
+        let panel_inside = panel_beyond[panel_last] - panel_beyond[panel_last + 1]
+        if panel_next_us le 350 and panel_inside gt 0
+          let panel_exit_us = panel_exit_us + (panel_next_us - panel_exit_us)*panel_beyond[panel_last]/panel_inside
+        end
+      end
+    end
     let t_panel_us = panel_exit_us - 50
 
     if ripple_mv gt 2

@@ -22,15 +22,21 @@ spull pulled out pull_drive 0 ideal_switch
 vpull_drive pull_drive 0 pulse(0 1 49.995u 0.01u 0.01u 19.99u 6140u)
 .model ideal_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* Breakpoints every 0.1 us over the tail make ngspice sample a ring there as finely as that, while the
-* rest of the window runs at a largest step of 1 us and its own error control. They start
-* 10 us early, so the error that the coarse steps leave in a fast ring dies out before the tail.
-vtick tick 0 pulse(0 1 2860u 0.1u 0.1u 0.1u 0.4u)
-rtick tick 0 1meg
+* Up to the tail the window runs at a largest step of 4 us and its own error control. The fine steps
+* begin 10 us before the tail, so that the error the coarse steps leave in a fast ring dies out first.
+* Two sines in quadrature, each on 1 nF of their own, keep ngspice's truncation-error control at steps of a small
+* fraction of their 400000 Hz period from 2860 us on, so that a ring over the tail is sampled finely.
+* Breakpoints would do it too, but ngspice cuts the step to a tenth and the order to one after every breakpoint.
+vpace_sin pace_sin 0 sin(0 1 400000 2860u 0 0)
+rpace_sin pace_sin pace_sin_c 1
+cpace_sin pace_sin_c 0 1n
+vpace_cos pace_cos 0 sin(0 1 400000 2860u 0 90)
+rpace_cos pace_cos pace_cos_c 1
+cpace_cos pace_cos_c 0 1n
 
 .control
 set num_threads=1
-tran 1u 3070u 0 1u
+tran 4u 3070u 0 4u
 
 * An aborted transient leaves a short time axis that the measures below would still read.
 let stop_us = vecmax(time)*1e6
@@ -53,8 +59,22 @@ else
 
     * last exit from the band around INP, counted from the start of the pull
     let band = 0.01*inp_level
-    let release_outside = (time ge 50e-6) and (time le 3070e-6) and (abs(v(out) - (inp_level)) gt band)
-    let release_exit_us = vecmax(release_outside * time)*1e6
+    * The exit lies between the last sample outside the band and the next one, where the distance to the band changes
+    * sign, so it is interpolated there and no longer moves with the step size.
+    let release_beyond = abs(v(out) - (inp_level)) - (band)
+    let release_outside = (time ge 50e-6) and (time le 3070e-6) and (release_beyond gt 0)
+    let release_exit_us = 0
+    if vecmax(release_outside) gt 0
+      let release_last = vecmax(release_outside*vector(length(time)))
+      let release_exit_us = time[release_last]*1e6
+      if release_last lt length(time) - 1
+        let release_next_us = time[release_last + 1]*1e6
+        let release_inside = release_beyond[release_last] - release_beyond[release_last + 1]
+        if release_next_us le 3070 and release_inside gt 0
+          let release_exit_us = release_exit_us + (release_next_us - release_exit_us)*release_beyond[release_last]/release_inside
+        end
+      end
+    end
     let t_release_us = release_exit_us - 70
 
     if ripple_mv gt 2

@@ -18,7 +18,7 @@ cload out 0 {cload}
 
 .control
 set num_threads=1
-tran 1u 8110u 0 1u
+tran 4u 8110u 0 4u
 
 * An aborted transient leaves a short time axis that the measures below would still read.
 let stop_us = vecmax(time)*1e6
@@ -30,10 +30,38 @@ else
   meas tran out_low find v(out) at=8100u
 
   * last exit from the band, each edge from its step
-  let rise_outside = (time ge 100e-6) and (time le 4100e-6) and (abs(v(out) - (out_high)) gt 0.011)
-  let rise_exit_us = vecmax(rise_outside * time)*1e6
-  let fall_outside = (time ge 4100e-6) and (time le 8100e-6) and (abs(v(out) - (out_low)) gt 0.011)
-  let fall_exit_us = vecmax(fall_outside * time)*1e6
+  * The exit lies between the last sample outside the band and the next one, where the distance to the band changes
+  * sign, so it is interpolated there and no longer moves with the step size.
+  let rise_beyond = abs(v(out) - (out_high)) - (0.011)
+  let rise_outside = (time ge 100e-6) and (time le 4100e-6) and (rise_beyond gt 0)
+  let rise_exit_us = 0
+  if vecmax(rise_outside) gt 0
+    let rise_last = vecmax(rise_outside*vector(length(time)))
+    let rise_exit_us = time[rise_last]*1e6
+    if rise_last lt length(time) - 1
+      let rise_next_us = time[rise_last + 1]*1e6
+      let rise_inside = rise_beyond[rise_last] - rise_beyond[rise_last + 1]
+      if rise_next_us le 4100 and rise_inside gt 0
+        let rise_exit_us = rise_exit_us + (rise_next_us - rise_exit_us)*rise_beyond[rise_last]/rise_inside
+      end
+    end
+  end
+  * The exit lies between the last sample outside the band and the next one, where the distance to the band changes
+  * sign, so it is interpolated there and no longer moves with the step size.
+  let fall_beyond = abs(v(out) - (out_low)) - (0.011)
+  let fall_outside = (time ge 4100e-6) and (time le 8100e-6) and (fall_beyond gt 0)
+  let fall_exit_us = 0
+  if vecmax(fall_outside) gt 0
+    let fall_last = vecmax(fall_outside*vector(length(time)))
+    let fall_exit_us = time[fall_last]*1e6
+    if fall_last lt length(time) - 1
+      let fall_next_us = time[fall_last + 1]*1e6
+      let fall_inside = fall_beyond[fall_last] - fall_beyond[fall_last + 1]
+      if fall_next_us le 8100 and fall_inside gt 0
+        let fall_exit_us = fall_exit_us + (fall_next_us - fall_exit_us)*fall_beyond[fall_last]/fall_inside
+      end
+    end
+  end
   let t_rise_us = rise_exit_us - 100
   let t_fall_us = fall_exit_us - 4100
 

@@ -26,7 +26,7 @@ cload out 0 {cload}
 
 .control
 set num_threads=1
-tran 1u 4010u 0 1u
+tran 4u 4010u 0 4u
 
 * The operating point must have held the gates, which ngspice's transient fallback after a failed one does not.
 let ref_n_start_v = v(xdut.ref_n)[0]
@@ -40,8 +40,22 @@ else
     echo "Error: t_start_us not measured, the transient stopped at $&stop_us us of 4010 us"
   else
     * last exit from 1% of VLCD/3 after VLCD is at full value
-    let start_outside = (time ge 0e-6) and (time le 4000e-6) and (abs(v(out) - (v(vlcd)/3)) gt 0.01*v(vlcd)/3)
-    let start_exit_us = vecmax(start_outside * time)*1e6
+    * The exit lies between the last sample outside the band and the next one, where the distance to the band changes
+    * sign, so it is interpolated there and no longer moves with the step size.
+    let start_beyond = abs(v(out) - (v(vlcd)/3)) - (0.01*v(vlcd)/3)
+    let start_outside = (time ge 0e-6) and (time le 4000e-6) and (start_beyond gt 0)
+    let start_exit_us = 0
+    if vecmax(start_outside) gt 0
+      let start_last = vecmax(start_outside*vector(length(time)))
+      let start_exit_us = time[start_last]*1e6
+      if start_last lt length(time) - 1
+        let start_next_us = time[start_last + 1]*1e6
+        let start_inside = start_beyond[start_last] - start_beyond[start_last + 1]
+        if start_next_us le 4000 and start_inside gt 0
+          let start_exit_us = start_exit_us + (start_next_us - start_exit_us)*start_beyond[start_last]/start_inside
+        end
+      end
+    end
     * A part that has not started is a measured failure, so its last exit stands as a lower bound past the row's bound.
     if start_exit_us gt 3000
       echo "OUT is outside 1% of VLCD/3 later than 3000 us, so the start-up time below is a lower bound"

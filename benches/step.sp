@@ -13,7 +13,7 @@ cload out 0 {cload}
 
 .control
 set num_threads=1
-tran 0.2u 2060u 0 0.2u
+tran 1u 2060u 0 1u
 
 * An aborted transient leaves a short time axis that the measures below would still read.
 let stop_us = vecmax(time)*1e6

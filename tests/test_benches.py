@@ -272,6 +272,29 @@ def test_loopgain_resonant_peak_beyond_the_crossing(request, top_db, step, refus
         assert len(crossing_lines(run)) == 1
 
 
+# Near 2.1 MHz, midway between two sweep points, a peak of Q in the hundreds is narrower than the first zoom's
+# spacing, so only the later zoom rounds read its top.
+@pytest.mark.parametrize("top_db", [-3.0, 0.5])
+def test_loopgain_zoom_rounds_reach_a_narrow_peak(request, top_db):
+    f0_hz = sweep_point_hz(PEAK_STEP + 20.5)
+    q = brentq(lambda q: peak_db(lambda f: resonant_loop(f, f0_hz, q), f0_hz / 1.01, 1.01 * f0_hz) - top_db, 50, 5000)
+    run = simulate(request, "loopgain", "resonant", cload="10p", standin_f0_hz=f0_hz, standin_q=q)
+    rounds = run.log.count("No. of Data Rows : %d" % LOOPGAIN["zoom_points"]) // 2
+    assert q > 200 and 1 < rounds <= LOOPGAIN["zoom_rounds"]
+    assert run["gain_margin_db"] == pytest.approx(top_db, abs=0.05)
+    if top_db < 0:
+        assert run["pm_deg"] > 0
+    else:
+        assert any("between sweep points" in line for line in run.errors), run.errors
+
+
+def test_loopgain_one_zoom_round_for_a_broad_peak(request):
+    f0_hz = sweep_point_hz(PEAK_STEP + 0.5)
+    run = simulate(request, "loopgain", "resonant", cload="10p", standin_f0_hz=f0_hz, standin_q=3)
+    assert run.log.count("No. of Data Rows : %d" % LOOPGAIN["zoom_points"]) == 2
+    assert "pm_deg" in run.figures
+
+
 # A double pole (Q = 0.5) placed so that the margin lands 2 deg past each end of the range. A negative p1 puts the
 # first pole in the right half plane and turns the phase at the crossing positive.
 @pytest.mark.parametrize("margin, p1_hz", [(-2, 1.0), (2, 1.0), (182, -1.0)], ids=["below_0", "above_0", "above_180"])

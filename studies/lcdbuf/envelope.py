@@ -44,7 +44,10 @@ ROWS = {
 
 
 # rows whose grids together hold one figure's near-worst points
-GRID_ROWS = {"gain_margin": ("gain_margin", "gain_margin_1n")}
+GRID_ROWS = {"gain_margin": ("gain_margin", "gain_margin_1n"), "pm_load": ("pm_load", "pm_load_zero")}
+
+# a parameter that a row leaves out runs at the deck's default
+DECK_DEFAULTS = {"iload": ["0u"]}
 
 
 class EnvelopeError(ValueError):
@@ -69,13 +72,9 @@ def points(bench):
     return [(corner, params) for corner in corner_names() for params in grid]
 
 
-def deck(bench, corner, params, cell=CELL):
-    chosen = kit.corner(corner)
-    models = tuple(kit.model_lines(chosen))
-    lines = benches.render(bench, models=models, cell_include=cell, vdd=chosen.vdd_v).rstrip("\n").split("\n")
-    if lines[-1] != ".end":
-        raise EnvelopeError(f"{bench}: the deck does not end with .end")
-    return "\n".join(lines[:-1] + [f".param {name}={value}" for name, value in params.items()] + [".end"]) + "\n"
+def deck(bench, corner, params, cell=CELL, **settings):
+    """The bench's deck at a corner, with the point's parameters last; settings change the bench's own settings."""
+    return benches.corner_deck(bench, corner, params, cell, **settings)
 
 
 def tag(corner, params):
@@ -163,7 +162,7 @@ def summary(results, config=CONFIG):
         try:
             missed = near
             for grid_row in GRID_ROWS.get(row, (row,)):
-                missed = uncovered(missed, grid_of(grid_row, config), names)
+                missed = uncovered(missed, DECK_DEFAULTS | grid_of(grid_row, config), names)
         except EnvelopeError as error:
             lines.append(f"  grid: {error}")
             continue

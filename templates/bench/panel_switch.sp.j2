@@ -1,5 +1,5 @@
 * lcdbuf recovery after a {{ line_cap }}F panel line held at a rail is joined to OUT through {{ "%g" | format(line_ohm / 1000) }} kOhm, unity-gain connection
-{% from "band.j2" import last_exit, ran_to %}
+{% from "band.j2" import last_exit, ran_to, tail_pacer %}
 {% set end_us = join_at_us + window_us %}
 {% set tail_from_us = end_us - tail_us %}
 {% set level_tolerance = "%g" | format(level_mv / 1000) %}
@@ -26,11 +26,9 @@ vhold_drive hold_drive 0 pulse(1 0 {{ "%g" | format(join_at_us - edge_us / 2) }}
 vjoin_drive join_drive 0 pulse(0 1 {{ "%g" | format(join_at_us - edge_us / 2) }}u {{ edge_us }}u {{ edge_us }}u {{ 2 * end_us }}u {{ 4 * end_us }}u)
 .model ideal_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* Breakpoints every {{ tail_step_us }} us over the tail make ngspice sample a ring there as finely as that, while the
-* rest of the window runs at a largest step of {{ max_step_us }} us and its own error control. They start
-* {{ tail_lead_us }} us early, so the error that the coarse steps leave in a fast ring dies out before the tail.
-vtick tick 0 pulse(0 1 {{ "%g" | format(tail_from_us - tail_lead_us) }}u {{ tail_step_us }}u {{ tail_step_us }}u {{ tail_step_us }}u {{ "%g" | format(4 * tail_step_us) }}u)
-rtick tick 0 1meg
+* Up to the tail the window runs at a largest step of {{ max_step_us }} us and its own error control. The fine steps
+* begin {{ tail_lead_us }} us before the tail, so that the error the coarse steps leave in a fast ring dies out first.
+{{ tail_pacer(tail_pace_hz, "%g" | format(tail_from_us - tail_lead_us)) }}
 
 .control
 set num_threads=1

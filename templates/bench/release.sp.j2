@@ -1,5 +1,5 @@
 * lcdbuf recovery after OUT is pulled to a rail through {{ "%g" | format(pull_ohm / 1000) }} kOhm for {{ pull_us }} us and released, unity-gain connection
-{% from "band.j2" import last_exit, ran_to %}
+{% from "band.j2" import last_exit, ran_to, tail_pacer %}
 {% set release_us = pull_at_us + pull_us %}
 {% set end_us = release_us + window_us %}
 {% set tail_from_us = end_us - tail_us %}
@@ -24,11 +24,9 @@ spull pulled out pull_drive 0 ideal_switch
 vpull_drive pull_drive 0 pulse(0 1 {{ "%g" | format(pull_at_us - edge_us / 2) }}u {{ edge_us }}u {{ edge_us }}u {{ "%g" | format(pull_us - edge_us) }}u {{ 2 * end_us }}u)
 .model ideal_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* Breakpoints every {{ tail_step_us }} us over the tail make ngspice sample a ring there as finely as that, while the
-* rest of the window runs at a largest step of {{ max_step_us }} us and its own error control. They start
-* {{ tail_lead_us }} us early, so the error that the coarse steps leave in a fast ring dies out before the tail.
-vtick tick 0 pulse(0 1 {{ "%g" | format(tail_from_us - tail_lead_us) }}u {{ tail_step_us }}u {{ tail_step_us }}u {{ tail_step_us }}u {{ "%g" | format(4 * tail_step_us) }}u)
-rtick tick 0 1meg
+* Up to the tail the window runs at a largest step of {{ max_step_us }} us and its own error control. The fine steps
+* begin {{ tail_lead_us }} us before the tail, so that the error the coarse steps leave in a fast ring dies out first.
+{{ tail_pacer(tail_pace_hz, "%g" | format(tail_from_us - tail_lead_us)) }}
 
 .control
 set num_threads=1

@@ -1,0 +1,98 @@
+"""The cost study's readings: step statistics, ngspice's run statistics, the finer settings and a signoff folder's run times."""
+
+import os
+
+import pytest
+
+from abbuf import benches
+from studies.lcdbuf import cost
+
+RUSAGE = """Total elapsed time (seconds) = 2.294
+Netlist loading time = 0.3453
+Subckt and Param expansion time = 0.378904
+Netlist parsing time = 0.235219
+Total analysis time (seconds) = 1.56417
+Accepted timepoints = 120
+Rejected timepoints = 3
+"""
+
+
+# time axes in microseconds, scaled to seconds
+@pytest.mark.parametrize("times_us, smallest_us, at_us", [([0, 3, 4, 6, 10], 1, 4), ([0, 1, 4, 6, 10], 1, 1),
+                                                          ([0, 4, 6, 7, 10], 1, 7)])
+def test_smallest_step_is_the_least_wherever_it_lies(times_us, smallest_us, at_us):
+    found = cost.steps([t * 1e-6 for t in times_us])
+    assert found["smallest_s"] == pytest.approx(smallest_us * 1e-6)
+    assert found["smallest_at_s"] == pytest.approx(at_us * 1e-6)
+    assert found["points"] == len(times_us)
+
+
+def test_points_per_tenth_by_hand():
+    # 0 to 10 us: one point in each of the first nine tenths, and three in the last, the end included
+    times_us = [0, 0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5, 8.5, 9.2, 9.6, 10]
+    assert cost.steps([t * 1e-6 for t in times_us])["tenths"] == [1, 1, 1, 1, 1, 1, 1, 1, 1, 3]
+
+
+@pytest.mark.parametrize("times_us, words", [([0], "fewer than two"), ([0, 2, 2, 3], "does not rise"), ([0, 3, 1], "does not rise")])
+def test_garbled_time_axis_fails(times_us, words):
+    with pytest.raises(cost.CostError, match=words):
+        cost.steps([t * 1e-6 for t in times_us])
+
+
+def test_statistics_read_from_the_log():
+    found = cost.statistics("noise\n" + RUSAGE)
+    assert found["Total elapsed time"] == 2.294 and found["Accepted timepoints"] == 120
+    assert found["Rejected timepoints"] == 3
+
+
+def test_statistics_missing_section_fails():
+    with pytest.raises(cost.CostError, match="Total analysis time"):
+        cost.statistics(RUSAGE.replace("Total analysis time (seconds) = 1.56417\n", ""))
+
+
+def test_finer_settings_are_four_times_finer():
+    release = cost.finer("release")
+    assert release["max_step_us"] == benches.RELEASE["max_step_us"] / 4
+    assert release["tail_pace_hz"] == benches.RELEASE["tail_pace_hz"] * 4
+    loopgain = cost.finer("loopgain")
+    assert loopgain["points_per_decade"] == 4 * benches.SETTINGS["loopgain"]["points_per_decade"]
+    assert loopgain["zoom_points"] - 1 == 4 * (benches.SETTINGS["loopgain"]["zoom_points"] - 1)
+    assert cost.finer("iq") == {}
+    assert cost.finer("step", {"max_step_us": 2.0, "cload": "10p"}) == {"max_step_us": 0.5}
+
+
+def test_run_times_sum_each_bench(tmp_path):
+    for bench, point, seconds in (("iq", "tt_vin_1.1", 3), ("iq", "tt_vin_2.2", 5), ("step", "tt", 40)):
+        folder = tmp_path / bench / point
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text("* deck\n")
+        (folder / "run.log").write_text("log\n")
+        os.utime(folder / "run.sp", (1000, 1000))
+        os.utime(folder / "run.log", (1000 + seconds, 1000 + seconds))
+    sums = cost.run_times(tmp_path)
+    assert sums["iq"] == (2, 8.0, 5.0)
+    assert sums["step"] == (1, 40.0, 40.0)
+
+
+def test_run_times_of_a_deck_without_log_fail(tmp_path):
+    (tmp_path / "iq" / "tt").mkdir(parents=True)
+    (tmp_path / "iq" / "tt" / "run.sp").write_text("* deck\n")
+    with pytest.raises(cost.CostError, match="no log"):
+        cost.run_times(tmp_path)
+    with pytest.raises(cost.CostError, match="no runs"):
+        cost.run_times(tmp_path / "iq" / "tt")
+
+
+@pytest.mark.parametrize("text", ["vin", "vin=1.1,cload"])
+def test_garbled_point_fails(text):
+    with pytest.raises(cost.CostError, match="name=value"):
+        cost.parse_point(text)
+
+
+def test_profile_block_only_on_request():
+    plain = benches.render("step")
+    profiled = benches.render("step", profile=True)
+    assert "rusage" not in plain and "profile_time" not in plain
+    assert profiled.count(".control") == 2 and "wrdata profile_time v(out)" in profiled
+    assert "wrdata" not in benches.render("iq", profile=True)
+    assert profiled.endswith(".endc\n.end\n")

@@ -9,7 +9,7 @@ Abbuf turns a specification file into a sized, simulated and laid-out micropower
 | `make` | builds the netlist, the benches and the layout of lcdbuf from source, prints the open items of signoff/pending, then runs `signoff run` on signoff/lcdbuf.toml, whose last line is the verdict |
 | `make test` | the unit tests (pytest), the operating-point report with its 50 mV saturation margins, the project's ring-and-dummy check of the layout, then the same sign-off run; this is what CI runs |
 
-Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest) install with `python3 -m pip install -e ".[test]"`, which .ci/run does before `make test`.
+Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest and pytest-xdist) are installed by `make` and `make test` themselves into the Python that runs them (`PYTHON`, default python3) whenever one is missing, with `python3 -m pip install -e ".[test]"`; if that install fails, make stops with one line that names the command. `make test` runs the unit tests on one worker a core.
 
 Steps of their own: `make characterise` (gm/ID tables at every corner of the limits file and at six finger widths, and the MOS capacitor C-V), `make sizing` (the equation sizes and their log), `make compare-sizes` (every bench on the schematics of the equation sizes and of the signed-off sizes), `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make oppoint` (doc/lcdbuf-oppoint.md, every device at every corner and level), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
 

@@ -224,13 +224,15 @@ load and the gate xb from far below the level. On the first cell the release ben
 refused fs_m40, 10 pF, pulled to VSS, with 2420 mV peak to peak over the last 200 µs (schematic). After extraction the
 release and panel_switch rows give at most 49.2 µs (ff_85, 1.1 V, 100 pF, pulled to VSS) and at most 79.5 µs (ff_85, 1.1 V, line at VSS), against 100 µs.
 
-Both transients run at a largest step of 1 µs (release, 3 ms) and 0.2 µs (panel_switch, 300 µs) with breakpoints
-every 100 ns (release) and 40 ns (panel_switch) over the last 200 µs or 50 µs, where the ripple is read. At tt, 1.1 V, 10 pF, pulled to VSS the release
-time was 23.94 µs at a 0.5 µs step against 24.06 µs at 0.05 µs, and 11.88 µs against 11.98 µs at ss_m40, 2 pF, and
-the panel time at tt was 8.25 µs at 0.2 µs against 8.36 µs at 0.02 µs (runs of 2026-12-20 on the repaired schematic
-before its class-AB cascode took its final bias). tests/test_recovery.py holds the tail sampling to a ring of 5.7 MHz
-at 0.9 to 1 of its height (release) and within 2% (panel_switch). The breakpoints set the cost: at 40 ns a release run
-took 26 000 time points, at 100 ns 12 000.
+Both transients run at a largest step of 4 µs (release, 3 ms) and 0.8 µs (panel_switch, 300 µs). Over the last
+200 µs or 50 µs, where the ripple is read, two sines in quadrature at 400 kHz (release) or 1 MHz (panel_switch), each
+on a capacitor of its own beside the cell, hold ngspice's truncation-error control at steps of a few tens of
+nanoseconds, and the exit from the 1% band is interpolated between the last sample outside it and the next. At the
+rows' worst points after extraction the release time is 49.725 µs against 49.689 µs at four times finer settings,
+and the panel time 79.676 µs against 79.685 µs (`python3 -m studies.lcdbuf.cost converge`, 2026-12-20,
+studies/lcdbuf/results/cost_converge.txt). tests/test_recovery.py holds the tail sampling to a ring of 5.7 MHz at
+0.9 to 1 of its height (release) and within 2% (panel_switch). The CI time record gives the step counts: a release
+run takes about 5 000 time points, where the breakpoints every 100 ns that sampled the tail before took 12 000.
 
 ## Offset
 
@@ -402,5 +404,5 @@ capacitors left about 2500 µm² under the area row.
 - The direct Miller capacitors pass through the bottom of their C-V curve inside the envelope, so their value changes
   2.8 times with the operating point. The envelope sweep covers it, but a model of the capacitor's C-V that is off
   there would move the gain margin at high current.
-- The release bench reads the last 200 µs at 100 ns breakpoints, which reads a ring of 5.7 MHz up to 10% low, and
-  the release time to the largest step of 1 µs.
+- The release bench samples the last 200 µs finely enough to read a ring of 5.7 MHz up to 10% low. A ring of a
+  higher frequency could read lower.
