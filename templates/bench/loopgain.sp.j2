@@ -12,8 +12,11 @@ iload out 0 dc {iload}
 * With a large steady load current ngspice can settle on a state with OUT below VSS, so OUT starts at the level.
 .nodeset v(out)={vin}
 
-* The first sweep's own operating point gives the level, so no separate op is solved.
-.options keepopinfo
+* The first sweep's own operating point gives the level, so no separate op is solved. Every sweep solves its
+* operating point again, and ngspice's first try at it, Newton from its own start, fails on this cell at every point
+* of the spec check and costs as much as the gmin stepping that follows. noopiter skips it, and the stepping starts
+* from zero as it did after the failed try.
+.options keepopinfo noopiter
 
 .control
 set num_threads=1
