@@ -27,13 +27,20 @@ def test_smallest_step_is_the_least_wherever_it_lies(times_us, smallest_us, at_u
     assert found["points"] == len(times_us)
 
 
+def test_repeated_point_is_no_step():
+    found = cost.steps([t * 1e-6 for t in [0, 2, 2, 3.5, 4]])
+    assert found["repeated"] == 1
+    assert found["smallest_s"] == pytest.approx(0.5e-6) and found["smallest_at_s"] == pytest.approx(4e-6)
+
+
 def test_points_per_tenth_by_hand():
     # 0 to 10 us: one point in each of the first nine tenths, and three in the last, the end included
     times_us = [0, 0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5, 8.5, 9.2, 9.6, 10]
     assert cost.steps([t * 1e-6 for t in times_us])["tenths"] == [1, 1, 1, 1, 1, 1, 1, 1, 1, 3]
 
 
-@pytest.mark.parametrize("times_us, words", [([0], "fewer than two"), ([0, 2, 2, 3], "does not rise"), ([0, 3, 1], "does not rise")])
+@pytest.mark.parametrize("times_us, words", [([0], "fewer than two"), ([0, 0], "does not rise"), ([0, 3, 1], "falls back"),
+                                             ([0, 2, 1.999, 3], "falls back")])
 def test_garbled_time_axis_fails(times_us, words):
     with pytest.raises(cost.CostError, match=words):
         cost.steps([t * 1e-6 for t in times_us])

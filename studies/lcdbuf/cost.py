@@ -102,18 +102,25 @@ def statistics(log):
 
 
 def steps(times_s, tenths=10):
-    """The number of time points, the smallest step with the time it ends at, and the points in each tenth of the run."""
+    """The number of time points, the smallest step with the time it ends at, and the points in each tenth of the run.
+
+    ngspice writes a point twice where a source's breakpoint falls on it, so a repeated time counts apart and is no
+    step; a time axis that falls back is garbled.
+    """
     if len(times_s) < 2:
         raise CostError("fewer than two time points")
     pairs = list(zip(times_s[:-1], times_s[1:]))
-    if any(later <= earlier for earlier, later in pairs):
+    if any(later < earlier for earlier, later in pairs):
+        raise CostError("the time axis falls back")
+    repeated = sum(later == earlier for earlier, later in pairs)
+    if repeated == len(pairs):
         raise CostError("the time axis does not rise")
-    smallest, at = min((later - earlier, later) for earlier, later in pairs)
+    smallest, at = min((later - earlier, later) for earlier, later in pairs if later > earlier)
     start, stop = times_s[0], times_s[-1]
     counts = [0] * tenths
     for moment in times_s[1:]:
         counts[min(int((moment - start) / (stop - start) * tenths), tenths - 1)] += 1
-    return {"points": len(times_s), "smallest_s": smallest, "smallest_at_s": at, "tenths": counts}
+    return {"points": len(times_s), "repeated": repeated, "smallest_s": smallest, "smallest_at_s": at, "tenths": counts}
 
 
 def run(bench, corner, params, cell, folder, **settings):
@@ -135,11 +142,11 @@ def profile_one(bench, corner, cell):
 
 
 def describe_profile(result):
+    """One line a bench: the wall time, ngspice's time in its analyses, and the rest (start, netlist and control script)."""
     load = result["Netlist loading time"] + result["Subckt and Param expansion time"] + result["Netlist parsing time"]
     analysis = result["Total analysis time"]
-    other = result["Total elapsed time"] - load - analysis
-    line = (f"{result['bench']:13s} wall {result['wall_s']:6.1f} s  load {load:5.1f} s  analysis {analysis:6.1f} s  "
-            f"control {other:5.1f} s")
+    line = (f"{result['bench']:13s} wall {result['wall_s']:6.1f} s  analysis {analysis:6.1f} s  "
+            f"rest {result['wall_s'] - analysis:5.1f} s (netlist {load:4.1f} s)")
     if "points" in result:
         line += (f"  accepted {result['Accepted timepoints']:.0f} rejected {result['Rejected timepoints']:.0f}"
                  f"  smallest step {result['smallest_s'] * 1e9:.3g} ns at {result['smallest_at_s'] * 1e6:.1f} us"

@@ -27,6 +27,7 @@ variants in variant.py.
 | local_loop.py | before cell, after cell | local_loop | local_loop |
 | envelope.py | jobs or `read`, benches, corners | envelope | envelope, envelope_BENCHES |
 | pm_equation.py | | build/runs/pm_study | pm_equation (written to results/ directly) |
+| cost.py | `profile CELL [CORNER]`, `converge CELL BENCH CORNER POINT [SETTING=VALUE ...]`, `converge-all CELL`, `times FOLDER`, `compare BEFORE AFTER CONFIG` | cost/profile, cost/converge | cost_profile_CORNER, cost_converge_..., cost_converge_all, cost_times, cost_compare |
 
 The runner fails a run on any error line of its log. Three studies read such a run anyway, because the failure is
 their result: envelope.py records a bench's refusal of a figure, local_loop.py reports an openloop gain that the
