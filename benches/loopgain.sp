@@ -18,8 +18,8 @@ iprobe 0 out dc 0 ac 0
 
 * The first sweep's own operating point gives the level, so no separate op is solved. Every sweep solves its
 * operating point again, and ngspice's first try at it, Newton from its own start, fails on this cell at every point
-* of the spec check and costs as much as the gmin stepping that follows. noopiter skips it, and the stepping starts
-* from zero as it did after the failed try.
+* of the spec check and takes up to a quarter of a run at the cold corners. noopiter skips it, and the gmin stepping
+* starts from zero as it did after the failed try.
 .options keepopinfo noopiter
 
 .control

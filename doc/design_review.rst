@@ -52,7 +52,7 @@ Design review of the plan
      - The CI budget left out the faults, each of which re-runs its row in a copy. The a-and-N fault and the pm and offset faults brought a pass to 70 to 76 minutes on 2 cores.
      - medium
      - signoff runs with -j set to the core count, and the time record counts every fault. The system benches of lcdbias are timed under DR14.
-     - the CI time record (CI time on two cores), a whole pass of 1156 s on 2 cores with the time of each check
+     - the CI time record (CI time on two cores), whose last pass on 2 cores (fcedd91, fresh clone) took 2652 s with the time of each check, after 4607 s at 6572ab7 and 1156 s for the first release
      - covered
    * - DR7 make could not fit its budget (steps and report)
      - Reporting every row before and after extraction takes two passes, and a four-variable refinement at 26 simulations an evaluation takes hours.
@@ -172,6 +172,18 @@ Review of the revised plan and of the signed-off cell
      - abbuf.oppoint writes the operating-point report (doc/lcdbuf-oppoint.md) at every corner and level, and fails on a device meant to saturate with less than 50 mV of V_DS − V_DSAT. The NMOS cascodes take their gate from a bias leg of their own (MCNS, MCND) and run in weak inversion, the top sources and bottom sinks run at higher gm/ID with more area, and the output devices run at four times the current density, which lifts both output gates by about 50 mV. The smallest margin is 61 mV (MSNB_1 at ff_85, 1.1 V).
      - ``make oppoint`` in CI, tests/test_oppoint.py
      - fixed (issue 6)
+   * - DR18 lcdbias would take CI to about 100 minutes on 2 cores
+     - lcdbuf alone took 76.8 minutes on 2 cores at 6572ab7 (4607 s, with 3751 s of spec runs), and lcdbias adds about 35 CPU-minutes of system benches, so a pass with both blocks would land near 100 minutes against the workplace's 120.
+     - medium
+     - The sign-off cost work came before lcdbias. The loopgain bench reads its crossings with vector operations and takes its level from the first sweep's own operating point, the transients take their largest steps from recorded convergence runs and interpolate the exit from the band, the release and panel tails are paced by two quadrature sines instead of breakpoints, pm_load and gain_margin_1n share the pm row's zero-current runs, and the unit tests run on one worker a core. The spec runs of one lcdbuf sign-off fell from 7703 to 3858 CPU-seconds, with every row's worst figure within 1% except release, which was read to its 1 µs step before. lcdbias's estimated 35 CPU-minutes would still bring a pass with both blocks to about 62 minutes.
+     - the CI time record (Sign-off cost), the fresh-clone pass of fcedd91 on 2 cores in 2652 s (44.2 minutes), studies/lcdbuf/results/cost_*.txt
+     - fixed for lcdbuf (issue 15), open for lcdbias, whose benches must fit the 16 minutes left (issue 10)
+   * - DR19 Cheaper bench settings were checked only on stable responses
+     - A coarser step or a thinner sweep could lose the ripple, overshoot or gain peak that caught DR9, DR10 and DR11 while no row of the repaired cell moved. At the settings committed before this review the loopgain bench read the gain peak of the cell before the stability repair as 27.4 dB, where four times the density gives 35.2 dB.
+     - medium
+     - Every new setting was held to a run four times finer at its row's worst point after extraction, within 1% (or 0.5° and 0.5 dB). The loopgain bench closes in on a narrow peak with up to three zoom rounds. The cell before the stability repair is kept as tests/fixtures/lcdbuf_9faf225.spice: its loop-gain peak (35.18 dB near 1.587 MHz at ss_m40, 2.2 V, 100 pF, 50 µA sourced) and its release ring (fs_m40, 10 pF, 2470 mV peak to peak over a 300 µs window) give the same refusals and figures at the committed settings as at four times finer ones.
+     - tests/test_unrepaired_cell.py (the peak, and the ring in a 60 µs window, since each simulated microsecond of the ring costs about a second), tests/test_benches.py (zoom rounds on a peak of Q near 250 and 370), tests/test_recovery.py (a 5.7 MHz ring read at 0.9 to 1 of its height), studies/lcdbuf/results/cost_converge.txt
+     - fixed (issue 15)
 
 Findings made while building
 ----------------------------
@@ -246,3 +258,21 @@ Findings made while building
      - Both templates take the same three options. The equation cell then runs at all nine corners, and the signed-off cell's figures move by less than 0.1%.
      - the settle and startup_zero rows of every sign-off run, doc/sizing-comparison.md
      - fixed (issue 8)
+   * - A single zoom under-read a narrow loop-gain peak
+     - On the cell before the stability repair (ss_m40, 2.2 V, 100 pF, 50 µA sourced) the loopgain bench read the gain peak as 27.4 dB, where four times the sweep density and zoom points gave 35.2 dB. The peak is narrower than the zoom's spacing of 0.26% of its frequency. Both readings refused the margin, but the gain margin printed was 7.8 dB low.
+     - medium
+     - The bench closes in with up to three zoom rounds while the highest point stands more than 0.05 dB above both its neighbours. It reads 35.182 dB at the committed settings and at four times finer ones, and needs one round on the repaired cell.
+     - tests/test_benches.py (stand-in peaks of Q near 250 and 370 read within 0.05 dB, which one round misses by 0.2 dB and 0.44 dB), tests/test_unrepaired_cell.py
+     - fixed (issue 15)
+   * - A recovery time was read to the step
+     - The release, panel_switch, settle and start-up benches took the time of the last sample outside the band, so the figure sat up to one largest step short of the exit. At the release row's worst point the bench read 49.21 µs at its 1 µs step and 49.55 µs at a quarter of it.
+     - low
+     - The exit is interpolated between the last sample outside the band and the next on the distance to the band. The release time is 49.725 µs at the committed 4 µs step and 49.689 µs at 1 µs.
+     - tests/test_benches.py and tests/test_recovery.py (the stand-ins' hand-calculated times), studies/lcdbuf/results/cost_converge.txt
+     - fixed (issue 15)
+   * - An operating point can stop short of the cell's state
+     - At tt, 1.65 V on the extracted cell, an operating point started from the node voltages that gmin stepping finds converged in 13 iterations onto a point with 2.33 µA from VLCD, ref_n at 0.72 V and tail_n at 1.97 V, against 1.55 µA, 0.59 V and 0.95 V. Started the same way at reltol = 1e-6 and abstol = 1e-15 it reached the gmin-stepping state in 17 iterations, and a transient from the short point returned to that state. The short point is therefore no second state of the cell, but the place where ngspice's convergence test is met first at the default tolerances (reltol = 1e-3, abstol = 1e-12) on nodes that carry nanoamps. These runs were made with decks edited by hand from the loopgain bench's run, which are not committed.
+     - medium
+     - None yet. The DC and AC benches keep gmin stepping from ngspice's own start, which reaches the same state at every point checked, and none sets a nodeset beyond OUT's. A bench that started its operating point elsewhere, for example to save the gmin stepping that takes most of a loop-gain run, would have to tighten its tolerances first.
+     - the CI time record (Where a sign-off run's time went)
+     - open

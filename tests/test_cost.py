@@ -103,3 +103,57 @@ def test_profile_block_only_on_request():
     assert profiled.count(".control") == 2 and "wrdata profile_time v(out)" in profiled
     assert "wrdata" not in benches.render("iq", profile=True)
     assert profiled.endswith(".endc\n.end\n")
+
+
+CONFIG = """include = "limits.toml"
+[[spec]]
+name = "pm_load"
+figure = "loopgain.pm_deg"
+min = 45
+unit = "deg"
+[[spec]]
+name = "pm_load_zero"
+figure = "loopgain.pm_deg"
+min = 45
+unit = "deg"
+"""
+LIMITS = """[[corner]]
+name = "tt"
+vdd = 3.3
+[[spec]]
+name = "settle"
+figure = "settle.t_settle_us"
+max = 1000
+unit = "us"
+"""
+
+
+def values_file(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},u,layout\n" for row, where, value in rows))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_takes_each_rows_worst_and_follows_a_split_row(tmp_path, order):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "lcdbuf.toml").write_text(CONFIG)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    before = values_file(tmp_path / "before.csv", [("settle", "tt a", 500), ("settle", "tt b", 540)][::order]
+                         + [("pm_load", "tt 0u", 52.0), ("pm_load", "tt 2u", 60.0)][::order])
+    after = values_file(tmp_path / "after.csv", [("settle", "tt a", 505), ("settle", "tt b", 545.4)][::order]
+                        + [("pm_load", "tt 2u", 60.0), ("pm_load_zero", "tt", 52.0)][::order])
+    found = {name: (was, now, change) for name, _, was, now, change in cost.compare(before, after, tmp_path / "signoff" / "lcdbuf.toml")}
+    assert found["settle"][0].value == 540 and found["settle"][1].value == 545.4
+    assert found["settle"][2] == pytest.approx(0.01)
+    assert found["pm_load"][0].value == 52.0 and found["pm_load"][1].value == 52.0
+    assert found["pm_load_zero"][0].where == "tt 0u" and found["pm_load_zero"][1].where == "tt"
+
+
+def test_compare_of_a_row_without_values_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "lcdbuf.toml").write_text(CONFIG)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    before = values_file(tmp_path / "before.csv", [("settle", "tt", 500), ("pm_load", "tt 0u", 52.0)])
+    after = values_file(tmp_path / "after.csv", [("settle", "tt", 505), ("pm_load", "tt 2u", 60.0)])
+    with pytest.raises(cost.CostError, match="pm_load_zero has no values in the second"):
+        cost.compare(before, after, tmp_path / "signoff" / "lcdbuf.toml")

@@ -213,17 +213,24 @@ SPLIT_ROWS = {"pm_load": ("pm_load", "pm_load_zero")}
 
 
 def compare(before_values, after_values, config):
-    """Each row's worst point in two values files, with the change of its value, for the rows of CONFIG."""
+    """Each row's worst point in two values files, with the change of its value, for the rows of CONFIG.
+
+    A row that was split since (SPLIT_ROWS) is compared with the earlier row, and the earlier row's worst with the
+    worst over all the rows it became.
+    """
     rows = worst.read_config(config, pathlib.Path(config).resolve().parents[1]).rows
     before, after = worst.read_values(before_values).points, worst.read_values(after_values).points
     found = []
     for name, row in rows.items():
-        earlier = [name] if name in before else [old for old, new in SPLIT_ROWS.items() if name in new and old in before]
-        if not earlier or name not in after:
-            raise CostError(f"row {name} has no values in {'the first' if not earlier else 'the second'} file")
-        was = worst.pick(before[earlier[0]], row.low, row.high).worst
-        now = worst.pick(after[name] + [point for other in SPLIT_ROWS.get(earlier[0], ()) if other != name
-                                        and earlier[0] == name for point in after.get(other, [])], row.low, row.high).worst
+        earlier = name if name in before else next((old for old, new in SPLIT_ROWS.items() if name in new and old in before), None)
+        if earlier is None or name not in after:
+            raise CostError(f"row {name} has no values in {'the first' if earlier is None else 'the second'} file")
+        now_points = list(after[name])
+        for other in SPLIT_ROWS.get(name, ()):
+            if other != name:
+                now_points += after.get(other, [])
+        was = worst.pick(before[earlier], row.low, row.high).worst
+        now = worst.pick(now_points, row.low, row.high).worst
         change = (now.value - was.value) / abs(was.value) if was.value else math.inf
         found.append((name, row.unit, was, now, change))
     return found

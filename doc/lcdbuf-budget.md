@@ -222,7 +222,7 @@ a release (ff_85, 1.1 V, 100 pF, pulled to VSS) and 72.2 µs after a panel edge 
 most 0.008 mV peak to peak left at the end. Pulled to VSS is the slow side at 1.1 V, because MOP must recharge the
 load and the gate xb from far below the level. On the first cell the release bench
 refused fs_m40, 10 pF, pulled to VSS, with 2420 mV peak to peak over the last 200 µs (schematic). After extraction the
-release and panel_switch rows give at most 49.2 µs (ff_85, 1.1 V, 100 pF, pulled to VSS) and at most 79.5 µs (ff_85, 1.1 V, line at VSS), against 100 µs.
+release and panel_switch rows give at most 49.7 µs (ff_85, 1.1 V, 100 pF, pulled to VSS) and at most 79.7 µs (ff_85, 1.1 V, line at VSS), against 100 µs (the 2-core CI pass of fcedd91, 2026-12-20). The bench before read the release time to its 1 µs step, 49.2 µs at the same point.
 
 Both transients run at a largest step of 4 µs (release, 3 ms) and 0.8 µs (panel_switch, 300 µs). Over the last
 200 µs or 50 µs, where the ripple is read, two sines in quadrature at 400 kHz (release) or 1 MHz (panel_switch), each
