@@ -170,11 +170,15 @@ def render(name, folder=TEMPLATES, profile=False, **overrides):
         raise ValueError(f"templates/bench/{name}.sp.j2: the first line must be the deck's title, a '*' comment")
     if profile:
         transient = re.search(r"(?m)^tran ", body) is not None
-        statistics = environment(folder).get_template("profile.j2").render(transient=transient)
-        if not body.endswith(".end\n"):
-            raise ValueError(f"templates/bench/{name}.sp.j2: the deck must end with .end")
-        body = body.removesuffix(".end\n") + statistics + ".end\n"
+        body = before_end(name, body, environment(folder).get_template("profile.j2").render(transient=transient))
     return f"{title}\n* generated from templates/bench/{name}.sp.j2 by abbuf.benches\n{body}"
+
+
+def before_end(name, text, lines):
+    """TEXT with LINES put in before its closing .end line."""
+    if not text.endswith(".end\n"):
+        raise ValueError(f"templates/bench/{name}.sp.j2: the deck must end with .end")
+    return text.removesuffix(".end\n") + lines + ".end\n"
 
 
 def corner_deck(name, corner_name, parameters, cell_include, **settings):
@@ -184,9 +188,7 @@ def corner_deck(name, corner_name, parameters, cell_include, **settings):
     """
     chosen = kit.corner(corner_name)
     text = render(name, models=tuple(kit.model_lines(chosen)), cell_include=str(cell_include), vdd=chosen.vdd_v, **settings)
-    if not text.endswith(".end\n"):
-        raise ValueError(f"templates/bench/{name}.sp.j2: the deck must end with .end")
-    return text.removesuffix(".end\n") + "".join(f".param {key}={value}\n" for key, value in parameters.items()) + ".end\n"
+    return before_end(name, text, "".join(f".param {key}={value}\n" for key, value in parameters.items()))
 
 
 def write_all(out=BENCHES, folder=TEMPLATES):

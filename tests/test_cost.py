@@ -157,3 +157,10 @@ def test_compare_of_a_row_without_values_fails(tmp_path):
     after = values_file(tmp_path / "after.csv", [("settle", "tt", 505), ("pm_load", "tt 2u", 60.0)])
     with pytest.raises(cost.CostError, match="pm_load_zero has no values in the second"):
         cost.compare(before, after, tmp_path / "signoff" / "lcdbuf.toml")
+
+
+def test_profile_of_a_deck_without_end_fails(tmp_path):
+    (tmp_path / "open.sp.j2").write_text("* open deck\n.control\nop\n.endc\n")
+    (tmp_path / "profile.j2").write_text((benches.TEMPLATES / "profile.j2").read_text())
+    with pytest.raises(ValueError, match="must end with .end"):
+        benches.render("open", folder=tmp_path, profile=True)
