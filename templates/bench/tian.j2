@@ -17,8 +17,6 @@ iprobe 0 out dc 0 ac 0
 {% if method == "inductor" %}
 {{ sweep }}
 let loop = -v(out)/v(inn)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
 {% else %}
 * voltage injection
 {{ sweep }}
@@ -37,7 +35,7 @@ let i_voltage = {$voltage_plot}.i_voltage
 
 * Tian's formula, positive and real at DC for negative feedback
 let loop = -1/(1 - 1/(2*(i_voltage*v_current - v_voltage*i_current) + v_voltage + i_current))
+{% endif %}
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-{%- endif %}
 {%- endmacro %}
