@@ -1,4 +1,4 @@
-# Abbuf: netlist, benches and layout of lcdbuf, then sign-off
+# Abbuf: netlists, benches and layouts of lcdbuf and lcdbias, then sign-off of each
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -18,7 +18,7 @@ python-packages:
 		|| $(PYTHON) -m pip install --quiet -e ".[test]" \
 		|| { echo "make: the Python packages are missing and did not install; run: $(PYTHON) -m pip install -e '.[test]'" >&2; exit 1; }
 
-layout: build/gds/lcdbuf.gds build/lef/lcdbuf.lef
+layout: build/gds/lcdbuf.gds build/lef/lcdbuf.lef build/gds/lcdbias.gds
 
 # gm/ID tables at every corner and finger width, and the MOS capacitor C-V
 characterise: | python-packages
@@ -46,6 +46,7 @@ compare-sizes:
 # the committed netlist and decks are always written again, so a stale copy can't reach sign-off
 netlist: | python-packages
 	$(PYTHON) -m abbuf.netlist --sizes $(SIZES) --out cells/lcdbuf.spice
+	$(PYTHON) -m abbuf.lcdbias --sizes sizing/lcdbias.sizes.toml --out cells/lcdbias.spice
 
 benches: | python-packages
 	$(PYTHON) -m abbuf.benches
@@ -58,16 +59,31 @@ oppoint: netlist | python-packages
 # closed tap rings and input-pair dummies, the project's own layout check
 ringcheck: layout | python-packages
 	$(PYTHON) -m abbuf.ringcheck build/gds/lcdbuf.gds --cell lcdbuf --pair-rows 4
+	$(PYTHON) -m abbuf.ringcheck build/gds/lcdbias.gds --cell lcdbias --pair-rows 8
 
-# the open items first, so that sign-off's verdict stays the last line
+# The two sign-off runs go side by side, because each ends in a fault check that simulates one run at a time and
+# would leave the other cores idle. Each run's output is kept apart and printed whole afterwards, lcdbuf's first, so
+# the two verdicts are the last two lines; make fails when either run fails.
+SIGNOFF_CONFIGS = lcdbuf lcdbias
+
 signoff: netlist benches layout
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
-	signoff run -j $(JOBS) signoff/lcdbuf.toml
+	@mkdir -p build; pids=""; \
+	for name in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run -j $(JOBS) signoff/$$name.toml > build/signoff-$$name.txt"; \
+		signoff run -j $(JOBS) signoff/$$name.toml > build/signoff-$$name.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for name in $(SIGNOFF_CONFIGS); do cat build/signoff-$$name.txt; done; \
+	for name in $(SIGNOFF_CONFIGS); do tail -n 1 build/signoff-$$name.txt; done; \
+	exit $$failed
 
 # the datasheet names the sign-off run it is written from
 datasheet: | python-packages
 	$(PYTHON) -m abbuf.views datasheet --values build/signoff/lcdbuf/spec/values.csv \
 		--report build/signoff/lcdbuf/report.json --out doc/datasheet.md
+	$(PYTHON) -m abbuf.views bias-datasheet --values build/signoff/lcdbias/spec/values.csv \
+		--report build/signoff/lcdbias/report.json --out doc/lcdbias-datasheet.md
 
 # 500 offset samples at tt on the extracted netlist
 mc-full: netlist benches layout

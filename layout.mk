@@ -27,3 +27,21 @@ build/lef/lcdbuf.lef: build/mag/lcdbuf.mag layout/lef.tcl
 # the committed abstract, renewed by hand after a layout change; sign-off holds it to the built one
 lef/lcdbuf.lef: build/lef/lcdbuf.lef
 	cp $< $@
+
+# lcdbias layout: the two lcdbuf cells as built, the rppd ladder and the switch block around them
+PYTHON_EXE ?= $(PYTHON)
+LCDBIAS_SIZES = sizing/lcdbias.sizes.toml
+
+build/layout/lcdbias.tcl: $(LCDBIAS_SIZES) abbuf/lcdbias_layout.py abbuf/lcdbias.py abbuf/layout.py build/mag/lcdbuf.mag | python-packages
+	$(PYTHON) -m abbuf.lcdbias_layout --sizes $(LCDBIAS_SIZES) --out $@
+
+# Magic writes the rppd bars without EXTBlock, which the GDS needs for the bodies to be read as resistors
+build/gds/lcdbias.gds: build/layout/lcdbias.tcl layout/extblock.py
+	rm -f $@ build/mag/lcdbias.mag
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/lcdbias.log 2>&1 < /dev/null \
+		|| { tail -n 20 build/layout/lcdbias.log; exit 1; }
+	@test -s $@ && test -s build/mag/lcdbias.mag \
+		|| { tail -n 20 build/layout/lcdbias.log; echo "magic wrote no $@ (build/layout/lcdbias.log)"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+build/mag/lcdbias.mag: build/gds/lcdbias.gds

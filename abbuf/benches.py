@@ -13,7 +13,7 @@ from pathlib import Path
 
 import jinja2
 
-from abbuf import kit
+from abbuf import kit, lcd, panel
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "bench"
@@ -111,6 +111,32 @@ PANEL_SWITCH = {
     "level_mv": 2,
 }
 
+# system benches of lcdbias
+LCDBIAS = {
+    "cell": "lcdbias",
+    "cell_include": "../cells/lcdbias.spice",
+    "profile_node": "v1",
+}
+SYSTEM = LCDBIAS | {
+    "frame_hz": panel.FRAME_HZ,
+    "pixel_cap": "1n",
+    "line_res": "10k",
+    "switch_w": 10,
+    "switch_ng": 2,
+    "switch_ln": 0.45,
+    "switch_lp": 0.4,
+    "edge_ns": 20,
+    "dead_ns": 200,
+    # The largest step and trtol come from the convergence run in studies/lcdbias/results/converge.txt. With ngspice's
+    # default trtol of 7, five of the eighteen runs on the schematic stopped with a timestep too small at a ladder
+    # node, and at 3 all eighteen on the extracted cell ran. KLU gave the figures of Sparse 1.3 in two thirds of the
+    # time on the extracted cell, whose coupling capacitors fill the matrix.
+    "max_step_us": 40,
+    "options": "reltol=1e-4 abstol=1e-15 trtol=3 klu",
+    # one frame of the test pattern to settle, one measured, then one frame with every segment lit
+    "settle_frames": 1,
+}
+
 SETTINGS = {
     # The loop gain is read from 1 Hz, far above the dominant pole and far below the crossing, and the fine sweep
     # around the highest point beyond the crossing resolves a peak that falls between the coarse points.
@@ -129,7 +155,57 @@ SETTINGS = {
     "startup_slow": STARTUP | {"ramp_us": 100000, "ramp_step_us": 40, "check_after_us": 2000},
     "startup_zero": STARTUP,
     "step": STEP,
+    "system": SYSTEM,
+    "bias_op": LCDBIAS,
+    # Each window is twice the half_settle bound, so a late exit is still timed, and KLU gave the figure of Sparse 1.3
+    # in 57% of its time on the extracted cell.
+    "half_switch": LCDBIAS | {"cload": "1n", "rise_at_us": 100, "edge_us": 1, "window_us": 2000, "max_step_us": 4,
+                              "band_fraction": 0.01, "quiet_fraction": 0.25,
+                              "options": "reltol=1e-4 abstol=1e-15 trtol=1 klu"},
 }
+
+
+# decks rendered from a template of another name: deck -> (template, settings)
+VARIANTS = {
+    "system_n4a3": ("system", {"duty": 4, "bias": 3}),
+    "system_n3a2": ("system", {"duty": 3, "bias": 2}),
+}
+
+
+def system_context(values):
+    """The drive waveform, switches, windows and theoretical ratio of a system bench, from its duty and bias.
+
+    The ratio comes from abbuf.lcd when the deck is rendered, so a patch of that module reaches the deck through
+    the benches step of the copy that signoff builds.
+    """
+    duty, bias = values["duty"], values["bias"]
+    test_pattern = tuple(slot == 0 for slot in range(duty))
+    patterns = [test_pattern] * (values["settle_frames"] + 1) + [(True,) * duty]
+    measured, lit = values["settle_frames"], values["settle_frames"] + 1
+    slots = panel.schedule(duty, bias, patterns, values["frame_hz"])
+    high = values["vdd"]
+    edge_s, dead_s = values["edge_ns"] * 1e-9, values["dead_ns"] * 1e-9
+
+    def pwl(points):
+        return " ".join(f"{t * 1e6:.4f}u {v:g}" for t, v in points)
+
+    switches = []
+    for line, level in panel.switches(slots, duty):
+        on = panel.gate_points(slots, line, level, high, edge_s, dead_s)
+        off = [(t, high - v) for t, v in on]
+        node = "0" if level == "vss" else level
+        switches.append({"name": f"{line}_{level}", "line": line, "node": node, "on": pwl(on), "off": pwl(off)})
+
+    deviations = []
+    for prefix, frame in (("", measured), ("lit_", lit)):
+        for level in ("v1", "v2"):
+            connected, released = panel.windows(slots, level, {frame})
+            spans = [("connected", connected), ("released", released)]
+            masks = [(kind, [(start * 1e6, stop * 1e6) for start, stop in windows]) for kind, windows in spans]
+            deviations.append({"prefix": prefix, "level": level, "fraction": panel.level_fraction(level, bias),
+                               "masks": masks})
+    return {"patterns": patterns, "measured_frame": measured, "lines": panel.lines(duty), "switches": switches,
+            "deviations": deviations, "ratio_theory": lcd.ratio(duty, bias)}
 
 
 # settings that name one of a few ways of measuring
@@ -147,11 +223,22 @@ def environment(folder=TEMPLATES):
 
 
 def names(folder=TEMPLATES):
-    return sorted(path.name.removesuffix(".sp.j2") for path in folder.glob("*.sp.j2"))
+    """Every deck: one for each template that no variant renders, and each variant."""
+    templates = {path.name.removesuffix(".sp.j2") for path in folder.glob("*.sp.j2")}
+    varied = {template for template, _ in VARIANTS.values()}
+    return sorted((templates - varied) | {name for name, (template, _) in VARIANTS.items() if template in templates})
 
 
 def context(name, **overrides):
-    return COMMON | SETTINGS.get(name, {}) | overrides
+    template, own = VARIANTS.get(name, (name, {}))
+    values = COMMON | SETTINGS.get(template, {}) | own | overrides
+    if template == "system":
+        values = values | system_context(values) | overrides
+    return values
+
+
+def template_of(name):
+    return VARIANTS.get(name, (name, {}))[0]
 
 
 def render(name, folder=TEMPLATES, profile=False, **overrides):
@@ -164,14 +251,16 @@ def render(name, folder=TEMPLATES, profile=False, **overrides):
     for key, allowed in CHOICES.items():
         if key in values and values[key] not in allowed:
             raise ValueError(f"{key} = {values[key]!r} is none of {', '.join(allowed)}")
-    text = environment(folder).get_template(f"{name}.sp.j2").render(values)
+    template = template_of(name)
+    text = environment(folder).get_template(f"{template}.sp.j2").render(values)
     title, _, body = text.partition("\n")
     if not title.startswith("*"):
-        raise ValueError(f"templates/bench/{name}.sp.j2: the first line must be the deck's title, a '*' comment")
+        raise ValueError(f"templates/bench/{template}.sp.j2: the first line must be the deck's title, a '*' comment")
     if profile:
         transient = re.search(r"(?m)^tran ", body) is not None
-        body = before_end(name, body, environment(folder).get_template("profile.j2").render(transient=transient))
-    return f"{title}\n* generated from templates/bench/{name}.sp.j2 by abbuf.benches\n{body}"
+        body = before_end(name, body, environment(folder).get_template("profile.j2").render(transient=transient,
+                                                                                 node=values.get("profile_node", "out")))
+    return f"{title}\n* generated from templates/bench/{template}.sp.j2 by abbuf.benches\n{body}"
 
 
 def before_end(name, text, lines):
@@ -187,7 +276,7 @@ def corner_deck(name, corner_name, parameters, cell_include, **settings):
     The point's parameters are appended as .param lines before .end, where the last one wins, as signoff's own are.
     """
     chosen = kit.corner(corner_name)
-    text = render(name, models=tuple(kit.model_lines(chosen)), cell_include=str(cell_include), vdd=chosen.vdd_v, **settings)
+    text = render(name, models=tuple(kit.model_lines(chosen, resistors=True)), cell_include=str(cell_include), vdd=chosen.vdd_v, **settings)
     return before_end(name, text, "".join(f".param {key}={value}\n" for key, value in parameters.items()))
 
 

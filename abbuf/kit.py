@@ -32,6 +32,10 @@ class Corner:
     process: str
     vdd_v: float
     temp_c: float
+    res: str = "typ"
+
+
+RESISTOR_CORNERS = ("typ", "bcs", "wcs")
 
 
 @dataclass(frozen=True)
@@ -87,11 +91,14 @@ def corners(limits_path=DEFAULT_LIMITS):
     found = []
     for index, table in enumerate(listed):
         try:
-            corner = Corner(str(table["name"]), str(table["process"]), float(table["vdd"]), float(table["temp"]))
+            corner = Corner(str(table["name"]), str(table["process"]), float(table["vdd"]), float(table["temp"]),
+                            str(table.get("res", "typ")))
         except (KeyError, TypeError, ValueError) as error:
             raise KitError(f"{path}: corner {index + 1} lacks or garbles {error}") from None
         if corner.process not in PROCESSES:
             raise KitError(f"{path}: corner {corner.name} has process {corner.process!r}, not one of {', '.join(PROCESSES)}")
+        if corner.res not in RESISTOR_CORNERS:
+            raise KitError(f"{path}: corner {corner.name} has res {corner.res!r}, not one of {', '.join(RESISTOR_CORNERS)}")
         found.append(corner)
     names = [corner.name for corner in found]
     if len(set(names)) != len(names):
@@ -115,7 +122,7 @@ def model_lines(corner_, mismatch=False, resistors=False, temperature=True):
     library = f"mos_{corner_.process}" + ("_mismatch" if mismatch else "")
     lines = [f".lib {MODELS}/{MOS_LIBRARY} {library}"]
     if resistors:
-        lines.append(f".lib {MODELS}/{RESISTOR_LIBRARY} res_typ")
+        lines.append(f".lib {MODELS}/{RESISTOR_LIBRARY} res_{corner_.res}")
     if temperature:
         lines.append(f".temp {corner_.temp_c:g}")
     return lines

@@ -1,13 +1,13 @@
 """Checks the tap rings and the pair-row dummies of a laid-out cell from its GDS.
 
 Every MOS device must sit in the hole of a closed tap ring of its own kind (p+ outside the NWell for
-NMOS, n+ inside the device's NWell for PMOS), and every tap must carry contacts under Metal1. In a row
-that holds input-pair gates (on INP or INN), the fingers next to the outermost pair fingers must be
-dummies, whose gate, drain and source share one net in KLayout's connectivity extraction of the
-flattened cell. That net must reach a rail: it carries a VSS or VLCD label, or it joins a closed tap
-ring of the dummy's own kind around it, which holds the dummy at its bulk (the PMOS pair of lcdbuf sits
-in a well on tail_p). Run it as `python -m abbuf.ringcheck GDS --cell lcdbuf` or as
-`klayout -zz -r abbuf/ringcheck.py -rd gds=GDS -rd cell=lcdbuf`.
+NMOS, n+ inside the device's NWell for PMOS), every poly resistor body (PolyRes) in a closed p+ ring,
+and every tap must carry contacts under Metal1. In a row that holds input-pair gates (on INP or INN),
+the fingers next to the outermost pair fingers must be dummies, whose gate, drain and source share one
+net in KLayout's connectivity extraction of the flattened cell. That net must reach a rail: it carries
+a VSS or VLCD label, or it joins a closed tap ring of the dummy's own kind around it, which holds the
+dummy at its bulk (the PMOS pair of lcdbuf sits in a well on tail_p). Run it as
+`python -m abbuf.ringcheck GDS --cell lcdbuf` or as `klayout -zz -r abbuf/ringcheck.py -rd gds=GDS -rd cell=lcdbuf`.
 """
 
 import argparse
@@ -24,6 +24,7 @@ LAYERS = {
     "pSD": (14, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "PolyRes": (128, 0),
 }
 REQUIRED = ("Activ", "GatPoly", "Cont", "Metal1")
 
@@ -166,6 +167,14 @@ def check_devices(geometry):
             well = nwell.interacting(gates)
             if all((db.Region(ring) - well).count() for _, ring, _ in rings):
                 findings.append(f"{where} has no n+ tap ring inside its own NWell")
+    return findings
+
+
+def check_resistors(geometry):
+    findings = []
+    for body in geometry.layers["PolyRes"].each():
+        if not geometry.rings_around(body, "p+"):
+            findings.append(f"resistor {place(body.bbox(), geometry.dbu)} is in no closed p+ tap ring")
     return findings
 
 
@@ -322,6 +331,7 @@ def check(path, cell_name=None, pair_rows=0, pair_gates=PAIR_GATES):
         findings.append(f"cell {cell.name} has no MOS gate (GatPoly over Activ)")
         return findings, "nothing checked"
     findings += check_devices(geometry)
+    findings += check_resistors(geometry)
     findings += check_taps(geometry)
     checked_rows = 0
     if pair_rows > 0:
@@ -329,7 +339,8 @@ def check(path, cell_name=None, pair_rows=0, pair_gates=PAIR_GATES):
         findings += row_findings
     rings = len({ring.to_s() for _, ring, _ in geometry.holes})
     summary = (f"{cell.name}: {geometry.diffusions.count()} MOS diffusions, {geometry.gates.count()} gates, "
-               f"{rings} closed tap rings with {len(geometry.holes)} holes, {checked_rows} pair rows checked")
+               f"{geometry.layers['PolyRes'].count()} resistor bodies, {rings} closed tap rings with "
+               f"{len(geometry.holes)} holes, {checked_rows} pair rows checked")
     return findings, summary
 
 

@@ -1,4 +1,4 @@
-"""Writes the datasheet of lcdbuf from one signoff run.
+"""Writes the datasheets of lcdbuf and lcdbias from one signoff run each.
 
 The rows and bounds come from the signoff configuration, the measured points from the run's
 spec/values.csv and the verdict, version and sign-off status of each row from its report.json. Each worst
@@ -14,7 +14,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from abbuf import spec, worst
+from abbuf import lcd, spec, worst
 
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 VERDICTS = {
@@ -31,6 +31,16 @@ PORTS = [
     ("INN", "input", "inverting input, tied to OUT outside the cell"),
     ("OUT", "output", "buffered level, tested into {lightest} to {heaviest}"),
 ]
+
+
+BIAS_PORTS = [
+    ("VLCD", "supply", "LCD supply, {supplies}"),
+    ("VSS", "supply", "ground, also the substrate"),
+    ("HALF", "input", "low selects 1/3 bias (V1 = VLCD/3, V2 = 2·VLCD/3), high selects 1/2 bias (V1 = V2 = VLCD/2)"),
+    ("V1", "output", "lower level, from the first lcdbuf"),
+    ("V2", "output", "upper level, from the second lcdbuf"),
+]
+DUTIES = range(2, 9)
 
 
 class ViewError(ValueError):
@@ -171,11 +181,7 @@ def load_range(at):
     return tuple(f"{load[:-1]} {load[-1]}F" if load[-1].isalpha() else f"{load} F" for load in (loads[0], loads[-1]))
 
 
-def datasheet(values_path, report_path, config_path, root):
-    config = worst.read_config(config_path, root)
-    values = worst.read_values(values_path)
-    report = read_report(report_path)
-
+def performance_table(config, values, report, values_path, report_path, config_path):
     unknown = sorted(set(values.points) - set(config.rows))
     if unknown:
         raise ViewError(f"{values_path}: rows {', '.join(unknown)} are not in {config_path}")
@@ -194,8 +200,22 @@ def datasheet(values_path, report_path, config_path, root):
         met = ("yes" if found.met else "no") + " (stretch)" * row.stretch
         table.append(f"| {name} | {about} | {row.bound} | {row.unit} | {span(found.typical)} | "
                      f"{figure(found.worst.value)} | {found.worst.where} | {met} | {status} |")
+    return table
 
-    kinds = netlist_kinds(values.netlists)
+
+def run_sentence(config_path, report, report_path, values):
+    return (f"The figures below come from one `signoff run` of {config_path} (signoff {report['version']}), "
+            f"dated {run_date(report_path)}, on {netlist_kinds(values.netlists)}. Its verdict is "
+            f"{VERDICTS[report['verdict']]}."
+            + (f" The run left out {', '.join(report['not_run'])}." if report.get("not_run") else ""))
+
+
+def datasheet(values_path, report_path, config_path, root):
+    config = worst.read_config(config_path, root)
+    values = worst.read_values(values_path)
+    report = read_report(report_path)
+    table = performance_table(config, values, report, values_path, report_path, config_path)
+
     low, high = tested_range(config.at)
     lightest, heaviest = load_range(config.at)
     supplies = " or ".join(f"{vdd:g} V" for vdd in sorted(config.supplies))
@@ -221,9 +241,7 @@ def datasheet(values_path, report_path, config_path, root):
         "",
         "## Performance",
         "",
-        f"The figures below come from one `signoff run` of {config_path} (signoff {report['version']}), "
-        f"dated {run_date(report_path)}, on {kinds}. Its verdict is {VERDICTS[report['verdict']]}."
-        + (f" The run left out {', '.join(report['not_run'])}." if report.get("not_run") else ""),
+        run_sentence(config_path, report, report_path, values),
         "",
         f"The benches hold VLCD at {supplies} and set INP between {low:g} V and {high:g} V, and nothing here "
         f"is claimed outside that range. The worst value is the one nearest its bound over every corner, level and "
@@ -255,6 +273,79 @@ def datasheet(values_path, report_path, config_path, root):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+def ratio_table():
+    """The selection ratio at 1/2 and 1/3 bias and at the optimum bias, for N = 2 to 8, from abbuf.lcd."""
+    table = ["| N | a at 1/2 bias | ratio | a at 1/3 bias | ratio | optimum a = sqrt(N) + 1 | found numerically "
+             "| ratio at the optimum |", "|---|---|---|---|---|---|---|---|"]
+    for duty in DUTIES:
+        best = lcd.optimum_bias(duty)
+        found = lcd.optimum_bias_numeric(duty)
+        if not math.isclose(best, found, abs_tol=1e-4):
+            raise ViewError(f"N = {duty}: the optimum bias {best:.5f} and the numerical maximum {found:.5f} differ")
+        table.append(f"| {duty} | 2 | {lcd.ratio(duty, 2):.4f} | 3 | {lcd.ratio(duty, 3):.4f} | {best:.4f} "
+                     f"| {found:.4f} | {lcd.ratio(duty, best):.4f} |")
+    return table
+
+
+def bias_datasheet(values_path, report_path, config_path, root):
+    config = worst.read_config(config_path, root)
+    values = worst.read_values(values_path)
+    report = read_report(report_path)
+    table = performance_table(config, values, report, values_path, report_path, config_path)
+    supplies = " or ".join(f"{vdd:g} V" for vdd in sorted(config.supplies))
+    by_corner = corner_rows(config, config_path, root)
+    ratio_rows = [name for name in by_corner if name.startswith("ratio_")]
+    level_rows = [name for name in by_corner if name not in ratio_rows]
+    if not ratio_rows:
+        raise ViewError(f"{config_path} has no ratio row at every corner")
+
+    lines = [
+        f"<!-- generated by abbuf.views from {values_path} and {report_path} ({config_path} for the rows); "
+        "edit those, not this file -->",
+        "# lcdbias",
+        "",
+        "lcdbias is the bias generator of a multiplexed segment-LCD driver on IHP SG13G2: a ladder of six equal rppd "
+        "units between VLCD and VSS with taps at 1/3, 1/2 and 2/3, sg13_hv transmission gates that pick the taps "
+        "from HALF, and two lcdbuf cells connected as unity-gain buffers.",
+        "",
+        "## Ports",
+        "",
+        "| Port | Direction | Meaning |",
+        "|---|---|---|",
+        *(f"| {port} | {direction} | {meaning.format(supplies=supplies)} |" for port, direction, meaning in BIAS_PORTS),
+        "",
+        "## Performance",
+        "",
+        run_sentence(config_path, report, report_path, values),
+        "",
+        "The system benches drive a panel of N COM lines and one SEG line at 64 Hz frames with line inversion, 1 nF "
+        "per pixel and 10 kOhm in series with each line, through sg13_hv transmission gates. ratio_err_pct is the "
+        "size of the error of the measured Von/Voff against abbuf.lcd's ratio, and the level rows give each level's "
+        "largest deviation from its ideal tap over the last quarter of every half-slot.",
+        "",
+        *table,
+        "",
+        "## Ratio error by corner",
+        "",
+        "Each cell is the worst value of its row at one corner, picked as in the performance table.",
+        "",
+        *corner_table(config, values, ratio_rows),
+        "",
+    ]
+    if level_rows:
+        lines += ["## Levels and current by corner", "", *corner_table(config, values, level_rows), ""]
+    lines += [
+        "## Selection ratio and optimum bias",
+        "",
+        "With N COM lines and bias 1/a, Von/Voff = sqrt((a² + N − 1)/((a − 2)² + N − 1)). Its maximum over a lies "
+        "at a = sqrt(N) + 1, which abbuf.lcd also finds numerically. lcdbias gives a = 2 and a = 3.",
+        "",
+        *ratio_table(),
+        "",
+    ]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abbuf.views", description="write the views of lcdbuf")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -263,10 +354,16 @@ def main(argv=None):
     sheet.add_argument("--report", default="build/signoff/lcdbuf/report.json")
     sheet.add_argument("--config", default="signoff/lcdbuf.toml")
     sheet.add_argument("--out", default="doc/datasheet.md")
+    bias = commands.add_parser("bias-datasheet", help="write doc/lcdbias-datasheet.md from a signoff run")
+    bias.add_argument("--values", default="build/signoff/lcdbias/spec/values.csv")
+    bias.add_argument("--report", default="build/signoff/lcdbias/report.json")
+    bias.add_argument("--config", default="signoff/lcdbias.toml")
+    bias.add_argument("--out", default="doc/lcdbias-datasheet.md")
     arguments = parser.parse_args(argv)
 
+    write = datasheet if arguments.command == "datasheet" else bias_datasheet
     try:
-        text = datasheet(arguments.values, arguments.report, arguments.config, Path.cwd())
+        text = write(arguments.values, arguments.report, arguments.config, Path.cwd())
     except (ViewError, worst.WorstError, spec.SpecError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

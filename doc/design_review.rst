@@ -102,8 +102,8 @@ Second review
      - The ratio error depends as much on the drive as on the buffers. A buffer that takes 1 ms to reverse a pixel loses about 18% of the ratio at 64 Hz with inversion inside each slot, and under 2% at 8 Hz.
      - medium
      - The bias generator's conditions (System benches) fix the highest frame rate (64 Hz), line inversion inside every COM slot, 1 nF per pixel and 10 kΩ in each line.
-     - issue 10 (the system benches system_n4a3 and system_n3a2), with lcdbias:step:panel_conditions in signoff/pending until then
-     - open
+     - the system benches system_n4a3 and system_n3a2 (templates/bench/system.sp.j2 with the drive schedule of abbuf.panel), the rows ratio_n4a3 and ratio_n3a2 at nine corners after extraction, tests/test_panel.py (the schedule's ideal rms against abbuf.lcd)
+     - fixed (issue 10)
 
 Review of the revised plan and of the signed-off cell
 -----------------------------------------------------
@@ -139,15 +139,15 @@ Review of the revised plan and of the signed-off cell
    * - DR12 The ratio passes while the levels oscillate
      - A reduced system bench at 1/3 duty and 1/2 bias gave a ratio error of −0.63% at tt while both levels swung from −0.13 V to 2.58 V in every released half-slot. At 1/4 duty a COM edge pulled V1 to −0.44 V with the ratio still passing.
      - high
-     - Each system bench also prints each level's largest deviation from its tap over the last quarter of every half-slot, connected and released, with project rows on it. Both modes also run an all-segments-lit pattern, which leaves a level released.
-     - issue 10
-     - open
+     - Each system bench also prints each level's largest deviation from its tap over the last quarter of every half-slot, connected and released, with project rows on it (at most 11 mV, the buffer's offset bound). Both modes also run a third frame with every segment lit, which leaves a level released.
+     - the rows level_connected_*, level_released_*, lit_connected_* and lit_released_* of signoff/lcdbias.toml at nine corners after extraction; tests/test_lcdbias_benches.py (a 12 mV error of V2 from the lit frame on lands in V2's lit figures alone, an error only in V2's released windows lands in its released figure alone, the worse level is picked in either order, 11.5 mV is read as 11.5 mV); studies/lcdbias/results/unrepaired.txt (the cell before the stability repair in system_n3a2 at tt)
+     - fixed (issue 10)
    * - DR13 The a-and-N fault escapes through the import path
      - A post script started as ``python3 benches/X.py`` imports the package installed from the checkout, not signoff's patched copy. The ratio function also refuses a non-integer N, so an exchange that hands a = 2.0 to N raises an error, which counts as no catch.
      - medium
      - The theoretical ratio reaches the deck through the benches step, or the post script runs as a module of the copy under test. With a and N exchanged, the mode at 1/3 duty and 1/2 bias is judged against √5 = 2.236 instead of √3 = 1.732, an error of 22.5% against the 2% bound.
-     - issue 10 (the fault ratio_swapped, which must fail spec:ratio_n3a2, and a test of the patched copy failing with a ratio near 2.236), with abbuf:fault:ratio_swapped in signoff/pending until then
-     - open
+     - The benches step renders abbuf.lcd's ratio into each system deck (``let ratio_theory``), and both values of a and N are whole numbers, so the exchange gives √5 and no error. The fault ratio_swapped (tests/faults/ratio_swapped.patch, build ``make benches``) must fail spec:ratio_n3a2; tests/test_lcdbias_benches.py applies the patch to a copy, runs the copy's benches step as a module of the copy and finds 2.236068 in its system_n3a2 deck and 1.732051 in its system_n4a3 deck, 22.5% away from the ratio that an ideal cell gives
+     - fixed (issue 10)
    * - DR14 CI runs past 60 minutes once lcdbias is in
      - System transients at a 1 µs largest step took 149 s to 295 s each on the schematic. Eighteen runs for the two modes and nine for the fault come to 53 minutes on 2 cores, and extraction roughly doubles that.
      - medium

@@ -117,9 +117,19 @@ USES = {"loopgain": ["vin", "cload", "iload"], "dcgain": ["vin"], "openloop": ["
         "step": ["vin", "cload"]}
 
 
+LCDBIAS_DECKS = {"bias_op": "bias_op", "half_switch": "half_switch", "system_n3a2": "system", "system_n4a3": "system"}
+
+
 def test_every_template_renders_a_deck_with_title_and_origin(tmp_path):
-    assert benches.names() == DECKS
+    assert benches.names() == sorted(DECKS + list(LCDBIAS_DECKS))
     assert benches.main(["--out", str(tmp_path)]) == 0
+    for name, template in LCDBIAS_DECKS.items():
+        lines = (tmp_path / f"{name}.sp").read_text().split("\n")
+        assert lines[0].startswith("* lcdbias ")
+        assert lines[1] == f"* generated from templates/bench/{template}.sp.j2 by abbuf.benches"
+        assert "\nxdut vlcd 0 half v1 v2 lcdbias\n" in "\n".join(lines)
+        assert "{vdd}" in "\n".join(lines) and ".temp" not in "\n".join(lines)
+        assert "\n".join(lines).count(".control") == 1 and lines[-2:] == [".end", ""]
     for name in DECKS:
         lines = (tmp_path / f"{name}.sp").read_text().split("\n")
         assert lines[0].startswith("* lcdbuf ")

@@ -28,7 +28,7 @@ def test_nine_corners_of_the_limits_file_in_order():
     corners = kit.corners()
     assert tuple(corner.name for corner in corners) == NINE
     assert corners[0] == kit.Corner("tt", "tt", 3.3, 27.0)
-    assert kit.corner("ss_m40") == kit.Corner("ss_m40", "ss", 3.3, -40.0)
+    assert kit.corner("ss_m40") == kit.Corner("ss_m40", "ss", 3.3, -40.0, "wcs")
     assert {corner.process for corner in corners} == set(kit.PROCESSES)
 
 
@@ -67,7 +67,7 @@ def test_unknown_corner_fails():
 
 @pytest.mark.parametrize("mismatch, resistors, lines", [
     (False, False, [".lib {models}/cornerMOShv.lib mos_ss", ".temp -40"]),
-    (True, True, [".lib {models}/cornerMOShv.lib mos_ss_mismatch", ".lib {models}/cornerRES.lib res_typ", ".temp -40"]),
+    (True, True, [".lib {models}/cornerMOShv.lib mos_ss_mismatch", ".lib {models}/cornerRES.lib res_wcs", ".temp -40"]),
 ])
 def test_model_lines_of_a_corner(mismatch, resistors, lines):
     expected = [line.format(models=kit.MODELS) for line in lines]
@@ -76,7 +76,7 @@ def test_model_lines_of_a_corner(mismatch, resistors, lines):
 
 def test_bench_model_lines_leave_the_temperature_to_signoff():
     lines = kit.model_lines(kit.corner("ss_m40"), resistors=True, temperature=False)
-    assert lines == [f".lib {kit.MODELS}/cornerMOShv.lib mos_ss", f".lib {kit.MODELS}/cornerRES.lib res_typ"]
+    assert lines == [f".lib {kit.MODELS}/cornerMOShv.lib mos_ss", f".lib {kit.MODELS}/cornerRES.lib res_wcs"]
 
 
 # the kit's own files

@@ -1,7 +1,7 @@
-{% macro last_exit(prefix, target, band, start_us, end_us) -%}
+{% macro last_exit(prefix, target, band, start_us, end_us, signal="v(out)") -%}
 * The exit lies between the last sample outside the band and the next one, where the distance to the band changes
 * sign, so it is interpolated there and no longer moves with the step size.
-let {{ prefix }}_beyond = abs(v(out) - ({{ target }})) - ({{ band }})
+let {{ prefix }}_beyond = abs({{ signal }} - ({{ target }})) - ({{ band }})
 let {{ prefix }}_outside = (time ge {{ start_us }}e-6) and (time le {{ end_us }}e-6) and ({{ prefix }}_beyond gt 0)
 let {{ prefix }}_exit_us = 0
 if vecmax({{ prefix }}_outside) gt 0

@@ -3,6 +3,6 @@
 rusage all
 {% if transient %}
 setplot tran1
-wrdata profile_time v(out)
+wrdata profile_time v({{ node }})
 {% endif %}
 .endc

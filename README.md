@@ -1,21 +1,21 @@
 # Abbuf
 
-Abbuf turns a specification file into a sized, simulated and laid-out micropower rail-to-rail buffer for the bias levels of multiplexed segment-LCD drivers, on IHP SG13G2 with its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and rppd resistors. The first block is lcdbuf, an amplifier that is connected as a unity-gain buffer outside the cell and holds one level (VLCD/3, VLCD/2 or 2·VLCD/3) against 100 pF to 1 nF on about a microamp. doc/datasheet.md gives its figures after extraction, and doc/lcdbuf-budget.md explains the design.
+Abbuf turns a specification file into a sized, simulated and laid-out micropower rail-to-rail buffer for the bias levels of multiplexed segment-LCD drivers, on IHP SG13G2 with its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and rppd resistors. The first block is lcdbuf, an amplifier that is connected as a unity-gain buffer outside the cell and holds one level (VLCD/3, VLCD/2 or 2·VLCD/3) against 100 pF to 1 nF on about a microamp. doc/datasheet.md gives its figures after extraction, and doc/lcdbuf-budget.md explains the design. The second block is lcdbias, the bias generator: an rppd ladder, tap switches selected by HALF and two lcdbuf cells, judged by system benches that drive a multiplexed panel. doc/lcdbias.md explains it and doc/lcdbias-datasheet.md gives its figures.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlist, the benches and the layout of lcdbuf from source, prints the open items of signoff/pending, then runs `signoff run` on signoff/lcdbuf.toml, whose last line is the verdict |
-| `make test` | the unit tests (pytest), the operating-point report with its 50 mV saturation margins, the project's ring-and-dummy check of the layout, then the same sign-off run; this is what CI runs |
+| `make` | builds the netlists, the benches and the layouts of lcdbuf and lcdbias from source, prints the open items of signoff/pending, then runs `signoff run` on signoff/lcdbuf.toml and on signoff/lcdbias.toml; each run ends with its verdict line, and make fails if either run fails |
+| `make test` | the unit tests (pytest), the operating-point report with its 50 mV saturation margins, the project's ring-and-dummy check of both layouts, then the same two sign-off runs; this is what CI runs |
 
 Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest and pytest-xdist) are installed by `make` and `make test` themselves into the Python that runs them (`PYTHON`, default python3) whenever one is missing, with `python3 -m pip install -e ".[test]"`; if that install fails, make stops with one line that names the command. `make test` runs the unit tests on one worker a core.
 
-Steps of their own: `make characterise` (gm/ID tables at every corner of the limits file and at six finger widths, and the MOS capacitor C-V), `make sizing` (the equation sizes and their log), `make compare-sizes` (every bench on the schematics of the equation sizes and of the signed-off sizes), `make netlist`, `make benches`, `make layout` (GDS, .mag and LEF under build/), `make oppoint` (doc/lcdbuf-oppoint.md, every device at every corner and level), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md from the last sign-off run) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
+Steps of their own: `make characterise` (gm/ID tables at every corner of the limits file and at six finger widths, and the MOS capacitor C-V), `make sizing` (the equation sizes and their log), `make compare-sizes` (every bench on the schematics of the equation sizes and of the signed-off sizes), `make netlist`, `make benches`, `make layout` (GDS and .mag of both cells and lcdbuf's LEF under build/), `make oppoint` (doc/lcdbuf-oppoint.md, every device at every corner and level), `make ringcheck`, `make va` (the Verilog-A model), `make datasheet` (doc/datasheet.md and doc/lcdbias-datasheet.md from the last sign-off runs) and `make mc-full` (500 offset samples after extraction). Each Python step also runs alone, for example `python3 -m abbuf.netlist`, `python3 -m abbuf.lcdbias`, `python3 -m abbuf.characterise --corner tt` or `python3 -m abbuf.lcd --duty 4`.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` (see `signoff help`). It judges DRC, LVS, the extraction, the LEF, every row of the specification (signoff/lcdbuf.limits.toml, a copy of the locked file) on the extracted layout over all corners and mismatch, the project's own rows and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, each item on its own row with its reason, and the design is not signed off. Rows starting with abbuf: are parts of the tool or rows that signoff does not gate (a missed stretch row), and rows starting with lcdbias: belong to the bias generator, which is not built yet.
+The project needs the sign-off command `signoff` (see `signoff help`). It judges DRC, LVS, the extraction, the LEF, every row of the specification (signoff/lcdbuf.limits.toml and signoff/lcdbias.limits.toml, copies of the locked files) on the extracted layout over all corners and mismatch, the project's own rows and the planted faults. A block is signed off only when its run's last line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in signoff/pending, each item on its own row with its reason, and the design is not signed off. Rows starting with abbuf: are parts of the tool or rows that signoff does not gate (a missed stretch row), and rows starting with lcdbias: belong to the bias generator.
 
 ## Repository
 
@@ -24,14 +24,15 @@ The project needs the sign-off command `signoff` (see `signoff help`). It judges
 | specs/lcdbuf.toml | the design's own choices (levels, loads, targets); it names the limits file |
 | specs/lcdbuf.oppoint.toml | the devices that are not meant to saturate, each with its reason |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| abbuf/ | the Python steps: kit (corners, model lines, devices and fitted ranges), ngspice (the one runner every simulation goes through), spec, characterise, lookup, sizing, netlist, oppoint, benches, layout, ringcheck, worst, views, lcd |
+| abbuf/ | the Python steps: kit (corners, model lines, devices and fitted ranges), ngspice (the one runner every simulation goes through), spec, characterise, lookup, sizing, netlist, oppoint, benches, layout, ringcheck, worst, views, lcd; for lcdbias also lcdbias (schematic), lcdbias_layout and panel (the drive schedule of the system benches) |
 | sizing/lcdbuf.sizes.toml | the signed-off sizes, still the hand sizes of the first releases |
 | sizing/lcdbuf.equation.sizes.toml, sizing/lcdbuf.log.md | the sizes that `python -m abbuf.sizing specs/lcdbuf.toml` computes from the specification and the tables, and the log of every step with its equation and inputs; doc/sizing-comparison.md sets them against the signed-off sizes |
 | cells/lcdbuf.spice | the schematic, generated from the sizes |
+| sizing/lcdbias.sizes.toml, cells/lcdbias.spice | lcdbias's sizes and its schematic, which carries lcdbuf's subcircuit |
 | templates/bench/, benches/ | testbench templates and the decks rendered from them |
 | templates/char/, data/ | characterisation decks, gm/ID tables and the MOS capacitor C-V table |
-| layout/, lef/ | the LEF script and the committed LEF |
+| layout/, lef/ | the LEF script, the EXTBlock step of lcdbias's GDS and the committed LEF |
 | va/ | the Verilog-A model |
-| studies/lcdbuf/ | the scripts behind the budget's runs |
-| doc/ | the budget, the datasheet, the review table (doc/design_review.rst), the CI time record and the bias generator's conditions |
+| studies/lcdbuf/, studies/lcdbias/ | the scripts behind the budget's runs, and the convergence run of the system benches |
+| doc/ | the budget, the datasheets, the review table (doc/design_review.rst), the CI time record and the bias generator's design note |
 | tests/ | unit tests, their cases and fixtures, and the planted faults |

@@ -1,25 +1,61 @@
-# lcdbias, the bias generator (not built yet)
+# lcdbias, the bias generator
 
-lcdbias is the neighbour block of lcdbuf: an rppd ladder of six equal units between VLCD and VSS with taps at 1/3, 1/2 and 2/3, two lcdbuf instances, and sg13_hv transmission gates that select the taps from the pin HALF. With HALF low the buffers hold VLCD/3 and 2·VLCD/3 (1/3 bias), with HALF high both hold VLCD/2 (1/2 bias). The ladder draws 2 µA or less at tt, so a unit is near 270 kΩ.
+lcdbias makes the two inner levels of a multiplexed segment-LCD driver from VLCD. A ladder of six equal rppd units between VLCD and VSS has taps at 1/3, 1/2 and 2/3 of VLCD, four sg13_hv transmission gates pick one tap for each buffer, and two lcdbuf cells, each connected as a unity-gain buffer inside the cell, drive V1 and V2. With HALF low the buffers hold VLCD/3 and 2·VLCD/3 (1/3 bias), and with HALF high both hold VLCD/2 (1/2 bias). The outer levels, VLCD and VSS, come from the supply itself.
 
 | port | direction | meaning |
 |---|---|---|
-| VLCD, VSS | supply | 3.3 V and ground |
+| VLCD, VSS | supply | 3.3 V and ground, VSS also the substrate |
 | HALF | input | high selects 1/2 bias |
 | V1, V2 | output | buffered levels |
 
+abbuf.lcdbias writes the schematic (cells/lcdbias.spice) from sizing/lcdbias.sizes.toml and carries lcdbuf's own subcircuit after it, so the schematic has no black box. abbuf.lcdbias_layout draws the layout around two lcdbuf cells placed as lcdbuf's own layout draws them.
+
+## Ladder
+
+Each unit is eight rppd bars of 0.5 µm by 73 µm in series, so a unit is about 300 kΩ at the typical sheet resistance of 260 Ω per square and the ladder draws 1.83 µA from 3.3 V. At the lowest sheet resistance of the kit's corners (234 Ω per square) it draws 2.03 µA. The ladder's only job at DC is the ratio of its taps, and every unit is drawn the same, so the taps carry no systematic error. The bars stand in one row inside their own p+ ring tied to VSS, joined end to end on Metal2 in ladder order.
+
+A tap sees about 400 kΩ of ladder, and the buffer's input takes no DC current, so the ladder's current sets only its own noise and how fast a tap recovers from a kick. We kept it at the 2 µA that the plan allows, because every microamp here is a third of a buffer's quiescent current.
+
+## Tap switches
+
+| HALF | V1 from | V2 from |
+|---|---|---|
+| low | tap_13 (VLCD/3) | tap_23 (2·VLCD/3) |
+| high | tap_12 (VLCD/2) | tap_12 (VLCD/2) |
+
+Each switch is an NMOS of 1 µm by 0.45 µm beside a PMOS of 1 µm by 0.4 µm, driven from HALF and from an inverter inside the cell (MIVN, MIVP). The switches carry only the buffer's input charge, so their on-resistance matters only for the settling after HALF changes, which the half_settle row holds.
+
 ## System benches
 
-Two benches judge the block, one for each mode: 1/4 duty with 1/3 bias (N = 4, a = 3) and 1/3 duty with 1/2 bias (N = 3, a = 2). Both have a theoretical Von/Voff ratio of 1.732 (abbuf.lcd.ratio), and exchanging a and N in the second gives 2.236, which the planted fault uses. Each bench starts from its operating point with the switches in their first state, lets one whole waveform period settle and measures the rms voltage across one selected and one non-selected pixel over the next whole period. It prints ratio_err_pct, the error of the measured ratio against abbuf.lcd.ratio.
+Two benches judge the block, one for each mode: 1/4 duty with 1/3 bias (system_n4a3, N = 4, a = 3) and 1/3 duty with 1/2 bias (system_n3a2, N = 3, a = 2). Both have a theoretical Von/Voff of √3 = 1.732 (abbuf.lcd), and exchanging a and N in the second gives √5 = 2.236, which the planted fault ratio_swapped uses.
 
 The ratio error depends as much on the drive conditions as on the buffers. A buffer that takes 1 ms to reverse a pixel loses about 18% of the ratio at 64 Hz with inversion inside each row slot, and under 2% at 8 Hz. The benches therefore fix the conditions below, and they are never changed to save run time.
 
 | condition | value |
 |---|---|
-| highest supported frame rate | 64 Hz |
-| inversion scheme | line inversion (type A): the polarity reverses inside every COM slot, so each half-slot is 1/(2·N·64 Hz) long (1.95 ms at N = 4) |
-| panel load per buffer, worst case | 1 nF, one pixel capacitance of 1 nF between its COM and SEG lines |
-| panel line resistance | 10 kΩ in series with each COM and SEG line |
-| switches | sg13_hv transmission gates of the bench, clocked by its pulse sources |
+| frame rate | 64 Hz, the highest supported |
+| inversion scheme | line inversion (type A): the polarity reverses inside every COM slot, so each half-slot is 1/(2·N·64 Hz) long (1.95 ms at N = 4, 2.60 ms at N = 3) |
+| panel | N COM lines and one SEG line, 1 nF per pixel between its COM line and the SEG line |
+| line resistance | 10 kΩ in series with each COM and SEG line |
+| switches | one sg13_hv transmission gate (10 µm NMOS and PMOS in two fingers) for each line and each level that the line takes, driven by PWL sources that turn a gate off at the half-slot boundary and the next one on 200 ns later |
 
-The unselected-pixel case of the second review also belongs here. When the display pattern connects nothing to V2 (every segment lit, one polarity), that buffer sees only wiring and open switches. The lcdbuf project rows pm_light (phase margin at 10 pF) already cover the buffer alone, and the system benches will include the released buffer as it happens in the waveform.
+In the positive half of a slot the selected COM line sits at VLCD, the other COM lines at V1, a lit segment at VSS and an unlit one two bias units up (V2 at 1/3 bias, VLCD at 1/2 bias). The negative half mirrors it about VLCD/2. abbuf.panel builds this schedule, and tests/test_panel.py holds it to the hand formula of abbuf.lcd.
+
+Each bench starts from its operating point with the switches in their first state and runs three frames. The first frame of the test pattern (only the pixel on COM 0 lit) settles, and the second is measured. The ratio of the rms voltages across the pixel on COM 0 (selected) and the pixel on COM 1 (not selected) over the second frame gives ratio_err_pct, the size of its error against the ratio that the benches step rendered from abbuf.lcd. The third frame lights every segment, which leaves a level with no line to drive in some half-slots (V2 in every positive half at 1/3 bias).
+
+Over the last quarter of every half-slot of the second and third frames, each bench prints each level's largest deviation from its ideal tap voltage, split by whether the level drives a line then (connected) or not (released). The ratio alone hardly sees a level that oscillates (the design review's DR12), so these deviations have rows of their own, bounded by the buffer's offset bound of 11 mV.
+
+## Rows of the project
+
+| row | bench | bound | why |
+|---|---|---|---|
+| cell_iq_typ | bias_op | ≤ 6 µA at tt | two buffers' iq_typ bound and the ladder's 2 µA |
+| cell_iq | bias_op | ≤ 9.5 µA at every corner | two buffers' iq bound and 2.5 µA for the ladder at its lowest sheet resistance |
+| level_error | bias_op | ±11 mV | the DC error of V1 or V2 in either mode, the buffer's offset bound |
+| half_settle | half_switch | ≤ 1000 µs | V1 and V2 back within 1% of their 0.55 V step after HALF changes, 1 nF on each, the settle bound of lcdbuf |
+| level_connected_*, level_released_* | system benches | ≤ 11 mV | each level's largest deviation over the last quarter of every half-slot of the measured frame |
+| lit_connected_*, lit_released_* | system benches | ≤ 11 mV | the same in the frame with every segment lit |
+
+## Bench settings
+
+The largest time step of the system benches is 40 µs. A convergence run on the extracted cell at tt (studies/lcdbias/results/converge.txt) gave the same ratio within 0.0002 percentage points and the same deviations within a few microvolts at 10 µs. Most of a run's time points lie in the first microsecond after each half-slot boundary, where the switches turn and the buffers answer the line current, so the largest step sets only about a sixth of them. The benches run at reltol = 1e-4 and trtol = 1 like the buffer's own transients. Without trtol = 1, five of the eighteen runs on the schematic stopped with a timestep too small at a ladder node. KLU, ngspice's other sparse solver, gave the same figures as Sparse 1.3 and took a third less time on the extracted cell, whose coupling capacitors fill the matrix.
