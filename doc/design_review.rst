@@ -145,8 +145,8 @@ Review of the revised plan and of the signed-off cell
    * - DR13 The a-and-N fault escapes through the import path
      - A post script started as ``python3 benches/X.py`` imports the package installed from the checkout, not signoff's patched copy. The ratio function also refuses a non-integer N, so an exchange that hands a = 2.0 to N raises an error, which counts as no catch.
      - medium
-     - The theoretical ratio reaches the deck through the benches step, or the post script runs as a module of the copy under test. With a and N exchanged, the mode at 1/3 duty and 1/2 bias is judged against √5 = 2.236 instead of √3 = 1.732, an error of 22.5% against the 2% bound.
-     - The benches step renders abbuf.lcd's ratio into each system deck (``let ratio_theory``), and both values of a and N are whole numbers, so the exchange gives √5 and no error. The fault ratio_swapped (tests/faults/ratio_swapped.patch, build ``make benches``) must fail spec:ratio_n3a2; tests/test_lcdbias_benches.py applies the patch to a copy, runs the copy's benches step as a module of the copy and finds 2.236068 in its system_n3a2 deck and 1.732051 in its system_n4a3 deck, 22.5% away from the ratio that an ideal cell gives
+     - The benches step renders abbuf.lcd's ratio into each system deck (``let ratio_theory``), so the fault's build (``make benches``) carries a patched module into the decks, and no post script is used. Both a and N reach the ratio as whole numbers, so the exchange gives √5 = 2.236 instead of √3 = 1.732 and no error. By hand, an ideal cell's ratio of √3 is then 1 − 1.732/2.236 = 22.5% off, and the measured 1.7372 of the extracted cell 1 − 1.7372/2.2361 = 22.31% off, against the 2% bound.
+     - the fault ratio_swapped (tests/faults/ratio_swapped.patch), which must fail spec:ratio_n3a2 and failed it at all nine corners with 22.31% in the sign-off run of 3573cf4's working tree; tests/test_lcdbias_benches.py (the patch applied to a copy, whose own benches step writes 2.236068 into system_n3a2 and 1.732051 into system_n4a3)
      - fixed (issue 10)
    * - DR14 CI runs past 60 minutes once lcdbias is in
      - System transients at a 1 µs largest step took 149 s to 295 s each on the schematic. Eighteen runs for the two modes and nine for the fault come to 53 minutes on 2 cores, and extraction roughly doubles that.

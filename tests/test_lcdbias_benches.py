@@ -135,9 +135,13 @@ def test_the_swapped_fault_renders_a_wrong_ratio_and_fails_the_row(tmp_path, ide
     assert "let ratio_theory = 2.236068" in deck
     assert "let ratio_theory = 1.732051" in (copy / "benches" / "system_n4a3.sp").read_text()
 
-    # the measured ratio of an ideal cell against 2.236 is about 22.5% off, far past the row's 2%
-    error = 100 * abs(ideal_n3a2["ratio"] / math.sqrt(5) - 1)
-    assert 20 < error < 25
+    # the copy's own deck on an ideal cell: its ratio near sqrt(3) is about 22.5% off 2.236, far past the row's 2%
+    assert deck.count(".include ../cells/lcdbias.spice") == 1
+    deck = deck.replace(".include ../cells/lcdbias.spice", f".include {standin(tmp_path)}")
+    run = ngspice.run(deck, name="system_n3a2", folder=tmp_path / "run", expect=("ratio", "ratio_err_pct"))
+    assert run["ratio"] == pytest.approx(ideal_n3a2["ratio"], rel=1e-6)
+    assert run["ratio_err_pct"] == pytest.approx(100 * (1 - ideal_n3a2["ratio"] / math.sqrt(5)), rel=1e-4)
+    assert 20 < run["ratio_err_pct"] < 25
 
 
 def test_the_unpatched_package_renders_the_true_ratio():

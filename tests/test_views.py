@@ -381,3 +381,127 @@ def test_main_fails_without_writing(project, capsys):
     assert views.main(arguments) == 2
     assert "no verdict" in capsys.readouterr().err
     assert not (project / "datasheet.md").exists()
+
+
+# lcdbias datasheet
+
+BIAS_LIMITS = """
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_m40"
+process = "ss"
+vdd = 3.3
+temp = -40
+
+[[spec]]
+name = "ratio_n4a3"
+figure = "system_n4a3.ratio_err_pct"
+max = 2
+unit = "%"
+about = "ratio error, 1/4 duty and 1/3 bias"
+
+[[spec]]
+name = "ratio_n3a2"
+figure = "system_n3a2.ratio_err_pct"
+max = 2
+unit = "%"
+about = "ratio error, 1/3 duty and 1/2 bias"
+"""
+
+BIAS_OWN = """
+include = "signoff/bias.limits.toml"
+
+[[bench]]
+name = "system_n4a3"
+deck = "benches/system_n4a3.sp"
+
+[[bench]]
+name = "system_n3a2"
+deck = "benches/system_n3a2.sp"
+
+[[bench]]
+name = "bias_op"
+deck = "benches/bias_op.sp"
+
+[[spec]]
+name = "cell_iq"
+figure = "bias_op.i_ua"
+max = 9.5
+unit = "uA"
+about = "supply current"
+"""
+
+BIAS_VALUES = """row,where,value,unit,netlist
+ratio_n4a3,tt,0.263,%,layout
+ratio_n4a3,ss_m40,0.274,%,layout
+ratio_n3a2,tt,2.01,%,layout
+ratio_n3a2,ss_m40,0.30,%,layout
+cell_iq,tt,4.9,uA,layout
+cell_iq,ss_m40,3.8,uA,layout
+"""
+
+
+@pytest.fixture
+def bias_project(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/bias.limits.toml").write_text(BIAS_LIMITS)
+    (tmp_path / "signoff/bias.toml").write_text(BIAS_OWN)
+    (tmp_path / "values.csv").write_text(BIAS_VALUES)
+    write_report(tmp_path, REPORT | {"figures": {"spec.ratio_n4a3": 0.274, "spec.ratio_n3a2": 2.01},
+                                     "checks": {}})
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def make_bias(root):
+    return views.bias_datasheet(root / "values.csv", root / "report.json", root / "signoff/bias.toml", root)
+
+
+def test_bias_datasheet_gives_each_ratio_by_corner_and_a_miss_just_past_the_bound(bias_project):
+    text = make_bias(bias_project)
+    assert row_of(text, "ratio_n3a2")[5:8] == ["2.01", "tt", "no"]
+    section = text.split("## Ratio error by corner", 1)[1].split("##", 1)[0]
+    assert "| tt | 0.263 | 2.01 |" in section and "| ss_m40 | 0.274 | 0.3 |" in section
+    levels = text.split("## Levels and current by corner", 1)[1]
+    assert "| tt | 4.9 |" in levels
+
+
+# by hand: N = 4 gives sqrt(3) = 1.7321 at a = 3, which is also its optimum, and N = 2 gives sqrt(5) = 2.2361 at a = 3
+def test_ratio_table_by_hand():
+    rows = {int(line.split("|")[1]): [cell.strip() for cell in line.strip("|").split("|")]
+            for line in views.ratio_table()[2:]}
+    assert sorted(rows) == list(range(2, 9))
+    assert rows[4][1:7] == ["2", "1.5275", "3", "1.7321", "3.0000", "3.0000"]
+    assert rows[2][4] == "2.2361"
+    assert rows[8][5] == "3.8284"
+
+
+def test_bias_datasheet_refuses_a_values_file_of_another_run(bias_project):
+    write_report(bias_project, REPORT | {"figures": {"spec.ratio_n4a3": 0.5}, "checks": {}})
+    with pytest.raises(views.ViewError, match="not from one run"):
+        make_bias(bias_project)
+
+
+def test_bias_datasheet_refuses_missing_or_garbled_inputs(bias_project):
+    (bias_project / "report.json").write_text("{garbled")
+    with pytest.raises(views.ViewError, match="not JSON"):
+        make_bias(bias_project)
+    (bias_project / "report.json").unlink()
+    with pytest.raises(views.ViewError, match="file not found"):
+        make_bias(bias_project)
+
+
+def test_bias_datasheet_needs_a_ratio_row(bias_project):
+    (bias_project / "signoff/bias.limits.toml").write_text(BIAS_LIMITS.split("[[spec]]")[0])
+    (bias_project / "values.csv").write_text("row,where,value,unit,netlist\ncell_iq,tt,4.9,uA,layout\n")
+    write_report(bias_project, REPORT | {"figures": {}, "checks": {}})
+    with pytest.raises(views.ViewError, match="no ratio row"):
+        make_bias(bias_project)

@@ -2,18 +2,31 @@
 
 `python3 -m studies.lcdbias.unrepaired [CORNER]` writes that lcdbias schematic (the committed ladder and switches
 with tests/fixtures/lcdbuf_9faf225.spice as the buffer) under build/runs/, runs system_n4a3 and system_n3a2 on it at
-the committed settings through abbuf.ngspice, and writes studies/lcdbias/results/unrepaired.txt. The ratio row passes
-on that cell while the level rows see it ring, which is the case of the design review's DR12.
+the committed settings and again with trtol = 1 through abbuf.ngspice, and writes studies/lcdbias/results/unrepaired.txt
+with each run's figures or the error that stopped it. It is the case of the design review's DR12, where the ratio
+passes while the levels ring.
 """
 
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from abbuf import benches, lcdbias, ngspice
-from studies.lcdbias.converge import RESULTS, ROOT, header
+from studies.lcdbias.converge import RESULTS, ROOT, finer, header
 
 FIXTURE = ROOT / "tests" / "fixtures" / "lcdbuf_9faf225.spice"
 FIGURES = ("ratio_err_pct", "level_connected_mv", "level_released_mv", "lit_level_connected_mv", "lit_level_released_mv")
+
+
+def reason(message):
+    """The log line that tells why a run stopped, without the run folder's path."""
+    found = re.search(r"\(log (\S+)\)", message)
+    if found and Path(found.group(1)).is_file():
+        for line in Path(found.group(1)).read_text().splitlines():
+            if "too small" in line or line.startswith("Error:"):
+                return line.strip()
+    return "ngspice stopped without a reason in its log"
 
 
 def main(argv):
@@ -21,15 +34,28 @@ def main(argv):
     cell = ngspice.run_folder("lcdbias_unrepaired") / "lcdbias_9faf225.spice"
     cell.write_text(lcdbias.render(lcdbias.load_sizes(), lcdbias.buffer_subckt(FIXTURE)))
 
-    def one(bench):
-        return bench, ngspice.run(benches.corner_deck(bench, corner, {}, cell), name=bench, kind="lcdbias_unrepaired")
+    tighter = {"options": finer({"max_step_us": benches.SYSTEM["max_step_us"]})["options"]}
+    jobs = [(bench, label, settings) for label, settings in (("committed", {}), ("trtol=1", tighter))
+            for bench in ("system_n4a3", "system_n3a2")]
 
-    with ThreadPoolExecutor(2) as pool:
-        done = list(pool.map(one, ("system_n4a3", "system_n3a2")))
-    lines = [header(), f"lcdbias with the lcdbuf cell of commit 9faf225 at {corner}, settings as committed",
-             "bench        " + "  ".join(f"{name:>22s}" for name in FIGURES)]
-    for bench, run in done:
-        lines.append(f"{bench:12s} " + "  ".join(f"{run.figures.get(name, float('nan')):22.6g}" for name in FIGURES))
+    def one(job):
+        bench, _, settings = job
+        try:
+            return ngspice.run(benches.corner_deck(bench, corner, {}, cell, **settings), name=bench,
+                               kind="lcdbias_unrepaired").figures, ""
+        except ngspice.SimulationError as error:
+            return {}, reason(str(error))
+
+    with ThreadPoolExecutor(4) as pool:
+        done = list(pool.map(one, jobs))
+    lines = [header("studies.lcdbias.unrepaired"), f"lcdbias with the lcdbuf cell of commit 9faf225 at {corner}",
+             "bench        settings   " + "  ".join(f"{name:>22s}" for name in FIGURES)]
+    for (bench, label, _), (figures, error) in zip(jobs, done):
+        if error:
+            lines.append(f"{bench:12s} {label:10s} stopped: {error}")
+        else:
+            lines.append(f"{bench:12s} {label:10s} " + "  ".join(f"{figures.get(name, float('nan')):22.6g}"
+                                                           for name in FIGURES))
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / "unrepaired.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
