@@ -61,22 +61,11 @@ ringcheck: layout | python-packages
 	$(PYTHON) -m abbuf.ringcheck build/gds/lcdbuf.gds --cell lcdbuf --pair-rows 4
 	$(PYTHON) -m abbuf.ringcheck build/gds/lcdbias.gds --cell lcdbias --pair-rows 8
 
-# The two sign-off runs go side by side, because each ends in a fault check that simulates one run at a time and
-# would leave the other cores idle. Each run's output is kept apart and printed whole afterwards, lcdbuf's first, so
-# the two verdicts are the last two lines; make fails when either run fails.
-SIGNOFF_CONFIGS = lcdbuf lcdbias
-
+# the open items first, so that each sign-off run's verdict is the last line of its output; lcdbias runs after lcdbuf
 signoff: netlist benches layout
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
-	@mkdir -p build; pids=""; \
-	for name in $(SIGNOFF_CONFIGS); do \
-		echo "signoff run -j $(JOBS) signoff/$$name.toml > build/signoff-$$name.txt"; \
-		signoff run -j $(JOBS) signoff/$$name.toml > build/signoff-$$name.txt 2>&1 & pids="$$pids $$!"; \
-	done; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
-	for name in $(SIGNOFF_CONFIGS); do cat build/signoff-$$name.txt; done; \
-	for name in $(SIGNOFF_CONFIGS); do tail -n 1 build/signoff-$$name.txt; done; \
-	exit $$failed
+	signoff run -j $(JOBS) signoff/lcdbuf.toml
+	signoff run -j $(JOBS) signoff/lcdbias.toml
 
 # the datasheet names the sign-off run it is written from
 datasheet: | python-packages

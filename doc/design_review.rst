@@ -140,7 +140,7 @@ Review of the revised plan and of the signed-off cell
      - A reduced system bench at 1/3 duty and 1/2 bias gave a ratio error of −0.63% at tt while both levels swung from −0.13 V to 2.58 V in every released half-slot. At 1/4 duty a COM edge pulled V1 to −0.44 V with the ratio still passing.
      - high
      - Each system bench also prints each level's largest deviation from its tap over the last quarter of every half-slot, connected and released, with project rows on it (at most 11 mV, the buffer's offset bound). Both modes also run a third frame with every segment lit, which leaves a level released.
-     - the rows level_connected_*, level_released_*, lit_connected_* and lit_released_* of signoff/lcdbias.toml at nine corners after extraction; tests/test_lcdbias_benches.py (a 12 mV error of V2 from the lit frame on lands in V2's lit figures alone, an error only in V2's released windows lands in its released figure alone, the worse level is picked in either order, 11.5 mV is read as 11.5 mV); studies/lcdbias/results/unrepaired.txt (the cell before the stability repair in system_n3a2 at tt)
+     - the rows level_connected_*, level_released_*, lit_connected_* and lit_released_* of signoff/lcdbias.toml at nine corners after extraction; tests/test_lcdbias_benches.py (a 12 mV error of V2 from the lit frame on lands in V2's lit figures alone, an error only in V2's released windows lands in its released figure alone, the worse level is picked in either order, 11.5 mV is read as 11.5 mV); studies/lcdbias/results/unrepaired_tt.txt and unrepaired_fs_m40.txt, where the cell before the stability repair did not ring in this panel: its system_n3a2 levels stayed within 1 mV over the last quarters (0.30% ratio error), and its system_n4a3 run stopped with a timestep too small at the committed settings, which fails the row as not measured. A ringing level is therefore shown to fail the rows only by the stand-in tests
      - fixed (issue 10)
    * - DR13 The a-and-N fault escapes through the import path
      - A post script started as ``python3 benches/X.py`` imports the package installed from the checkout, not signoff's patched copy. The ratio function also refuses a non-integer N, so an exchange that hands a = 2.0 to N raises an error, which counts as no catch.

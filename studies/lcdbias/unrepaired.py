@@ -2,7 +2,7 @@
 
 `python3 -m studies.lcdbias.unrepaired [CORNER]` writes that lcdbias schematic (the committed ladder and switches
 with tests/fixtures/lcdbuf_9faf225.spice as the buffer) under build/runs/, runs system_n4a3 and system_n3a2 on it at
-the committed settings and again with trtol = 1 through abbuf.ngspice, and writes studies/lcdbias/results/unrepaired.txt
+the committed settings and again with trtol = 1 through abbuf.ngspice, and writes studies/lcdbias/results/unrepaired_CORNER.txt
 with each run's figures or the error that stopped it. It is the case of the design review's DR12, where the ratio
 passes while the levels ring.
 """
@@ -57,7 +57,7 @@ def main(argv):
             lines.append(f"{bench:12s} {label:10s} " + "  ".join(f"{figures.get(name, float('nan')):22.6g}"
                                                            for name in FIGURES))
     RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / "unrepaired.txt").write_text("\n".join(lines) + "\n")
+    (RESULTS / f"unrepaired_{corner}.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
 

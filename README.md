@@ -6,7 +6,7 @@ Abbuf turns a specification file into a sized, simulated and laid-out micropower
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists, the benches and the layouts of lcdbuf and lcdbias from source, prints the open items of signoff/pending, then runs `signoff run` on signoff/lcdbuf.toml and on signoff/lcdbias.toml; each run ends with its verdict line, and make fails if either run fails |
+| `make` | builds the netlists, the benches and the layouts of lcdbuf and lcdbias from source, prints the open items of signoff/pending, then runs `signoff run` on signoff/lcdbuf.toml and then on signoff/lcdbias.toml; each run ends with its verdict line, and make stops at the first run that fails |
 | `make test` | the unit tests (pytest), the operating-point report with its 50 mV saturation margins, the project's ring-and-dummy check of both layouts, then the same two sign-off runs; this is what CI runs |
 
 Both need the tools of the project's machine image on PATH: ngspice 45, Magic, Netgen, KLayout, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). Every ngspice run sets PDK=ihp-sg13g2. The Python packages (jinja2, numpy, scipy, pandas, pytest and pytest-xdist) are installed by `make` and `make test` themselves into the Python that runs them (`PYTHON`, default python3) whenever one is missing, with `python3 -m pip install -e ".[test]"`; if that install fails, make stops with one line that names the command. `make test` runs the unit tests on one worker a core.
