@@ -156,7 +156,9 @@ SETTINGS = {
     "startup_zero": STARTUP,
     "step": STEP,
     "system": SYSTEM,
-    "bias_op": LCDBIAS,
+    # KLU gave the figures of Sparse 1.3 to five digits at tt and ss_m40 on the extracted cell in half and a fifth of
+    # the time, since gmin stepping factors the matrix at every step
+    "bias_op": LCDBIAS | {"options": "klu"},
     # Each window is twice the half_settle bound, so a late exit is still timed, and KLU gave the figure of Sparse 1.3
     # in 57% of its time on the extracted cell.
     "half_switch": LCDBIAS | {"cload": "1n", "rise_at_us": 100, "edge_us": 1, "window_us": 2000, "max_step_us": 4,

@@ -1,6 +1,9 @@
 * lcdbias supply current and DC levels with HALF low (1/3 bias) and high (1/2 bias), no load
 .param vdd={{ vdd }} half=0
 {% include "setup.j2" %}
+{% if options %}
+.options {{ options }}
+{% endif %}
 
 vsupply vlcd 0 {vdd}
 vhalf half 0 {half*vdd}
