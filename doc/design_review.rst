@@ -146,14 +146,14 @@ Review of the revised plan and of the signed-off cell
      - A post script started as ``python3 benches/X.py`` imports the package installed from the checkout, not signoff's patched copy. The ratio function also refuses a non-integer N, so an exchange that hands a = 2.0 to N raises an error, which counts as no catch.
      - medium
      - The benches step renders abbuf.lcd's ratio into each system deck (``let ratio_theory``), so the fault's build (``make benches``) carries a patched module into the decks, and no post script is used. Both a and N reach the ratio as whole numbers, so the exchange gives √5 = 2.236 instead of √3 = 1.732 and no error. By hand, an ideal cell's ratio of √3 is then 1 − 1.732/2.236 = 22.5% off, and the measured 1.7372 of the extracted cell 1 − 1.7372/2.2361 = 22.31% off, against the 2% bound.
-     - the fault ratio_swapped (tests/faults/ratio_swapped.patch), which must fail spec:ratio_n3a2 and failed it at all nine corners with 22.31% in the sign-off run of 3573cf4's working tree; tests/test_lcdbias_benches.py (the patch applied to a copy, whose own benches step writes 2.236068 into system_n3a2 and 1.732051 into system_n4a3)
+     - the fault ratio_swapped (tests/faults/ratio_swapped.patch), which must fail spec:ratio_n3a2 and failed it at all nine corners with 22.31% in the 2-core CI pass of 29fde52; tests/test_lcdbias_benches.py (the patch applied to a copy, whose own benches step writes 2.236068 into system_n3a2 and 1.732051 into system_n4a3)
      - fixed (issue 10)
    * - DR14 CI runs past 60 minutes once lcdbias is in
      - System transients at a 1 µs largest step took 149 s to 295 s each on the schematic. Eighteen runs for the two modes and nine for the fault come to 53 minutes on 2 cores, and extraction roughly doubles that.
      - medium
-     - The largest step is taken from a recorded convergence run (10 µs gave the same ratio, 1.7220 at ff_85, in 39 s), and the CI time record is renewed with measured times before the benches are committed. The drive conditions are not shortened.
-     - issue 10
-     - open
+     - The largest step (40 µs) and trtol (3) come from a recorded convergence run on the extracted cell against a quarter of the step at trtol = 1, and KLU, which gave Sparse 1.3's figures, solves the matrix that the extraction's coupling capacitors fill. The all-lit pattern is the third frame of each run, not a run of its own. The drive conditions are not shortened. An extracted system run takes about 80 s (1/4 duty) and 55 s (1/3 duty), against 183 s at the first settings, and the 2-core CI pass of 29fde52 took 3400 s (56.7 minutes) with both blocks.
+     - studies/lcdbias/results/converge.txt, the CI time record (With lcdbias), abbuf:step:ci_time in signoff/pending for the 50 minutes that the lcdbias work aimed for
+     - fixed within the 60-minute limit (issue 10); over the 50-minute aim
    * - DR15 Devices outside the model's fitted range
      - The kit's hv MOS parameter file gives a valid range of L = 0.45 µm to 10 µm (NMOS), 0.40 µm to 10 µm (PMOS) and W = 0.30 µm to 10 µm. The cell drew gates of 20 µm to 80 µm and MOS capacitors of L = 30 µm, and the gm/ID tables held rows at 20 µm and 50 µm, so the offset, gm/ID and capacitance figures rested on an unfitted extrapolation.
      - medium
@@ -177,7 +177,7 @@ Review of the revised plan and of the signed-off cell
      - medium
      - The sign-off cost work came before lcdbias. The loopgain bench reads its crossings with vector operations and takes its level from the first sweep's own operating point, the transients take their largest steps from recorded convergence runs and interpolate the exit from the band, the release and panel tails are paced by two quadrature sines instead of breakpoints, pm_load and gain_margin_1n share the pm row's zero-current runs, and the unit tests run on one worker a core. The spec runs of one lcdbuf sign-off fell from 7703 to 3858 CPU-seconds, with every row's worst figure within 1% except release, which was read to its 1 µs step before. lcdbias's estimated 35 CPU-minutes would still bring a pass with both blocks to about 62 minutes.
      - the CI time record (Sign-off cost), the fresh-clone pass of fcedd91 on 2 cores in 2652 s (44.2 minutes), studies/lcdbuf/results/cost_*.txt
-     - fixed for lcdbuf (issue 15), open for lcdbias, whose benches must fit the 16 minutes left (issue 10)
+     - fixed (issues 15 and 10): with lcdbias the 2-core pass of 29fde52 took 3400 s (56.7 minutes), within the 60-minute limit, and lcdbias's sign-off took about 1 100 s of it
    * - DR19 Cheaper bench settings were checked only on stable responses
      - A coarser step or a thinner sweep could lose the ripple, overshoot or gain peak that caught DR9, DR10 and DR11 while no row of the repaired cell moved. At the settings committed before this review the loopgain bench read the gain peak of the cell before the stability repair as 27.4 dB, where four times the density gives 35.2 dB.
      - medium
@@ -271,8 +271,14 @@ Findings made while building
      - tests/test_benches.py and tests/test_recovery.py (the stand-ins' hand-calculated times), studies/lcdbuf/results/cost_converge.txt
      - fixed (issue 15)
    * - An operating point can stop short of the cell's state
-     - At tt, 1.65 V on the extracted cell, an operating point started from the node voltages that gmin stepping finds converged in 13 iterations onto a point with 2.33 µA from VLCD, ref_n at 0.72 V and tail_n at 1.97 V, against 1.55 µA, 0.59 V and 0.95 V. Started the same way at reltol = 1e-6 and abstol = 1e-15 it reached the gmin-stepping state in 17 iterations, and a transient from the short point returned to that state. The short point is therefore no second state of the cell, but the place where ngspice's convergence test is met first at the default tolerances (reltol = 1e-3, abstol = 1e-12) on nodes that carry nanoamps. These runs were made with decks edited by hand from the loopgain bench's run, which are not committed.
+     - At tt, 1.65 V on the extracted cell, an operating point started from the node voltages that gmin stepping finds converged in 13 iterations onto a point with 2.33 µA from VLCD, ref_n at 0.72 V and tail_n at 1.97 V, against 1.55 µA, 0.59 V and 0.95 V. Started the same way at reltol = 1e-6 and abstol = 1e-15 it reached the gmin-stepping state in 17 iterations, and a transient from the short point returned to that state. The short point is therefore no second state of the cell, but the place where ngspice's convergence test is met first at the default tolerances (reltol = 1e-3, abstol = 1e-12) on nodes that carry nanoamps. These runs were made with decks edited by hand from the loopgain bench's run, which are not committed. With KLU in place of Sparse 1.3 the offset bench gave −0.355 mV against −0.0007 mV at tt, 1.1 V on the extracted cell (a deck from the bench template with one options line added, not committed), another sign of the same loose convergence, so lcdbuf's benches keep Sparse 1.3. lcdbias's benches use KLU, where both solvers gave the same figures to five digits.
      - medium
      - None yet. The DC and AC benches keep gmin stepping from ngspice's own start, which reaches the same state at every point checked, and none sets a nodeset beyond OUT's. A bench that started its operating point elsewhere, for example to save the gmin stepping that takes most of a loop-gain run, would have to tighten its tolerances first.
      - the CI time record (Where a sign-off run's time went)
      - open
+   * - The system benches stop at ngspice's default truncation tolerance, and on the schematic
+     - At 40 µs, reltol = 1e-4 and the default trtol of 7, five of the eighteen system runs on the schematic stopped with a timestep too small, each at a ladder node (u1_1, u2_7, tap_13) or at a buffer input, at a half-slot boundary. Capacitors of 1 pF on the taps did not prevent it, nor did itl4 = 40. At the committed settings (trtol = 3 and KLU) every extracted run of three sign-off runs ran, but on the schematic four of the eighteen (system_n4a3 at tt, ff_m40 and sf_m40, system_n3a2 at ss_m40) stopped the same way within their first 5 µs, before any switch moves, so from the operating point that KLU found.
+     - medium
+     - The benches run at trtol = 3 with KLU, where all eighteen runs on the extracted cell ran at the nine corners, and the fault's nine with them. The figures agree with a quarter of the step at trtol = 1 within 0.003 percentage points of ratio and 0.011 mV of level deviation. The schematic runs are not fixed: `signoff sim --schematic` of a system bench can stop at those four points, which the sizing refinement and make all of issue 9 will need.
+     - the rows ratio_n4a3 and ratio_n3a2 and the level rows at nine corners after extraction in every sign-off run, studies/lcdbias/results/converge.txt; tests/test_lcdbias_benches.py keeps the schematic run at tt as a listed miss
+     - open for the schematic (issue 9)

@@ -1,6 +1,52 @@
 # CI time on two cores
 
-A whole CI pass of commit fcedd91 was timed on 2 cores on 2026-12-20, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 20:27 UTC. It ended with SIGNOFF PASS for lcdbuf in 2652 s (44.2 minutes), against the 60-minute limit, where the pass of 6572ab7 had taken 4607 s. For its first 15 minutes a sign-off run on six of the other cores and two profiles shared the machine. signoff ran with -j 2, and its drc, lvs and pex checks ran beside the spec check.
+## With lcdbias
+
+A whole CI pass of commit 29fde52 was timed on 2 cores on 2026-12-21, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 00:16 UTC. It ended with SIGNOFF PASS for lcdbuf and then for lcdbias in 3400 s (56.7 minutes). That is within the plan's 60 minutes but over the 50 minutes that the lcdbias work aimed for. The system benches take that time at their fixed conditions, so the overrun is recorded here and in signoff/pending (abbuf:step:ci_time) rather than cut from the waveform. Cores 2 to 7 ran studies and an lcdbias sign-off beside it for its first 15 minutes.
+
+| step | time on 2 cores |
+|---|---|
+| unit tests (pytest on two workers, 862 tests and three listed misses) | 206 s |
+| lcdbuf: signoff spec, 516 simulations | 1652 s |
+| lcdbuf: signoff faults, 7 planted faults | 448 s |
+| lcdbias: signoff drc, beside its spec check | 85 s |
+| lcdbias: signoff spec, 36 simulations | 821 s |
+| lcdbias: signoff faults, ratio_swapped (nine runs of system_n3a2) | 231 s |
+| whole pass | 3400 s |
+
+lcdbias's runs in the same pass, each from its deck to its log (`python3 -m studies.lcdbuf.cost times` on the two spec folders):
+
+| bench | runs | sum | longest |
+|---|---|---|---|
+| system_n4a3 | 9 | 734 s | 97.4 s |
+| system_n3a2 | 9 | 507 s | 63.0 s |
+| bias_op | 9 | 253 s | 57.2 s |
+| half_switch | 9 | 126 s | 16.7 s |
+| system_n3a2 in the fault ratio_swapped | 9 | 402 s | 50.6 s |
+
+lcdbuf's 516 spec runs summed to 3271 s in this pass, against 3858 s in the pass of fcedd91 below, which shared the machine longer.
+
+The commit after this pass, 5132d9a, solves bias_op's operating points with KLU. At tt and ss_m40 on the extracted cell that gave Sparse 1.3's figures to five digits in 8.7 s and 8.3 s instead of 18.5 s and 38.1 s, and in a six-core sign-off run of lcdbias each bias_op run took 6 s to 7 s, which would take about 190 CPU-seconds, or some 95 s on 2 cores, off the pass above.
+
+An earlier pass of 3573cf4 ran the two sign-off runs side by side, each with -j 2, so that a core would not idle while one run's fault check simulated one run at a time. Four ngspice processes on two cores slowed every run, and the pass took 4482 s (74.7 minutes) with both verdicts SIGNOFF PASS, so the runs went back to one after the other.
+
+### Where lcdbias's time goes
+
+A system run simulates three frames (one to settle, one measured, one with every segment lit) of a panel of N COM lines and one SEG line through 4(N + 1) transmission gates, with both buffers of the extracted cell. In a 1/4-duty run on the schematic at tt, 40 µs and trtol = 1, 3 938 of its 6 648 time points lay in the first 0.3 µs after the 24 half-slot boundaries, where the switches turn and the buffers answer the line current, and 1 111 more in the next 20 µs. The largest step sets only the other 1 599. So the settings were chosen from measurements on the extracted cell at tt (each run alone on a loaded eight-core machine):
+
+| settings | time of one system_n4a3 run |
+|---|---|
+| 40 µs, trtol = 1, Sparse 1.3 | 183 s |
+| 40 µs, trtol = 3, Sparse 1.3 | 145 s |
+| 40 µs, trtol = 1, KLU | 122 s |
+| 40 µs, trtol = 3, KLU (committed) | 82 s (78 s to 93 s at the nine corners, seven runs at a time) |
+| 100 µs, trtol = 1, KLU | 110 s, against 111 s at 40 µs |
+
+ngspice's default trtol of 7 stopped five of the eighteen runs on the schematic with a timestep too small at a ladder node, and reltol = 3e-4 with trtol = 3 stopped the extracted run at tt, so neither was taken. The convergence run that holds the committed settings is studies/lcdbias/results/converge.txt (doc/lcdbias.md, Bench settings).
+
+## lcdbuf alone
+
+Before lcdbias, a whole CI pass of commit fcedd91 was timed on 2 cores on 2026-12-20, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 20:27 UTC. It ended with SIGNOFF PASS for lcdbuf in 2652 s (44.2 minutes), against the 60-minute limit, where the pass of 6572ab7 had taken 4607 s. For its first 15 minutes a sign-off run on six of the other cores and two profiles shared the machine. signoff ran with -j 2, and its drc, lvs and pex checks ran beside the spec check.
 
 | step | time on 2 cores |
 |---|---|
@@ -32,7 +78,7 @@ The spec check's simulations, summed per bench from each run's deck to its log (
 | psrr | 9 | 25 s | 0% | 9 | 26 s | 1% |
 | all | 534 | 7 703 s | | 516 | 3 858 s | |
 
-lcdbias was estimated at about 35 CPU-minutes of system benches before this work (the design review's DR18), which on 2 cores would add about 17 minutes and bring a pass with both blocks to about 62 minutes. Its benches therefore have to come in under that estimate, and the lcdbias work renews this record.
+lcdbias was estimated at about 35 CPU-minutes of system benches before this work (the design review's DR18), which on 2 cores would add about 17 minutes and bring a pass with both blocks to about 62 minutes. Its runs came to 2 023 s (34 CPU-minutes) in the pass of 29fde52 above, and its sign-off added about 1 100 s.
 
 ## Where a sign-off run's time went, and what changed
 

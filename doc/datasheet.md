@@ -15,7 +15,7 @@ lcdbuf is a micropower rail-to-rail amplifier on IHP SG13G2 (sg13_hv_nmos, sg13_
 
 ## Performance
 
-The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-20 21:11 UTC, on the extracted netlist. Its verdict is PASS (signed off).
+The figures below come from one `signoff run` of signoff/lcdbuf.toml (signoff 1.6c), dated 2026-12-21 00:56 UTC, on the extracted netlist. Its verdict is PASS (signed off).
 
 The benches hold VLCD at 3.3 V and set INP between 1.1 V and 2.2 V, and nothing here is claimed outside that range. The worst value is the one nearest its bound over every corner, level and load that the row was simulated at, and Where names that point. Met compares the worst value with the bound, and Sign-off gives signoff's own status of the row.
 

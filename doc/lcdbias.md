@@ -60,13 +60,13 @@ Over the last quarter of every half-slot of the second and third frames, each be
 
 The largest time step of the system benches is 40 µs, at reltol = 1e-4 and trtol = 3, with KLU as ngspice's sparse solver. The convergence run (`python3 -m studies.lcdbias.converge`, studies/lcdbias/results/converge.txt) held them on the extracted cell at tt, ss_m40 and ss_85 against a quarter of the step at trtol = 1. The ratio agreed within 0.003 percentage points and every level deviation within 0.011 mV, against tolerances of 0.01 points and 0.1 mV. Those tolerances are absolute, because the figures sit near zero, where 1% of a figure would ask the simulator for nanovolts.
 
-Most of a run's time points lie in the first microsecond after each half-slot boundary, where the switches turn and the buffers answer the line current, so the largest step sets only about a sixth of them, and 100 µs saved only a few percent. At ngspice's default trtol of 7, five of the eighteen runs on the schematic stopped with a timestep too small at a ladder node. At 3 all eighteen ran on the schematic at tt and on the extracted cell at every corner. Slower switch edges (1 µs) and narrower switches did not shorten a run. KLU gave the figures of Sparse 1.3 and took two thirds of the time on the extracted cell, whose coupling capacitors fill the matrix, and half to a fifth of the time on bias_op's operating points.
+Most of a run's time points lie in the first microsecond after each half-slot boundary, where the switches turn and the buffers answer the line current, so the largest step sets only about a quarter of them, and 100 µs saved only a few percent. At ngspice's default trtol of 7, five of the eighteen runs on the schematic stopped with a timestep too small at a ladder node. At 3, with KLU, all eighteen ran on the extracted cell in three sign-off runs, but four of the eighteen on the schematic still stop within their first 5 µs (a listed miss and an open finding of the design review). Slower switch edges (1 µs) and narrower switches did not shorten a run. KLU gave the figures of Sparse 1.3 and took two thirds of the time on the extracted cell, whose coupling capacitors fill the matrix, and half to a fifth of the time on bias_op's operating points.
 
 An extracted system run takes 80 s to 90 s (1/4 duty) and 55 s to 60 s (1/3 duty) on a core of its own, about twice the schematic's. One sign-off of lcdbias simulates 36 spec runs and the fault's nine, which is why it costs the CI as much as the doc/budget.md record shows.
 
 ## Figures
 
-doc/lcdbias-datasheet.md gives every row at every corner from one sign-off run. In short, the ratio is 0.26% to 0.27% high at 1/4 duty and about 0.30% high at 1/3 duty at every corner, against 2%. The selection ratio comes out slightly above √3 because the 10 µs edges of the lines (10 kΩ into 1 nF) cut both pixels' rms, the non-selected pixel's a little more. The levels settle to within microvolts of their taps by the last quarter of every half-slot, connected or released. The cell draws 4.95 µA at tt and at most 6.64 µA (sf_m40), and it is 225.2 µm by 153.0 µm (34,439 µm²).
+doc/lcdbias-datasheet.md gives every row at every corner from the lcdbias sign-off of the 2-core CI pass of 29fde52 (2026-12-21, signoff 1.6c). In short, the ratio is 0.26% to 0.27% high at 1/4 duty and about 0.30% high at 1/3 duty at every corner, against 2%. The selection ratio comes out slightly above √3 because the 10 µs edges of the lines (10 kΩ into 1 nF) cut both pixels' rms, the non-selected pixel's a little more. The levels settle to within microvolts of their taps by the last quarter of every half-slot, connected or released. The cell draws 4.95 µA at tt and at most 6.64 µA (sf_m40), and it is 225.2 µm by 153.0 µm (34,439 µm²).
 
 ## Known limits
 
