@@ -14,7 +14,7 @@ abbuf.lcdbias writes the schematic (cells/lcdbias.spice) from sizing/lcdbias.siz
 
 Each unit is eight rppd bars of 0.5 µm by 73 µm in series, so a unit is about 300 kΩ at the typical sheet resistance of 260 Ω per square and the ladder draws 1.83 µA from 3.3 V. At the lowest sheet resistance of the kit's corners (234 Ω per square) it draws 2.03 µA. The ladder's only job at DC is the ratio of its taps, and every unit is drawn the same, so the taps carry no systematic error. The bars stand in one row inside their own p+ ring tied to VSS, joined end to end on Metal2 in ladder order.
 
-A tap sees about 400 kΩ of ladder, and the buffer's input takes no DC current, so the ladder's current sets only its own noise and how fast a tap recovers from a kick. We kept it at the 2 µA that the plan allows, because every microamp here is a third of a buffer's quiescent current.
+A tap sees about 400 kΩ of ladder, and the buffer's input takes no DC current, so the ladder's current sets only its own noise and how fast a tap recovers from a kick. We kept it just under the 2 µA that the plan allows, because a buffer itself draws only about 1.5 µA at tt.
 
 ## Tap switches
 
