@@ -13,7 +13,7 @@ import sys
 import tomllib
 
 from abbuf import netlist
-from abbuf.netlist import Device, SizesError
+from abbuf.netlist import NMOS, PMOS, Device, SizesError
 
 CELL = "lcdbias"
 PORTS = ("VLCD", "VSS", "HALF", "V1", "V2")
@@ -32,7 +32,6 @@ LADDER_NODES = ("VSS", "lad_1", "tap_13", "tap_12", "tap_23", "lad_5", "VLCD")
 TAPS = {"tap_13": 1 / 3, "tap_12": 1 / 2, "tap_23": 2 / 3}
 
 # switches and inverter: (name, model, drain, gate, source, bulk, group)
-NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 SWITCHES = (
     # HALF inverter
     ("MIVN", NMOS, "halfb", "HALF", "VSS", "VSS", "inverter_n"),

@@ -63,12 +63,11 @@ def main(argv):
         raise SystemExit(__doc__)
     cell = str(Path(argv[0]).resolve())
     corners = argv[1:] or ["tt"]
-    chosen = {"max_step_us": benches.SYSTEM["max_step_us"]}
+    chosen = {"max_step_us": benches.SYSTEM["max_step_us"], "options": benches.SYSTEM["options"]}
     jobs = [(bench, corner, settings) for corner in corners for bench in BENCHES for settings in (chosen, finer(chosen))]
     with ThreadPoolExecutor(JOBS) as pool:
         done = list(pool.map(lambda job: one(job[0], job[1], cell, job[2]), jobs))
 
-    chosen = chosen | {"options": benches.SYSTEM["options"]}
     lines = [header(), f"cell {Path(argv[0])}, settings {chosen} against {finer(chosen)}, other settings as committed",
              "bench        corner  step_us  wall_s  " + "  ".join(f"{name:>22s}" for name in FIGURES)]
     verdicts = []
