@@ -127,12 +127,13 @@ SYSTEM = LCDBIAS | {
     "switch_lp": 0.4,
     "edge_ns": 20,
     "dead_ns": 200,
-    # The largest step and trtol come from the convergence run in studies/lcdbias/results/converge.txt. With ngspice's
-    # default trtol of 7, five of the eighteen runs on the schematic stopped with a timestep too small at a ladder
-    # node, and at 3 all eighteen on the extracted cell ran. KLU gave the figures of Sparse 1.3 in two thirds of the
-    # time on the extracted cell, whose coupling capacitors fill the matrix.
+    # The largest step and trtol come from the convergence run in studies/lcdbias/results/converge.txt. On the
+    # schematic, whose nodes have no wiring capacitance, runs stopped with a timestep too small at a ladder tap at a
+    # half-slot boundary; 1 fF from every node to ground (cshunt) lets them run and moved the extracted ratio error
+    # at tt by 0.0008 percentage points. KLU gave the figures of Sparse 1.3 in two thirds of the time on the extracted
+    # cell, whose coupling capacitors fill the matrix.
     "max_step_us": 40,
-    "options": "reltol=1e-4 abstol=1e-15 trtol=3 klu",
+    "options": "reltol=1e-4 abstol=1e-15 trtol=3 cshunt=1e-15 klu",
     # one frame of the test pattern to settle, one measured, then one frame with every segment lit
     "settle_frames": 1,
 }
@@ -156,9 +157,9 @@ SETTINGS = {
     "startup_zero": STARTUP,
     "step": STEP,
     "system": SYSTEM,
-    # KLU gave the figures of Sparse 1.3 to five digits at tt and ss_m40 on the extracted cell in half and a fifth of
-    # the time, since gmin stepping factors the matrix at every step
-    "bias_op": LCDBIAS | {"options": "klu"},
+    # Sparse 1.3, because with KLU the gmin and source stepping of the half-bias point failed on the schematic at
+    # ff_85 and ngspice took the state after its 10 us transient fallback, 355 mV off the tap, as the operating point
+    "bias_op": LCDBIAS | {"options": ""},
     # Each window is twice the half_settle bound, so a late exit is still timed, and KLU gave the figure of Sparse 1.3
     # in 57% of its time on the extracted cell.
     "half_switch": LCDBIAS | {"cload": "1n", "rise_at_us": 100, "edge_us": 1, "window_us": 2000, "max_step_us": 4,

@@ -36,6 +36,11 @@ class Row:
     about: str = ""
     stretch: bool = False
     statistic: str = "worst"
+    figure: str = ""
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
 
     @property
     def bound(self):
@@ -133,14 +138,19 @@ class Config:
     corners: tuple
     supplies: frozenset
     at: dict
+    benches: tuple = ()
 
 
 def read_config(config, root=None):
     """The rows, corners and conditions of a signoff configuration and the files it includes, in order."""
     config = Path(config)
     root = Path(root) if root else Path.cwd()
-    rows, corners, supplies, at = {}, [], set(), {}
+    rows, corners, supplies, at, benches = {}, [], set(), {}, []
     for path, table in config_tables(config, root):
+        for bench in table.get("bench", []):
+            if not bench.get("name"):
+                raise WorstError(f"{path}: a [[bench]] entry has no name")
+            benches.append(bench["name"])
         for corner in table.get("corner", []):
             corners.append(corner["name"])
             supplies.add(corner["vdd"])
@@ -151,11 +161,11 @@ def read_config(config, root=None):
             if name in rows:
                 raise WorstError(f"{path}: row {name} is given twice")
             rows[name] = Row(name, entry.get("min"), entry.get("max"), entry.get("unit", ""), entry.get("about", ""),
-                             entry.get("stretch", False), entry.get("statistic", "worst"))
+                             entry.get("stretch", False), entry.get("statistic", "worst"), entry.get("figure", ""))
             at[name] = entry.get("at", {})
     if not rows:
         raise WorstError(f"{config}: no [[spec]] rows")
-    return Config(rows, tuple(corners), frozenset(supplies), at)
+    return Config(rows, tuple(corners), frozenset(supplies), at, tuple(benches))
 
 
 # values file

@@ -4,7 +4,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/lcdbias.spice
-.options klu
 
 vsupply vlcd 0 {vdd}
 vhalf half 0 {half*vdd}

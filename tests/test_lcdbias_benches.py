@@ -178,12 +178,8 @@ def test_half_switch_times_the_worst_level_and_edge(tmp_path):
     assert other["t_v2_fall_us"] < 1
 
 
-# The committed settings ran every extracted run of three sign-offs, but on the schematic the transient of
-# system_n4a3 at tt stops with a timestep too small at a ladder node within its first 5 us, as four other runs of the
-# eighteen do. It stays a listed miss until the benches run on the schematic too (the design review's finding on the
-# system benches' truncation tolerance).
-@pytest.mark.xfail(strict=True, raises=ngspice.SimulationError,
-                   reason="listed miss: system_n4a3 stops on the schematic at tt at the committed settings")
+# Without cshunt this run stopped on the schematic with a timestep too small at a ladder tap, and it was a listed miss
+# until the benches gave every node 1 fF to ground.
 def test_system_bench_runs_on_the_schematic_at_tt(tmp_path):
     deck = benches.corner_deck("system_n4a3", "tt", {}, ROOT / "cells" / "lcdbias.spice")
     run = ngspice.run(deck, name="system_n4a3", folder=tmp_path / "run", expect=("ratio_err_pct",))

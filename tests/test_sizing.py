@@ -165,7 +165,9 @@ def test_committed_sizes_and_log_are_the_generator_s_and_the_signed_off_sizes_st
     assert sizing.main([str(SPEC), "--out", str(tmp_path)]) == 0
     for name in ("lcdbuf.equation.sizes.toml", "lcdbuf.log.md"):
         fresh, committed = (tmp_path / name).read_text(), (ROOT / "sizing" / name).read_text()
-        assert fresh == committed, name
+        # the refinement writes its own section at the end of the log
+        committed = committed.split("\n\n## Refinement\n")[0].rstrip("\n") + "\n"
+        assert fresh.rstrip("\n") + "\n" == committed, name
         assert "python -m abbuf.sizing specs/lcdbuf.toml" in fresh.splitlines()[0] + fresh.splitlines()[2]
     assert not (tmp_path / "lcdbuf.sizes.toml").exists()
     assert (ROOT / "sizing" / "lcdbuf.sizes.toml").read_text() == before
