@@ -60,7 +60,7 @@ Over the last quarter of every half-slot of the second and third frames, each be
 
 The largest time step of the system benches is 40 µs, at reltol = 1e-4 and trtol = 3, with 1 fF from every node to ground (cshunt) and KLU as ngspice's sparse solver. The convergence run (`python3 -m studies.lcdbias.converge`, studies/lcdbias/results/converge.txt) held them on the extracted cell at tt, ss_m40 and ss_85 against a quarter of the step at trtol = 1. The ratio agreed within 0.003 percentage points and every level deviation within 0.011 mV, against tolerances of 0.01 points and 0.1 mV. Those tolerances are absolute, because the figures sit near zero, where 1% of a figure would ask the simulator for nanovolts.
 
-Most of a run's time points lie in the first microsecond after each half-slot boundary, where the switches turn and the buffers answer the line current, so the largest step sets only about a quarter of them, and 100 µs saved only a few percent. At ngspice's default trtol of 7, five of the eighteen runs on the schematic stopped with a timestep too small at a ladder node. At 3, with KLU, all eighteen ran on the extracted cell in three sign-off runs, but on the schematic, whose nodes carry no wiring capacitance, some still stopped. The 1 fF of cshunt lets all eighteen run on the schematic, and on the extracted cell it moved the ratio error at tt by 0.0008 percentage points and shortened the run by 15%. Slower switch edges (1 µs) and narrower switches did not shorten a run. KLU gave the figures of Sparse 1.3 and took two thirds of the time on the extracted cell, whose coupling capacitors fill the matrix, and half to a fifth of the time on bias_op's operating points, but bias_op went back to Sparse 1.3 because with KLU a half-bias point on the schematic fell back to ngspice's transient and read a state 355 mV off its tap.
+Most of a run's time points lie in the first microsecond after each half-slot boundary, where the switches turn and the buffers answer the line current, so the largest step sets only about a quarter of them, and 100 µs saved only a few percent. At ngspice's default trtol of 7, five of the eighteen runs on the schematic stopped with a timestep too small at a ladder node. At 3, with KLU, all eighteen ran on the extracted cell in three sign-off runs, but on the schematic, whose nodes carry no wiring capacitance, some still stopped. The 1 fF of cshunt lets all eighteen run on the schematic, and on the extracted cell it moved the ratio error at tt by 0.0008 percentage points and shortened the run by 15%. The convergence run with cshunt (studies/lcdbias/results/converge.txt, commit 4b79837) held every figure within tolerance but one: system_n3a2 at ss_m40 read a connected deviation of V2 of 0.332 mV at the finer settings against 0.0147 mV at the committed ones. Three more runs of that point on the same extracted netlist, decks from the bench template run through abbuf.ngspice by a script that is not committed, read 0.0077 mV at the finer settings without cshunt, 0.0124 mV at 40 µs and trtol = 1 with it, and 0.0149 mV at 20 µs and trtol = 3 with it. So only the one combination of 10 µs, trtol = 1 and cshunt reads the larger value, which is 3% of the 11 mV bound, and its cause was not traced. Slower switch edges (1 µs) and narrower switches did not shorten a run. KLU gave the figures of Sparse 1.3 and took two thirds of the time on the extracted cell, whose coupling capacitors fill the matrix, and half to a fifth of the time on bias_op's operating points, but bias_op went back to Sparse 1.3 because with KLU a half-bias point on the schematic fell back to ngspice's transient and read a state 355 mV off its tap.
 
 An extracted system run takes 80 s to 90 s (1/4 duty) and 55 s to 60 s (1/3 duty) on a core of its own, about twice the schematic's. One sign-off of lcdbias simulates 36 spec runs and the fault's nine, which is why it costs the CI as much as the doc/budget.md record shows.
 
