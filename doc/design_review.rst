@@ -279,9 +279,9 @@ Findings made while building
    * - The system benches stop at ngspice's default truncation tolerance, and on the schematic
      - At 40 µs, reltol = 1e-4 and the default trtol of 7, five of the eighteen system runs on the schematic stopped with a timestep too small, each at a ladder node (u1_1, u2_7, tap_13) or at a buffer input, at a half-slot boundary. Capacitors of 1 pF on the taps did not prevent it, nor did itl4 = 40. At the committed settings (trtol = 3 and KLU) every extracted run of three sign-off runs ran, but on the schematic four of the eighteen (system_n4a3 at tt, ff_m40 and sf_m40, system_n3a2 at ss_m40) stopped the same way within their first 5 µs, before any switch moves, so from the operating point that KLU found.
      - medium
-     - The benches run at trtol = 3 with KLU, where all eighteen runs on the extracted cell ran at the nine corners, and the fault's nine with them. The figures agree with a quarter of the step at trtol = 1 within 0.003 percentage points of ratio and 0.011 mV of level deviation. On the schematic, system_n4a3 at tt still stopped at 5 860 µs at tap_13 with the refined lcdbuf, also with Sparse 1.3, and ran at trtol = 1, which took 14% longer on the extracted cell. The benches now add cshunt = 1e-15, 1 fF from every node to ground, which the schematic lacks as wiring. With it the schematic run at tt ran, and the extracted run at tt gave 0.2615% against 0.2607% in 15% less time (one run each, four at a time on four cores).
-     - every system run of the schematic pass (make schematic) and of each sign-off run; tests/test_lcdbias_benches.py (the schematic run at tt)
-     - fixed (issue 9)
+     - The benches run at trtol = 3 with KLU, where all eighteen runs on the extracted cell ran at the nine corners, and the fault's nine with them. The figures agree with a quarter of the step at trtol = 1 within 0.003 percentage points of ratio and 0.011 mV of level deviation. On the schematic, system_n4a3 at tt still stopped at 5 860 µs at tap_13 with the refined lcdbuf, also with Sparse 1.3, and ran at trtol = 1, which took 14% longer on the extracted cell. The benches now add cshunt = 1e-15, 1 fF from every node to ground, which the schematic lacks as wiring. With it the schematic run at tt ran, and the extracted run at tt gave 0.2615% against 0.2607% in 15% less time (one run each, four at a time on four cores). The convergence run with cshunt held every figure within tolerance but the connected deviation of V2 in system_n3a2 at ss_m40, 0.332 mV at the finer settings against 0.0147 mV, which three other settings did not repeat (lcdbias, the bias generator, section Bench settings).
+     - every system run of the schematic pass (make schematic) and of each sign-off run; tests/test_lcdbias_benches.py (the schematic run at tt); studies/lcdbias/results/converge.txt
+     - fixed (issue 9); the one figure outside its tolerance is open
    * - bias_op took ngspice's transient fallback as an operating point
      - With KLU, bias_op on the schematic read cell_iq 13.6 µA and a level error of −1373 mV at sf_m40 with the hand lcdbuf, and 22.4 µA and −355 mV at ff_85 with the refined one. At the second point the gmin and source stepping failed, and ngspice took the state after its default 10 µs transient (optran) as the operating point. A transient from that point stopped at 32 µs with a timestep too small. With Sparse 1.3 the same point converged to 3.18 µA and V1 within 0.06 mV of its tap, and the extracted runs of every sign-off had converged without the fallback.
      - medium
@@ -291,6 +291,6 @@ Findings made while building
    * - The refined cell lets the class-AB fault escape
      - The refinement spent the supply-current margin mostly on the class-AB current (0.6 of the equation cell's). On the refined cell, class_ab_doubled raised iq_typ from 0.941 µA to 1.475 µA, under the 2 µA bound, while every row of the specification was met after extraction.
      - medium
-     - None in the design, which is never changed to catch a fault, and the lock admits no lcdbuf item on the pending list. The refined sizes stay in sizing/lcdbuf.refined.sizes.toml and the hand sizes stay signed off, until the plan settles the fault (doc/refinement.md). The refinement's log now gives each fault of the sizes on the chosen cell.
+     - None in the design, which is never changed to catch a fault, and the lock admits no lcdbuf item on the pending list. The refined sizes stay in sizing/lcdbuf.refined.sizes.toml and the hand sizes stay signed off, until the plan settles the fault (Refinement of the equation sizes, section The planted faults). The refinement's log now gives each fault of the sizes on the chosen cell.
      - abbuf:step:sizing in signoff/pending, sizing/lcdbuf.log.md (planted faults on the chosen sizes)
      - open

@@ -29,7 +29,7 @@ Before extraction, `make schematic` runs each [[bench]] of signoff/lcdbuf.toml a
 | abbuf/ | the Python steps: kit (corners, model lines, devices and fitted ranges), ngspice (the one runner every simulation goes through), spec, characterise, lookup, sizing, netlist, oppoint, benches, layout, ringcheck, worst, schematic, report, views, lcd; for lcdbias also lcdbias (schematic), lcdbias_layout and panel (the drive schedule of the system benches) |
 | sizing/lcdbuf.sizes.toml | the signed-off sizes, still the hand sizes of the first releases |
 | sizing/lcdbuf.equation.sizes.toml, sizing/lcdbuf.log.md | the sizes that `python -m abbuf.sizing specs/lcdbuf.toml` computes from the specification and the tables, and the log of every step with its equation and inputs, which ends with the refinement's evaluations; doc/sizing-comparison.md sets the equation sizes against the signed-off sizes |
-| sizing/lcdbuf.refined.sizes.toml | the sizes that `python -m abbuf.refine specs/lcdbuf.toml` refines from the equation sizes on the schematic; they meet every row after extraction but not yet every planted fault (doc/refinement.md) |
+| sizing/lcdbuf.refined.sizes.toml | the sizes that `python -m abbuf.refine specs/lcdbuf.toml` refines from the equation sizes on the schematic; they meet every row after extraction but not yet every planted fault (Refinement of the equation sizes, in doc/) |
 | cells/lcdbuf.spice | the schematic, generated from the sizes |
 | sizing/lcdbias.sizes.toml, cells/lcdbias.spice | lcdbias's sizes and its schematic, which carries lcdbuf's subcircuit |
 | templates/bench/, benches/ | testbench templates and the decks rendered from them |

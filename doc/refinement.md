@@ -32,7 +32,7 @@ Sizes are W/L in µm. The other groups of the refined cell are the equation cell
 
 ## The refined cell after extraction
 
-`signoff run -j 7 signoff/lcdbuf.toml` ran on the refined sizes on 2026-12-21 (working tree of 5dd9d4f with sizing/lcdbuf.sizes.toml replaced by the refined sizes, signoff 1.6c). DRC, LVS, the extraction, the LEF and all 20 rows passed. The hand cell's figures are those of doc/datasheet.md (sign-off run of 29fde52).
+`signoff run -j 7 signoff/lcdbuf.toml` ran on the refined sizes on 2026-12-21 (working tree of 5dd9d4f with sizing/lcdbuf.sizes.toml replaced by the refined sizes, signoff 1.6c). DRC, LVS, the extraction, the LEF and all 20 rows passed. The hand cell's figures are those of the lcdbuf datasheet before this change (sign-off run of 29fde52).
 
 | row | bound | refined cell | hand cell |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Equation sizes against the signed-off sizes
 
-`python -m abbuf.sizing specs/lcdbuf.toml` sizes lcdbuf from the specification file, the gm/ID tables and the C-V table alone, and writes sizing/lcdbuf.equation.sizes.toml with the log sizing/lcdbuf.log.md. The signed-off sizes in sizing/lcdbuf.sizes.toml are still the hand sizes of the first releases, and they stay so until a refinement of the equation sizes signs off. The refinement and the reason its cell is not yet signed off are in doc/refinement.md. This page sets the two cells side by side, group by group and row by row.
+`python -m abbuf.sizing specs/lcdbuf.toml` sizes lcdbuf from the specification file, the gm/ID tables and the C-V table alone, and writes sizing/lcdbuf.equation.sizes.toml with the log sizing/lcdbuf.log.md. The signed-off sizes in sizing/lcdbuf.sizes.toml are still the hand sizes of the first releases, and they stay so until a refinement of the equation sizes signs off. The refinement and the reason its cell is not yet signed off are in Refinement of the equation sizes. This page sets the two cells side by side, group by group and row by row.
 
 ## How the comparison was run
 
