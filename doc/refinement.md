@@ -58,6 +58,20 @@ The refined cell draws 40% less current at tt and holds 7° more phase margin at
 
 The refinement's least phase margin, 61.54° at ss_m40, 2.2 V and 1 nF, was simulated again with the loop broken at INN (1 GH) and driven through 1 MF, which gave 61.55° against Tian's 61.545°; tests/test_refine.py holds the two within 1°.
 
+The bias generator was signed off with the refined lcdbuf as well, in a copy of 495a599 with the refined sizes in sizing/lcdbuf.sizes.toml (`signoff run -j 4 signoff/lcdbias.toml`, 2026-12-21, signoff 1.6c). It passed every row and its fault.
+
+| row | bound | with the refined lcdbuf | with the hand lcdbuf (tree of 4b79837) |
+|---|---|---|---|
+| cell_iq_typ | at most 6 µA | 3.70 µA | 4.95 µA |
+| cell_iq | at most 9.5 µA | 4.95 µA (ff_m40) | 6.64 µA (sf_m40) |
+| ratio_n4a3, ratio_n3a2 | at most 2% | 0.274%, 0.303% | 0.274%, 0.301% |
+| level_error | ±11 mV | −0.104 mV | −0.005 mV |
+| half_settle | at most 1000 µs | 474.7 µs | 380.8 µs |
+| largest level deviation | at most 11 mV | 0.107 mV | 0.016 mV |
+| area | | 37278 µm² | 34439 µm² |
+
+The lcdbias layout grows by 8%, because the refined lcdbuf is narrower and taller than the hand cell.
+
 ## The planted faults
 
 Six of the seven faults failed their checks. class_ab_doubled, the class-AB source MABS drawn at twice its width, raised iq_typ from 0.941 µA to 1.475 µA, which is under the 2 µA bound, so spec:iq_typ did not go from pass to fail. On the hand cell the same fault gives 2.28 µA or more.
