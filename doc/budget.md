@@ -1,5 +1,29 @@
 # CI time on two cores
 
+## With the refinement and the schematic pass
+
+A whole CI pass of commit 4b79837 was timed on 2 cores on 2026-12-21, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 03:33 UTC. It ended with SIGNOFF PASS for lcdbuf and then for lcdbias in 3281 s (54.7 minutes), within the 60-minute limit and still over the 50 minutes that the lcdbias work aimed for. A `make all` ran on cores 2 and 3 for the whole pass, and sign-off runs and studies on cores 4 to 7 for most of it. This commit adds the refinement's tests, and it runs the system benches with cshunt and bias_op with Sparse 1.3 again (Design review of lcdbuf, the rows on the system benches and on bias_op).
+
+| step | time on 2 cores |
+|---|---|
+| unit tests (pytest on two workers, 931 tests and three listed misses) | 227 s |
+| lcdbuf: signoff spec | 1557 s |
+| lcdbuf: signoff faults, 7 planted faults | 404 s |
+| lcdbias: signoff drc, beside its spec check | 82 s |
+| lcdbias: signoff spec, 36 simulations | 750 s |
+| lcdbias: signoff faults, ratio_swapped (nine runs of system_n3a2) | 287 s |
+| whole pass | 3281 s |
+
+lcdbias's runs in the same pass, each from its deck to its log (`python3 -m studies.lcdbuf.cost times` on the spec folders):
+
+| bench | runs | sum | longest |
+|---|---|---|---|
+| system_n4a3 | 9 | 694 s | 88.7 s |
+| system_n3a2 | 9 | 416 s | 50.8 s |
+| bias_op (Sparse 1.3) | 9 | 231 s | 47.5 s |
+| half_switch | 9 | 145 s | 18.7 s |
+| system_n3a2 in the fault ratio_swapped | 9 | 499 s | 61.7 s |
+
 ## With lcdbias
 
 A whole CI pass of commit 29fde52 was timed on 2 cores on 2026-12-21, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 00:16 UTC. It ended with SIGNOFF PASS for lcdbuf and then for lcdbias in 3400 s (56.7 minutes). That is within the plan's 60 minutes but over the 50 minutes that the lcdbias work aimed for. The system benches take that time at their fixed conditions, so the overrun is recorded here and in signoff/pending (abbuf:step:ci_time) rather than cut from the waveform. Cores 2 to 7 ran studies and an lcdbias sign-off beside it for its first 15 minutes.
