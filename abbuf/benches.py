@@ -161,10 +161,11 @@ SETTINGS = {
     # ff_85 and ngspice took the state after its 10 us transient fallback, 355 mV off the tap, as the operating point
     "bias_op": LCDBIAS | {"options": ""},
     # Each window is twice the half_settle bound, so a late exit is still timed, and KLU gave the figure of Sparse 1.3
-    # in 57% of its time on the extracted cell.
+    # in 57% of its time on the extracted cell. On the schematic the runs at tt and ss_m40 were still going after 22
+    # minutes, and with cshunt they took 10 s; after extraction it moved t_half_us at tt from 189.465 us to 189.458 us.
     "half_switch": LCDBIAS | {"cload": "1n", "rise_at_us": 100, "edge_us": 1, "window_us": 2000, "max_step_us": 4,
                               "band_fraction": 0.01, "quiet_fraction": 0.25,
-                              "options": "reltol=1e-4 abstol=1e-15 trtol=1 klu"},
+                              "options": "reltol=1e-4 abstol=1e-15 trtol=1 cshunt=1e-15 klu"},
 }
 
 

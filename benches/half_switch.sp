@@ -5,7 +5,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/lcdbias.spice
 * as in the other transients of the buffer, whose stacked 10 um gates leave nanoamp internal nodes
-.options reltol=1e-4 abstol=1e-15 trtol=1 klu
+.options reltol=1e-4 abstol=1e-15 trtol=1 cshunt=1e-15 klu
 
 vsupply vlcd 0 {vdd}
 vhalf half 0 pulse(0 {vdd} 100u 1u 1u 1999u 6000u)

@@ -7,8 +7,9 @@
 * The stacked 10 um gates leave nanoamp internal nodes, and at the default reltol of 1e-3 some runs of this
 * transient stop with a timestep too small. After extraction some still stopped on the repaired cell (tt, sf_85 and
 * fs_m40), which a tighter truncation tolerance (trtol = 1) and a current tolerance below those nodes' currents let
-* through.
-.options reltol=1e-4 abstol=1e-15 trtol=1
+* through. On the schematic, whose nodes carry no wiring capacitance, the run at ss_m40 still stopped at 34.5 ms at
+* inp, and 1 fF from every node to ground (cshunt) lets it through; after extraction it left out_err_pct unchanged.
+.options reltol=1e-4 abstol=1e-15 trtol=1 cshunt=1e-15
 
 vsupply vlcd 0 pwl(0 0 100000u {vdd})
 rtop vlcd inp 200000

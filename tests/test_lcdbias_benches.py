@@ -167,13 +167,17 @@ def test_half_switch_times_the_worst_level_and_edge(tmp_path):
     # resistance: nothing. A lagging V2 from a slow error ramp sets the figure instead.
     settings = benches.SETTINGS["half_switch"]
     rise_at, window = settings["rise_at_us"] * 1e-6, settings["window_us"] * 1e-6
+    # With cshunt the stand-in's 10 ns step of V1 at the second edge stopped the transient with a timestep too small
+    # at v1, so these runs leave it out; the cell needs it only for its schematic.
+    options = settings["options"].replace(" cshunt=1e-15", "")
     lag = f"0 0 {rise_at * 1e6:.3f}u 0 {rise_at * 1e6 + 0.01:.3f}u -0.1 {rise_at * 1e6 + 300:.3f}u 0"
-    run = run_bench("half_switch", tmp_path, standin(tmp_path, v2_error=lag), expect=("t_half_us",))
+    run = run_bench("half_switch", tmp_path, standin(tmp_path, v2_error=lag), expect=("t_half_us",), options=options)
     # the error leaves the 5.5 mV band where -0.1 V (1 - t/300 us) = -5.5 mV, at t = 283.5 us
     assert run["t_half_us"] == pytest.approx(283.5, abs=1)
     assert run["t_v1_rise_us"] < 1
     late = f"0 0 {(rise_at + window) * 1e6:.3f}u 0 {(rise_at + window) * 1e6 + 0.01:.3f}u -0.1 {(rise_at + window) * 1e6 + 300:.3f}u 0"
-    other = run_bench("half_switch", tmp_path, standin(tmp_path, v1_error=late), expect=("t_half_us",))
+    other = run_bench("half_switch", tmp_path, standin(tmp_path, v1_error=late), expect=("t_half_us",),
+                      options=options)
     assert other["t_half_us"] == pytest.approx(283.5, abs=1)
     assert other["t_v2_fall_us"] < 1
 
