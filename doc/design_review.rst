@@ -282,6 +282,12 @@ Findings made while building
      - The benches run at trtol = 3 with KLU, where all eighteen runs on the extracted cell ran at the nine corners, and the fault's nine with them. The figures agree with a quarter of the step at trtol = 1 within 0.003 percentage points of ratio and 0.011 mV of level deviation. On the schematic, system_n4a3 at tt still stopped at 5 860 µs at tap_13 with the refined lcdbuf, also with Sparse 1.3, and ran at trtol = 1, which took 14% longer on the extracted cell. The benches now add cshunt = 1e-15, 1 fF from every node to ground, which the schematic lacks as wiring. With it the schematic run at tt ran, and the extracted run at tt gave 0.2615% against 0.2607% in 15% less time (one run each, four at a time on four cores). The convergence run with cshunt held every figure within tolerance but the connected deviation of V2 in system_n3a2 at ss_m40, 0.332 mV at the finer settings against 0.0147 mV, which three other settings did not repeat (lcdbias, the bias generator, section Bench settings).
      - every system run of the schematic pass (make schematic) and of each sign-off run; tests/test_lcdbias_benches.py (the schematic run at tt); studies/lcdbias/results/converge.txt
      - fixed (issue 9); the one figure outside its tolerance is open
+   * - Two more benches hung or stopped on the schematic only
+     - The first whole schematic pass of make all (commit 4b79837) stopped at two benches that sign-off had only run after extraction. half_switch at tt and ss_m40 was still running after 22 minutes, against 14 s after extraction, and startup_slow at ss_m40 stopped at 34.5 ms of its ramp with a timestep too small at inp.
+     - medium
+     - Both benches add cshunt = 1e-15, as the system benches do. On the schematic half_switch then took 10 s at tt and at ss_m40 and startup_slow ran at ss_m40. After extraction t_half_us at tt moved from 189.465 µs to 189.458 µs, and out_err_pct of startup_slow at ss_m40 stayed 9.09e-5%. A stand-in test of half_switch, whose ideal V1 steps in 10 ns, stops with cshunt and runs without it.
+     - the schematic pass of make all (make schematic), every sign-off run; tests/test_lcdbias_benches.py
+     - fixed (issue 9)
    * - bias_op took ngspice's transient fallback as an operating point
      - With KLU, bias_op on the schematic read cell_iq 13.6 µA and a level error of −1373 mV at sf_m40 with the hand lcdbuf, and 22.4 µA and −355 mV at ff_85 with the refined one. At the second point the gmin and source stepping failed, and ngspice took the state after its default 10 µs transient (optran) as the operating point. A transient from that point stopped at 32 µs with a timestep too small. With Sparse 1.3 the same point converged to 3.18 µA and V1 within 0.06 mV of its tap, and the extracted runs of every sign-off had converged without the fallback.
      - medium
