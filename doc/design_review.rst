@@ -63,7 +63,7 @@ Design review of the plan
    * - DR7 make could not fit its budget (refinement)
      - The same four-variable refinement, which would take hours inside make all.
      - medium
-     - The refinement is capped at 40 evaluations on the binding points only, 14 runs each, with the runs of one evaluation sharing the cores. Its run of 2026-12-21 stopped after 29 evaluations, when COBYQA reached its final trust radius, and took about 12 minutes on four to six cores. make all runs every step from a clean checkout, but the two sign-off runs alone take about 57 minutes on 2 cores (the CI time record), so make all cannot fit 60 minutes there.
+     - The refinement is capped at 40 evaluations on the binding points only, 14 runs each, with the runs of one evaluation sharing the cores. Its run of 2026-12-21 stopped after 29 evaluations, when COBYQA reached its final trust radius, and took about 12 minutes on four to six cores. make all runs every step from a clean checkout and took 103.3 minutes on 2 cores (b15872b), because its two sign-off runs alone take 50 to 58 minutes there, so make all cannot fit 60 minutes.
      - tests/test_refine.py (evaluation 41 is never run, and a budget of 5 stops at 5), the CI time record (make all on 2 cores), abbuf:step:make_all in signoff/pending
      - open
    * - DR8 Offset, not stability, binds at nanoamp currents

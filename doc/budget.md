@@ -24,6 +24,23 @@ lcdbias's runs in the same pass, each from its deck to its log (`python3 -m stud
 | half_switch | 9 | 145 s | 18.7 s |
 | system_n3a2 in the fault ratio_swapped | 9 | 499 s | 61.7 s |
 
+## make all on two cores
+
+A whole `make all` of commit b15872b was timed on 2 cores on 2026-12-21, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> make all`, started at 04:42 UTC. It ended with rc 0 in 6198 s (103.3 minutes), with SIGNOFF PASS for lcdbuf and for lcdbias and a report that lists only the two stretch rows psrr and noise of lcdbuf, before and after extraction. A CI pass of the same commit ran on cores 2 to 7 for its first 28 minutes and passed in 1673 s. The step times below are read from the times of the files that each step wrote.
+
+| step | time on 2 cores |
+|---|---|
+| characterise (every gm/ID table and the C-V table) | 17 s |
+| sizing | 28 s |
+| refine (29 evaluations, 14 runs each, and three more runs) | 19.0 minutes |
+| netlist, benches, layout, ringcheck and oppoint | 1 minute |
+| schematic (every bench of both blocks with `signoff sim --schematic`) | 24 minutes |
+| signoff of lcdbuf (spec 1744 s, faults 508 s) and of lcdbias (spec 957 s, beside its drc) with its fault | 58 minutes |
+| report | under 1 s |
+| whole make all | 6198 s |
+
+The plan holds make all to 60 minutes on 2 cores, but its two sign-off runs alone take 50 to 58 minutes there, so no count of evaluations or samples inside the refinement or the schematic pass could bring it under. The overrun stands in signoff/pending (abbuf:step:make_all). The refinement's budget is its count of 40 evaluations, of which this run used 29.
+
 ## With lcdbias
 
 A whole CI pass of commit 29fde52 was timed on 2 cores on 2026-12-21, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 00:16 UTC. It ended with SIGNOFF PASS for lcdbuf and then for lcdbias in 3400 s (56.7 minutes). That is within the plan's 60 minutes but over the 50 minutes that the lcdbias work aimed for. The system benches take that time at their fixed conditions, so the overrun is recorded here and in signoff/pending (abbuf:step:ci_time) rather than cut from the waveform. Cores 2 to 7 ran studies and an lcdbias sign-off beside it for its first 15 minutes.

@@ -1,6 +1,6 @@
 # Refinement of the equation sizes
 
-`python -m abbuf.refine specs/lcdbuf.toml` (`make refine`) starts from the equation sizes of `python -m abbuf.sizing` and moves four variables with scipy's COBYQA, on figures that the project's own benches give on the schematic. It writes sizing/lcdbuf.refined.sizes.toml and appends every evaluation, with its variables and figures, to sizing/lcdbuf.log.md. The refined cell meets every row of the specification after extraction, but one planted fault no longer fails on it, so the signed-off sizes in sizing/lcdbuf.sizes.toml are still the hand sizes of the first release. Why, and what would settle it, is the last section of this page.
+`python -m abbuf.refine specs/lcdbuf.toml` (`make refine`) starts from the equation sizes of `python -m abbuf.sizing` and moves four variables with scipy's COBYQA, on figures that the project's own benches give on the schematic. It writes sizing/lcdbuf.refined.sizes.toml and appends every evaluation, with its variables and figures, to sizing/lcdbuf.log.md. The refined cell meets every row of the specification after extraction, but one planted fault no longer fails on it, so the signed-off sizes in sizing/lcdbuf.sizes.toml are still the hand sizes of the first release. Why, and what would settle it, is in the section The planted faults.
 
 ## How it works
 
@@ -17,7 +17,7 @@ The objective is the supply current at tt and 2.2 V plus the planned area, each 
 
 ## Result
 
-The run of 2026-12-21 (working tree of 5dd9d4f) ran 29 evaluations before COBYQA reached its final trust radius, and evaluation 14 met every constraint with the least objective, 1.765 against 2.000 for the equation cell. A second run of the same command wrote the same sizes and the same log. The class-AB scale ended on its lower bound of 0.6.
+The run of 2026-12-21 (working tree of 5dd9d4f) ran 29 evaluations before COBYQA reached its final trust radius, and evaluation 14 met every constraint with the least objective, 1.765 against 2.000 for the equation cell. Two more runs, the second in the clean clone of the timed `make all` of commit b15872b, wrote the same sizes and the same evaluations. The class-AB scale ended on its lower bound of 0.6.
 
 | group | equation | refined | signed-off (hand) |
 |---|---|---|---|
