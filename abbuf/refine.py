@@ -147,7 +147,7 @@ class Evaluation:
 
 # variables and sizes
 
-def start_values(equation, reference):
+def start_values(equation):
     """The variables of the equation cell itself."""
     area = equation["miller_cap"]["w"] * equation["miller_cap"]["l"]
     return (area, 1.0, 1.0, equation["input_p"]["l"])
@@ -278,7 +278,7 @@ class Refinement:
 
     def run(self):
         """Evaluates the equation cell, then lets COBYQA move the variables until the budget is spent."""
-        start = start_values(self.equation, None)
+        start = start_values(self.equation)
         self.evaluate(start)
 
         def objective(unit):

@@ -154,7 +154,7 @@ def test_variables_map_to_sizes_as_by_hand():
 
 
 def test_start_values_give_the_equation_sizes_back():
-    assert refine.apply(EQUATION, refine.start_values(EQUATION, None)) == EQUATION
+    assert refine.apply(EQUATION, refine.start_values(EQUATION)) == EQUATION
 
 
 def test_a_sizing_that_differs_from_the_committed_equation_sizes_fails(tmp_path, monkeypatch):
