@@ -300,3 +300,9 @@ Findings made while building
      - None in the design, which is never changed to catch a fault, and the lock admits no lcdbuf item on the pending list. The refined sizes stay in sizing/lcdbuf.refined.sizes.toml and the hand sizes stay signed off, until the plan settles the fault (Refinement of the equation sizes, section The planted faults). The refinement's log now gives each fault of the sizes on the chosen cell.
      - abbuf:step:sizing in signoff/pending, sizing/lcdbuf.log.md (planted faults on the chosen sizes)
      - open
+   * - HALF's logic level was undocumented
+     - HALF at 1.2 V, tt, extracted: 1/3-bias levels (550 mV off), 66.9 µA.
+     - medium
+     - Both port tables name HALF a VLCD-level input.
+     - port tables of lcdbias (Ports) and lcdbias, the bias generator
+     - fixed (issue 31)

@@ -9,7 +9,7 @@ lcdbias is the bias generator of a multiplexed segment-LCD driver on IHP SG13G2:
 |---|---|---|
 | VLCD | supply | LCD supply, 3.3 V |
 | VSS | supply | ground, also the substrate |
-| HALF | input | low selects 1/3 bias (V1 = VLCD/3, V2 = 2·VLCD/3), high selects 1/2 bias (V1 = V2 = VLCD/2) |
+| HALF | input | low selects 1/3 bias (V1 = VLCD/3, V2 = 2·VLCD/3), high selects 1/2 bias (V1 = V2 = VLCD/2), a VLCD-level input (low at VSS, high at VLCD). A 1.2 V core-logic high is read as low, so a core signal needs a level shifter. |
 | V1 | output | lower level, from the first lcdbuf |
 | V2 | output | upper level, from the second lcdbuf |
 

@@ -5,7 +5,7 @@ lcdbias makes the two inner levels of a multiplexed segment-LCD driver from VLCD
 | port | direction | meaning |
 |---|---|---|
 | VLCD, VSS | supply | 3.3 V and ground, VSS also the substrate |
-| HALF | input | high selects 1/2 bias |
+| HALF | input | high selects 1/2 bias, a VLCD-level input (low at VSS, high at VLCD). A 1.2 V core-logic high is read as low, so a core signal needs a level shifter. |
 | V1, V2 | output | buffered levels |
 
 abbuf.lcdbias writes the schematic (cells/lcdbias.spice) from sizing/lcdbias.sizes.toml and carries lcdbuf's own subcircuit after it, so the schematic has no black box. abbuf.lcdbias_layout draws the layout around two lcdbuf cells placed as lcdbuf's own layout draws them.
