@@ -152,8 +152,8 @@ Review of the revised plan and of the signed-off cell
      - System transients at a 1 µs largest step took 149 s to 295 s each on the schematic. Eighteen runs for the two modes and nine for the fault come to 53 minutes on 2 cores, and extraction roughly doubles that.
      - medium
      - The largest step (40 µs) and trtol (3) come from a recorded convergence run on the extracted cell against a quarter of the step at trtol = 1, and KLU, which gave Sparse 1.3's figures, solves the matrix that the extraction's coupling capacitors fill. The all-lit pattern is the third frame of each run, not a run of its own. The drive conditions are not shortened. An extracted system run takes about 80 s (1/4 duty) and 55 s (1/3 duty), against 183 s at the first settings, and the 2-core CI pass of 29fde52 took 3400 s (56.7 minutes) with both blocks.
-     - studies/lcdbias/results/converge.txt, the CI time record (With lcdbias), abbuf:step:ci_time in signoff/pending for the 50 minutes that the lcdbias work aimed for
-     - fixed within the 60-minute limit (issue 10); over the 50-minute aim
+     - studies/lcdbias/results/converge.txt, the CI time record (Alone on two cores, With lcdbias)
+     - fixed (issue 10); a 2-core pass of 8e769a8 with nothing beside it took 46.5 minutes, under the 50-minute aim
    * - DR15 Devices outside the model's fitted range
      - The kit's hv MOS parameter file gives a valid range of L = 0.45 µm to 10 µm (NMOS), 0.40 µm to 10 µm (PMOS) and W = 0.30 µm to 10 µm. The cell drew gates of 20 µm to 80 µm and MOS capacitors of L = 30 µm, and the gm/ID tables held rows at 20 µm and 50 µm, so the offset, gm/ID and capacitance figures rested on an unfitted extrapolation.
      - medium

@@ -1,5 +1,19 @@
 # CI time on two cores
 
+## Alone on two cores
+
+A whole CI pass of commit 8e769a8 was timed on 2 cores on 2026-12-21, on a fresh clone without the shared folder beside it (so signoff's lock check read N/A), as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 16:04 UTC with nothing else running on the machine. It ended with SIGNOFF PASS for lcdbuf and then for lcdbias (signoff 1.6c) in 2789 s (46.5 minutes), under the 50 minutes that the lcdbias work aimed for. The passes recorded below ran beside other jobs. No cell, bench or sizing file changed between b15872b and 8e769a8.
+
+| step | time on 2 cores |
+|---|---|
+| unit tests (pytest on two workers, 931 tests and three listed misses) | 175 s |
+| lcdbuf: signoff spec | 1256 s |
+| lcdbuf: signoff faults, 7 planted faults | 336 s |
+| lcdbias: signoff drc, beside its spec check | 81 s |
+| lcdbias: signoff spec | 717 s |
+| lcdbias: signoff faults, ratio_swapped | 267 s |
+| whole pass | 2789 s |
+
 ## With the refinement and the schematic pass
 
 A whole CI pass of commit 4b79837 was timed on 2 cores on 2026-12-21, on a fresh clone with a copy of the shared folder beside it, as `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run`, started at 03:33 UTC. It ended with SIGNOFF PASS for lcdbuf and then for lcdbias in 3281 s (54.7 minutes), within the 60-minute limit and still over the 50 minutes that the lcdbias work aimed for. A `make all` ran on cores 2 and 3 for the whole pass, and sign-off runs and studies on cores 4 to 7 for most of it. This commit adds the refinement's tests, and it runs the system benches with cshunt and bias_op with Sparse 1.3 again (Design review of lcdbuf, the rows on the system benches and on bias_op).
