@@ -43,6 +43,10 @@ SUPPLY_WIDTH = 3000
 OUTPUT_WIDTH = 1000
 VIA_PITCH = 500
 VIA_INSET = 100
+# Metal3 lanes of the channels keep M3.e: beside a line wider than 0.39 um, over a parallel run of more than
+# 1.0 um, the space is at least 0.24 um. Lanes of a channel run side by side, so every pair counts.
+WIDE_LINE = 390
+WIDE_SPACE = 240
 
 PORT_USE = {"VLCD": ("inout", "power"), "VSS": ("inout", "ground"),
             "V1": ("output", "signal"), "V2": ("output", "signal")}
@@ -251,13 +255,20 @@ class Plan:
         return (x2 - x1) * (y2 - y1) / 1e6
 
 
+def lane_space(below, above):
+    """The space between two neighbouring lanes: WIDE_SPACE where either is wider than WIDE_LINE (M3.e)."""
+    return WIDE_SPACE if max(below.width, above.width) > WIDE_LINE else TRACK_SPACE
+
+
 def stack(lanes, bottom):
-    """Sets the lanes from `bottom` up, TRACK_SPACE apart, and returns the top of the last one."""
+    """Sets the lanes from `bottom` up, each lane_space above the last, and returns the top of the last one."""
     cursor = bottom
-    for lane in lanes:
+    for index, lane in enumerate(lanes):
+        if index:
+            cursor += lane_space(lanes[index - 1], lane)
         lane.y = cursor + lane.width // 2
-        cursor += lane.width + TRACK_SPACE
-    return cursor - TRACK_SPACE
+        cursor += lane.width
+    return cursor
 
 
 def free_x(width, preferred, blockers, low, high):

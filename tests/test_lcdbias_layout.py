@@ -141,6 +141,37 @@ def test_command_refuses_an_odd_segment_count(tmp_path, mag_dir, capsys):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("widths, spaces", [
+    ((200, 200, 200), [220, 220]),
+    ((200, 390, 200), [220, 220]),
+    ((200, 395, 200), [240, 240]),
+    ((3000, 200), [240]),
+    ((200, 3000), [240]),
+    ((1000, 3000, 3000), [240, 240]),
+])
+def test_lanes_beside_a_line_wider_than_0_39_um_keep_0_24_um(widths, spaces):
+    lanes = [lcdbias_layout.Lane(f"n{index}", width) for index, width in enumerate(widths)]
+    top = lcdbias_layout.stack(lanes, 1000)
+    edges = [(lane.y - lane.width // 2, lane.y - lane.width // 2 + lane.width) for lane in lanes]
+    assert edges[0][0] == 1000 and edges[-1][1] == top
+    assert [above[0] - below[1] for below, above in zip(edges, edges[1:])] == spaces
+
+
+def test_no_metal3_lane_of_the_plan_runs_closer_than_m3e_beside_a_wide_one(sizes, mag_dir):
+    top_plan = lcdbias_layout.plan(sizes, lcdbias_layout.read_buffer(mag_dir / "lcdbuf.mag"))
+    lanes = top_plan.low_lanes + top_plan.main_lanes
+    wide_pairs = 0
+    for index, first in enumerate(lanes):
+        for second in lanes[index + 1:]:
+            run = min(first.right, second.right) - max(first.left, second.left)
+            below, above = sorted((first, second), key=lambda lane: lane.y)
+            space = (above.y - above.width // 2) - (below.y + below.width // 2)
+            if run > 1000 and space < 240 and max(first.width, second.width) > 390:
+                pytest.fail(f"{below.net} and {above.net} are {space} nm apart over {run} nm")
+            wide_pairs += run > 1000 and max(first.width, second.width) > 390 and space < 1000
+    assert wide_pairs >= 2
+
+
 def test_touching_risers_fail():
     risers = [lcdbias_layout.Riser("a", 1000, 200, 0, 5000), lcdbias_layout.Riser("b", 1400, 200, 4000, 9000)]
     with pytest.raises(layout.LayoutError, match="would touch"):
