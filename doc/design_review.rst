@@ -306,3 +306,9 @@ Findings made while building
      - Both port tables name HALF a VLCD-level input.
      - port tables of lcdbias (Ports) and lcdbias, the bias generator
      - fixed (issue 31)
+   * - Metal3 lanes 0.22 µm beside a wide lane (M3.e)
+     - The lcdbias layout of d3945fd had a Metal3 lane 0.22 µm from a lane wider than 0.39 µm, over more than 1 µm, in two places, against the 0.24 µm of M3.e: between the two 3 µm supply lanes, and between a 1 µm output lane and the supply lane above it. signoff's drc passed it, because the kit's KLayout deck checks Mn.e as the separation of the metal from its own wide part, with KLayout's default shielding, and the wide line's own edge shields each such pair.
+     - medium
+     - abbuf.lcdbias_layout puts 0.24 µm between two lanes where either is wider than 0.39 µm. The deck's blind spot is the kit's and stays: signoff's drc would not report such a place in either cell.
+     - tests/test_lcdbias_layout.py (stack() at 0.39 µm and 0.395 µm, the wide lane above and below, and every pair of lanes of the plan that run side by side)
+     - fixed (issue 34)

@@ -15,26 +15,26 @@ lcdbias is the bias generator of a multiplexed segment-LCD driver on IHP SG13G2:
 
 ## Performance
 
-The figures below come from one `signoff run` of signoff/lcdbias.toml (signoff 1.6c), dated 2026-12-21 06:25 UTC, on the extracted netlist. Its verdict is PASS (signed off). The schematic column comes from `make schematic` of 2026-12-21 05:26 UTC on the working tree of b15872b (committed 2026-12-21).
+The figures below come from one `signoff run` of signoff/lcdbias.toml (signoff 1.6c), dated 2026-12-24 04:42 UTC, on the extracted netlist. Its verdict is PASS (signed off). The schematic column comes from `make schematic` of 2026-12-24 04:44 UTC on commit 6009594 (committed 2026-12-24).
 
 The system benches drive a panel of N COM lines and one SEG line at 64 Hz frames with line inversion, 1 nF per pixel and 10 kOhm in series with each line, through sg13_hv transmission gates. ratio_err_pct is the size of the error of the measured Von/Voff against abbuf.lcd's ratio, and the level rows give each level's largest deviation from its ideal tap over the last quarter of every half-slot. Each worst value is the one nearest its bound over every corner, on the schematic and after extraction, and a worst value outside its bound is marked (miss).
 
 | Row | Quantity | Bound | Unit | Typical (tt) | Schematic worst | Extracted worst | Where | Sign-off |
 |---|---|---|---|---|---|---|---|---|
-| ratio_n4a3 | error of the Von/Voff rms ratio against sqrt((a^2+N-1)/((a-2)^2+N-1)), 1/4 duty and 1/3 bias (1.732) | ≤ 2 | % | 0.2615 | 0.2746 | 0.2737 | ss_m40 | pass |
-| ratio_n3a2 | the same error at 1/3 duty and 1/2 bias (1.732), where a and N exchanged give 2.236 | ≤ 2 | % | 0.2981 | 0.3026 | 0.301 | ss_85 | pass |
+| ratio_n4a3 | error of the Von/Voff rms ratio against sqrt((a^2+N-1)/((a-2)^2+N-1)), 1/4 duty and 1/3 bias (1.732) | ≤ 2 | % | 0.2616 | 0.2746 | 0.2739 | ss_m40 | pass |
+| ratio_n3a2 | the same error at 1/3 duty and 1/2 bias (1.732), where a and N exchanged give 2.236 | ≤ 2 | % | 0.298 | 0.3026 | 0.301 | ss_85 | pass |
 | cell_iq_typ | supply current of the ladder and both buffers, no load, the larger of 1/3 and 1/2 bias | ≤ 6 | uA | 4.948 | 4.948 | 4.948 | tt | pass |
 | cell_iq | the same current at every corner, within two buffers' iq bound of 3.5 uA and 2.5 uA for the ladder at its lowest sheet resistance | ≤ 9.5 | uA | 4.948 | 6.638 | 6.638 | sf_m40 | pass |
 | level_error | DC error of V1 or V2 against its fraction of VLCD in either mode, the largest in size; the buffer's offset bound, since the ladder's taps add no error of their own | ≥ -11, ≤ 11 | mV | -0.004839 | -0.005475 | -0.005332 | ff_85 | pass |
 | half_settle | V1 and V2 back within 1% of their 0.55 V step after HALF rises or falls, 1 nF on each, worst level and edge; the settle bound of lcdbuf | ≤ 1000 | us | 189.5 | 368.6 | 380.8 | ff_85 | pass |
-| level_connected_n4a3 | largest deviation of V1 or V2 from its tap while it drives a line, last quarter of every half-slot, 1/4 duty and 1/3 bias | ≤ 11 | mV | 0.01274 | 0.01598 | 0.01864 | fs_m40 | pass |
-| level_released_n4a3 | the same while the level drives no line | ≤ 11 | mV | 0.005267 | 0.005843 | 0.005494 | ff_85 | pass |
-| lit_connected_n4a3 | the same as level_connected_n4a3 in a frame with every segment lit | ≤ 11 | mV | 0.01079 | 0.01059 | 0.01864 | fs_m40 | pass |
-| lit_released_n4a3 | the same as level_released_n4a3 in a frame with every segment lit | ≤ 11 | mV | 0.005336 | 0.006019 | 0.005504 | ff_85 | pass |
-| level_connected_n3a2 | largest deviation of V1 or V2 from its tap while it drives a line, last quarter of every half-slot, 1/3 duty and 1/2 bias | ≤ 11 | mV | 0.01072 | 0.6013 | 0.01817 | ff_m40 | pass |
-| level_released_n3a2 | the same while the level drives no line | ≤ 11 | mV | 0.005295 | 0.02122 | 0.01121 | ss_m40 | pass |
-| lit_connected_n3a2 | the same as level_connected_n3a2 in a frame with every segment lit | ≤ 11 | mV | 0.008054 | 0.0148 | 0.009947 | ss_85 | pass |
-| lit_released_n3a2 | the same as level_released_n3a2 in a frame with every segment lit | ≤ 11 | mV | 0.005054 | 0.006201 | 0.01122 | ss_m40 | pass |
+| level_connected_n4a3 | largest deviation of V1 or V2 from its tap while it drives a line, last quarter of every half-slot, 1/4 duty and 1/3 bias | ≤ 11 | mV | 0.0123 | 0.01598 | 0.01902 | fs_m40 | pass |
+| level_released_n4a3 | the same while the level drives no line | ≤ 11 | mV | 0.005328 | 0.005843 | 0.005494 | ff_85 | pass |
+| lit_connected_n4a3 | the same as level_connected_n4a3 in a frame with every segment lit | ≤ 11 | mV | 0.0109 | 0.01059 | 0.01903 | fs_m40 | pass |
+| lit_released_n4a3 | the same as level_released_n4a3 in a frame with every segment lit | ≤ 11 | mV | 0.005328 | 0.006019 | 0.005506 | ff_85 | pass |
+| level_connected_n3a2 | largest deviation of V1 or V2 from its tap while it drives a line, last quarter of every half-slot, 1/3 duty and 1/2 bias | ≤ 11 | mV | 0.01435 | 0.6013 | 0.01809 | ff_m40 | pass |
+| level_released_n3a2 | the same while the level drives no line | ≤ 11 | mV | 0.005329 | 0.02122 | 0.01112 | ss_m40 | pass |
+| lit_connected_n3a2 | the same as level_connected_n3a2 in a frame with every segment lit | ≤ 11 | mV | 0.01225 | 0.0148 | 0.01225 | tt | pass |
+| lit_released_n3a2 | the same as level_released_n3a2 in a frame with every segment lit | ≤ 11 | mV | 0.005063 | 0.006201 | 0.01112 | ss_m40 | pass |
 
 ## Ratio error by corner
 
@@ -42,29 +42,29 @@ Each cell is the worst value of its row at one corner, picked as in the performa
 
 | Corner | ratio_n4a3 (%) | ratio_n3a2 (%) |
 |---|---|---|
-| tt | 0.2615 | 0.2981 |
-| ss_m40 | 0.2737 | 0.3006 |
-| ss_85 | 0.2717 | 0.301 |
-| ff_m40 | 0.2563 | 0.2968 |
+| tt | 0.2616 | 0.298 |
+| ss_m40 | 0.2739 | 0.3006 |
+| ss_85 | 0.2714 | 0.301 |
+| ff_m40 | 0.2564 | 0.2968 |
 | ff_85 | 0.2591 | 0.2963 |
-| sf_m40 | 0.2672 | 0.2978 |
-| sf_85 | 0.266 | 0.2978 |
-| fs_m40 | 0.2596 | 0.2987 |
-| fs_85 | 0.2615 | 0.2988 |
+| sf_m40 | 0.2671 | 0.2978 |
+| sf_85 | 0.2658 | 0.2978 |
+| fs_m40 | 0.2594 | 0.2987 |
+| fs_85 | 0.2614 | 0.2987 |
 
 ## Levels and current by corner
 
 | Corner | cell_iq (uA) | level_error (mV) | half_settle (us) | level_connected_n4a3 (mV) | level_released_n4a3 (mV) | lit_connected_n4a3 (mV) | lit_released_n4a3 (mV) | level_connected_n3a2 (mV) | level_released_n3a2 (mV) | lit_connected_n3a2 (mV) | lit_released_n3a2 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.948 | -0.004839 | 189.5 | 0.01274 | 0.005267 | 0.01079 | 0.005336 | 0.01072 | 0.005295 | 0.008054 | 0.005054 |
-| ss_m40 | 6.476 | -0.005081 | 81.9 | 0.01455 | 0.005326 | 0.01455 | 0.005423 | 0.01471 | 0.01121 | 0.008311 | 0.01122 |
-| ss_85 | 3.946 | -0.004964 | 287.6 | 0.01161 | 0.005291 | 0.008557 | 0.005294 | 0.01381 | 0.005035 | 0.009947 | 0.004839 |
-| ff_m40 | 6.594 | -0.00469 | 116.7 | 0.01329 | 0.005426 | 0.0133 | 0.005357 | 0.01817 | 0.005716 | 0.006781 | 0.005719 |
-| ff_85 | 3.97 | -0.005332 | 380.8 | 0.01304 | 0.005494 | 0.01305 | 0.005504 | 0.01024 | 0.00522 | 0.00723 | 0.005218 |
-| sf_m40 | 6.638 | -0.005114 | 99.7 | 0.01345 | 0.005397 | 0.01346 | 0.00541 | 0.01315 | 0.008569 | 0.009625 | 0.008191 |
-| sf_85 | 4.075 | -0.004977 | 315.3 | 0.0136 | 0.005421 | 0.01363 | 0.005423 | 0.01029 | 0.004937 | 0.008873 | 0.004707 |
-| fs_m40 | 6.372 | -0.004808 | 106.3 | 0.01864 | 0.005304 | 0.01864 | 0.005304 | 0.01601 | 0.007196 | 0.007783 | 0.007305 |
-| fs_85 | 3.838 | -0.005144 | 338.3 | 0.01226 | 0.005477 | 0.01006 | 0.005492 | 0.008242 | 0.004961 | 0.009269 | 0.004716 |
+| tt | 4.948 | -0.004839 | 189.5 | 0.0123 | 0.005328 | 0.0109 | 0.005328 | 0.01435 | 0.005329 | 0.01225 | 0.005063 |
+| ss_m40 | 6.476 | -0.005081 | 81.91 | 0.0145 | 0.00533 | 0.0145 | 0.00542 | 0.0145 | 0.01112 | 0.007206 | 0.01112 |
+| ss_85 | 3.946 | -0.004964 | 287.6 | 0.009431 | 0.005293 | 0.008557 | 0.005294 | 0.01157 | 0.004839 | 0.006628 | 0.004841 |
+| ff_m40 | 6.594 | -0.00469 | 116.7 | 0.01329 | 0.005275 | 0.01338 | 0.00531 | 0.01809 | 0.006356 | 0.005699 | 0.006355 |
+| ff_85 | 3.97 | -0.005332 | 380.8 | 0.01299 | 0.005494 | 0.01299 | 0.005506 | 0.01031 | 0.00521 | 0.007746 | 0.005211 |
+| sf_m40 | 6.638 | -0.005114 | 99.74 | 0.01357 | 0.005397 | 0.01357 | 0.005397 | 0.01201 | 0.008561 | 0.009624 | 0.00847 |
+| sf_85 | 4.075 | -0.004977 | 315.2 | 0.01119 | 0.005418 | 0.01001 | 0.00542 | 0.009526 | 0.004865 | 0.01028 | 0.00474 |
+| fs_m40 | 6.372 | -0.004808 | 106.3 | 0.01902 | 0.005333 | 0.01903 | 0.005333 | 0.01509 | 0.007145 | 0.009342 | 0.007155 |
+| fs_85 | 3.838 | -0.005144 | 338.3 | 0.01247 | 0.005421 | 0.00991 | 0.00535 | 0.007907 | 0.004728 | 0.009278 | 0.004723 |
 
 ## Selection ratio and optimum bias
 

@@ -66,7 +66,7 @@ An extracted system run takes 80 s to 90 s (1/4 duty) and 55 s to 60 s (1/3 duty
 
 ## Figures
 
-doc/lcdbias-datasheet.md gives every row at every corner from the lcdbias sign-off of the 2-core CI pass of 29fde52 (2026-12-21, signoff 1.6c). In short, the ratio is 0.26% to 0.27% high at 1/4 duty and about 0.30% high at 1/3 duty at every corner, against 2%. The selection ratio comes out slightly above √3 because the 10 µs edges of the lines (10 kΩ into 1 nF) cut both pixels' rms, the non-selected pixel's a little more. The levels settle to within microvolts of their taps by the last quarter of every half-slot, connected or released. The cell draws 4.95 µA at tt and at most 6.64 µA (sf_m40), and it is 225.2 µm by 153.0 µm (34,439 µm²).
+doc/lcdbias-datasheet.md gives every row at every corner from the lcdbias sign-off run of 2026-12-24 on commit 6009594 (signoff 1.6c). In short, the ratio is 0.26% to 0.27% high at 1/4 duty and about 0.30% high at 1/3 duty at every corner, against 2%. The selection ratio comes out slightly above √3 because the 10 µs edges of the lines (10 kΩ into 1 nF) cut both pixels' rms, the non-selected pixel's a little more. The levels settle to within microvolts of their taps by the last quarter of every half-slot, connected or released. The cell draws 4.95 µA at tt and at most 6.64 µA (sf_m40), and it is 225.2 µm by 153.0 µm (34,457 µm²).
 
 ## Known limits
 
