@@ -166,9 +166,10 @@ def test_no_metal3_lane_of_the_plan_runs_closer_than_m3e_beside_a_wide_one(sizes
             run = min(first.right, second.right) - max(first.left, second.left)
             below, above = sorted((first, second), key=lambda lane: lane.y)
             space = (above.y - above.width // 2) - (below.y + below.width // 2)
-            if run > 1000 and space < 240 and max(first.width, second.width) > 390:
+            beside_wide = run > 1000 and max(first.width, second.width) > 390
+            if beside_wide and space < 240:
                 pytest.fail(f"{below.net} and {above.net} are {space} nm apart over {run} nm")
-            wide_pairs += run > 1000 and max(first.width, second.width) > 390 and space < 1000
+            wide_pairs += beside_wide and space < 1000
     assert wide_pairs >= 2
 
 
